@@ -1,0 +1,3 @@
+from .cell import Cell, DrawError
+
+__all__ = ["Cell", "DrawError"]
