@@ -1,20 +1,54 @@
 PYTHON ?= .venv/bin/python
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
-CELLS := scaft_inv_1 scaft_tap_1 scaft_fa_ccmos_1
 CONFIG := signoff/scaft.toml
+STAGES := unit views check-devices lib verilog signoff pending
 
-.PHONY: all gds lef views extract lib verilog check-devices unit test signoff clean
+.PHONY: all views gds lef extract check-devices lib verilog publish unit test signoff pending clean
 
-all: views
+all: views lib verilog publish
 
 gds:
-	$(PYTHON) -m scaft.build gds $(CELLS)
+	$(PYTHON) -m scaft.build gds
 
 lef: gds
-	$(PYTHON) -m scaft.build lef $(CELLS)
+	$(PYTHON) -m scaft.build lef
 
-views: lef
+extract: gds
+	rm -rf build/extracted
+	signoff extract $(CONFIG)
+
+views: lef extract
+
+check-devices: extract
+	$(PYTHON) -m scaft.devices
+
+lib:
+	@echo "the characteriser is not written yet"; exit 1
+
+verilog:
+	@echo "the Verilog writer is not written yet"; exit 1
+
+# committed copies of the views that [[rebuilt]] holds to the ones just built
+publish:
+	cp build/lef/*.lef lef/
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+pending:
+	@echo "=== signoff/pending"
+	@cat signoff/pending
+
+test:
+	@set -e; for stage in $(STAGES); do \
+	    start=$$(date +%s); \
+	    $(MAKE) --no-print-directory $$stage || { echo "=== $$stage: FAILED after $$(( $$(date +%s) - start )) s"; exit 1; }; \
+	    echo "=== $$stage: $$(( $$(date +%s) - start )) s"; \
+	done
 
 clean:
 	rm -rf build

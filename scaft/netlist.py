@@ -21,11 +21,11 @@ class Device:
 
     @property
     def width_um(self):
-        return self.params["w"] * 1e6
+        return round(self.params["w"] * 1e6, 6)
 
     @property
     def length_um(self):
-        return self.params["l"] * 1e6
+        return round(self.params["l"] * 1e6, 6)
 
 
 @dataclass

@@ -82,3 +82,54 @@ def snap(value, grid=GRID, up=True):
     steps = value / grid
     steps = math.ceil(steps - 1e-6) if up else math.floor(steps + 1e-6)
     return round(steps * grid, 6)
+
+
+def kit_deck_folder():
+    import os
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RuleError("PDK_ROOT is not set, so the kit's rule decks can't be found")
+    return Path(root) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks"
+
+
+def kit_values(folder=None):
+    """The kit's values: {json key: value} of its default rule values, and {rule name: value} as sg13g2_maximal.drc states them.
+
+    The DigiBnd rules are stated there as NAME.dig, and some end caps only there.
+    """
+    import json
+    folder = Path(folder or kit_deck_folder())
+    try:
+        plain = json.loads((folder / "sg13g2_tech_default.json").read_text())["drc_rules"]
+        maximal = (folder / "sg13g2_maximal.drc").read_text()
+    except (OSError, KeyError, ValueError) as error:
+        raise RuleError(f"the kit's rule values can't be read from {folder}: {error}")
+    stated = {name: float(value) for name, value in re.findall(r'output\("([\w.]+)",\s*"[^"]*=\s*([\d.]+)"\)', maximal)}
+    if not any(name.endswith(".dig") for name in stated):
+        raise RuleError(f"{folder / 'sg13g2_maximal.drc'} states no DigiBnd rule")
+    return plain, stated
+
+
+def kit_key(name):
+    """The kit's key in sg13g2_tech_default.json: M2.a is stated as Mn.a for Metal2 to Metal5."""
+    return re.sub(r"^M[2-5]\.", "Mn.", name).replace(".", "_")
+
+
+def against_kit(table, folder=None):
+    """Faults of the table against the kit: a minimum below, a maximum above, or a value the kit does not state."""
+    plain, stated = kit_values(folder)
+    faults = []
+    for rule in table.values():
+        if rule.digibnd:
+            kit, where = stated.get(f"{rule.name}.dig"), "sg13g2_maximal.drc (DigiBnd)"
+        else:
+            kit, where = plain.get(kit_key(rule.name), stated.get(rule.name)), "sg13g2_tech_default.json or sg13g2_maximal.drc"
+        if kit is None:
+            faults.append(f"{rule.name}: the kit states no such rule in {where}")
+        elif rule.kind in ("min", "min_area") and rule.value < kit - 1e-9:
+            faults.append(f"{rule.name}: {rule.value:g} is below the kit's {kit:g}")
+        elif rule.kind == "max" and rule.value > kit + 1e-9:
+            faults.append(f"{rule.name}: {rule.value:g} is above the kit's {kit:g}")
+        elif rule.kind == "exact" and abs(rule.value - kit) > 1e-9:
+            faults.append(f"{rule.name}: {rule.value:g} differs from the kit's fixed {kit:g}")
+    return faults

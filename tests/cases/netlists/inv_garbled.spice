@@ -1,0 +1,5 @@
+* scaft_inv_1 with a line no reader knows
+.subckt scaft_inv_1 A Y VDD VSS
+XMN Y A VSS VSS sg13_hv_nmos w=0.8u l=0.45u ng=1
+?? Y A VDD VDD
+.ends

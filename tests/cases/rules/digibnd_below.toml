@@ -1,0 +1,6 @@
+[[rule]]
+name = "NW.c1"
+kind = "min"
+value = 0.305
+section = "8.1 DigiBnd Layer"
+digibnd = true

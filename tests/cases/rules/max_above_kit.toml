@@ -1,0 +1,5 @@
+[[rule]]
+name = "LU.a"
+kind = "max"
+value = 20.005
+section = "7.2.2 Latch-up Guidelines"

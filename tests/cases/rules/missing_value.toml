@@ -1,0 +1,4 @@
+[[rule]]
+name = "Cnt.f"
+kind = "min"
+section = "5.14 Cont"
