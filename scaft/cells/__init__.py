@@ -5,7 +5,7 @@ from .. import netlist
 from ..draw import Cell, DrawError
 
 ROOT = Path(__file__).resolve().parent.parent.parent
-CELLS = ["scaft_inv_1", "scaft_tap_1", "scaft_fa_ccmos_1"]
+CELLS = ["scaft_inv_1", "scaft_tap_1"]
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 
 

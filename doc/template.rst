@@ -1,0 +1,81 @@
+Row template
+============
+
+Every Scaft cell stands on one row template, computed by ``scaft/template.py`` from the rule table ``tech/sg13g2_rules.toml``. The numbers below are those that ``template.build()`` returns for the current table. A change of the table moves them, and ``tests/test_template.py`` holds them to this page.
+
+Site and tracks
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+     - origin
+   * - SITE ``scaft_hv_site``
+     - 0.48 x 3.78 um, SYMMETRY Y
+     - 0.48 um is the Metal2 pitch, 3.78 um is nine Metal1 pitches of 0.42 um
+   * - horizontal tracks
+     - y = k x 0.42 um
+     - Metal1 and Metal3 pitch
+   * - vertical tracks
+     - x = 0.24 + k x 0.48 um
+     - Metal2 and Metal4 pitch, at the site centres
+   * - gate length
+     - 0.45 um for every device
+     - Gat.a3 (3.3 V NFET), above Gat.a4 (3.3 V PFET), so both share one poly pitch
+   * - contacted poly pitch
+     - 0.83 um
+     - Gat.a3 + Cnt.f + Cnt.a + Cnt.f
+   * - uncontacted gate spacing
+     - 0.25 um
+     - Gat.b1, between series gates on one diffusion
+
+Rails and bands
+---------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - item
+     - value
+     - origin
+   * - rails
+     - Metal1, 0.44 um wide, centred on y = 0 (VSS) and y = 3.78 (VDD), over the whole cell width
+     - rows flip and share their rails
+   * - NMOS band
+     - Activ y = 0.27 to 1.07 um (up to 0.80 um a finger)
+     - Gat.c plus half of Gat.b to the poly of the flipped row
+   * - PMOS band
+     - Activ y = 1.91 to 3.51 um (up to 1.60 um a finger)
+     - mirror of the NMOS band edge at the top
+   * - NWell and pSD edge
+     - y = 1.49 um, halfway between the bands
+     - the 0.84 um gap holds pSD.j1 + pSD.i1 (0.80 um), and NW.c1 and NW.d1 inside DigiBnd (0.31 um) hold on either side
+   * - NWell
+     - y = 1.49 to 4.09 um, x = -0.24 to W + 0.24 um
+     - NW.c1 above the rail, and it merges with neighbours and with the flipped row
+   * - pSD
+     - y = 1.49 to 3.91 um, x = -0.03 to W + 0.03 um
+     - pSD.i1 above the PMOS band, and pSD.c for diffusion 0.15 um from the cell side
+   * - diffusion
+     - at least 0.15 um from the cell side
+     - half of Act.b to a neighbour, with room for pSD.c
+   * - ThickGateOx
+     - the cell box grown by 0.20 um on every side
+     - TGO.a and TGO.c never bind, and abutted cells merge
+   * - DigiBnd (16/0) and prBoundary (189/4)
+     - exactly the cell box
+     - section 8.1 of SG13G2 Layout Rules relaxes NW.c1 and NW.d1 to 0.31 um inside DigiBnd
+
+Pins and wiring
+---------------
+
+Signal pins are drawn on Metal1. Each pin covers one vertical track over at least two horizontal tracks, between y = 0.40 and 3.38 um, so that it keeps M1.b from both rails. The router drops Via1 on a track crossing. Contacts of a signal net are placed so that its Metal1, with the M1.c1 end cap, stays in that range. Intra-cell wiring uses poly and Metal1. The adders may also use Metal2 on vertical tracks, and their LEF declares it as an obstruction. Ports are labelled on Metal1 text (8/25) with a pin shape on 8/2.
+
+Tap policy
+----------
+
+Logic cells have no well ties. ``scaft_tap_1`` is two sites wide and ties the substrate to VSS and the NWell to VDD. It is also the endcap at both ends of every row, and the block flow places the rest with ``tapcell -distance 15``. That distance is the checkerboard step, so each row gets a tap every 30 um, no diffusion lies more than 15 um from a tie of its well, and LU.a and LU.b (20 um, SG13G2 Layout Rules section 7.2) hold.
+
+The substrate tie lies under VSS with its own pSD, set in by half of pSD.b from each side so that two taps can abut. Its diffusion starts half of Act.b above the rail centre, away from its flipped twin, and TGO.a inside the ThickGateOx. The NWell tie lies under VDD without pSD, pSD.d1 below the PMOS implant of a flipped row above. Both ties are reached by Metal1 tongues from their rails.
