@@ -6,7 +6,6 @@ from ..draw import Cell, DrawError
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 CELLS = ["scaft_inv_1", "scaft_tap_1"]
-MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 
 
 def schematic_path(name):
@@ -39,8 +38,8 @@ def compare(cell, wanted):
     for name, device in devices.items():
         gate = drawn[name]
         drain, gate_net, source, _ = device.nets
-        if device.model != MODELS[gate.kind]:
-            raise DrawError(f"{cell.name}: {name} is {device.model} in the schematic and {MODELS[gate.kind]} in the layout code")
+        if device.model != gate.model:
+            raise DrawError(f"{cell.name}: {name} is {device.model} in the schematic and {gate.model} in the layout code")
         if gate.gate != gate_net:
             raise DrawError(f"{cell.name}: {name} has gate {gate_net} in the schematic and {gate.gate or 'no net'} in the layout code")
         if sorted(gate.terminals) != sorted((drain, source)):

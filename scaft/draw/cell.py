@@ -11,6 +11,7 @@ from .layers import layer
 
 GRID = 0.005
 SUPPLIES = ("VDD", "VSS")
+MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 LABEL_PURPOSE = "text"
 
 
@@ -48,7 +49,10 @@ class Gate:
     width: float
     length: float
     x: float
-    fingers: int = 1
+    model: str = ""
+
+    def __post_init__(self):
+        self.model = self.model or MODELS[self.kind]
 
 
 @dataclass
