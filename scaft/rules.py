@@ -25,9 +25,9 @@ class Rule:
     digibnd: bool = False
 
 
-def load(path=TABLE):
+def load(path=None):
     """{rule name: Rule}. Refuses a missing, duplicate, non-numeric or unknown entry."""
-    path = Path(path)
+    path = Path(path or TABLE)
     try:
         data = tomllib.loads(path.read_text())
     except FileNotFoundError:
@@ -64,7 +64,7 @@ def load(path=TABLE):
 class Rules:
     """Rule values by the kit's name, read once from the table."""
 
-    def __init__(self, path=TABLE):
+    def __init__(self, path=None):
         self.table = load(path)
 
     def __getitem__(self, name):

@@ -48,3 +48,10 @@ def test_every_cell_draws():
     for name in cells.CELLS:
         if cells.schematic_path(name).exists():
             assert cells.make(name).gates is not None
+
+
+def test_a_garbled_rule_table_stops_the_build(cases, capsys, tmp_path, monkeypatch):
+    monkeypatch.setattr("scaft.rules.TABLE", cases / "rules" / "garbled.toml")
+    assert build.main(["gds", "scaft_inv_1", "--out", str(tmp_path)]) == 1
+    assert "garbled.toml: not readable as TOML" in capsys.readouterr().err
+    assert not list(tmp_path.rglob("*.gds"))
