@@ -1,3 +1,6 @@
+from ..draw import DrawError
+from ..rules import snap
+
 SITES = 2
 
 
@@ -13,12 +16,16 @@ def draw(cell):
     inset = r["pSD.b"] / 2
     tie = inset + r["pSD.c1"]
     depth = 2 * r["Cnt.c"] + r["Cnt.a"]
-    half = row.rail_width / 2
 
-    # substrate tie, half of Act.b from its flipped twin below
-    bottom = max(r["TGO.a"] - row.tgo_growth, r["Act.b"] / 2)
+    # substrate tie
+    # Its pSD stays pSD.b/2 inside the cell box, as at the sides, to keep pSD.j1 from the NMOS gates
+    # of a flipped row and pSD.b from a flipped tap's pSD.
+    if inset + row.nmos_bottom < r["pSD.j1"]:
+        raise DrawError(f"{cell.name}: the tie's pSD is nearer than pSD.j1 to the NMOS gates of a flipped row")
+    bottom = max(r["TGO.a"] - row.tgo_growth, r["Act.b"] / 2, inset + r["pSD.c1"])
+    depth = max(depth, snap(r["pSD.k"] / (cell.width - 2 * inset)) - 2 * r["pSD.c1"])
     cell.rect("Activ.drawing", tie, bottom, cell.width - tie, bottom + depth)
-    cell.rect("pSD.drawing", inset, -half, cell.width - inset, bottom + depth + r["pSD.c1"])
+    cell.rect("pSD.drawing", inset, bottom - r["pSD.c1"], cell.width - inset, bottom + depth + r["pSD.c1"])
     ties(cell, "VSS", tie, bottom + depth / 2)
 
     # NWell tie

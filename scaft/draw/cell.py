@@ -90,26 +90,37 @@ class Cell:
         half = self.rules["Cnt.a"] / 2
         return self.rect("Cont.drawing", x - half, y - half, x + half, y + half, net)
 
-    def via1(self, net, x, y):
-        """Via1 with Metal1 and Metal2 landing pads, the end caps along y."""
+    def via1(self, net, x, y, along="y"):
+        """Via1 with Metal1 and Metal2 landing pads. The Metal1 end caps lie along y or x; Metal2's along y."""
         half = self.rules["V1.a"] / 2
         self.rect("Via1.drawing", x - half, y - half, x + half, y + half, net)
         side1, cap1 = half + self.rules["V1.c"], half + self.rules["V1.c1"]
-        self.metal1(net, x - side1, y - cap1, x + side1, y + cap1)
+        if along == "y":
+            self.metal1(net, x - side1, y - cap1, x + side1, y + cap1)
+        elif along == "x":
+            self.metal1(net, x - cap1, y - side1, x + cap1, y + side1)
+        else:
+            raise DrawError(f"{self.name}: Via1 end caps lie along x or y, not {along!r}")
         side2, cap2 = half + self.rules["M2.c"], half + self.rules["M2.c1"]
         self.metal2(net, x - max(side2, self.rules["M2.a"] / 2), y - cap2, x + max(side2, self.rules["M2.a"] / 2), y + cap2)
 
-    def poly_contact(self, net, x, y):
-        """A gate contact: poly pad and a Metal1 pad with end caps along y."""
+    def poly_contact(self, net, x, y, along="y"):
+        """A gate contact: poly pad and a Metal1 pad with end caps along y, or along x for a horizontal line."""
         r = self.rules
         half = r["Cnt.a"] / 2
         pad = half + r["Cnt.d"]
         self.rect("GatPoly.drawing", x - pad, y - pad, x + pad, y + pad, net)
         self.contact(x, y, net)
-        self.metal1(net, x - half, y - half - r["M1.c1"], x + half, y + half + r["M1.c1"])
+        cap = half + r["M1.c1"]
+        if along == "y":
+            self.metal1(net, x - half, y - cap, x + half, y + cap)
+        elif along == "x":
+            self.metal1(net, x - cap, y - half, x + cap, y + half)
+        else:
+            raise DrawError(f"{self.name}: contact end caps lie along x or y, not {along!r}")
 
-    def contact_column(self, net, x, y0, y1):
-        """As many contacts as fit on diffusion from y0 to y1, with Metal1 over them.
+    def contact_heights(self, net, y0, y1):
+        """Centres of as many contacts as fit on diffusion from y0 to y1.
 
         Contacts of a signal net stay clear of the rails, so that its Metal1 keeps M1.b from them
         with an end cap over the last contact.
@@ -122,10 +133,17 @@ class Cell:
         room = high - low
         count = int((room - a) // (a + space) + 1 + 1e-9) if room >= a else 0
         if count < 1:
-            raise DrawError(f"{self.name}: no contact of {net} fits on the diffusion at x = {x:.3f}")
+            return []
         spread = (room - count * a) / (count - 1) if count > 1 else 0
         first = low + a / 2 if count > 1 else (low + high) / 2
-        centres = [on_grid(first + n * (a + spread)) for n in range(count)]
+        return [on_grid(first + n * (a + spread)) for n in range(count)]
+
+    def contact_column(self, net, x, y0, y1):
+        """As many contacts as fit on diffusion from y0 to y1, with Metal1 over them."""
+        r, a = self.rules, self.rules["Cnt.a"]
+        centres = self.contact_heights(net, y0, y1)
+        if not centres:
+            raise DrawError(f"{self.name}: no contact of {net} fits on the diffusion at x = {x:.3f}")
         for y in centres:
             self.contact(x, y, net)
         cap = r["M1.c1"]
@@ -137,7 +155,9 @@ class Cell:
     def stack(self, kind, width, items, x0):
         """A diffusion strip from x0: items alternate terminal nets and gates.
 
-        A terminal is (net, contacted); a gate is a device name. Returns {device or net: x centre}.
+        A terminal is (net, contacted); a gate is a device name. contacted is True for a column of
+        contacts over the band with Metal1, False for none, or a sequence of contact heights, where
+        only the cuts are drawn and the caller covers them in Metal1. Returns {device or net: x centre}.
         """
         r, row = self.rules, self.row
         if kind not in ("nmos", "pmos"):
@@ -155,6 +175,8 @@ class Cell:
         for n, item in enumerate(items):
             if n % 2 == 0:
                 net, contacted = item
+                if not isinstance(contacted, bool) and not (isinstance(contacted, (tuple, list)) and contacted):
+                    raise DrawError(f"{self.name}: terminal {net} must be contacted by True, False or a list of heights")
                 first, last = n == 0, n == len(items) - 1
                 if (first or last) and not contacted:
                     raise DrawError(f"{self.name}: a strip must end on a contact")
@@ -176,8 +198,16 @@ class Cell:
             raise DrawError(f"{self.name}: a strip must start and end with a terminal")
         self.rect("Activ.drawing", x0, y0, x, y1)
         for what, name, centre, contacted in kinds:
-            if what == "term" and contacted:
+            if what != "term" or contacted is False:
+                continue
+            if contacted is True:
                 self.contact_column(name, centre, y0, y1)
+                continue
+            half = a / 2
+            for y in contacted:
+                if y - half < y0 + r["Cnt.c"] - 1e-6 or y + half > y1 - r["Cnt.c"] + 1e-6:
+                    raise DrawError(f"{self.name}: a contact of {name} at y = {y:.3f} is not enclosed by its {kind} diffusion")
+                self.contact(centre, y, name)
         for n in range(1, len(kinds), 2):
             device, centre = kinds[n][1], kinds[n][2]
             left, right = kinds[n - 1][1], kinds[n + 1][1]

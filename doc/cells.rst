@@ -1,0 +1,199 @@
+Cells
+=====
+
+Every Scaft cell is drawn on one row template, a site of 0.48 x 3.78 um with the NMOS band
+above the VSS rail and the PMOS band below the VDD rail, on the kit's thick-oxide devices
+``sg13_hv_nmos`` and ``sg13_hv_pmos`` at a gate length of 0.45 um. Each cell has a schematic in
+``cells/`` written by hand, and its layout code in ``scaft/cells/`` places every schematic device
+under its own instance name. The build refuses a cell whose layout code and schematic differ in
+a device, its nets or its size.
+
+Logic cells are tapless. ``scaft_tap_1`` ties the substrate to VSS and the NWell to VDD. Its
+substrate-tie implant stays half of pSD.b inside the cell box on every side, so that the tap can
+share its VSS rail with the NMOS gates of any cell in a flipped row.
+
+
+scaft_fa_ccmos_1
+----------------
+
+Circuit
+~~~~~~~
+
+``scaft_fa_ccmos_1`` is the 28-transistor complementary CMOS mirror adder of Figure 1 of
+"Performance Analysis of High Speed Hybrid CMOS Full Adder Circuits for Low Voltage VLSI Design".
+The carry stage drives the carry complement ``co_n`` and the sum stage derives the sum
+complement ``s_n`` from it. Two inverters restore the true outputs. ::
+
+   co_n = !(A B + CI (A + B))
+   s_n  = !(A B CI + co_n (A + B + CI))
+   S    = !s_n
+   CO   = !co_n
+
+Because both functions are self-dual, each stage's PMOS network can have the same
+series-parallel structure as its NMOS network instead of the dual structure. No path has more
+than three devices in series, and the pull-up and pull-down paths of a stage have the same depth.
+
+====  =========  ===========================
+port  direction  function
+====  =========  ===========================
+A     input      addend
+B     input      addend
+CI    input      carry in
+S     output     sum, A xor B xor CI
+CO    output     carry out, majority of A B CI
+VDD   supply     3.3 V
+VSS   supply     ground
+====  =========  ===========================
+
+Devices
+~~~~~~~
+
+Every device is a single finger (``ng=1``) with L = 0.45 um. NMOS bodies are on VSS and PMOS
+bodies on VDD. The internal nodes are ``nc1`` and ``nc2`` (carry NMOS), ``pc1`` and ``pc2``
+(carry PMOS), ``ns1`` to ``ns3`` (sum NMOS) and ``ps1`` to ``ps3`` (sum PMOS).
+
+======  ============  ======  =====  =====  ======
+device  kind          W (um)  drain  gate   source
+======  ============  ======  =====  =====  ======
+XNC1    sg13_hv_nmos  0.55    nc1    A      VSS
+XNC2    sg13_hv_nmos  0.55    nc1    B      VSS
+XNC3    sg13_hv_nmos  0.55    co_n   CI     nc1
+XNC4    sg13_hv_nmos  0.55    nc2    A      VSS
+XNC5    sg13_hv_nmos  0.55    co_n   B      nc2
+XPC1    sg13_hv_pmos  1.45    pc1    A      VDD
+XPC2    sg13_hv_pmos  1.45    pc1    B      VDD
+XPC3    sg13_hv_pmos  1.45    co_n   CI     pc1
+XPC4    sg13_hv_pmos  1.45    pc2    A      VDD
+XPC5    sg13_hv_pmos  1.45    co_n   B      pc2
+XNS1    sg13_hv_nmos  0.55    ns1    A      VSS
+XNS2    sg13_hv_nmos  0.55    ns1    B      VSS
+XNS3    sg13_hv_nmos  0.55    ns1    CI     VSS
+XNS4    sg13_hv_nmos  0.55    s_n    co_n   ns1
+XNS5    sg13_hv_nmos  0.55    ns2    A      VSS
+XNS6    sg13_hv_nmos  0.55    ns3    B      ns2
+XNS7    sg13_hv_nmos  0.55    s_n    CI     ns3
+XPS1    sg13_hv_pmos  1.45    ps1    A      VDD
+XPS2    sg13_hv_pmos  1.45    ps1    B      VDD
+XPS3    sg13_hv_pmos  1.45    ps1    CI     VDD
+XPS4    sg13_hv_pmos  1.45    s_n    co_n   ps1
+XPS5    sg13_hv_pmos  1.45    ps2    A      VDD
+XPS6    sg13_hv_pmos  1.45    ps3    B      ps2
+XPS7    sg13_hv_pmos  1.45    s_n    CI     ps3
+XNIS    sg13_hv_nmos  0.55    S      s_n    VSS
+XPIS    sg13_hv_pmos  1.45    S      s_n    VDD
+XNIC    sg13_hv_nmos  0.55    CO     co_n   VSS
+XPIC    sg13_hv_pmos  1.45    CO     co_n   VDD
+======  ============  ======  =====  =====  ======
+
+Sizing
+~~~~~~
+
+Every NMOS is 0.55 um wide and every PMOS 1.45 um. The sizes are chosen for the slow corner
+(cornerMOShv ``mos_ss``, 3.0 V, 125 C), where the hv PMOS is much the weaker device. The PMOS
+width is bounded by the layout at 1.46 um, where the highest row of gate contacts between the
+bands meets Cnt.e against the PMOS diffusion. The PMOS is set just below that bound and the NMOS
+is sized to carry the same current, so that with the equal stack depths of the mirror networks
+each stage pulls up and down with about the same strength. The output inverters use the same
+sizes. The cell's width is set by its gate count and not by these widths.
+
+The drain currents below come from one operating point of ``benches/hv_drive_ss.sp`` at the slow
+corner, with each device at full gate and drain bias.
+
+======  ==========  ===============
+device  W (um)      drain current
+======  ==========  ===============
+NMOS    0.80        274 uA
+NMOS    0.55        188 uA
+PMOS    1.60        203 uA
+PMOS    1.45        184 uA
+======  ==========  ===============
+
+Per micrometre of width the PMOS gives 127 uA against 342 uA for the NMOS. These sizes are a
+starting point. The sizing sweep of the study, at the slow corner at -40 and 150 C, has not been
+run yet and will replace them.
+
+Layout
+~~~~~~
+
+The cell is 27 sites wide, 12.96 x 3.78 um, or 48.99 um2 (the ``area_um2`` figure of signoff's
+lvs check). Three diffusion strips run from left to right.
+
+=====================  ==========================================
+strip                  gates from left to right
+=====================  ==========================================
+S inverter             XNIS
+sum stage              XNS4, XNS2, XNS1, XNS3, XNS5, XNS6, XNS7
+carry stage, CO        XNC2, XNC1, XNC3, XNC5, XNC4, XNIC
+=====================  ==========================================
+
+The PMOS of each gate shares its poly column (XPS4 above XNS4, and so on). The sum stage begins
+with the ``co_n`` gate and the carry stage ends with the CO inverter, so the two ``co_n`` gates and
+the two outputs lie outside the span of the input wiring.
+
+Wiring is in poly and Metal1, on horizontal rows at a pitch of 0.34 um.
+
+=======================  ==================================================
+height (um)              Metal1
+=======================  ==================================================
+0.42                     VSS contacts, strapped down to the rail
+0.60                     other NMOS contacts
+0.81                     jumpers of ``ns1`` and ``nc1`` over the VSS contacts
+1.15                     CI line and its gate contacts
+1.49                     A line and its gate contacts, ``s_n`` to XNIS
+1.83                     B line and its gate contacts, ``co_n`` gate contacts
+2.21                     ``co_n`` across the cell
+2.55                     ``s_n`` across the sum stage, ``pc1`` jumper
+2.89                     ``ps1`` jumper
+3.36                     VDD contacts, strapped up to the rail
+=======================  ==================================================
+
+The NMOS contacts of ``s_n`` (right end of the sum stage) and of ``co_n`` (carry stage) lie under
+the input lines, so each joins its PMOS row in Metal2 on one vertical track, at x = 6.96 um for
+``s_n`` and x = 10.32 um for ``co_n``. The LEF declares both as OBS.
+
+Each signal pin is Metal1, covers one vertical track over at least two horizontal tracks, keeps
+M1.b from the rails, and leaves Via1 enclosure room around at least one track crossing.
+
+===  =======  =======  =======  =======  =============
+pin  x0 (um)  x1 (um)  y0 (um)  y1 (um)  track x (um)
+===  =======  =======  =======  =======  =============
+S    0.135    0.385    0.40     3.38     0.24
+B    2.99     3.25     1.07     1.91     3.12
+CI   5.87     6.13     0.40     1.23     6.00
+A    11.15    11.41    1.07     1.91     11.28
+CO   12.475   12.825   0.40     3.38     12.72
+===  =======  =======  =======  =======  =============
+
+Labelled internal nets
+~~~~~~~~~~~~~~~~~~~~~~
+
+``co_n`` and ``s_n`` carry Metal1 text labels in the top cell, under the schematic's net names.
+``signoff extract`` keeps these names, so a bench that instantiates the extracted netlist as
+``x1`` probes them as ``v(x1.co_n)`` and ``v(x1.s_n)``.
+
+Runs
+~~~~
+
+The layout passed ``signoff run signoff/scaft.toml --only drc,lvs,lef,abutment,original,pex``
+together with ``scaft_inv_1`` and ``scaft_tap_1``. ``signoff extract signoff/scaft.toml`` then
+wrote ``build/extracted/scaft_fa_ccmos_1.spice``, and ``benches/fa_ccmos_states.sp`` was run once
+on it at the typical corner (cornerMOShv ``mos_tt``, 3.3 V, 25 C), one operating point for each
+input state. The deck runs in a folder two levels below ``build/`` beside a copy of the kit's
+ngspice ``.spiceinit``, with ``PDK=ihp-sg13g2`` in the environment because that file reads it.
+
+==  ==  ==  =====  ======  =====================
+A   B   CI  S (V)  CO (V)  supply current (pA)
+==  ==  ==  =====  ======  =====================
+0   0   0   0.0    0.0     0.51
+0   0   1   3.3    0.0     0.67
+0   1   0   3.3    0.0     0.60
+0   1   1   0.0    3.3     0.68
+1   0   0   3.3    0.0     0.61
+1   0   1   0.0    3.3     0.60
+1   1   0   0.0    3.3     0.64
+1   1   1   3.3    3.3     0.71
+==  ==  ==  =====  ======  =====================
+
+Every low output was below 1 nV and every high output was 3.3 V to the printed digits, and
+``s_n`` and ``co_n`` were the complements of S and CO in every state. No transient, timing,
+energy or other corner has been simulated for this cell yet.
