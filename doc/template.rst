@@ -78,4 +78,4 @@ Tap policy
 
 Logic cells have no well ties. ``scaft_tap_1`` is two sites wide and ties the substrate to VSS and the NWell to VDD. It is also the endcap at both ends of every row, and the block flow places the rest with ``tapcell -distance 15``. That distance is the checkerboard step, so each row gets a tap every 30 um, no diffusion lies more than 15 um from a tie of its well, and LU.a and LU.b (20 um, SG13G2 Layout Rules section 7.2) hold.
 
-The substrate tie lies under VSS with its own pSD, set in by half of pSD.b from each side so that two taps can abut. Its diffusion starts half of Act.b above the rail centre, away from its flipped twin, and TGO.a inside the ThickGateOx. The NWell tie lies under VDD without pSD, pSD.d1 below the PMOS implant of a flipped row above. Both ties are reached by Metal1 tongues from their rails.
+The substrate tie lies under VSS with its own pSD, which stays half of pSD.b inside the cell box on every side. Two taps can then abut side by side or across a rail, and the implant keeps pSD.j1 from the NMOS gates of a flipped row. The tie's diffusion lies TGO.a inside the ThickGateOx and pSD.c1 inside its implant, and its area meets pSD.k. The NWell tie lies under VDD without pSD, pSD.d1 below the PMOS implant of a flipped row above. Both ties are reached by Metal1 tongues from their rails.
