@@ -75,3 +75,43 @@ First review of the plan
      - medium
      - NMOS capacitors in the shared PWell, with power-up at both levels and drift at 150 C reported.
      - ``plan:cell:scaft_fa_majority_1`` and ``plan:study:majority_start``
+
+Second review of the plan
+-------------------------
+
+A second review found five cases by reading the plan and the specification. Cases 1 to 4 were each run as the shortest ngspice simulation that would show them, on schematics, with reconstructions of design 2 and of the pseudo-nMOS stage where those cells are not drawn yet. The decks and their report are in ``tests/cases/review2/`` (run from that folder as ``PDK=ihp-sg13g2 ngspice -b caseN.sp`` beside the kit's ``.spiceinit``). Figures below come from those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - Design 2 at A = B = 0, CI = 1 passes 13.5 uA (typ, reconstructed, XOR at 0.90 V) from CI's driver through the carry gates into A's driver, and 30 to 44 uA with the XOR node forced to the plan's 1.1 to 1.24 V, while the cell's VDD carries picoamperes. Read on the cell's supply alone, ``static_na`` and ``pdp_fj`` leave out 26 to 37 % of the static power at typ. The case holds in part, because the ratioed XOR and XNOR states of the reconstruction also draw 71 to 87 uA from the cell's own VDD, so its 100 nA row fails either way.
+     - high
+     - ``static_na`` and ``pdp_fj`` are taken over the cell's supply and its input drivers' supplies, less the drivers' own current with the cell disconnected, as ``energy_fj`` is. The definitions are written in the study page.
+     - ``plan:study:levels_benches`` and ``plan:study:timing_benches``, whose benches do not exist yet
+   * - 2
+     - Eight reconstructed design 2 adders in a carry chain with A != B in every bit take 2332 ps (typ rise) from CI0 to CO7, 3.2 times eight single-stage delays and 2.8 times the table chain with slew propagation that STA would compute. CO7's slew (3.4 ns) lies beyond the 2.5 ns slew axis. The case holds.
+     - high
+     - The study keeps each adder's published output stage, and adds an extracted 8-bit carry chain of each adder in ngspice against OpenSTA on its Liberty. An adder whose outputs are not restored by a stage of its own is released only with output buffers, as a separate cell, and the rca8 block states that its design 2 chain is timed optimistically until then.
+     - ``plan:study:carry_chain``
+   * - 3
+     - The reconstructed pseudo-nMOS carry stage draws 41.1 uA with its output low at typ 25 C, and its output is low in four states of eight, so the mean is 20.6 uA (14.3 to 25.7 uA from -40 to 150 C) against the locked 100 nA. Its static rows can never pass, and design 2's fail as well (case 1). The plan keeps such misses in ``signoff/pending`` and cuts no release while that list holds a row, so no release can ever be cut. Rows of unbuilt steps 6 to 8 also block a release at step 5. The case holds.
+     - high
+     - The release is moved after the last build step. The conflict between the locked static rows of the TG/pseudo-nMOS adder and design 2 and the release rule can only be settled by the specification's owner, so it stays open.
+     - ``plan:release:static_rows``, open
+   * - 4
+     - In the 28T mirror adder (schematic, 0.8/1.6 um devices, 20 fF), A rising with B = CI = 0 moves S in 262 ps at typ, and the slowest A-to-S rise (B = 0, CI = 1) takes 549 ps. Liberty with only the slowest side state overstates the shortest arc by 287 ps (typ) and 453 ps (slow), which makes a hold check optimistic. The case holds.
+     - medium
+     - The characteriser also sweeps the fastest side state of every arc that has more than one, and writes it as a conditional timing group beside the slowest default arc. OpenSTA then takes the least delay from it.
+     - see the characterisation page and the fault ``slowest_only_arcs``
+   * - 5
+     - The first release was budgeted at 56 of 60 minutes on 2 cores. The fast corner, two more adders, the compressor, drives and the flip-flop add sweeps, benches and checks beyond that.
+     - medium
+     - see the CI budget on the characterisation page
+     - the stage times that ``make test`` prints
