@@ -115,3 +115,43 @@ A second review found five cases by reading the plan and the specification. Case
      - medium
      - see the CI budget on the characterisation page
      - the stage times that ``make test`` prints
+
+Changes to the plan
+-------------------
+
+The cases above led to six changes to the plan, listed in ``tests/cases/plan_review/plan_changes.md``: conditional arcs for the fastest side state, static current and PDP over the input drivers, an 8-bit carry-chain figure, the release after the last build step, the tap's implant inside its cell box, and the first sizing of the C-CMOS adder. One reviewer, given only the requirements and the amended plan, hunted faults in it with short simulations on schematics (decks in ``tests/cases/plan_review/``). Its five findings follow, with the fix taken.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A buffered variant of design 2 restores S to full swing, but its first inverter sees the XOR low of 1.10 to 1.24 V at A = B = 0 and draws 11.6 to 49.3 uA (``degraded_in.sp``, ss, -40 to 150 C). The variant would pass logic and swing with microamperes of static current, and no locked row names it.
+     - high
+     - The buffered variant is dropped. Design 2 stays in the study with its published stage and is not released. ``chain_ratio`` is bounded (at most 1.2) by a goal for every released adder once the carry-chain bench exists.
+     - the study page, and ``plan:study:carry_chain``
+   * - R2
+     - Fastest-state sweeps add about 56 full sweeps a corner, so the first release's CI grows from 56 to 61 to 66 minutes on 2 cores. A release after step 8 with three corners and five adders needs 80 to 110 minutes.
+     - high
+     - The CI budget is redone from the stage times that ``make test`` prints (see the characterisation page).
+     - the stage times of ``.ci/run``, and ``plan:ci:budget``
+   * - R3
+     - One fastest side state per arc is optimistic for non-unate arcs. In the 28T adder (A to S, ss, 0.3 ns slew) the fastest S rise is at (B, CI) = (0, 0) and the fastest S fall at (1, 1), and OpenSTA with one ``when`` group gives an S-fall minimum 221 ps (41 %) too high (``sidestates.sp``, ``sta/``).
+     - medium
+     - The fastest side state is taken separately for each output edge of an arc, and a ``when`` group is written for each distinct state found.
+     - the characteriser's unit test on the least delay of each edge, and the fault ``slowest_only_arcs``
+   * - R4
+     - With the locked static rows binding for the TG/pseudo-nMOS adder and design 2, no release can ever be cut, and the study page still promised one.
+     - medium
+     - The conflict goes to the specification's owner, with the proposal that rows of topologies that are not released become stretch rows or carry out-of-reach records. Until then no release is possible, and the pending list says so.
+     - ``plan:release:static_rows``
+   * - R5
+     - ``energy_fj`` counted the drivers' own energy while ``static_na`` and ``pdp_fj`` subtract it: 317.7 fJ against 264.2 fJ for one A edge of the 28T adder (``energy_drv.sp``, tt).
+     - low
+     - ``energy_fj`` subtracts the drivers-alone run too, and its hand check adds a driven case (a buffer into a known capacitor, with and without the subtraction).
+     - the study page, and ``plan:study:hand_checks``
