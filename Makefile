@@ -16,5 +16,18 @@ lef: gds
 
 views: lef
 
+extract:
+	signoff extract $(CONFIG)
+
+lib:
+	$(PYTHON) -m scaft.characterise $(CELLS)
+	mkdir -p lib
+	cp build/lib/*.lib lib/
+
+verilog:
+	$(PYTHON) -m scaft.verilog $(CELLS)
+	mkdir -p verilog
+	cp $(CELLS:%=build/verilog/%.v) verilog/
+
 clean:
 	rm -rf build

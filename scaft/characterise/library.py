@@ -1,0 +1,226 @@
+import re
+import shutil
+import time
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import netlist as netlists
+from ..cells.functions import FunctionError, logic
+from . import liberty, measure, plan, spice
+from .conditions import GRID, SUPPLIES
+from .spice import CharacteriseError, Deck, Transition
+
+
+@dataclass
+class Run:
+    """What one deck was for and how long it took."""
+    deck: Deck
+    kind: str
+    seconds: float = 0.0
+    extra: bool = False
+
+
+@dataclass
+class CellWork:
+    corner: object
+    name: str
+    netlist: Path
+    ports: tuple
+    logic: object
+    area: float
+    folder: Path
+    screens: dict = field(default_factory=dict)
+    choices: dict = field(default_factory=dict)
+    sweeps: dict = field(default_factory=dict)
+    leakage: list = field(default_factory=list)
+    waiting: int = 0
+
+    def deck(self, title, folder):
+        return Deck(self.folder / folder, f"{self.name} {title} at {self.corner.name}", self.name, self.netlist, self.ports,
+                    self.logic.inputs, tuple(self.logic.outputs), self.corner)
+
+
+def lef_area(path, name):
+    """Width times height of the macro's SIZE, in um2."""
+    path = Path(path)
+    if not path.is_file():
+        raise CharacteriseError(f"{path}: no LEF for {name}")
+    text = path.read_text()
+    macro = re.search(rf"^MACRO {re.escape(name)}\s*$(.*?)^END {re.escape(name)}\s*$", text, re.M | re.S)
+    size = macro and re.search(r"^\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;", macro[1], re.M)
+    if not size:
+        raise CharacteriseError(f"{path}: MACRO {name} has no SIZE")
+    try:
+        return round(float(size[1]) * float(size[2]), 6)
+    except ValueError:
+        raise CharacteriseError(f"{path}: MACRO {name} has an unreadable SIZE") from None
+
+
+def prepare(corner, name, extracted, lef, build):
+    path = Path(extracted) / f"{name}.spice"
+    if not path.is_file():
+        raise CharacteriseError(f"{path}: no extracted netlist for {name}; run 'make extract'")
+    try:
+        ports = tuple(netlists.subckt(path, name).ports)
+        cell = logic(name, ports, tuple(SUPPLIES))
+    except (netlists.NetlistError, FunctionError) as error:
+        raise CharacteriseError(str(error)) from None
+    if missing := [supply for supply in SUPPLIES if supply not in ports]:
+        raise CharacteriseError(f"{path}: {name} has no port {', '.join(missing)}")
+    area = lef_area(Path(lef) / f"{name}.lef", name)
+    return CellWork(corner, name, path, ports, cell, area, Path(build) / corner.name / name)
+
+
+def leakage_deck(work):
+    deck = work.deck("leakage", "leakage")
+    deck.states = work.logic.vectors()
+    return deck
+
+
+def screen_deck(work, pin, grid):
+    """Every side state and edge of one input at the screening points; a change that moves no output only at the first."""
+    deck = work.deck(f"{pin} screen", f"screen_{pin}")
+    for side in plan.side_states(work.logic, pin):
+        for edge in (1, 0):
+            moved = plan.moved(work.logic, pin, side, edge)
+            for slew, load in grid.screen if moved else grid.screen[:1]:
+                deck.transitions.append(Transition(pin, edge, side, grid.slews[slew], grid.loads[load], moved))
+    return deck
+
+
+def sweep_deck(work, pin, side, edge, grid):
+    label = "".join(f"{other}{level}" for other, level in side) or "alone"
+    deck = work.deck(f"{pin} {plan.EDGES[edge]} sweep with {label}", f"sweep_{pin}_{plan.EDGES[edge]}_{label}")
+    moved = plan.moved(work.logic, pin, side, edge)
+    deck.transitions = [Transition(pin, edge, side, slew, load, moved) for slew, load in grid.points()]
+    return deck
+
+
+def read_screen(work, pin, deck, values):
+    found = {}
+    for at, transition in enumerate(deck.transitions):
+        found.setdefault((transition.side, transition.edge), []).append(measure.transition(deck, at, values))
+    work.screens[pin] = found
+
+
+def choose(work):
+    """The slowest and fastest way to each output edge, and the sweeps that they need.
+
+    Returns {(pin, side, edge): True where only a conditional arc needs the sweep}.
+    """
+    needed = {}
+    for pin in work.logic.inputs:
+        for output in work.logic.outputs:
+            sides = plan.dependent(work.logic, pin, output)
+            if not sides:
+                continue
+            for edge in (1, 0):
+                ways = plan.candidates(work.logic, pin, output, edge)
+                delays = {way: tuple(found.delay[output] for found in work.screens[pin][way]) for way in ways}
+                work.choices[pin, output, edge] = plan.pick(delays)
+                side, way = work.choices[pin, output, edge][0]
+                needed[pin, side, way] = False
+            if len(sides) > 1:
+                for edge in (1, 0):
+                    side, way = work.choices[pin, output, edge][1]
+                    needed.setdefault((pin, side, way), True)
+    return needed
+
+
+def rows(measured, take, grid):
+    width = len(grid.loads)
+    return [[take(found) for found in measured[row * width:(row + 1) * width]] for row in range(len(grid.slews))]
+
+
+def model(work, grid):
+    """The cell's Liberty entry from its sweeps, screens and operating points."""
+    cell, vdd = work.logic, work.corner.vdd
+    entry = liberty.CellModel(work.name, work.area, leakage=work.leakage)
+    for pin in cell.inputs:
+        charges = {edge: [found[0].input_charge for (side, way), found in work.screens[pin].items() if way == edge] for edge in (1, 0)}
+        rise, fall = (abs(sum(charges[edge]) / len(charges[edge])) / vdd for edge in (1, 0))
+        entry.inputs[pin] = (rise, fall)
+    for output, function in cell.outputs.items():
+        item = liberty.Output(function.text)
+        for pin in cell.inputs:
+            if (pin, output, 1) not in work.choices:
+                continue
+            default = liberty.Timing(pin, plan.sense(cell, pin, output))
+            power = liberty.Power(pin)
+            for edge in (1, 0):
+                side, way = work.choices[pin, output, edge][0]
+                swept = work.sweeps[pin, side, way]
+                default.delay[edge] = rows(swept, lambda found: found.delay[output], grid)
+                default.slew[edge] = rows(swept, lambda found: found.slew[output], grid)
+                power.energy[edge] = rows(swept, lambda found: found.share(), grid)
+            item.timing.append(default)
+            item.power.append(power)
+            if len(plan.dependent(cell, pin, output)) > 1:
+                # the fastest way to each edge, for hold checks; one group for both edges where they share a side state
+                fastest = {}
+                for edge in (1, 0):
+                    side, way = work.choices[pin, output, edge][1]
+                    timing = fastest.setdefault(side, liberty.Timing(pin, plan.sense(cell, pin, output, [side]), side))
+                    swept = work.sweeps[pin, side, way]
+                    timing.delay[edge] = rows(swept, lambda found: found.delay[output], grid)
+                    timing.slew[edge] = rows(swept, lambda found: found.slew[output], grid)
+                item.timing += fastest.values()
+        entry.outputs[output] = item
+    return entry
+
+
+def characterise(corners, names, extracted, lef, build, jobs, grid=GRID, say=print):
+    """{corner name: [CellModel]} and the runs made, spread over a pool of workers."""
+    works = [prepare(corner, name, extracted, lef, build) for corner in corners for name in names]
+    for corner in corners:
+        folder = Path(build) / corner.name
+        if folder.exists():
+            shutil.rmtree(folder)
+    runs, pending = [], {}
+    began = time.monotonic()
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        def submit(run, done):
+            runs.append(run)
+            pending[pool.submit(spice.run, run.deck)] = (run, done)
+
+        def screened(work, pin):
+            def done(deck, values):
+                read_screen(work, pin, deck, values)
+                work.waiting -= 1
+                if not work.waiting:
+                    for (name, side, way), extra in choose(work).items():
+                        submit(Run(sweep_deck(work, name, side, way, grid), "sweep", extra=extra), swept(work, name, side, way))
+            return done
+
+        def swept(work, pin, side, way):
+            def done(deck, values):
+                work.sweeps[pin, side, way] = [measure.transition(deck, at, values) for at in range(len(deck.transitions))]
+            return done
+
+        def leaked(work):
+            def done(deck, values):
+                work.leakage = [(vector, measure.leakage(values, at)) for at, vector in enumerate(deck.states)]
+            return done
+
+        for work in works:
+            submit(Run(leakage_deck(work), "leakage"), leaked(work))
+            work.waiting = len(work.logic.inputs)
+            for pin in work.logic.inputs:
+                submit(Run(screen_deck(work, pin, grid), "screen"), screened(work, pin))
+        try:
+            while pending:
+                finished, _ = wait(pending, return_when=FIRST_COMPLETED)
+                for future in sorted(finished, key=lambda future: str(pending[future][0].deck.path)):
+                    run, done = pending.pop(future)
+                    values, run.seconds = future.result()
+                    done(run.deck, values)
+                    say(f"{run.seconds:6.1f} s  {run.deck.path.parent}")
+        except BaseException:
+            for future in pending:
+                future.cancel()
+            raise
+    wall = time.monotonic() - began
+    models = {corner.name: [model(work, grid) for work in works if work.corner is corner] for corner in corners}
+    return models, runs, wall, works

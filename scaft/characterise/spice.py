@@ -1,0 +1,225 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import time
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .conditions import DELAY_SHARE, SLEW_HIGH, SLEW_LOW, pdk_root
+
+RESULTS = "results.txt"
+LOG = "ngspice.log"
+LEAD = 0.05
+SETTLE_NS, SETTLE_NS_PER_PF = 2.0, 60.0
+SETTLED_SHARE = 0.01
+OPTIONS = "method=gear reltol=1e-4 trtol=0.5 chgtol=1e-16"
+RESULT = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
+TROUBLE = re.compile(r"error|fatal|failed|aborted|timestep too small|singular|cannot|can't|not found|no such|unknown", re.I)
+
+
+class CharacteriseError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Transition:
+    """One input edge with the other inputs held, at one slew (ns) and load (pF) on every output."""
+    pin: str
+    edge: int
+    side: tuple
+    slew: float
+    load: float
+    moved: tuple = ()
+
+    @property
+    def ramp(self):
+        return self.slew / (SLEW_HIGH - SLEW_LOW)
+
+    @property
+    def start(self):
+        return LEAD
+
+    @property
+    def middle(self):
+        return LEAD + self.ramp * DELAY_SHARE
+
+    @property
+    def stop(self):
+        return LEAD + self.ramp + SETTLE_NS + SETTLE_NS_PER_PF * self.load
+
+    @property
+    def end(self):
+        """Where the settled levels and currents are read, one step short of the stop."""
+        return self.stop - self.step
+
+    @property
+    def step(self):
+        # The truncation error control sets the step on the edges; this only bounds it on the flat parts.
+        return self.stop / 50
+
+
+@dataclass
+class Deck:
+    """An ngspice run: one cell at one corner, a list of transitions or operating points, and what it reads back."""
+    folder: Path
+    title: str
+    cell: str
+    netlist: Path
+    ports: tuple
+    inputs: tuple
+    outputs: tuple
+    corner: object
+    transitions: list = field(default_factory=list)
+    states: list = field(default_factory=list)
+
+    @property
+    def path(self):
+        return self.folder / "deck.sp"
+
+    def node(self, port):
+        return port.lower()
+
+    def source(self, pin):
+        return f"vin_{pin.lower()}"
+
+    def load(self, pin):
+        return f"cload_{pin.lower()}"
+
+    def head(self):
+        vdd = self.corner.vdd
+        lines = [f"* {self.title}",
+                 f".lib {self.corner.models} {self.corner.section}",
+                 f".include {self.netlist.resolve()}",
+                 f".temp {self.corner.temp:g}",
+                 f".option {OPTIONS}",
+                 f"xdut {' '.join(self.node(port) for port in self.ports)} {self.cell}",
+                 f"vvdd {self.node('VDD')} 0 {vdd:g}",
+                 f"vvss {self.node('VSS')} 0 0"]
+        lines += [f"{self.source(pin)} {self.node(pin)} 0 pwl(0 0 1 0)" for pin in self.inputs]
+        lines += [f"{self.load(pin)} {self.node(pin)} 0 1f" for pin in self.outputs]
+        return lines
+
+    def text(self):
+        lines = self.head() + [".control", "set num_threads=1"]
+        for at, transition in enumerate(self.transitions):
+            lines += self.transition_lines(at, transition)
+        for at, vector in enumerate(self.states):
+            lines += self.state_lines(at, vector)
+        return "\n".join(lines + ["quit", ".endc", ".end", ""])
+
+    def transition_lines(self, at, transition):
+        vdd, t = self.corner.vdd, transition
+        lines = []
+        for pin in self.inputs:
+            if pin == t.pin:
+                low, high = (0, vdd) if t.edge else (vdd, 0)
+                points = [0, low, t.start * 1e-9, low, (t.start + t.ramp) * 1e-9, high, 1e-6, high]
+            else:
+                level = dict(t.side)[pin] * vdd
+                points = [0, level, 1e-6, level]
+            lines.append(f"alter @{self.source(pin)}[pwl] = [ {' '.join(f'{value:.6g}' for value in points)} ]")
+        lines += [f"alter {self.load(pin)} = {t.load * 1e-12:.6g}" for pin in self.outputs]
+        lines.append(f"tran {t.step * 1e-9:.6g} {t.stop * 1e-9:.6g} 0 {t.step * 1e-9:.6g}")
+        span = f"from={t.start * 1e-9:.6g} to={t.end * 1e-9:.6g}"
+        names = []
+        for pin, edge in t.moved:
+            node, way = self.node(pin), "rise" if edge else "fall"
+            first, second = (SLEW_LOW, SLEW_HIGH) if edge else (SLEW_HIGH, SLEW_LOW)
+            lines += [f"meas tran d{at}_{node} trig at={t.middle * 1e-9:.6g} targ v({node}) val={DELAY_SHARE * vdd:.6g} {way}=last",
+                      f"meas tran s{at}_{node} trig v({node}) val={first * vdd:.6g} {way}=last targ v({node}) val={second * vdd:.6g} {way}=last",
+                      f"meas tran v{at}_{node} find v({node}) at={t.end * 1e-9:.6g}"]
+            names += [f"d{at}_{node}", f"s{at}_{node}", f"v{at}_{node}"]
+        for source in ("vvdd", "vvss", self.source(t.pin)):
+            lines += [f"meas tran q{at}_{source} integ i({source}) {span}",
+                      f"meas tran i{at}_{source} find i({source}) at={t.end * 1e-9:.6g}"]
+            names += [f"q{at}_{source}", f"i{at}_{source}"]
+        lines += [f"print {name} >> {RESULTS}" for name in names]
+        return lines + ["destroy all"]
+
+    def state_lines(self, at, vector):
+        lines = [f"alter @{self.source(pin)}[pwl] = [ 0 {level * self.corner.vdd:.6g} 1e-06 {level * self.corner.vdd:.6g} ]"
+                 for pin, level in vector.items()]
+        sources = ["vvdd", *(self.source(pin) for pin in vector)]
+        power = " + ".join(f"(-v({self.node(port)}) * i({source}))" for port, source in zip(("VDD", *vector), sources))
+        return lines + ["op", f"let p{at} = {power}", f"print p{at} >> {RESULTS}", "destroy all"]
+
+    def expected(self):
+        names = []
+        for at, transition in enumerate(self.transitions):
+            for pin, _ in transition.moved:
+                names += [f"{kind}{at}_{self.node(pin)}" for kind in "dsv"]
+            for source in ("vvdd", "vvss", self.source(transition.pin)):
+                names += [f"q{at}_{source}", f"i{at}_{source}"]
+        names += [f"p{at}" for at in range(len(self.states))]
+        return names
+
+
+def read_results(text, expected, where):
+    """{name: value} from the lines that ngspice printed; any stray, repeated, garbled or missing line is an error."""
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        match = RESULT.match(line.strip())
+        if not match:
+            raise CharacteriseError(f"{where}: line {number} of {RESULTS} cannot be read: {line.strip()[:80]!r}")
+        name, word = match.groups()
+        if name not in expected:
+            raise CharacteriseError(f"{where}: {RESULTS} holds {name}, which the deck does not measure")
+        if name in found:
+            raise CharacteriseError(f"{where}: {RESULTS} holds {name} twice")
+        try:
+            value = float(word)
+        except ValueError:
+            raise CharacteriseError(f"{where}: {name} is {word!r}, which is not a number") from None
+        if not math.isfinite(value):
+            raise CharacteriseError(f"{where}: {name} is {word}")
+        found[name] = value
+    if missing := [name for name in expected if name not in found]:
+        raise CharacteriseError(f"{where}: ngspice gave no value for {', '.join(missing[:4])}"
+                                + (f" and {len(missing) - 4} more" if len(missing) > 4 else ""))
+    return found
+
+
+def check_log(text, where):
+    for line in text.splitlines():
+        if TROUBLE.search(line) and not line.lstrip().startswith("Note:"):
+            raise CharacteriseError(f"{where}: ngspice says {line.strip()[:160]!r}")
+
+
+def spiceinit():
+    path = Path(pdk_root(), "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
+    if not path.is_file():
+        raise CharacteriseError(f"{path}: the kit's ngspice start-up file is missing")
+    return path
+
+
+def run(deck):
+    """{name: value} of one deck, run in its own folder. Returns the values and the wall time in seconds."""
+    for needed in (deck.netlist, deck.corner.models):
+        if not Path(needed).is_file():
+            raise CharacteriseError(f"{deck.path}: {needed} is missing")
+    if shutil.which("ngspice") is None:
+        raise CharacteriseError(f"{deck.path}: ngspice is not on the PATH")
+    if deck.folder.exists():
+        shutil.rmtree(deck.folder)
+    deck.folder.mkdir(parents=True)
+    shutil.copy(spiceinit(), deck.folder / ".spiceinit")
+    deck.path.write_text(deck.text())
+    environment = {key: value for key, value in os.environ.items() if key != "SPICE_USERINIT_DIR"}
+    environment |= {"PDK_ROOT": pdk_root(), "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"}
+    began = time.monotonic()
+    with open(deck.folder / LOG, "w") as log:
+        done = subprocess.run(["ngspice", "-b", deck.path.name], cwd=deck.folder, env=environment,
+                              stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    seconds = time.monotonic() - began
+    text = (deck.folder / LOG).read_text(errors="replace")
+    if done.returncode != 0:
+        raise CharacteriseError(f"{deck.path}: ngspice ended with status {done.returncode}; see {deck.folder / LOG}")
+    check_log(text, deck.path)
+    results = deck.folder / RESULTS
+    if not results.is_file():
+        raise CharacteriseError(f"{deck.path}: ngspice wrote no {RESULTS}")
+    return read_results(results.read_text(errors="replace"), deck.expected(), deck.path), seconds

@@ -1,0 +1,70 @@
+import pytest
+
+from scaft.cells.functions import Expression, FunctionError, logic
+from scaft.characterise import plan
+
+ADDER = ("A", "B", "CI", "S", "CO", "VDD", "VSS")
+
+
+def test_pick_takes_the_slowest_and_fastest_in_either_order():
+    delays = {"one": (0.10, 0.30, 1.00), "two": (0.12, 0.33, 1.10), "three": (0.09, 0.29, 0.95)}
+    assert plan.pick(delays) == ("two", "three")
+    assert plan.pick(dict(reversed(list(delays.items())))) == ("two", "three")
+
+
+def test_pick_weighs_each_point_alike():
+    # the first key is slower only at the greatest point, by less than the second is slower at the other two
+    delays = {"late": (0.100, 0.300, 1.05), "early": (0.150, 0.450, 1.00)}
+    assert plan.pick(delays)[0] == "early"
+    assert plan.pick(dict(reversed(list(delays.items()))))[0] == "early"
+
+
+def test_pick_refuses_nothing_and_uneven_screens():
+    with pytest.raises(ValueError):
+        plan.pick({})
+    with pytest.raises(ValueError):
+        plan.pick({"one": (0.1, 0.2, 0.3), "two": (0.1, 0.2)})
+
+
+def test_adder_side_states_and_senses():
+    adder = logic("scaft_fa_ccmos_1", ADDER)
+    assert adder.inputs == ("A", "B", "CI")
+    assert plan.side_states(adder, "A") == [(("B", 0), ("CI", 0)), (("B", 0), ("CI", 1)), (("B", 1), ("CI", 0)), (("B", 1), ("CI", 1))]
+    assert plan.moved(adder, "A", (("B", 1), ("CI", 0)), 1) == (("S", 0), ("CO", 1))
+    assert plan.moved(adder, "A", (("B", 0), ("CI", 0)), 1) == (("S", 1),)
+    assert plan.sense(adder, "A", "S") == "non_unate"
+    assert plan.sense(adder, "A", "CO") == "positive_unate"
+    assert plan.sense(adder, "A", "S", [(("B", 1), ("CI", 0))]) == "negative_unate"
+    assert plan.dependent(adder, "A", "CO") == [(("B", 0), ("CI", 1)), (("B", 1), ("CI", 0))]
+    assert plan.candidates(adder, "A", "S", 1) == [((("B", 0), ("CI", 0)), 1), ((("B", 0), ("CI", 1)), 0),
+                                                   ((("B", 1), ("CI", 0)), 0), ((("B", 1), ("CI", 1)), 1)]
+    assert plan.input_edge(adder, "A", "CO", (("B", 0), ("CI", 1)), 0) == 0
+    assert plan.when((("B", 1), ("CI", 0))) == "B&!CI"
+    assert plan.sdf_cond((("B", 1), ("CI", 0))) == "B == 1'b1 && CI == 1'b0"
+
+
+def test_inverter_has_one_side_state():
+    inverter = logic("scaft_inv_1", ("A", "Y", "VDD", "VSS"))
+    assert plan.side_states(inverter, "A") == [()]
+    assert plan.sense(inverter, "A", "Y") == "negative_unate"
+    assert plan.moved(inverter, "A", (), 1) == (("Y", 0),)
+
+
+def test_expressions():
+    carry = Expression("(A&B)|(A&CI)|(B&CI)")
+    assert [carry({"A": a, "B": b, "CI": c}) for a in (0, 1) for b in (0, 1) for c in (0, 1)] == [0, 0, 0, 1, 0, 1, 1, 1]
+    assert Expression("A^B^CI").verilog() == "((A ^ B) ^ CI)"
+    assert Expression("!A").verilog() == "~A"
+    assert Expression("A|B&C")({"A": 0, "B": 1, "C": 0}) == 0
+    for garbled in ("A&", "(A|B", "A+B", "", "A B"):
+        with pytest.raises(FunctionError):
+            Expression(garbled)
+
+
+def test_logic_refuses_a_table_that_does_not_fit_the_netlist():
+    with pytest.raises(FunctionError):
+        logic("scaft_inv_1", ("A", "Z", "VDD", "VSS"))
+    with pytest.raises(FunctionError):
+        logic("scaft_inv_1", ("A", "B", "Y", "VDD", "VSS"))
+    with pytest.raises(FunctionError):
+        logic("nokit_inv_1", ("A", "Y", "VDD", "VSS"))

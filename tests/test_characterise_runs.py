@@ -1,0 +1,105 @@
+from pathlib import Path
+
+import pytest
+
+from scaft.characterise import library, measure, spice
+from scaft.characterise.conditions import CORNERS
+from scaft.characterise.spice import CharacteriseError, Deck, Transition
+
+TYPICAL = CORNERS["typ"]
+VDD = TYPICAL.vdd
+
+
+def fake_cell(folder, shape):
+    """A cell whose output follows a fixed waveform, given as (ns, share of VDD) pairs, whatever its input does."""
+    points = " ".join(f"{time}n {share * VDD:.6g}" for time, share in shape)
+    path = Path(folder) / "fake.spice"
+    path.write_text(f".subckt fake A Y VDD VSS\nvout inner VSS pwl(0 {shape[0][1] * VDD:.6g} {points})\nrout Y inner 1\n.ends\n")
+    return path
+
+
+def fake_deck(folder, shape, edge):
+    deck = Deck(Path(folder) / "run", "fake cell", "fake", fake_cell(folder, shape), ("A", "Y", "VDD", "VSS"), ("A",), ("Y",), TYPICAL)
+    deck.transitions = [Transition("A", 1 - edge, (), 0.1, 0.001, (("Y", edge),))]
+    return deck
+
+
+# steps of 2 % of the swing across each threshold: 20 % at 0.51 ns, 50 % at 0.81 ns and 80 % at 1.11 ns
+STAIRS = [(0.2, 0.0), (0.25, 0.19), (0.5, 0.19), (0.52, 0.21), (0.55, 0.49), (0.8, 0.49), (0.82, 0.51),
+          (0.85, 0.79), (1.1, 0.79), (1.12, 0.81), (1.2, 1.0)]
+
+
+@pytest.mark.parametrize("edge", [1, 0])
+def test_thresholds_are_50_20_and_80_percent(tmp_path, edge):
+    shape = STAIRS if edge else [(time, 1 - share) for time, share in STAIRS]
+    deck = fake_deck(tmp_path, shape, edge)
+    values, _ = spice.run(deck)
+    found = measure.transition(deck, 0, values)
+    assert found.delay["Y"] == pytest.approx(0.81 - deck.transitions[0].middle, abs=0.003)
+    assert found.slew["Y"] == pytest.approx(0.60, abs=0.003)
+
+
+@pytest.mark.parametrize("peak, failing", [(0.505, "s0_y"), (0.495, "d0_y"), (0.795, "s0_y")])
+def test_an_output_that_stops_short_of_a_threshold_stops_the_build(tmp_path, peak, failing):
+    deck = fake_deck(tmp_path, [(0.2, 0.0), (0.4, peak)], 1)
+    with pytest.raises(CharacteriseError, match=failing) as error:
+        spice.run(deck)
+    assert str(deck.path) in str(error.value)
+
+
+def test_an_output_just_past_80_percent_is_measured_and_then_refused_as_unsettled(tmp_path):
+    deck = fake_deck(tmp_path, [(0.2, 0.0), (0.4, 0.805)], 1)
+    values, _ = spice.run(deck)
+    with pytest.raises(CharacteriseError, match="stands at"):
+        measure.transition(deck, 0, values)
+
+
+def settled_values(level):
+    values = {"d0_y": 1e-10, "s0_y": 1e-10, "v0_y": level * VDD}
+    values |= {f"{kind}0_{source}": 0.0 for kind in "qi" for source in ("vvdd", "vvss", "vin_a")}
+    return values
+
+
+def test_settling_limit(tmp_path):
+    deck = fake_deck(tmp_path, STAIRS, 1)
+    assert measure.transition(deck, 0, settled_values(0.991)).delay["Y"] == pytest.approx(0.1)
+    with pytest.raises(CharacteriseError, match="stands at"):
+        measure.transition(deck, 0, settled_values(0.989))
+
+
+def test_results_must_hold_every_measure_once_and_nothing_else():
+    expected = ["d0_y", "s0_y"]
+    assert spice.read_results("d0_y = 1.5e-10\ns0_y = 2e-10\n", expected, "deck") == {"d0_y": 1.5e-10, "s0_y": 2e-10}
+    with pytest.raises(CharacteriseError, match="no value for s0_y"):
+        spice.read_results("d0_y = 1.5e-10\n", expected, "deck")
+    with pytest.raises(CharacteriseError, match="cannot be read"):
+        spice.read_results("d0_y = 1.5e-10\ns0_y  2e-10\n", expected, "deck")
+    with pytest.raises(CharacteriseError, match="not a number"):
+        spice.read_results("d0_y = 1.5e-10\ns0_y = 2.0e-1x\n", expected, "deck")
+    with pytest.raises(CharacteriseError, match="twice"):
+        spice.read_results("d0_y = 1.5e-10\nd0_y = 1.5e-10\ns0_y = 2e-10\n", expected, "deck")
+    with pytest.raises(CharacteriseError, match="does not measure"):
+        spice.read_results("d0_y = 1.5e-10\ns0_y = 2e-10\nq0_y = 1\n", expected, "deck")
+    with pytest.raises(CharacteriseError, match="nan"):
+        spice.read_results("d0_y = nan\ns0_y = 2e-10\n", expected, "deck")
+
+
+def test_a_failed_measure_in_the_log_stops_the_build():
+    with pytest.raises(CharacteriseError, match="deck.sp"):
+        spice.check_log("Error: measure  d3_y  trig(TARG) : out of interval\n", "build/x/deck.sp")
+    spice.check_log("Note: No compatibility mode selected!\nd0_y = 1e-10\n", "build/x/deck.sp")
+
+
+def test_a_missing_netlist_stops_the_build(tmp_path):
+    with pytest.raises(CharacteriseError, match="no extracted netlist"):
+        library.prepare(TYPICAL, "scaft_inv_1", tmp_path, tmp_path, tmp_path / "build")
+    deck = fake_deck(tmp_path, STAIRS, 1)
+    deck.netlist = tmp_path / "missing.spice"
+    with pytest.raises(CharacteriseError, match="missing.spice is missing"):
+        spice.run(deck)
+
+
+def test_a_lef_without_size_stops_the_build(tmp_path):
+    (tmp_path / "scaft_inv_1.lef").write_text("MACRO scaft_inv_1\n  CLASS CORE ;\nEND scaft_inv_1\n")
+    with pytest.raises(CharacteriseError, match="no SIZE"):
+        library.lef_area(tmp_path / "scaft_inv_1.lef", "scaft_inv_1")
