@@ -42,7 +42,7 @@ SMALL = Grid(slews=(0.7,), loads=(0.05,), screen=((0, 0),), middle=(0, 0))
 
 @pytest.fixture(scope="module")
 def adder(tmp_path_factory):
-    return library_of(tmp_path_factory, "scaft_fa_ccmos_1", ROOT / "tests" / "cases", SMALL)
+    return library_of(tmp_path_factory, "scaft_fa_ccmos_1", ROOT / "cells", SMALL)
 
 
 def ngspice(folder, text):
@@ -135,7 +135,7 @@ def test_adder_fastest_side_state_against_one_transition(adder, tmp_path):
     rising = arc.attributes["timing_sense"] == "positive_unate"
     slew, load = SMALL.slews[0], SMALL.loads[0]
     ramp, low, high = slew / 0.6, 0 if rising else VDD, VDD if rising else 0
-    lines = header("adder, A moves S in its fastest side state", ROOT / "tests" / "cases" / "scaft_fa_ccmos_1.spice") + [
+    lines = header("adder, A moves S in its fastest side state", ROOT / "cells" / "scaft_fa_ccmos_1.spice") + [
         "x1 a b ci s co vdd vss scaft_fa_ccmos_1", f"vdd vdd 0 {VDD}", "vss vss 0 0",
         f"vb b 0 dc {levels['B'] * VDD}", f"vci ci 0 dc {levels['CI'] * VDD}",
         f"va a 0 pwl(0 {low} 0.2n {low} {0.2 + ramp}n {high})", f"cs s 0 {load}p", f"cco co 0 {load}p",

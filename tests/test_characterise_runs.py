@@ -103,3 +103,10 @@ def test_a_lef_without_size_stops_the_build(tmp_path):
     (tmp_path / "scaft_inv_1.lef").write_text("MACRO scaft_inv_1\n  CLASS CORE ;\nEND scaft_inv_1\n")
     with pytest.raises(CharacteriseError, match="no SIZE"):
         library.lef_area(tmp_path / "scaft_inv_1.lef", "scaft_inv_1")
+
+
+def test_a_failed_convergence_aid_passes_only_where_the_next_completes():
+    spice.check_log("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nNote: True gmin stepping completed\n", "deck.sp")
+    with pytest.raises(CharacteriseError, match="stepping failed"):
+        spice.check_log("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
+                        "Note: Starting source stepping\nWarning: source stepping failed\n", "deck.sp")

@@ -16,6 +16,7 @@ SETTLE_NS, SETTLE_NS_PER_PF = 2.0, 60.0
 SETTLED_SHARE = 0.01
 OPTIONS = "method=gear reltol=1e-4 trtol=0.5 chgtol=1e-16"
 RESULT = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
+STEPPING = re.compile(r"\s*Warning: (dynamic gmin|true gmin|gmin|source) stepping failed\s*$", re.I)
 TROUBLE = re.compile(r"error|fatal|failed|aborted|timestep too small|singular|cannot|can't|not found|no such|unknown", re.I)
 
 
@@ -184,9 +185,14 @@ def read_results(text, expected, where):
 
 
 def check_log(text, where):
-    for line in text.splitlines():
-        if TROUBLE.search(line) and not line.lstrip().startswith("Note:"):
-            raise CharacteriseError(f"{where}: ngspice says {line.strip()[:160]!r}")
+    lines = text.splitlines()
+    for at, line in enumerate(lines):
+        if not TROUBLE.search(line) or line.lstrip().startswith("Note:"):
+            continue
+        # One failed convergence aid is harmless where the next one completes.
+        if STEPPING.match(line) and any(re.search(r"stepping completed|finished successfully", later) for later in lines[at + 1:at + 4]):
+            continue
+        raise CharacteriseError(f"{where}: ngspice says {line.strip()[:160]!r}")
 
 
 def spiceinit():
