@@ -66,7 +66,10 @@ fastest. Where two ways score alike, the first in counting order of the side inp
 The slowest way to each output edge is swept over the full grid and becomes the arc's
 unconditional timing group, with the ``timing_sense`` that the function gives over all side
 states (``non_unate`` for ``A`` to ``S``). This is the arc that static timing uses for setup and
-the one that signoff's ``arcs`` check compares with ngspice.
+the one that signoff's ``arcs`` check compares with ngspice. Where the fastest way is also swept
+(see below), each delay and slew entry of the unconditional group is the greater of the two
+sweeps, because two ways that score alike can cross. The fastest way from ``CI`` to a falling
+``CO`` is up to 1.1 % slower than the slowest one at the heavier loads.
 
 An unconditional arc that keeps only the slowest side state hides the fast paths from hold
 checks. Every arc with more than one side state therefore also gets the fastest way to each
@@ -196,6 +199,11 @@ short. In the committed typical Liberty the inverter's input capacitance is 4.80
 5.25 fF of gate oxide, and its energy per transition into 0.1 pF at 0.02 ns is 0.562 pJ against
 C VDD2 / 2 of 0.545 pJ.
 
+signoff's ``arcs`` check judges an unconditional arc that has conditional groups beside it only
+against the span of all its side states, so it would pass an unconditional table as fast as the
+fastest state. A unit test therefore holds every unconditional delay of the committed Liberty
+files at or above the delays of its conditional groups at every grid point.
+
 ``signoff run signoff/scaft.toml --only logic,liberty,arcs,rebuilt`` passed on the inverter,
 the tap and ``scaft_fa_ccmos_1`` at both corners: 13 logic items, 36 liberty items, 132 arcs
 items and 5 rebuilt items. Each conditional group was compared with the one side state that its
@@ -206,21 +214,22 @@ signoff's own ngspice run was 0.6 %.
 Run time
 --------
 
-``SCAFT_JOBS=2 make lib`` characterised the three cells at both corners in 240 s of wall time:
-54 ngspice runs with 2,116 transitions. The 40 sweeps, 36 of them the adder's, took 429 s of run
-time, the eight screening runs 34 s and the six leakage runs under 1 s. Twenty of the sweeps (229 s of run time,
-about half of all ngspice time) serve only the conditional groups of the fastest side states, so
-these groups cost about two of the four minutes with two workers. The same build took 161 s
-with three workers. Each run's time and the screening table of every arc are written to
-``build/characterise/summary.txt``.
+``SCAFT_JOBS=2 make lib`` characterised the three cells at both corners in 247 s of wall time:
+54 ngspice runs with 2,116 transitions. The 40 sweeps, 36 of them the adder's, took 443 s of run
+time, the eight screening runs 38 s and the six leakage runs under 1 s. Twenty of the sweeps
+(240 s of run time, about half of all ngspice time) serve only the conditional groups of the
+fastest side states, so these groups cost about two of the four minutes with two workers. The
+same build took 174 s with three workers and gave identical files. Each run's time and the
+screening table of every arc are written to ``build/characterise/summary.txt``. The machine was
+shared with other jobs while these times were taken.
 
 
 Known limits
 ------------
 
-- The unconditional arc keeps one side state, chosen at three points. Where another state is
-  slower elsewhere in the grid, the table falls short of the worst case there (4 % for ``A`` to a
-  falling ``S`` at the greatest slew and load at typical).
+- The unconditional arc is swept in at most two side states, chosen at three points. Where a
+  third state is slower elsewhere in the grid, the table falls short of the worst case there
+  (4 % for ``A`` to a falling ``S`` at the greatest slew and load at typical).
 - Internal energy comes from the slowest side state. For the adder, a change that also moves
   ``CO`` costs several times the energy of one that moves only ``S``, so the tables are not an
   average over side states.

@@ -68,3 +68,10 @@ def test_logic_refuses_a_table_that_does_not_fit_the_netlist():
         logic("scaft_inv_1", ("A", "B", "Y", "VDD", "VSS"))
     with pytest.raises(FunctionError):
         logic("nokit_inv_1", ("A", "Y", "VDD", "VSS"))
+
+
+def test_unconditional_tables_take_the_greater_entry_in_either_order():
+    from scaft.characterise.library import greatest
+    slow, fast = [[0.5, 0.9], [1.2, 2.0]], [[0.4, 1.0], [1.1, 2.1]]
+    assert greatest([slow, fast]) == [[0.5, 1.0], [1.2, 2.1]]
+    assert greatest([fast, slow]) == [[0.5, 1.0], [1.2, 2.1]]

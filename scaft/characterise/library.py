@@ -133,6 +133,10 @@ def rows(measured, take, grid):
     return [[take(found) for found in measured[row * width:(row + 1) * width]] for row in range(len(grid.slews))]
 
 
+def greatest(tables):
+    return [[max(values) for values in zip(*rows)] for rows in zip(*tables)]
+
+
 def model(work, grid):
     """The cell's Liberty entry from its sweeps, screens and operating points."""
     cell, vdd = work.logic, work.corner.vdd
@@ -149,10 +153,12 @@ def model(work, grid):
             default = liberty.Timing(pin, plan.sense(cell, pin, output))
             power = liberty.Power(pin)
             for edge in (1, 0):
-                side, way = work.choices[pin, output, edge][0]
-                swept = work.sweeps[pin, side, way]
-                default.delay[edge] = rows(swept, lambda found: found.delay[output], grid)
-                default.slew[edge] = rows(swept, lambda found: found.slew[output], grid)
+                slowest, fastest = work.choices[pin, output, edge]
+                swept = work.sweeps[(pin, *slowest)]
+                # The two chosen ways can cross where they score alike, so each entry takes the greater.
+                tables = [work.sweeps[(pin, *way)] for way in dict.fromkeys([slowest, fastest]) if (pin, *way) in work.sweeps]
+                default.delay[edge] = greatest([rows(table, lambda found: found.delay[output], grid) for table in tables])
+                default.slew[edge] = greatest([rows(table, lambda found: found.slew[output], grid) for table in tables])
                 power.energy[edge] = rows(swept, lambda found: found.share(), grid)
             item.timing.append(default)
             item.power.append(power)
