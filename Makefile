@@ -24,14 +24,16 @@ check-devices: extract
 	$(PYTHON) -m scaft.devices
 
 lib:
-	@echo "the characteriser is not written yet"; exit 1
+	$(PYTHON) -m scaft.characterise
 
 verilog:
-	@echo "the Verilog writer is not written yet"; exit 1
+	$(PYTHON) -m scaft.verilog
 
 # committed copies of the views that [[rebuilt]] holds to the ones just built
 publish:
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 unit:
 	$(PYTHON) -m pytest -q tests
