@@ -4,9 +4,10 @@ Characterisation
 ``make lib`` runs the characteriser, ``python -m scaft.characterise``, on the netlists that
 ``signoff extract signoff/scaft.toml`` writes to ``build/extracted/`` (``make extract``). It
 simulates every cell of the library at both corners with ngspice and the kit's device models and
-writes one Liberty file per corner to ``build/lib/``, which the target copies to ``lib/``.
+writes one Liberty file per corner to ``build/lib/``.
 ``make verilog`` then writes a Verilog model of each cell from the typical Liberty file to
-``build/verilog/`` and copies it to ``verilog/``. Both kinds of file begin with a line that says
+``build/verilog/``. ``make`` copies both into the committed ``lib/`` and ``verilog/``, and
+signoff's ``rebuilt`` check holds the committed files to the ones just built. Both kinds of file begin with a line that says
 which target generated them, and neither is edited by hand.
 
 The characteriser is driven by a table of cell functions in ``scaft/cells/functions.py``, which
@@ -126,7 +127,7 @@ Each deck holds ``set num_threads=1`` in its ``.control`` block, the kit's ngspi
 ``.spiceinit`` beside it and ``PDK=ihp-sg13g2`` in its environment, and loads the models once for
 all of its transitions through ``alter`` of the input waveforms and load capacitors. Every deck
 runs in its own folder under ``build/characterise/CORNER/CELL/``, and the decks are shared out
-to a pool of ``SCAFT_JOBS`` workers (every core if it is unset). The inputs are fixed, nothing is
+to a pool of ``SCAFT_JOBS`` workers (every core that the process may use if it is unset). The inputs are fixed, nothing is
 drawn at random, and the Liberty files do not depend on the number of workers. Runs with two and
 three workers gave identical files.
 

@@ -56,10 +56,10 @@ def pdk_root():
 
 
 def jobs():
-    """Workers in the pool: SCAFT_JOBS if set, else every core."""
+    """Workers in the pool: SCAFT_JOBS if set, else every core that this process may run on."""
     given = os.environ.get("SCAFT_JOBS", "").strip()
     if given:
         if not given.isdigit() or int(given) < 1:
             raise ValueError(f"SCAFT_JOBS={given!r} is not a positive whole number")
         return int(given)
-    return os.cpu_count() or 1
+    return len(os.sched_getaffinity(0)) or 1
