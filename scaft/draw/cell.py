@@ -98,13 +98,7 @@ class Cell:
         """Via1 with Metal1 and Metal2 landing pads. The Metal1 end caps lie along y or x; Metal2's along y."""
         half = self.rules["V1.a"] / 2
         self.rect("Via1.drawing", x - half, y - half, x + half, y + half, net)
-        side1, cap1 = half + self.rules["V1.c"], half + self.rules["V1.c1"]
-        if along == "y":
-            self.metal1(net, x - side1, y - cap1, x + side1, y + cap1)
-        elif along == "x":
-            self.metal1(net, x - cap1, y - side1, x + cap1, y + side1)
-        else:
-            raise DrawError(f"{self.name}: Via1 end caps lie along x or y, not {along!r}")
+        self.capped_pad(net, x, y, half + self.rules["V1.c"], half + self.rules["V1.c1"], along)
         side2, cap2 = half + self.rules["M2.c"], half + self.rules["M2.c1"]
         self.metal2(net, x - max(side2, self.rules["M2.a"] / 2), y - cap2, x + max(side2, self.rules["M2.a"] / 2), y + cap2)
 
@@ -115,13 +109,16 @@ class Cell:
         pad = half + r["Cnt.d"]
         self.rect("GatPoly.drawing", x - pad, y - pad, x + pad, y + pad, net)
         self.contact(x, y, net)
-        cap = half + r["M1.c1"]
+        self.capped_pad(net, x, y, half, half + r["M1.c1"], along)
+
+    def capped_pad(self, net, x, y, side, cap, along):
+        """A Metal1 pad around a cut at (x, y): side is its half width, cap its half length along x or y."""
         if along == "y":
-            self.metal1(net, x - half, y - cap, x + half, y + cap)
+            self.metal1(net, x - side, y - cap, x + side, y + cap)
         elif along == "x":
-            self.metal1(net, x - cap, y - half, x + cap, y + half)
+            self.metal1(net, x - cap, y - side, x + cap, y + side)
         else:
-            raise DrawError(f"{self.name}: contact end caps lie along x or y, not {along!r}")
+            raise DrawError(f"{self.name}: end caps lie along x or y, not {along!r}")
 
     def contact_heights(self, net, y0, y1):
         """Centres of as many contacts as fit on diffusion from y0 to y1.
