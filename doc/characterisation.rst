@@ -67,10 +67,12 @@ fastest. Where two ways score alike, the first in counting order of the side inp
 The slowest way to each output edge is swept over the full grid and becomes the arc's
 unconditional timing group, with the ``timing_sense`` that the function gives over all side
 states (``non_unate`` for ``A`` to ``S``). This is the arc that static timing uses for setup and
-the one that signoff's ``arcs`` check compares with ngspice. Where the fastest way is also swept
-(see below), each delay and slew entry of the unconditional group is the greater of the two
-sweeps, because two ways that score alike can cross. The fastest way from ``CI`` to a falling
-``CO`` is up to 1.1 % slower than the slowest one at the heavier loads.
+the one that signoff's ``arcs`` check compares with ngspice. A way that is not the slowest by
+score but has the greatest delay at one of the three screening points is swept as well. Each
+delay and slew entry of the unconditional group is the greatest over every swept way of that
+output edge (the fastest included), because ways that score alike can cross between the
+screening points. The fastest way from ``CI`` to a falling ``CO`` is up to 1.1 % slower than the
+slowest one at the heavier loads.
 
 An unconditional arc that keeps only the slowest side state hides the fast paths from hold
 checks. Every arc with more than one side state therefore also gets the fastest way to each
@@ -98,9 +100,10 @@ S fall (slowest)   !B&CI      rise      0.408   0.620   1.806
 S fall             !B&!CI     fall      0.282   0.509   1.884
 =================  =========  ========  ======  ======  ========
 
-The last row shows the weakness of screening. It is not the slowest way to a falling ``S`` by
-its score, but it is 4 % slower than the chosen way at the greatest point, so the unconditional
-``cell_fall`` of ``A`` to ``S`` is 4 % short of the true worst case in that corner of the grid.
+The last row is not the slowest way to a falling ``S`` by its score, but it is 4 % slower than
+the slowest way at the greatest point. It is therefore swept too, and the unconditional
+``cell_fall`` of ``A`` to ``S`` takes its delays wherever they are the greater. In the run of
+`Run time`_ ten output edges at the two corners had such a way, which cost four more sweeps.
 
 
 Transitions
@@ -228,9 +231,9 @@ shared with other jobs while these times were taken.
 Known limits
 ------------
 
-- The unconditional arc is swept in at most two side states, chosen at three points. Where a
-  third state is slower elsewhere in the grid, the table falls short of the worst case there
-  (4 % for ``A`` to a falling ``S`` at the greatest slew and load at typical).
+- The unconditional arc is swept only in the ways that are the slowest by score or at one of the
+  three screening points, and in the fastest way. A way that is slower than all of them only
+  between the screening points is not found, and the table falls short of the worst case there.
 - Internal energy comes from the slowest side state. For the adder, a change that also moves
   ``CO`` costs several times the energy of one that moves only ``S``, so the tables are not an
   average over side states.

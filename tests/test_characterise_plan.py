@@ -75,3 +75,19 @@ def test_unconditional_tables_take_the_greater_entry_in_either_order():
     slow, fast = [[0.5, 0.9], [1.2, 2.0]], [[0.4, 1.0], [1.1, 2.1]]
     assert greatest([slow, fast]) == [[0.5, 1.0], [1.2, 2.1]]
     assert greatest([fast, slow]) == [[0.5, 1.0], [1.2, 2.1]]
+
+
+def test_ways_slowest_at_any_point_in_either_order():
+    # the screen of A to a falling S at typ: the slowest by score loses the greatest point
+    delays = {"by score": (0.408, 0.620, 1.806), "at the greatest point": (0.282, 0.509, 1.884), "never": (0.200, 0.430, 1.747)}
+    assert plan.greatest_at_points(delays) == ("by score", "at the greatest point")
+    backwards = dict(reversed(list(delays.items())))
+    assert plan.greatest_at_points(backwards) == ("at the greatest point", "by score")
+    assert plan.pick(delays)[0] == plan.pick(backwards)[0] == "by score"
+
+
+def test_ways_slowest_at_any_point_refuse_nothing_and_uneven_screens():
+    with pytest.raises(ValueError):
+        plan.greatest_at_points({})
+    with pytest.raises(ValueError):
+        plan.greatest_at_points({"one": (0.1, 0.2, 0.3), "two": (0.1, 0.2)})

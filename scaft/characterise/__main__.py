@@ -19,11 +19,12 @@ def summary(works, runs, wall, workers):
     extra = [run for run in runs if run.extra]
     lines.append(f"sweeps for conditional arcs alone: {len(extra)} runs, {sum(run.seconds for run in extra):.1f} s of run time")
     for work in works:
-        for (pin, output, edge), (slowest, fastest) in sorted(work.choices.items(), key=lambda item: str(item[0])):
+        for (pin, output, edge), (slowest, fastest, also) in sorted(work.choices.items(), key=lambda item: str(item[0])):
             lines.append(f"{work.corner.name} {work.name} {pin}->{output} {plan.EDGES[edge]}:")
             for side, way in plan.candidates(work.logic, pin, output, edge):
                 delays = " ".join(f"{measured.delay[output]:.4f}" for measured in work.screens[pin][side, way])
-                mark = " slowest" * ((side, way) == slowest) + " fastest" * ((side, way) == fastest)
+                mark = (" slowest" * ((side, way) == slowest) + " slowest at a point" * ((side, way) in also)
+                        + " fastest" * ((side, way) == fastest))
                 lines.append(f"  {plan.when(side) or '-':12} {pin} {plan.EDGES[way]:4} delays {delays} ns{mark}")
     return "\n".join(lines) + "\n"
 

@@ -105,7 +105,8 @@ def read_screen(work, pin, deck, values):
 
 
 def choose(work):
-    """The slowest and fastest way to each output edge, and the sweeps that they need.
+    """The slowest and fastest way to each output edge, the ways that are slowest at any one screening
+    point, and the sweeps that they need.
 
     Returns {(pin, side, edge): True where only a conditional arc needs the sweep}.
     """
@@ -118,9 +119,11 @@ def choose(work):
             for edge in (1, 0):
                 ways = plan.candidates(work.logic, pin, output, edge)
                 delays = {way: tuple(found.delay[output] for found in work.screens[pin][way]) for way in ways}
-                work.choices[pin, output, edge] = plan.pick(delays)
-                side, way = work.choices[pin, output, edge][0]
-                needed[pin, side, way] = False
+                slowest, fastest = plan.pick(delays)
+                also = tuple(key for key in plan.greatest_at_points(delays) if key != slowest)
+                work.choices[pin, output, edge] = (slowest, fastest, also)
+                for side, way in (slowest, *also):
+                    needed[pin, side, way] = False
             if len(sides) > 1:
                 for edge in (1, 0):
                     side, way = work.choices[pin, output, edge][1]
@@ -153,10 +156,10 @@ def model(work, grid):
             default = liberty.Timing(pin, plan.sense(cell, pin, output))
             power = liberty.Power(pin)
             for edge in (1, 0):
-                slowest, fastest = work.choices[pin, output, edge]
+                slowest, fastest, also = work.choices[pin, output, edge]
                 swept = work.sweeps[(pin, *slowest)]
-                # The two chosen ways can cross where they score alike, so each entry takes the greater.
-                tables = [work.sweeps[(pin, *way)] for way in dict.fromkeys([slowest, fastest]) if (pin, *way) in work.sweeps]
+                # Swept ways can cross between the screening points, so each entry takes the greatest.
+                tables = [work.sweeps[(pin, *way)] for way in dict.fromkeys([slowest, *also, fastest]) if (pin, *way) in work.sweeps]
                 default.delay[edge] = greatest([rows(table, lambda found: found.delay[output], grid) for table in tables])
                 default.slew[edge] = greatest([rows(table, lambda found: found.slew[output], grid) for table in tables])
                 power.energy[edge] = rows(swept, lambda found: found.share(), grid)
