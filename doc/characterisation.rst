@@ -218,14 +218,12 @@ signoff's own ngspice run was 0.6 %.
 Run time
 --------
 
-``SCAFT_JOBS=2 make lib`` characterised the three cells at both corners in 247 s of wall time:
-54 ngspice runs with 2,116 transitions. The 40 sweeps, 36 of them the adder's, took 443 s of run
-time, the eight screening runs 38 s and the six leakage runs under 1 s. Twenty of the sweeps
-(240 s of run time, about half of all ngspice time) serve only the conditional groups of the
-fastest side states, so these groups cost about two of the four minutes with two workers. The
-same build took 174 s with three workers and gave identical files. Each run's time and the
-screening table of every arc are written to ``build/characterise/summary.txt``. The machine was
-shared with other jobs while these times were taken.
+``make lib`` on two cores (``taskset -c 0,1``, so two workers) characterised the three cells at
+both corners in 249 s of wall time: 58 ngspice runs with 2,312 transitions. The 44 sweeps took
+453 s of run time, the eight screening runs 35 s and the six leakage runs under 1 s. Seventeen of
+the sweeps (182 s of run time, 37 % of all ngspice time) serve only the conditional groups of the
+fastest side states. The same build with six workers gave identical files. Each run's time and
+the screening table of every arc are written to ``build/characterise/summary.txt``.
 
 
 Known limits

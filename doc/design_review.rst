@@ -111,10 +111,10 @@ A second review found five cases by reading the plan and the specification. Case
      - The characteriser also sweeps the fastest side state of every arc that has more than one, and writes it as a conditional timing group beside the slowest default arc. OpenSTA then takes the least delay from it.
      - see the characterisation page and the fault ``slowest_only_arcs``
    * - 5
-     - The first release was budgeted at 56 of 60 minutes on 2 cores. The fast corner, two more adders, the compressor, drives and the flip-flop add sweeps, benches and checks beyond that.
+     - The first release was budgeted at 56 of 60 minutes on 2 cores. The fast corner, two more adders, the compressor, drives and the flip-flop add sweeps, benches and checks beyond that. ``.ci/run`` on a fresh clone limited to two cores took 6 min 10 s with the three cells of step 1 (install 16 s, unit tests 13 s, views 5 s, characterisation 230 s, signoff 105 s). The adder alone takes 40 of the 44 sweeps, so three adders with XOR2 and XNOR2 come to about 13 minutes of characterisation, and five adders at three corners to about 33 minutes before any bench or routed check. The case holds.
      - medium
-     - see the CI budget on the characterisation page
-     - the stage times that ``make test`` prints
+     - No fix yet. The cost of a sweep and of a bench must come down (shorter transients, shared runs, fewer fastest-state sweeps where they add little) before the cells of steps 4 to 8 are added, and each step must show its stage times against 60 minutes.
+     - ``plan:ci:budget``, open, and the stage times that ``make test`` prints
 
 Changes to the plan
 -------------------
