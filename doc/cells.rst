@@ -3,7 +3,7 @@ Cells
 
 Every cell is drawn by its own layout code in ``scaft/cells/NAME.py`` on the primitives of ``scaft/draw/``, from the schematic ``cells/NAME.spice``. The layout code places each schematic device by its instance name, and the build stops when a device is missing, extra, or differs in model, gate net, diffusion nets, width or length. All devices are ``sg13_hv_nmos`` or ``sg13_hv_pmos`` with L = 0.45 um, and ``make check-devices`` holds every schematic and every extracted netlist to that.
 
-Areas are those that signoff's ``lvs`` check reports as ``CELL.area_um2`` in the run named in each section.
+Areas are those that signoff's ``lvs`` check reports as ``CELL.area_um2`` in a whole run of ``signoff run signoff/scaft.toml`` (5.4432 um\ :sup:`2` for the inverter, 3.6288 um\ :sup:`2` for the tap and 48.989 um\ :sup:`2` for the adder).
 
 scaft_inv_1
 -----------

@@ -144,7 +144,7 @@ The cases above led to six changes to the plan, listed in ``tests/cases/plan_rev
      - One fastest side state per arc is optimistic for non-unate arcs. In the 28T adder (A to S, ss, 0.3 ns slew) the fastest S rise is at (B, CI) = (0, 0) and the fastest S fall at (1, 1), and OpenSTA with one ``when`` group gives an S-fall minimum 221 ps (41 %) too high (``sidestates.sp``, ``sta/``).
      - medium
      - The fastest side state is taken separately for each output edge of an arc, and a ``when`` group is written for each distinct state found.
-     - the characteriser's unit test on the least delay of each edge, and the fault ``slowest_only_arcs``
+     - the unit test ``test_adder_fastest_side_state_against_one_transition``, and the fault ``slowest_only_arcs``
    * - R4
      - With the locked static rows binding for the TG/pseudo-nMOS adder and design 2, no release can ever be cut, and the study page still promised one.
      - medium
