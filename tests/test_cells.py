@@ -55,3 +55,10 @@ def test_a_garbled_rule_table_stops_the_build(cases, capsys, tmp_path, monkeypat
     assert build.main(["gds", "scaft_inv_1", "--out", str(tmp_path)]) == 1
     assert "garbled.toml: not readable as TOML" in capsys.readouterr().err
     assert not list(tmp_path.rglob("*.gds"))
+
+
+def test_the_library_lists_agree():
+    import tomllib
+    from scaft.cells.functions import FUNCTIONS
+    configured = tomllib.loads((cells.ROOT / "signoff" / "scaft.toml").read_text())["library"]["cells"]
+    assert cells.CELLS == list(FUNCTIONS) == configured
