@@ -1,6 +1,10 @@
-PYTHON ?= .venv/bin/python
+VENV := .venv
+PYTHON ?= $(VENV)/bin/python
+# made on first use, unless another interpreter is given
+SETUP := $(filter $(VENV)/bin/python,$(PYTHON))
 export PDK_ROOT ?= /opt/pdk
-export PDK ?= ihp-sg13g2
+# the kit is fixed by the library, whatever the shell says
+export PDK := ihp-sg13g2
 CONFIG := signoff/scaft.toml
 STAGES := unit views check-devices lib verilog signoff pending
 
@@ -8,7 +12,12 @@ STAGES := unit views check-devices lib verilog signoff pending
 
 all: views lib verilog publish
 
-gds:
+# a failed install leaves no half-made environment that a later run would take as good
+$(VENV)/bin/python:
+	rm -rf $(VENV)
+	python3 -m venv $(VENV) && $(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt || { rm -rf $(VENV); exit 1; }
+
+gds: | $(SETUP)
 	$(PYTHON) -m scaft.build gds
 
 lef: gds
@@ -20,13 +29,13 @@ extract: gds
 
 views: lef extract
 
-check-devices: extract
+check-devices: extract | $(SETUP)
 	$(PYTHON) -m scaft.devices
 
-lib:
+lib: views
 	$(PYTHON) -m scaft.characterise
 
-verilog:
+verilog: | $(SETUP)
 	$(PYTHON) -m scaft.verilog
 
 # committed copies of the views that [[rebuilt]] holds to the ones just built
@@ -35,7 +44,7 @@ publish:
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
-unit:
+unit: | $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 signoff:

@@ -41,15 +41,16 @@ def test_states_on_the_schematic_give_sum_and_carry(tmp_path):
         assert abs(s_n - (VDD - s)) < 0.1 * VDD and abs(co_n - (VDD - co)) < 0.1 * VDD
 
 
+# ngspice exits 0 after some fatal errors, so these tests read the reason and never the status alone
 def test_states_without_a_netlist_fail(tmp_path):
-    code, text = run("fa_ccmos_states.sp", tmp_path)
-    assert code != 0
+    _, text = run("fa_ccmos_states.sp", tmp_path)
+    assert "Could not find include file ../../extracted/scaft_fa_ccmos_1.spice" in text, text
     assert not states(text)
 
 
 def test_states_on_a_garbled_netlist_fail(tmp_path):
-    code, text = run("fa_ccmos_states.sp", tmp_path, ".subckt scaft_fa_ccmos_1 A B CI S CO VDD VSS\nXN1 S A\n")
-    assert code != 0
+    _, text = run("fa_ccmos_states.sp", tmp_path, ".subckt scaft_fa_ccmos_1 A B CI S CO VDD VSS\nXN1 S A\n")
+    assert "Mismatch of .subckt ... .ends" in text, text
     assert not states(text)
 
 

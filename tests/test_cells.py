@@ -44,10 +44,52 @@ def test_a_failed_write_leaves_no_gds(tmp_path, monkeypatch):
     assert list(tmp_path.iterdir()) == []
 
 
-def test_every_cell_draws():
-    for name in cells.CELLS:
-        if cells.schematic_path(name).exists():
-            assert cells.make(name).gates is not None
+@pytest.mark.parametrize("name", cells.CELLS)
+def test_every_cell_draws_its_schematic(name):
+    cell = cells.make(name)
+    wanted = netlist.subckt(cells.schematic_path(name), name)
+    assert sorted(gate.device for gate in cell.gates) == sorted(device.name for device in wanted.devices)
+    assert cell.width == pytest.approx(cell.sites * 0.48)
+    boundary = [shape for shape in cell.rects if shape.layer == "prBoundary.boundary"]
+    assert [(b.x0, b.y0, b.x1, b.y1) for b in boundary] == [(0, 0, cell.width, 3.78)]
+    labelled = {net for net, *_ in cell.labels}
+    assert set(wanted.ports) <= labelled
+
+
+def test_make_holds_the_drawing_to_its_schematic(cases, monkeypatch):
+    monkeypatch.setattr(cells, "schematic_path", lambda name: cases / "netlists" / "inv_narrow.spice")
+    with pytest.raises(DrawError, match="XMN is 0.7/0.45 um in the schematic"):
+        cells.make("scaft_inv_1")
+
+
+def test_unknown_names_are_refused_before_anything_is_written(capsys, tmp_path):
+    assert build.main(["gds", "scaft_inv_1", "scaft_bogus_1", "--out", str(tmp_path)]) == 1
+    assert "unknown cell scaft_bogus_1" in capsys.readouterr().err
+    assert not list(tmp_path.rglob("*"))
+
+
+def test_a_failed_build_removes_the_views_of_its_cells(cases, capsys, tmp_path, monkeypatch):
+    assert build.main(["gds", "--out", str(tmp_path)]) == 0
+    assert len(list((tmp_path / "gds").iterdir())) == len(cells.CELLS)
+    real = cells.schematic_path
+    monkeypatch.setattr(cells, "schematic_path",
+                        lambda name: cases / "netlists" / "inv_narrow.spice" if name == "scaft_inv_1" else real(name))
+    assert build.main(["gds", "--out", str(tmp_path)]) == 1
+    assert "XMN is 0.7/0.45 um" in capsys.readouterr().err
+    assert not list((tmp_path / "gds").iterdir())
+
+
+def test_a_missing_kit_is_one_line(capsys, tmp_path, monkeypatch):
+    from scaft.draw import layers
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "empty"))
+    layers.kit_layers.cache_clear()
+    try:
+        assert build.main(["gds", "scaft_inv_1", "--out", str(tmp_path)]) == 1
+    finally:
+        layers.kit_layers.cache_clear()
+    error = capsys.readouterr().err
+    assert error.count("\n") == 1 and "the kit's layer map" in error and "Traceback" not in error
+    assert not list(tmp_path.rglob("*.gds"))
 
 
 def test_a_garbled_rule_table_stops_the_build(cases, capsys, tmp_path, monkeypatch):

@@ -110,3 +110,20 @@ def test_a_failed_convergence_aid_passes_only_where_the_next_completes():
     with pytest.raises(CharacteriseError, match="stepping failed"):
         spice.check_log("Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\nWarning: True gmin stepping failed\n"
                         "Note: Starting source stepping\nWarning: source stepping failed\n", "deck.sp")
+
+
+def test_an_unknown_cell_gets_its_own_message(capsys, tmp_path):
+    from scaft.characterise.__main__ import main
+    assert main(["scaft_bogus_1", "--out", str(tmp_path)]) == 1
+    error = capsys.readouterr().err
+    assert "unknown cell scaft_bogus_1" in error and "make extract" not in error
+    assert not list(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("arguments", [["scaft_inv_1"], ["--corner", "typ"]])
+def test_a_partial_library_needs_its_own_folder(capsys, arguments, monkeypatch, tmp_path):
+    from scaft.characterise.__main__ import main
+    monkeypatch.chdir(tmp_path)
+    assert main(arguments) == 1
+    assert "--out" in capsys.readouterr().err
+    assert not (tmp_path / "build").exists()

@@ -76,3 +76,39 @@ def test_a_missing_arc_or_garbled_liberty_fails(library, tmp_path):
         liberty.read(cut)
     with pytest.raises(liberty.LibertyError):
         liberty.read(tmp_path / "missing.lib")
+
+
+@pytest.mark.parametrize("rows, columns", [(5, 7), (7, 6), (8, 7)])
+def test_a_table_of_the_wrong_size_is_refused_with_its_line(library, tmp_path, rows, columns):
+    text = library.read_text()
+    start = text.index("cell_fall (delay_slew_load)")
+    head, body = text[:start], text[start:]
+    line = head.count("\n") + 1
+    table_rows = [", ".join(f"{0.1 + 0.01 * row:.3f}" for _ in range(columns)) for row in range(rows)]
+    opening, _, rest = body.partition("values ( \\\n")
+    _, _, after = rest.partition(");")
+    shaped = tmp_path / "shaped.lib"
+    shaped.write_text(head + opening + "values ( " + ", ".join(f'"{row}"' for row in table_rows) + " );" + after)
+    with pytest.raises(liberty.LibertyError, match=rf"shaped.lib:{line}: cell_fall .* under axes of 7 x 7"):
+        liberty.read(shaped)
+
+
+def test_verilog_stops_on_a_table_of_the_wrong_size(library, tmp_path, capsys):
+    text = library.read_text()
+    start = text.index("cell_rise (delay_slew_load)")
+    values = text.index("values ( \\\n", start) + len("values ( \\\n")
+    rows = text[values:text.index(");", values)].splitlines(keepends=True)
+    cut = tmp_path / "cut.lib"
+    cut.write_text(text[:values] + "".join(rows[:4]) + rows[4].replace(", \\", " \\") + "".join(rows[7:]) + text[text.index(");", values):])
+    assert verilog.main(["--lib", str(cut), "--out", str(tmp_path / "out")]) == 1
+    assert "under axes of 7 x 7" in capsys.readouterr().err
+    assert not (tmp_path / "out").exists() or not list((tmp_path / "out").iterdir())
+
+
+def test_a_table_of_the_right_size_reads(library):
+    cell = {cell.name: cell for cell in liberty.read(library).all("cell")}["scaft_inv_1"]
+    assert [len(row) for row in liberty.values(cell.all("pin")[1].all("timing")[0].all("cell_rise")[0])] == [7] * 7
+
+
+def test_each_corner_names_its_library(library):
+    assert liberty.read(library).name == "scaft_hv_typ_3p30V_25C"

@@ -36,9 +36,19 @@ def main(argv=None):
     parser.add_argument("--extracted", default="build/extracted")
     parser.add_argument("--lef", default="build/lef")
     parser.add_argument("--build", default="build/characterise")
-    parser.add_argument("--out", default="build/lib")
+    parser.add_argument("--out", help="default: build/lib, for the whole library only")
     args = parser.parse_args(argv)
     corners = [CORNERS[name] for name in args.corner or CORNERS]
+    if unknown := [name for name in args.cells if name not in CELLS]:
+        print(f"error: unknown cell {', '.join(unknown)}; the library has {', '.join(CELLS)}", file=sys.stderr)
+        return 1
+    # A library of some cells only must not take the place of the whole one that make verilog and publish read.
+    if args.out is None:
+        if set(args.cells or CELLS) != set(CELLS) or args.corner:
+            print("error: a library of some cells or corners only is written with --out FOLDER, never to build/lib",
+                  file=sys.stderr)
+            return 1
+        args.out = "build/lib"
     try:
         workers = jobs()
         models, runs, wall, works = characterise(corners, args.cells or CELLS, args.extracted, args.lef, args.build, workers)

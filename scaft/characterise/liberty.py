@@ -1,3 +1,4 @@
+import bisect
 import re
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -59,7 +60,7 @@ def table(kind, template, rows, grid, indent):
 
 def library_text(corner, cells, grid=GRID):
     name = corner.stem.removeprefix(f"{LIBRARY}_")
-    lines = [HEADER, f"library ({LIBRARY}) {{",
+    lines = [HEADER, f"library ({corner.stem}) {{",
              "  delay_model : table_lookup;",
              '  time_unit : "1ns";',
              '  voltage_unit : "1V";',
@@ -146,10 +147,10 @@ def write(path, corner, cells, grid=GRID):
 
 
 class Group:
-    """A Liberty group: kind (names) { attributes; groups }."""
+    """A Liberty group: kind (names) { attributes; groups }, with the line where it opens."""
 
-    def __init__(self, kind, names):
-        self.kind, self.names, self.attributes, self.groups = kind, names, {}, []
+    def __init__(self, kind, names, line=0):
+        self.kind, self.names, self.line, self.attributes, self.groups = kind, names, line, {}, []
 
     @property
     def name(self):
@@ -167,16 +168,23 @@ class LibertyError(Exception):
 
 
 def read(path):
-    """The library group of a Liberty file. Anything out of place is an error."""
+    """The library group of a Liberty file. Anything out of place is an error, and so is a table whose
+    size differs from its index axes."""
     path = Path(path)
     if not path.is_file():
         raise LibertyError(f"{path}: no such Liberty file")
-    words = [word for word in TOKEN.findall(path.read_text().replace("\\\n", " ")) if not word.startswith("/*")]
+    text = path.read_text().replace("\\\n", " \n")
+    found = [(match.group(), match.start()) for match in TOKEN.finditer(text) if not match.group().startswith("/*")]
+    words = [word for word, _ in found]
+    breaks = [at for at, char in enumerate(text) if char == "\n"]
     root, stack, at = Group("file", []), [], 0
     stack.append(root)
 
+    def line(word_at):
+        return bisect.bisect_right(breaks, found[min(word_at, len(found) - 1)][1]) + 1 if found else 1
+
     def fail(text):
-        raise LibertyError(f"{path}: {text} near word {at} ({' '.join(words[max(0, at - 3):at + 3])})")
+        raise LibertyError(f"{path}:{line(at)}: {text} ({' '.join(words[max(0, at - 3):at + 3])})")
 
     while at < len(words):
         word = words[at]
@@ -204,7 +212,7 @@ def read(path):
                 fail("an unclosed (")
             values = [value.strip('"') for value in words[at + 2:close] if value != ","]
             if close + 1 < len(words) and words[close + 1] == "{":
-                group = Group(word, values)
+                group = Group(word, values, line(at))
                 stack[-1].groups.append(group)
                 stack.append(group)
                 at = close + 2
@@ -218,7 +226,48 @@ def read(path):
     libraries = root.all("library")
     if len(libraries) != 1:
         raise LibertyError(f"{path}: holds {len(libraries)} library groups, not one")
+    check_tables(path, libraries[0])
     return libraries[0]
+
+
+def axis(group, key):
+    """The numbers of one index attribute, or None where the group has none."""
+    given = group.attributes.get(key)
+    if given is None:
+        return None
+    if not isinstance(given, list) or len(given) != 1:
+        raise LibertyError(f"{group.kind} has a malformed {key}")
+    try:
+        return [float(word) for word in given[0].split(",")]
+    except ValueError:
+        raise LibertyError(f"{group.kind} has an {key} that is not numbers") from None
+
+
+def check_tables(path, library):
+    """Every table's rows and columns match its own index axes, or else its template's."""
+    templates = {group.name: group for kind in ("lu_table_template", "power_lut_template") for group in library.all(kind)}
+
+    def visit(group):
+        for inner in group.groups:
+            if "values" in inner.attributes:
+                where = f"{path}:{inner.line}: {inner.kind} ({inner.name})"
+                template = templates.get(inner.name)
+                try:
+                    first = axis(inner, "index_1") or (template and axis(template, "index_1"))
+                    second = axis(inner, "index_2") or (template and axis(template, "index_2"))
+                    rows = values(inner)
+                except LibertyError as error:
+                    raise LibertyError(f"{where}: {error}") from None
+                if not first:
+                    raise LibertyError(f"{where}: no index_1 in the table or a template of that name")
+                shape = (len(first), len(second)) if second else (1, len(first))
+                found = (len(rows), len({len(row) for row in rows}) == 1 and len(rows[0]))
+                if found != shape:
+                    raise LibertyError(f"{where}: the values are {len(rows)} rows of {sorted({len(row) for row in rows})} "
+                                       f"under axes of {shape[0]} x {shape[1]}")
+            visit(inner)
+
+    visit(library)
 
 
 def values(group):
