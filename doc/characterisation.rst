@@ -1,10 +1,12 @@
 Characterisation
 ================
 
-``make lib`` runs the characteriser, ``python -m scaft.characterise``, on the netlists that
-``signoff extract signoff/scaft.toml`` writes to ``build/extracted/`` (``make extract``). It
-simulates every cell of the library at both corners with ngspice and the kit's device models and
-writes one Liberty file per corner to ``build/lib/``.
+``make lib`` extracts every cell afresh (``make extract``, which runs
+``signoff extract signoff/scaft.toml`` into ``build/extracted/``) and then runs the characteriser,
+``python -m scaft.characterise``, on those netlists. It simulates every cell of the library at
+both corners with ngspice and the kit's device models and writes one Liberty file per corner to
+``build/lib/``. A run for some cells or one corner only must name its own output folder with
+``--out``, so that a partial library never takes the place of the whole one in ``build/lib/``.
 ``make verilog`` then writes a Verilog model of each cell from the typical Liberty file to
 ``build/verilog/``. ``make`` copies both into the committed ``lib/`` and ``verilog/``, and
 signoff's ``rebuilt`` check holds the committed files to the ones just built. Both kinds of file begin with a line that says
@@ -27,7 +29,9 @@ typ      ``cornerMOShv.lib`` ``mos_tt``      3.30 V  25 C         ``lib/scaft_hv
 slow     ``cornerMOShv.lib`` ``mos_ss``      3.00 V  125 C        ``lib/scaft_hv_slow_3p00V_125C.lib``
 =======  ==================================  ======  ===========  ======================================
 
-Both files hold the library ``scaft_hv`` with every cell. They use the units of the kit's
+Each file holds every cell in a library named by its corner, as the kit names its own
+(``scaft_hv_typ_3p30V_25C`` and ``scaft_hv_slow_3p00V_125C``), so that OpenSTA can read both at
+once. They use the units of the kit's
 ``sg13g2_stdcell`` Liberty: ns, pF, V, uA, kohm and pW, with internal energy in pF V2 (pJ).
 Delays are taken between the 50 % points of input and output, and slews between the 20 % and
 80 % points. Every input is a straight ramp, so a slew ``s`` in the tables is a ramp of

@@ -6,12 +6,29 @@ The cells are generated in Python (gdstk) from one table of the kit's rule value
 
 ## Set-up
 
+A fresh clone needs two commands:
+
 ```
 make
 make test
 ```
 
-`make` builds every view from source (GDS, LEF, extracted netlists, Liberty and Verilog) into `build/` and refreshes the committed views. `make test` runs the unit tests, rebuilds every view, runs `signoff run signoff/scaft.toml` whole and prints `signoff/pending`. Continuous integration runs `.ci/run`, which installs what the build uses and then calls `make test`.
+`make` makes the Python virtual environment `.venv` from `requirements.txt` if it is missing, then builds every view from source (GDS, LEF, extracted netlists, Liberty and Verilog) into `build/` and refreshes the committed views in `lef/`, `lib/` and `verilog/`. `make test` runs the unit tests, rebuilds every view, runs `signoff run signoff/scaft.toml` whole and prints `signoff/pending`. Each stage of `make test` prints its time.
+
+The machine must already have the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3.11 with `venv`, ngspice, Magic, Netgen, KLayout, OpenROAD with OpenSTA (`sta`) and OpenROAD-flow-scripts, and `signoff`. The Makefile sets `PDK` to `ihp-sg13g2` whatever the shell says. Continuous integration runs `.ci/run`, which installs the Debian packages that the build uses (make, rsync, patch, python3-venv), checks that the tools are on the PATH and then calls `make test`.
+
+On two cores (`taskset -c 0,1`) with an empty HOME, a fresh clone took 3 min 13 s for `make`, the virtual environment included, and 5 min 2 s for `make test`:
+
+| stage of `make test` | time |
+|---|---|
+| unit | 10 s |
+| views | 2 s |
+| check-devices | 1 s |
+| lib | 185 s |
+| verilog | 0 s |
+| signoff | 104 s |
+
+These come from one run of both commands on a clone of the commit that brought in this set-up. The `lib` stage extracts every cell afresh before it characterises them.
 
 ## Tools
 
