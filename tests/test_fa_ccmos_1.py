@@ -35,11 +35,13 @@ def test_signal_pins_cover_a_track_crossing_with_via_room(drawn):
     tracks_x = [ROW.vertical_track(k) for k in range(adder.SITES)]
     tracks_y = [ROW.horizontal_track(k) for k in range(template.ROW_TRACKS + 1)]
     for net in ("A", "B", "CI", "S", "CO"):
-        (pin,) = shapes(drawn, "Metal1.pin", net)
-        assert pin.y0 >= ROW.pin_low - 1e-6 and pin.y1 <= ROW.pin_high + 1e-6, net
-        covered = [y for y in tracks_y if pin.y0 <= y <= pin.y1]
+        pins = shapes(drawn, "Metal1.pin", net)
+        assert pins, net
+        for pin in pins:
+            assert pin.y0 >= ROW.pin_low - 1e-6 and pin.y1 <= ROW.pin_high + 1e-6, net
+        covered = [y for y in tracks_y if any(pin.y0 <= y <= pin.y1 for pin in pins)]
         assert len(covered) >= 2, net
-        room = [(x, y) for x in tracks_x for y in covered
+        room = [(x, y) for x in tracks_x for y in covered for pin in pins
                 if pin.x0 <= x - side + 1e-6 and x + side <= pin.x1 + 1e-6
                 and pin.y0 <= y - cap + 1e-6 and y + cap <= pin.y1 + 1e-6]
         assert room, f"{net} has no track crossing with room for a Via1"

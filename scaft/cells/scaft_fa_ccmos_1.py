@@ -111,21 +111,32 @@ def draw(cell):
     drop(cell, "co_n", con_x, row.vertical_track(nearest_track(row, con_x)), con_row)
 
     # pins
-    via = r["V1.a"] / 2 + r["V1.c"]
+    # Each input pin is a block over two vertical tracks and each output gets a tab to a second track,
+    # so that the router finds Via1 landings on two tracks of every pin.
+    side, end = r["V1.a"] / 2 + r["V1.c"], r["V1.a"] / 2 + r["V1.c1"]
+    landing_row = min(y for y in row.pin_tracks() if y - end >= row.pin_low - 1e-6)
     track = row.vertical_track(nearest_track(row, s_x))
-    cell.pin("S", min(track - via, s_x - half), row.pin_low, max(track + via, s_x + half), row.pin_high)
+    cell.pin("S", min(track - side, s_x - half), row.pin_low, max(track + side, s_x + half), row.pin_high)
+    tab(cell, "S", s_x - half, row.vertical_track(nearest_track(row, s_x) + 1) + side, landing_row, end)
     track = row.vertical_track(nearest_track(row, co_x))
-    cell.pin("CO", min(track - via, co_x - half), row.pin_low, max(track + via, co_x + half), row.pin_high)
-    track = row.vertical_track(nearest_track(row, sum_gates["XNS2"]))
-    cell.pin("B", track - cap, ci_row - line / 2, track + cap, b_row + line / 2)
-    track = row.vertical_track(nearest_track(row, carry_gates["XNC4"]))
-    cell.pin("A", track - cap, ci_row - line / 2, track + cap, b_row + line / 2)
-    track = row.vertical_track(nearest_track(row, (sum_vss[1] + sn_right) / 2))
-    cell.pin("CI", track - cap, row.pin_low, track + cap, ci_row + line / 2)
+    cell.pin("CO", min(track - side, co_x - half), row.pin_low, max(track + side, co_x + half), row.pin_high)
+    tab(cell, "CO", row.vertical_track(nearest_track(row, co_x) - 1) - side, co_x + half, landing_row, end)
+    track = nearest_track(row, sum_gates["XNS2"])
+    cell.pin("B", row.vertical_track(track - 1) - side, ci_row - line / 2, row.vertical_track(track) + side, b_row + line / 2)
+    track = nearest_track(row, carry_gates["XNC4"])
+    cell.pin("A", row.vertical_track(track) - side, ci_row - line / 2, row.vertical_track(track + 1) + side, b_row + line / 2)
+    track = nearest_track(row, (sum_vss[1] + sn_right) / 2)
+    cell.pin("CI", row.vertical_track(track - 1) - side, row.pin_low, row.vertical_track(track) + side, ci_row + line / 2)
 
     # probe labels of the internal nodes
     cell.label("s_n", sn_left, b_row)
     cell.label("co_n", (first + last) / 2, con_row)
+
+
+def tab(cell, net, x0, x1, y, end):
+    """A second piece of an output pin, a landing high around the horizontal track at y."""
+    cell.rect("Metal1.drawing", x0, y - end, x1, y + end, net)
+    cell.rect("Metal1.pin", x0, y - end, x1, y + end, net)
 
 
 def nearest_track(row, x):
