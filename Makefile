@@ -6,9 +6,9 @@ export PDK_ROOT ?= /opt/pdk
 # the kit is fixed by the library, whatever the shell says
 export PDK := ihp-sg13g2
 CONFIG := signoff/scaft.toml
-STAGES := unit views check-devices lib verilog signoff pending
+STAGES := unit views check-devices lib verilog block signoff pending
 
-.PHONY: all views gds lef extract check-devices lib verilog publish unit test signoff pending clean
+.PHONY: all views gds lef extract check-devices lib verilog publish block unit test signoff pending clean
 
 all: views lib verilog publish
 
@@ -37,6 +37,10 @@ lib: views
 
 verilog: | $(SETUP)
 	$(PYTHON) -m scaft.verilog
+
+# the routed test block, into build/block, on a platform assembled in build/platform
+block: gds | $(SETUP)
+	$(PYTHON) -m scaft.block --cores $(or $(NUM_CORES),2)
 
 # committed copies of the views that [[rebuilt]] holds to the ones just built
 publish:

@@ -1,0 +1,17 @@
+# global connections
+add_global_connection -net {VDD} -pin_pattern {^VDD$} -power
+add_global_connection -net {VSS} -pin_pattern {^VSS$} -ground
+global_connect
+
+set_voltage_domain -name {CORE} -power {VDD} -ground {VSS}
+
+# The strap pitch is the core width, which leaves one VDD strap a quarter of the way across the core and one
+# VSS strap three quarters of the way. The kit's 75.6 um pitch does not fit a small core (PDN-0185).
+set core [[ord::get_db_block] getCoreArea]
+set microns [[ord::get_db_tech] getDbUnitsPerMicron]
+set strap_pitch [expr {([$core xMax] - [$core xMin]) / double($microns)}]
+
+define_pdn_grid -name {grid} -voltage_domains {CORE} -pins {TopMetal1}
+add_pdn_stripe -grid {grid} -layer {Metal1} -width {0.44} -followpins
+add_pdn_stripe -grid {grid} -layer {TopMetal1} -width {2.20} -pitch $strap_pitch -offset [expr {$strap_pitch / 4}]
+add_pdn_connect -grid {grid} -layers {Metal1 TopMetal1}
