@@ -150,7 +150,8 @@ The PMOS of each gate shares its poly column (XPS4 above XNS4, and so on). The s
 with the ``co_n`` gate and the carry stage ends with the CO inverter, so the two ``co_n`` gates and
 the two outputs lie outside the span of the input wiring.
 
-Wiring is in poly and Metal1, on horizontal rows at a pitch of 0.34 um.
+Wiring is in poly and Metal1, on horizontal rows at a pitch of 0.34 um. The pins lie on the
+horizontal tracks instead, as the last two rows of the table show.
 
 =======================  ==================================================
 height (um)              Metal1
@@ -165,24 +166,44 @@ height (um)              Metal1
 2.55                     ``s_n`` across the sum stage, ``pc1`` jumper
 2.89                     ``ps1`` jumper
 3.36                     VDD contacts, strapped up to the rail
+0.84 (track)             CI pin block, tabs of S and CO to their second track
+1.26 and 1.68 (tracks)   A and B pin blocks, from the CI line to the B line
 =======================  ==================================================
 
 The NMOS contacts of ``s_n`` (right end of the sum stage) and of ``co_n`` (carry stage) lie under
 the input lines, so each joins its PMOS row in Metal2 on one vertical track, at x = 6.96 um for
 ``s_n`` and x = 10.32 um for ``co_n``. The LEF declares both as OBS.
 
-Each signal pin is Metal1, covers one vertical track over at least two horizontal tracks, keeps
-M1.b from the rails, and leaves Via1 enclosure room around at least one track crossing.
+Every signal pin is Metal1 and keeps M1.b from the rails and from every other net. Each input pin
+is a block over two vertical tracks, joined to its input line, and each output is a column over
+one vertical track with a tab to the next track inwards. The table gives each pin shape and the
+access points that it holds. An access point is a crossing of a vertical track (x = 0.24 + k x
+0.48 um) and a horizontal track (y = k x 0.42 um) where a Via1 with its Metal1 enclosure (V1.c on
+two sides and V1.c1 on the other two, in either orientation) lies wholly inside the pin shapes and
+keeps M1.b from the Metal1 of every other net.
 
-===  =======  =======  =======  =======  =============
-pin  x0 (um)  x1 (um)  y0 (um)  y1 (um)  track x (um)
-===  =======  =======  =======  =======  =============
-S    0.135    0.385    0.40     3.38     0.24
-B    2.99     3.25     1.07     1.91     3.12
-CI   5.87     6.13     0.40     1.23     6.00
-A    11.15    11.41    1.07     1.91     11.28
-CO   12.475   12.825   0.40     3.38     12.72
-===  =======  =======  =======  =======  =============
+===  =======  =======  =======  =======  ====================  ======================  ======
+pin  x0 (um)  x1 (um)  y0 (um)  y1 (um)  vertical tracks (um)  horizontal tracks (um)  points
+===  =======  =======  =======  =======  ====================  ======================  ======
+S    0.135    0.385    0.40     3.38     0.24                  0.84 to 2.94            6
+S    0.225    0.825    0.695    0.985    0.72                  0.84                    1
+B    2.535    3.225    1.07     1.91     2.64 and 3.12         1.26 and 1.68           4
+CI   5.415    6.105    0.40     1.23     5.52 and 6.00         0.84                    2
+A    11.175   11.865   1.07     1.91     11.28 and 11.76       1.26 and 1.68           4
+CO   12.135   12.635   0.695    0.985    12.24                 0.84                    1
+CO   12.475   12.825   0.40     3.38     12.72                 0.84 to 2.94            6
+===  =======  =======  =======  =======  ====================  ======================  ======
+
+The tracks at y = 0.42 and 3.36 um hold no access point, because a landing there would come
+closer to a rail than M1.b. The CI pin reaches only the track at y = 0.84 um, because the A line
+lies M1.b above the CI line. Each input block is 0.69 um wide, so that wherever one of its edges
+lies closer than 0.22 um to another net, the parallel run stays below the 1.0 um at which M1.e
+applies.
+
+The pin shapes and the counts are those of the layout code at the run named under Runs below.
+``tests/test_access.py`` counts the access points of every signal pin of every cell from the
+drawn cell, and requires at least one for every pin and two vertical tracks for every pin of an
+adder.
 
 Labelled internal nets
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -194,12 +215,29 @@ Labelled internal nets
 Runs
 ~~~~
 
-The layout passed ``signoff run signoff/scaft.toml --only drc,lvs,lef,abutment,original,pex``
-together with ``scaft_inv_1`` and ``scaft_tap_1``. ``signoff extract signoff/scaft.toml`` then
-wrote ``build/extracted/scaft_fa_ccmos_1.spice``, and ``benches/fa_ccmos_states.sp`` was run once
-on it at the typical corner (cornerMOShv ``mos_tt``, 3.3 V, 25 C), one operating point for each
-input state. The deck runs in a folder two levels below ``build/`` beside a copy of the kit's
-ngspice ``.spiceinit``, with ``PDK=ihp-sg13g2`` in the environment because that file reads it.
+The layout with the pins above was built by ``make`` with ``SCAFT_JOBS=2`` (GDS, LEF,
+extraction, Liberty at typ and slow from 58 ngspice runs of 2,312 transients, and Verilog). It then
+passed ``signoff run signoff/scaft.toml --only
+drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,rebuilt`` (signoff 1.6c) together with
+``scaft_inv_1`` and ``scaft_tap_1``, and ``make unit`` passed. That signoff run gave the area of
+48.989 um2 and a ``wiring_fF`` figure of 18.07 fF. The pex check on the layout before the input
+pins were widened gave 17.61 fF. The input capacitances below are those of the Liberty files that
+the same ``make`` wrote, beside those of the Liberty files of the earlier layout.
+
+====  ===================  ================  ====================  =================
+pin   typ, earlier (fF)    typ, now (fF)     slow, earlier (fF)    slow, now (fF)
+====  ===================  ================  ====================  =================
+A     17.82                18.03             17.21                 17.42
+B     17.36                17.54             16.86                 17.04
+CI    11.41                11.52             11.09                 11.19
+====  ===================  ================  ====================  =================
+
+``benches/fa_ccmos_states.sp`` was run on the netlist that ``signoff extract signoff/scaft.toml``
+wrote for this layout (``build/extracted/scaft_fa_ccmos_1.spice``) at the typical corner
+(cornerMOShv ``mos_tt``, 3.3 V, 25 C), one operating point for each input state. It gave the same
+figures to the printed digits as on the layout before the pin change. The deck runs in a folder
+two levels below ``build/`` beside a copy of the kit's ngspice ``.spiceinit``, with
+``PDK=ihp-sg13g2`` in the environment because that file reads it.
 
 ==  ==  ==  =====  ======  =====================
 A   B   CI  S (V)  CO (V)  supply current (pA)
@@ -215,5 +253,5 @@ A   B   CI  S (V)  CO (V)  supply current (pA)
 ==  ==  ==  =====  ======  =====================
 
 Every low output was below 1 nV and every high output was 3.3 V to the printed digits, and
-``s_n`` and ``co_n`` were the complements of S and CO in every state. No transient, timing,
-energy or other corner has been simulated for this cell yet.
+``s_n`` and ``co_n`` were the complements of S and CO in every state. Apart from the
+characterisation, no transient, timing or energy bench has been run on this cell yet.

@@ -12,12 +12,12 @@ module scaft_fa_ccmos_1 (A, B, CI, S, CO);
   assign CO = (((A & B) | (A & CI)) | (B & CI));
 
   specify
-    (A => S) = (643, 620);
-    (B => S) = (682, 673);
-    (CI => S) = (683, 635);
-    (A => CO) = (446, 503);
-    (B => CO) = (497, 552);
-    (CI => CO) = (465, 510);
+    (A => S) = (648, 625);
+    (B => S) = (686, 677);
+    (CI => S) = (687, 639);
+    (A => CO) = (450, 507);
+    (B => CO) = (500, 556);
+    (CI => CO) = (468, 513);
   endspecify
 endmodule
 `endcelldefine
