@@ -5,11 +5,10 @@ SITES = 2
 
 
 def draw(cell):
-    """A substrate tie under VSS and an NWell tie under VDD.
+    """A substrate tie under VSS and an NWell tie below VDD.
 
     Both ties stay TGO.a inside the ThickGateOx and inside DigiBnd, and so can't merge with the twins
-    of a flipped row. The NWell tie also keeps pSD.d1 from the PMOS implant of a flipped row above,
-    which reaches pSD.i1 past that row's rail.
+    of a flipped row.
     """
     row, r = cell.row, cell.rules
     cell.frame(psd=False)
@@ -27,11 +26,26 @@ def draw(cell):
     cell.rect("pSD.drawing", inset, bottom - r["pSD.c1"], cell.width - inset, bottom + depth + r["pSD.c1"])
     ties(cell, "VSS", tie, bottom + depth / 2)
 
-    # NWell tie
-    flipped_implant = 2 * row.height - row.psd_top
-    top = flipped_implant - r["pSD.d1"]
-    cell.rect("Activ.drawing", tie, top - depth, cell.width - tie, top)
-    ties(cell, "VDD", tie, top - depth / 2)
+    # NWell tie, in a hole of a PMOS implant that reaches as far as the logic cells' own. Without that implant,
+    # a logic cell and a tap that meet corner to corner across a rail leave a neck of pSD narrower than pSD.a.
+    gap = r["pSD.d1"]
+    width = snap(cell.width + 2 * row.psd_side - 2 * r["pSD.a"] - 2 * gap, up=False)
+    if width + 1e-9 < 2 * r["Cnt.c"] + r["Cnt.a"] or width + 2 * gap + 1e-9 < r["pSD.b"]:
+        raise DrawError(f"{cell.name}: the NWell tie is {width:.3f} um wide, too narrow for a contact or for pSD.b across its hole")
+    height = max(2 * r["Cnt.c"] + r["Cnt.a"], snap(r["Act.d"] / width), r["pSD.b"] - 2 * gap,
+                 snap(r["pSD.l"] / (width + 2 * gap)) - 2 * gap)
+    top = round(row.psd_top - r["pSD.a"] - gap, 4)
+    left = round((cell.width - width) / 2, 4)
+    cell.rect("Activ.drawing", left, top - height, left + width, top)
+    x0, x1, y0, y1 = left - gap, left + width + gap, top - height - gap, top + gap
+    cell.rect("pSD.drawing", -row.psd_side, row.implant_edge, x0, row.psd_top)
+    cell.rect("pSD.drawing", x1, row.implant_edge, cell.width + row.psd_side, row.psd_top)
+    cell.rect("pSD.drawing", x0, row.implant_edge, x1, y0)
+    cell.rect("pSD.drawing", x0, y1, x1, row.psd_top)
+    middle, y = cell.width / 2, top - height / 2
+    cell.contact(middle, y, "VDD")
+    half = r["Cnt.a"] / 2
+    cell.metal1("VDD", middle - half, y - half - r["M1.c1"], middle + half, row.height)
 
 
 def ties(cell, net, tie, y):
