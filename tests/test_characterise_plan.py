@@ -91,3 +91,21 @@ def test_ways_slowest_at_any_point_refuse_nothing_and_uneven_screens():
         plan.greatest_at_points({})
     with pytest.raises(ValueError):
         plan.greatest_at_points({"one": (0.1, 0.2, 0.3), "two": (0.1, 0.2)})
+
+
+@pytest.mark.parametrize("name, ports, level", [("scaft_tiehi", ("L_HI", "VDD", "VSS"), 1), ("scaft_tielo", ("L_LO", "VDD", "VSS"), 0)])
+def test_a_tie_has_no_input_and_one_state(name, ports, level):
+    tie = logic(name, ports)
+    assert tie.inputs == () and tie.vectors() == [{}]
+    assert tie.values({}) == {ports[0]: level}
+    assert tie.outputs[ports[0]].verilog() == f"1'b{level}"
+
+
+def test_a_tie_named_with_an_input_is_refused():
+    with pytest.raises(FunctionError, match="move no output"):
+        logic("scaft_tiehi", ("A", "L_HI", "VDD", "VSS"))
+
+
+def test_a_fill_has_no_logic():
+    fill = logic("scaft_fill_1", ("VDD", "VSS"))
+    assert fill.inputs == () and fill.outputs == {}

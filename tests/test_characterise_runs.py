@@ -127,3 +127,23 @@ def test_a_partial_library_needs_its_own_folder(capsys, arguments, monkeypatch, 
     assert main(arguments) == 1
     assert "--out" in capsys.readouterr().err
     assert not (tmp_path / "build").exists()
+
+
+def fake_tie(folder, name, output):
+    """A tie whose output hangs on a rail through 1 kohm and whose supplies leak through 1 Mohm."""
+    rail = "VDD" if output == "L_HI" else "VSS"
+    (folder / f"{name}.spice").write_text(f".subckt {name} {output} VDD VSS\nrtie {output} {rail} 1k\nrleak VDD VSS 1meg\n.ends\n")
+    (folder / f"{name}.lef").write_text(f"MACRO {name}\n  SIZE 1.44 BY 3.78 ;\nEND {name}\n")
+
+
+@pytest.mark.parametrize("name, output, function", [("scaft_tiehi", "L_HI", "1"), ("scaft_tielo", "L_LO", "0")])
+def test_a_tie_gets_its_leakage_and_a_constant_and_no_transient(tmp_path, name, output, function):
+    fake_tie(tmp_path, name, output)
+    models, runs, _, _ = library.characterise([TYPICAL], [name], tmp_path, tmp_path, tmp_path / "build", 1, say=lambda text: None)
+    (model,) = models["typ"]
+    assert [run.kind for run in runs] == ["leakage"] and not runs[0].deck.transitions
+    assert model.inputs == {} and list(model.outputs) == [output]
+    assert model.outputs[output].function == function and not model.outputs[output].timing
+    assert model.area == pytest.approx(1.44 * 3.78)
+    ((vector, watts),) = model.leakage
+    assert vector == {} and watts == pytest.approx(VDD ** 2 / 1e6 * 1e12, rel=1e-3)

@@ -3,11 +3,17 @@ import re
 from dataclasses import dataclass
 
 # Each output as a Liberty function of the input ports. A cell with no entry for an output has no logic there,
-# and a cell with an empty table (a tap) has none at all.
+# and a cell with an empty table (a tap or a fill) has none at all. A tie's output is a constant.
 FUNCTIONS = {
     "scaft_inv_1": {"Y": "!A"},
     "scaft_tap_1": {},
     "scaft_fa_ccmos_1": {"S": "A^B^CI", "CO": "(A&B)|(A&CI)|(B&CI)"},
+    "scaft_buf_1": {"X": "A"},
+    "scaft_tiehi": {"L_HI": "1"},
+    "scaft_tielo": {"L_LO": "0"},
+    "scaft_fill_1": {},
+    "scaft_fill_2": {},
+    "scaft_fill_4": {},
 }
 
 TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|([01])|(.))")

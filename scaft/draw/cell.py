@@ -78,11 +78,12 @@ class Cell:
     def label(self, net, x, y, metal="Metal1"):
         self.labels.append((net, metal, on_grid(x), on_grid(y)))
 
-    def pin(self, net, x0, y0, x1, y1, metal="Metal1"):
-        """A signal pin: the metal, its pin shape and its label."""
+    def pin(self, net, x0, y0, x1, y1, metal="Metal1", label=True):
+        """A signal pin: the metal, its pin shape and, unless another shape of the pin has it, its label."""
         self.rect(f"{metal}.drawing", x0, y0, x1, y1, net)
         self.rect(f"{metal}.pin", x0, y0, x1, y1, net)
-        self.label(net, (x0 + x1) / 2, (y0 + y1) / 2, metal)
+        if label:
+            self.label(net, (x0 + x1) / 2, (y0 + y1) / 2, metal)
 
     def metal1(self, net, x0, y0, x1, y1):
         return self.rect("Metal1.drawing", x0, y0, x1, y1, net)
@@ -282,4 +283,20 @@ class Cell:
         for shape in self.rects:
             if shape.layer == layer_name:
                 found[shape.net].append(shape)
+        return found
+
+    def landings(self, net):
+        """{x of a vertical track: [y of each horizontal track]} where a Via1 with its Metal1 enclosure, end caps
+        along x or along y, lies wholly on one pin shape of the net."""
+        r, row = self.rules, self.row
+        half = r["V1.a"] / 2
+        pads = ((half + r["V1.c"], half + r["V1.c1"]), (half + r["V1.c1"], half + r["V1.c"]))
+        shapes = [s for s in self.rects if s.layer == "Metal1.pin" and s.net == net]
+        found = {}
+        for k in range(self.sites):
+            x = row.vertical_track(k)
+            for y in (row.horizontal_track(j) for j in range(template.ROW_TRACKS + 1)):
+                if any(s.x0 <= x - side + 1e-6 and x + side <= s.x1 + 1e-6 and s.y0 <= y - cap + 1e-6 and y + cap <= s.y1 + 1e-6
+                       for s in shapes for side, cap in pads):
+                    found.setdefault(x, []).append(y)
         return found

@@ -1,0 +1,3 @@
+* scaft_fill_2
+.subckt scaft_fill_2 VDD VSS
+.ends

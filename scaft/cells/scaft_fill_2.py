@@ -1,0 +1,5 @@
+SITES = 2
+
+
+def draw(cell):
+    cell.frame()

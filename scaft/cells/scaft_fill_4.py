@@ -1,0 +1,5 @@
+SITES = 4
+
+
+def draw(cell):
+    cell.frame()
