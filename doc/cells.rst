@@ -3,7 +3,7 @@ Cells
 
 Every cell is drawn by its own layout code in ``scaft/cells/NAME.py`` on the primitives of ``scaft/draw/``, from the schematic ``cells/NAME.spice``. The layout code places each schematic device by its instance name, and the build stops when a device is missing, extra, or differs in model, gate net, diffusion nets, width or length. All devices are ``sg13_hv_nmos`` or ``sg13_hv_pmos`` with L = 0.45 um, and ``make check-devices`` holds every schematic and every extracted netlist to that.
 
-Areas are those that signoff's ``lvs`` check reports as ``CELL.area_um2`` in a whole run of ``signoff run signoff/scaft.toml`` (5.4432 um\ :sup:`2` for the inverter, 3.6288 um\ :sup:`2` for the tap and 48.989 um\ :sup:`2` for the adder).
+Areas are those that signoff's ``lvs`` check reports as ``CELL.area_um2``. For the inverter, the tap and the adder they come from a whole run of ``signoff run signoff/scaft.toml`` (5.4432 um\ :sup:`2` for the inverter, 3.6288 um\ :sup:`2` for the tap and 48.989 um\ :sup:`2` for the adder). For the buffer, the ties and the fills they come from ``signoff run signoff/scaft.toml --only drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,rebuilt`` on all nine cells, which passed every item and gave the same figures for the first three. The kit's areas are the SIZE of its macros in ``sg13g2_stdcell.lef``, whose site is also 0.48 x 3.78 um.
 
 scaft_inv_1
 -----------
@@ -31,7 +31,7 @@ Both devices use the full width of their band. The gate contact lies between the
 scaft_tap_1
 -----------
 
-Well tie and endcap, two sites (0.96 x 3.78 um, 3.63 um\ :sup:`2`), with no device. A P+ substrate tie under VSS and an N+ NWell tie under VDD are each reached by a Metal1 tongue from the rail. The substrate tie's implant stays half of pSD.b inside the cell box on every side, so that the tap keeps pSD.j1 from the NMOS gates of any cell in a flipped row and pSD.b from a flipped tap. The row template page gives the other placement rules of both ties.
+Well tie and endcap, two sites (0.96 x 3.78 um, 3.63 um\ :sup:`2`), with no device. A P+ substrate tie under VSS and an N+ NWell tie below VDD are each reached by a Metal1 tongue from the rail. The substrate tie's implant stays half of pSD.b inside the cell box on every side, so that the tap keeps pSD.j1 from the NMOS gates of any cell in a flipped row and pSD.b from a flipped tap. The NWell tie (0.34 x 0.565 um, one contact) lies in a hole of a PMOS implant that covers the rest of the well as far as a logic cell's implant reaches. The row template page gives the other placement rules of both ties.
 
 scaft_fa_ccmos_1
 ----------------
@@ -217,3 +217,196 @@ A   B   CI  S (V)  CO (V)  supply current (pA)
 Every low output was below 1 nV and every high output was 3.3 V to the printed digits, and
 ``s_n`` and ``co_n`` were the complements of S and CO in every state. No transient, timing,
 energy or other corner has been simulated for this cell yet.
+
+scaft_buf_1
+-----------
+
+Buffer, X = A, in two inverting stages. Five sites (2.40 x 3.78 um, 9.07 um\ :sup:`2`, against
+7.26 um\ :sup:`2` for the kit's four-site ``sg13g2_buf_1``).
+
+====  =========  ========
+port  direction  function
+====  =========  ========
+A     input      data in
+X     output     A
+VDD   supply     3.3 V
+VSS   supply     ground
+====  =========  ========
+
+======  ============  ======  =====  =====  ======
+device  kind          W (um)  drain  gate   source
+======  ============  ======  =====  =====  ======
+XN0     sg13_hv_nmos  0.50    n1     A      VSS
+XP0     sg13_hv_pmos  1.00    n1     A      VDD
+XN1     sg13_hv_nmos  0.80    X      n1     VSS
+XP1     sg13_hv_pmos  1.60    X      n1     VDD
+======  ============  ======  =====  =====  ======
+
+Sizing
+~~~~~~
+
+The output stage uses the full width of both bands and drives as ``scaft_inv_1`` does, which
+keeps the library's ``_1`` drive. A stronger output would need a second
+finger and at least two more sites, which is a later drive strength. The first stage is made
+smaller to lighten the buffer's load on the net that drives it, which is the reason a flow
+inserts a buffer. Its size was chosen with ``benches/buf_sizing_ss.sp``, run once with ngspice on
+schematic devices at the slow corner (cornerMOShv ``mos_ss``, 3.0 V, 125 C). An ideal ramp of
+0.15 ns drives a 0.8/1.6 um inverter, which drives each candidate buffer into a capacitor. The
+input capacitance is the charge that the buffer's input takes on a rise from an ideal ramp,
+divided by VDD. Delays run from the ramp's 50 % point to the buffer's output at 50 %.
+
+=================  ==================  ===============  ===============  ================  ================
+first stage (um)   input capacitance   rise at 25 fF    fall at 25 fF    rise at 100 fF    fall at 100 fF
+=================  ==================  ===============  ===============  ================  ================
+0.42/0.84          2.86 fF             450 ps           411 ps           1041 ps           842 ps
+0.50/1.00          3.38 fF             445 ps           398 ps           1036 ps           829 ps
+0.60/1.20          4.02 fF             442 ps           388 ps           1033 ps           818 ps
+0.80/1.60          5.32 fF             442 ps           379 ps           1033 ps           809 ps
+=================  ==================  ===============  ===============  ================  ================
+
+Against a first stage as large as the output stage, 0.5/1.0 um takes 36 % less input
+capacitance and loses 3 ps on the rise and 19 ps on the fall into 25 fF (an adder input of
+17.8 fF and some wire). Going down to 0.42/0.84 um, about the least NMOS on which a contact of a
+signal net fits inside the pin limits, saves 0.52 fF more for another 5 to 13 ps. The committed
+typical Liberty gives the buffer 3.79 fF of input capacitance and a delay of 274 ps rising and
+305 ps falling at the middle grid point (slew 0.35 ns, load 0.025 pF), from the ``make`` run that
+built it.
+
+Layout
+~~~~~~
+
+Both stages share one diffusion strip in each band, starting at x = 0.17 um: the ``n1`` drain
+column (x = 0.32 um), the first gate (A, x = 0.735 um), the shared supply contacts
+(x = 1.15 um), the output gate (``n1``, x = 1.565 um) and the X drain column (x = 1.98 um). The
+output stage's wider diffusion starts Gat.d right of the first gate's poly. The band therefore
+steps out between the two gates, and the shared contacts lie on the narrower part alone (one VSS
+contact, three VDD contacts).
+
+``n1`` joins its drains in the left column and runs on a strap at y = 0.73 to 0.89 um, under
+pin A, to the gate contact of the output stage at y = 1.29 um, Cnt.e above the NMOS diffusion.
+Pin A is a bar over the track at x = 0.72 um from y = 1.07 um, around the gate contact at
+y = 1.68 um, widened to the track at x = 1.20 um from y = 1.535 to 2.245 um. Pin X is the drain
+column widened over the track at x = 2.16 um for the full pin height, and reaching back over the
+track at x = 1.68 um from y = 1.955 to 3.085 um, clear of ``n1``'s gate contact. The strips start
+0.02 um further in than the template's edge gap, so that ``n1``'s gate contact keeps M1.b from
+pin A's landing at x = 1.20 um.
+
+scaft_tiehi
+-----------
+
+Constant 1 for inputs that a design ties high. Three sites (1.44 x 3.78 um, 5.44 um\ :sup:`2`,
+against 7.26 um\ :sup:`2` for the kit's ``sg13g2_tiehi``). Its LEF class is ``CORE TIEHIGH``.
+
+====  =========  ========
+port  direction  function
+====  =========  ========
+L_HI  output     1
+VDD   supply     3.3 V
+VSS   supply     ground
+====  =========  ========
+
+The port names ``L_HI`` and ``L_LO`` are those of the kit's own tie cells, and so those that the
+ORFS platform of the kit names in ``TIEHI_CELL_AND_PORT`` and ``TIELO_CELL_AND_PORT``. A design
+or a flow configuration written for the kit's library then finds the same pins here.
+
+======  ============  ======  =====  =====  ======
+device  kind          W (um)  drain  gate   source
+======  ============  ======  =====  =====  ======
+XMN     sg13_hv_nmos  0.50    lo     lo     VSS
+XMP     sg13_hv_pmos  1.60    L_HI   lo     VDD
+======  ============  ======  =====  =====  ======
+
+The output comes through XMP, never from a rail by metal. XMN is diode-connected, and ``lo``
+has no other DC path, so ``lo`` settles at VSS and holds XMP fully on. In use, no device has a
+voltage across it and the cell draws only junction leakage. Two devices do this, fewer than the
+plan's estimate of about four. The driver uses the full PMOS band. The diode is narrower than
+its band so that its gate contact, Cnt.e above its diffusion at y = 0.99 um, leaves room for the
+output pin on four horizontal tracks.
+
+The strips are those of the inverter: the source column at x = 0.305 um, the shared gate at
+x = 0.72 um and the drain column at x = 1.135 um. ``lo`` joins the diode's drain to its gate
+contact on a strap at y = 0.91 to 1.07 um. Pin L_HI is a block over the tracks at x = 0.72 and
+1.20 um from y = 1.25 to 3.38 um, which holds XMP's drain contacts. Because it is wider than
+0.3 um over more than 1 um, it keeps M1.e (0.22 um) from the VDD source column.
+
+scaft_tielo
+-----------
+
+Constant 0, the mirror of ``scaft_tiehi`` about the middle of the row. Three sites (1.44 x
+3.78 um, 5.44 um\ :sup:`2`, against 7.26 um\ :sup:`2` for the kit's ``sg13g2_tielo``). Its LEF
+class is ``CORE TIELOW``.
+
+====  =========  ========
+port  direction  function
+====  =========  ========
+L_LO  output     0
+VDD   supply     3.3 V
+VSS   supply     ground
+====  =========  ========
+
+======  ============  ======  =====  =====  ======
+device  kind          W (um)  drain  gate   source
+======  ============  ======  =====  =====  ======
+XMP     sg13_hv_pmos  1.00    hi     hi     VDD
+XMN     sg13_hv_nmos  0.80    L_LO   hi     VSS
+======  ============  ======  =====  =====  ======
+
+The diode-connected XMP holds ``hi`` at VDD, and XMN passes VSS to L_LO. The diode's gate
+contact lies Cnt.e below its diffusion at y = 2.29 um, and pin L_LO is a block over the tracks at
+x = 0.72 and 1.20 um from y = 0.40 to 2.03 um, which holds XMN's drain contacts.
+
+scaft_fill_1
+------------
+
+Row fill of one site (0.48 x 3.78 um, 1.81 um\ :sup:`2`, the same area as the kit's
+``sg13g2_fill_1``). It has no device and no signal pin. It draws the row frame of the logic
+cells and nothing else: both rails with their pins, NWell, pSD, ThickGateOx, DigiBnd and prBoundary, to the
+extents of the row template. A gap between cells that the flow fills therefore leaves the wells,
+the PMOS implant and the oxide as continuous as two abutted logic cells would. Unlike the kit's
+fills, it holds no diffusion or poly. Its LEF class is ``CORE SPACER``. Like the tap, it is in
+both Liberty files with its area, its supply pins, ``dont_touch`` and ``dont_use``, and its
+Verilog model has only ``VDD`` and ``VSS``.
+
+scaft_fill_2
+------------
+
+Row fill of two sites (0.96 x 3.78 um, 3.63 um\ :sup:`2`, the same area as the kit's
+``sg13g2_fill_2``), drawn as ``scaft_fill_1``.
+
+scaft_fill_4
+------------
+
+Row fill of four sites (1.92 x 3.78 um, 7.26 um\ :sup:`2`, the same area as the kit's
+``sg13g2_fill_4``), drawn as ``scaft_fill_1``.
+
+Pin access
+----------
+
+A router can drop Via1 on a pin wherever a vertical track (x = 0.24 + k x 0.48 um) crosses a
+horizontal track (y = k x 0.42 um) and the Metal1 of the kit's ``Via1_YX`` or ``Via1_XX``
+(0.21 x 0.29 um, end caps along y or along x) lies wholly on one pin shape.
+``Cell.landings()`` in ``scaft/draw/cell.py`` finds these crossings from the layout code, and the
+table lists them for every signal pin. The buffer's and the ties' pins offer two vertical tracks
+each. The inverter's and the adder's offer one. The adder's input pins are being widened, and the
+rows of A, B and CI give them as they are drawn at the time of writing. CI lands on one
+horizontal track only, which is fewer than the two that the row template asks for.
+
+================  ====  ============  ==================================
+cell              pin   track x (um)  horizontal tracks y (um)
+================  ====  ============  ==================================
+scaft_inv_1       A     0.72          1.26, 1.68
+scaft_inv_1       Y     1.20          0.84, 1.26, 1.68, 2.10, 2.52, 2.94
+scaft_fa_ccmos_1  A     11.28         1.26, 1.68
+scaft_fa_ccmos_1  B     3.12          1.26, 1.68
+scaft_fa_ccmos_1  CI    6.00          0.84
+scaft_fa_ccmos_1  S     0.24          0.84, 1.26, 1.68, 2.10, 2.52, 2.94
+scaft_fa_ccmos_1  CO    12.72         0.84, 1.26, 1.68, 2.10, 2.52, 2.94
+scaft_buf_1       A     0.72          1.26, 1.68, 2.10
+scaft_buf_1       A     1.20          1.68, 2.10
+scaft_buf_1       X     1.68          2.10, 2.52, 2.94
+scaft_buf_1       X     2.16          0.84, 1.26, 1.68, 2.10, 2.52, 2.94
+scaft_tiehi       L_HI  0.72          1.68, 2.10, 2.52, 2.94
+scaft_tiehi       L_HI  1.20          1.68, 2.10, 2.52, 2.94
+scaft_tielo       L_LO  0.72          0.84, 1.26, 1.68
+scaft_tielo       L_LO  1.20          0.84, 1.26, 1.68
+================  ====  ============  ==================================

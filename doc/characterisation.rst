@@ -167,7 +167,18 @@ names every input, and ``cell_leakage_power`` is their mean.
 its leakage from one operating point (0 pW), ``dont_touch`` and ``dont_use``, so that the flow can
 place it and OpenSTA knows every instance of the block. signoff's ``logic`` and ``arcs`` checks
 pass over a row cell whose ports are all supplies, so the tap needs no ``bench`` or ``reason``
-key. Its Verilog model has only the ports ``VDD`` and ``VSS``.
+key. Its Verilog model has only the ports ``VDD`` and ``VSS``. The fill cells are written the
+same way.
+
+``scaft_tiehi`` and ``scaft_tielo`` have an output and no input. Their function is the constant
+``1`` or ``0``, so the characteriser runs no transient for them. Each gets one operating point
+for its leakage, and its output pin has a function and no ``timing`` or ``internal_power``
+group. The Verilog model assigns ``1'b1`` or ``1'b0`` and has no ``specify`` block. No device of
+a tie has a voltage across it in its one state, so its leakage is at the solver's resolution:
+-3.6e-6 pW for ``scaft_tiehi`` and -6.5e-5 pW for ``scaft_tielo`` in the typical Liberty, and
+5.9e-6 and 1.8e-5 pW in the slow one, kept as measured. signoff's ``arcs`` check has no arc of a
+tie to simulate and leaves this figure unjudged. Its ``logic`` check found each tie's output at
+its rail at both corners.
 
 
 Verilog models
@@ -221,6 +232,12 @@ signoff's own ngspice run was 0.6 %.
 
 Run time
 --------
+
+With the buffer, the ties and the fills added, ``make`` with ``SCAFT_JOBS=2`` (two workers, on a
+shared machine and not pinned to cores) characterised the nine cells at both corners in 180 s of
+wall time: 76 ngspice runs with 2,520 transitions. Each new cell added one leakage run at each
+corner, and the buffer two screening runs and four sweeps. The figures below are those of the
+first three cells.
 
 ``make lib`` on two cores (``taskset -c 0,1``, so two workers) characterised the three cells at
 both corners in 249 s of wall time: 58 ngspice runs with 2,312 transitions. The 44 sweeps took

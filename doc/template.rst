@@ -71,11 +71,15 @@ Rails and bands
 Pins and wiring
 ---------------
 
-Signal pins are drawn on Metal1. Each pin covers one vertical track over at least two horizontal tracks, between y = 0.40 and 3.38 um, so that it keeps M1.b from both rails. The router drops Via1 on a track crossing. Contacts of a signal net are placed so that its Metal1, with the M1.c1 end cap, stays in that range. Intra-cell wiring uses poly and Metal1. The adders may also use Metal2 on vertical tracks, and their LEF declares it as an obstruction. Ports are labelled on Metal1 text (8/25) with a pin shape on 8/2.
+Signal pins are drawn on Metal1. Each pin covers one vertical track over at least two horizontal tracks, between y = 0.40 and 3.38 um, so that it keeps M1.b from both rails. Where the cell is wide enough, a pin covers a second vertical track as well. The cells page lists every pin's landings. The router drops Via1 on a track crossing. Contacts of a signal net are placed so that its Metal1, with the M1.c1 end cap, stays in that range. Intra-cell wiring uses poly and Metal1. The adders may also use Metal2 on vertical tracks, and their LEF declares it as an obstruction. Ports are labelled on Metal1 text (8/25) with a pin shape on 8/2.
 
 Tap policy
 ----------
 
 Logic cells have no well ties. ``scaft_tap_1`` is two sites wide and ties the substrate to VSS and the NWell to VDD. It is also the endcap at both ends of every row, and the block flow places the rest with ``tapcell -distance 15``. That distance is the checkerboard step, so each row gets a tap every 30 um, no diffusion lies more than 15 um from a tie of its well, and LU.a and LU.b (20 um, SG13G2 Layout Rules section 7.2) hold.
 
-The substrate tie lies under VSS with its own pSD, which stays half of pSD.b inside the cell box on every side. Two taps can then abut side by side or across a rail, and the implant keeps pSD.j1 from the NMOS gates of a flipped row. The tie's diffusion lies TGO.a inside the ThickGateOx and pSD.c1 inside its implant, and its area meets pSD.k. The NWell tie lies under VDD without pSD, pSD.d1 below the PMOS implant of a flipped row above. Both ties are reached by Metal1 tongues from their rails.
+The substrate tie lies under VSS with its own pSD, which stays half of pSD.b inside the cell box on every side. Two taps can then abut side by side or across a rail, and the implant keeps pSD.j1 from the NMOS gates of a flipped row. The tie's diffusion lies TGO.a inside the ThickGateOx and pSD.c1 inside its implant, and its area meets pSD.k.
+
+The NWell tie lies below VDD in a hole of the tap's PMOS implant, which otherwise covers the well as far as a logic cell's implant reaches (x = -0.03 to W + 0.03 um, y = 1.49 to 3.91 um). Without that implant, a logic cell and a tap that meet corner to corner across a rail, with a tap and a logic cell in the same places of the flipped row, leave a neck of pSD narrower than pSD.a. The hole is pSD.d1 larger than the tie on every side, meets pSD.b across and pSD.l in area, and leaves pSD.a of implant beside and above it, so that a tap standing alone or under a flipped tap is clean. Both ties are reached by Metal1 tongues from their rails.
+
+Every gap between cells in a row is filled with ``scaft_fill_1``, ``_2`` or ``_4``. A fill draws the rails, NWell, pSD, ThickGateOx, DigiBnd and prBoundary of the row frame and nothing else, so a filled gap keeps the wells, the implant and the oxide continuous. An empty gap of one to four sites breaks TGO.e, NW.b or NW.b1, and a gap that splits the NWell leaves an island with no tie.
