@@ -34,7 +34,7 @@ First review of the plan
      - ``tapcell -distance 35`` gives taps 70 um apart in each row and breaks LU.a and LU.b (20 um).
      - high
      - ``scaft_tap_1`` is also the endcap, and the flow places taps with ``-distance 15``.
-     - routed DRC of the test block, ``plan:block:rca8``
+     - routed DRC of the test block (signoff's ``routed``, LU.a and LU.b among the rules run), and the tap check of ``make block``
    * - 5
      - Leakage read at the end of a transient rings from +67 pA to -1.88 nA, against -3 fA to -125 pA by operating point.
      - medium
@@ -59,7 +59,7 @@ First review of the plan
      - ORFS synthesis of rca8 aborts in ABC with a library of no AND, NAND, OR or NOR, and the routed check fails a row cell with no instance.
      - high
      - The block is a structural netlist run with ``SYNTH_NETLIST_FILES``, and every row cell has an instance with a function.
-     - ``plan:block:rca8``
+     - signoff's ``routed`` on the test block, and ``tests/test_rca8.py``, which runs the block's bench and holds every row cell with a function to an instance
    * - 10
      - Design 2 cannot have 16 devices and a static output inverter.
      - medium

@@ -38,16 +38,35 @@ def macros(lef_text):
     return re.findall(r"^MACRO (\S+)", lef_text, re.M)
 
 
-def instance_masters(netlist_text):
-    """The cell of every instance in a structural netlist, by instance name."""
+def instances(netlist_text):
+    """Every instance of a structural netlist: {name: (cell, {pin: net})}."""
     text = re.sub(r"//[^\n]*|/\*.*?\*/", "", netlist_text, flags=re.S)
     found = {}
     for statement in text.split(";"):
-        match = re.match(r"\s*([A-Za-z_]\w*)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\(", statement)
+        match = re.match(r"\s*([A-Za-z_]\w*)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\((.*)\)\s*$", statement, re.S)
         if match and match[1] not in KEYWORDS:
-            found[match[2]] = match[1]
+            found[match[2]] = (match[1], dict(re.findall(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)", match[3])))
     if not found:
         raise BlockError("the netlist has no cell instance")
+    return found
+
+
+def instance_masters(netlist_text):
+    """The cell of every instance in a structural netlist, by instance name."""
+    return {name: cell for name, (cell, _) in instances(netlist_text).items()}
+
+
+def changes(source_text, final_text):
+    """How the flow's final netlist differs from the source, instance by instance."""
+    source, final = instances(source_text), instances(final_text)
+    found = [f"{name} is gone" for name in sorted(set(source) - set(final))]
+    found += [f"{name} ({final[name][0]}) was added" for name in sorted(set(final) - set(source))]
+    for name in sorted(set(source) & set(final)):
+        (cell, pins), (now, wired) = source[name], final[name]
+        if cell != now:
+            found.append(f"{name} is {now}, not {cell}")
+        found += [f"{name}/{pin} is on {wired.get(pin) or 'no net'}, not {net}"
+                  for pin, net in sorted(pins.items()) if wired.get(pin) != net]
     return found
 
 
@@ -157,16 +176,11 @@ report_worst_slack -max -digits 3
 
 def idle_outputs(netlist_text):
     """Instance pins, as INSTANCE/PIN, that are the only connection of their net and drive no port."""
-    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", netlist_text, flags=re.S)
-    pins, uses = {}, {}
-    for statement in text.split(";"):
-        match = re.match(r"\s*([A-Za-z_]\w*)\s+(\\\S+|[A-Za-z_][\w$]*)\s*\((.*)\)\s*$", statement, re.S)
-        if not match or match[1] in KEYWORDS:
-            continue
-        for pin, net in re.findall(r"\.(\w+)\s*\(\s*([^()]*?)\s*\)", match[3]):
-            pins[f"{match[2]}/{pin}"] = net
-            uses[net] = uses.get(net, 0) + 1
-    ports = set(re.findall(r"^\s*(?:input|output|inout)\s+(?:\[[^]]*\]\s*)?(\w+)", text, re.M))
+    uses = {}
+    pins = {f"{name}/{pin}": net for name, (_, wired) in instances(netlist_text).items() for pin, net in wired.items()}
+    for net in pins.values():
+        uses[net] = uses.get(net, 0) + 1
+    ports = set(re.findall(r"^\s*(?:input|output|inout)\s+(?:\[[^]]*\]\s*)?(\w+)", netlist_text, re.M))
     return {pin for pin, net in pins.items() if net and uses[net] == 1 and net.split("[")[0] not in ports}
 
 
@@ -219,6 +233,8 @@ def build(netlist, design, platform, views, gds, out, platform_dir, cores):
     if missing := [name for name in RESULTS if not (results / name).is_file()]:
         raise BlockError(f"the flow ended without {', '.join(missing)} in {results}")
 
+    if changed := changes(netlist.read_text(), (results / "6_final.v").read_text()):
+        raise BlockError(f"the flow changed the netlist: {'; '.join(changed[:3])}")
     settings = floorplan.numbers(platform / "config.mk")
     tap = settings["TAP_CELL_NAME"]
     problems = floorplan.check_def((results / "6_final.def").read_text(), floorplan.widest_row_cell(views / "lef"),

@@ -75,3 +75,18 @@ def test_a_netlist_without_instances_is_refused(text):
 def test_an_output_with_no_load_is_idle():
     text = (ROOT / "tests" / "cases" / "block" / "chain.v").read_text()
     assert block.idle_outputs(text) == {"spare/Y"}
+
+
+def test_the_netlist_kept_by_the_flow_has_no_change():
+    assert block.changes(NETLIST, NETLIST.replace("  ", " ")) == []
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("scaft_buf_1 cout_driver (.A(carry[8]), .X(cout));\n", "", "cout_driver is gone"),
+    ("endmodule", "  scaft_buf_1 split (.A(s[0]), .X(t));\nendmodule", "split (scaft_buf_1) was added"),
+    ("scaft_inv_1 fits_driver", "scaft_buf_1 fits_driver", "fits_driver is scaft_buf_1, not scaft_inv_1"),
+    (".CI(carry[3])", ".CI(net7)", "bit3/CI is on net7, not carry[3]"),
+])
+def test_a_netlist_that_the_flow_changed_is_told(old, new, says):
+    assert old in NETLIST
+    assert says in block.changes(NETLIST, NETLIST.replace(old, new))
