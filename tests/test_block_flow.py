@@ -1,9 +1,12 @@
+import os
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
+
+from scaft import block
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -60,3 +63,17 @@ def test_a_failing_flow_step_stops_the_block(tmp_path, gds):
     (platform / "pdn.tcl").write_text('error "planted failure"\n')
     done, out = make_block(tmp_path, gds, platform=platform)
     assert_stopped(done, out, "the flow stopped in step 2_4_floorplan_pdn")
+
+
+@pytest.mark.parametrize("older, newer", [("2_1_floorplan", "2_4_floorplan_pdn"), ("2_4_floorplan_pdn", "2_1_floorplan")])
+def test_the_stopped_step_is_the_log_written_last(tmp_path, older, newer):
+    for age, name in ((100, older), (0, newer)):
+        path = tmp_path / "base" / f"{name}.log"
+        path.parent.mkdir(exist_ok=True)
+        path.write_text("")
+        os.utime(path, (1_000_000 - age, 1_000_000 - age))
+    assert block.flow_step(tmp_path).stem == newer
+
+
+def test_no_log_names_no_step(tmp_path):
+    assert block.flow_step(tmp_path / "missing") is None

@@ -152,3 +152,10 @@ def test_no_run_at_all_is_refused():
 def test_a_missing_configuration_is_refused(tmp_path):
     with pytest.raises(floorplan.FloorplanError):
         floorplan.numbers(tmp_path / "config.mk")
+
+
+@pytest.mark.parametrize("sites", [[0, 20, 62], [0, 42, 62]])
+def test_farthest_site_is_the_greatest_on_either_side(sites):
+    rows, _ = floorplan.tap_rows(placed([sites]), "scaft_tap_1", 0.96)
+    # the longer run of 40 sites has its middle site 19.5 sites from the nearer tap
+    assert floorplan.farthest_from_tie(rows[0]) == 19 * 480 + 240
