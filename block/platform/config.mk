@@ -1,5 +1,3 @@
-# The scaft_hv platform for OpenROAD-flow-scripts. make block assembles it in build/platform from the kit's
-# technology LEF, KLayout technology, layer map and RC settings and the project's own views and scripts.
 export PROCESS = ihp-sg13g2
 
 # views
