@@ -8,20 +8,12 @@ from pathlib import Path
 
 from . import floorplan
 
-ROOT = Path(__file__).resolve().parent.parent
 FLOW_HOME = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
 KIT_PLATFORM = FLOW_HOME / "platforms" / "ihp-sg13g2"
 
-# kit files and where the assembled platform keeps them
-KIT_FILES = {
-    "lef/sg13g2_tech.lef": "lef/sg13g2_tech.lef",
-    "sg13g2.lyt": "sg13g2.lyt",
-    "sg13g2.lyp": "sg13g2.lyp",
-    "sg13g2.map": "sg13g2.map",
-    "setRC.tcl": "setRC.tcl",
-    "fastroute.tcl": "fastroute.tcl",
-    "rcx_patterns.rules": "rcx_patterns.rules",
-}
+# taken from the kit's platform, each to the same place in the assembled one
+KIT_FILES = ["lef/sg13g2_tech.lef", "sg13g2.lyt", "sg13g2.lyp", "sg13g2.map", "setRC.tcl", "fastroute.tcl",
+             "rcx_patterns.rules"]
 OWN_FILES = ["config.mk", "make_tracks.tcl", "tapcell.tcl", "pdn.tcl", "keep_netlist.tcl"]
 CORNERS = {"typ": "scaft_hv_typ_3p30V_25C.lib", "slow": "scaft_hv_slow_3p00V_125C.lib"}
 RESULTS = {"6_final.odb": "odb", "6_final.gds": "gds", "6_final.v": "v", "6_final.sdc": "sdc", "6_final.spef": "spef",
@@ -117,8 +109,8 @@ def assemble(platform, views, gds, into):
         shutil.rmtree(into)
     for folder in ("lef", "lib", "gds"):
         (into / folder).mkdir(parents=True)
-    for name, place in KIT_FILES.items():
-        shutil.copy(KIT_PLATFORM / name, into / place)
+    for name in KIT_FILES:
+        shutil.copy(KIT_PLATFORM / name, into / name)
     for name in OWN_FILES:
         shutil.copy(platform / name, into / name)
 
@@ -129,8 +121,10 @@ def assemble(platform, views, gds, into):
         shutil.copy(path, into / "gds" / path.name)
 
     # KLayout finds the layer map beside the technology file, which the flow copies elsewhere.
-    lyt = into / "sg13g2.lyt"
-    lyt.write_text(lyt.read_text().replace("<map-file>sg13g2.map</map-file>", f"<map-file>{(into / 'sg13g2.map').resolve()}</map-file>"))
+    lyt, entry = into / "sg13g2.lyt", "<map-file>sg13g2.map</map-file>"
+    if entry not in lyt.read_text():
+        raise BlockError(f"{KIT_PLATFORM / 'sg13g2.lyt'} no longer names its layer map as {entry}")
+    lyt.write_text(lyt.read_text().replace(entry, f"<map-file>{(into / 'sg13g2.map').resolve()}</map-file>"))
 
 
 def flow_step(logs):
@@ -143,10 +137,14 @@ def run_flow(design, platform_dir, netlist, work, cores):
     command = ["make", "-f", str(FLOW_HOME / "Makefile"), f"DESIGN_CONFIG={design.resolve()}",
                f"PLATFORM_DIR={platform_dir.resolve()}", f"WORK_HOME={work.resolve()}",
                f"SYNTH_NETLIST_FILES={netlist.resolve()}", f"NUM_CORES={cores}", "finish"]
+    if not (FLOW_HOME / "Makefile").is_file():
+        raise BlockError(f"OpenROAD-flow-scripts is not under {FLOW_HOME}")
     log = work / "flow.log"
     with log.open("w") as out:
         try:
             done = subprocess.run(command, stdout=out, stderr=subprocess.STDOUT, cwd=work, timeout=TIMEOUT)
+        except FileNotFoundError:
+            raise BlockError("make is not on the PATH") from None
         except subprocess.TimeoutExpired:
             raise BlockError(f"the flow did not finish within {TIMEOUT} s; see {log}") from None
     if done.returncode != 0:
