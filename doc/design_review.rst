@@ -101,7 +101,7 @@ A second review found five cases by reading the plan and the specification. Case
      - The study keeps each adder's published output stage, and adds an extracted 8-bit carry chain of each adder in ngspice against OpenSTA on its Liberty. An adder whose outputs are not restored by a stage of its own is released only with output buffers, as a separate cell, and the rca8 block states that its design 2 chain is timed optimistically until then.
      - ``plan:study:carry_chain``
    * - 3
-     - The reconstructed pseudo-nMOS carry stage draws 41.1 uA with its output low at typ 25 C, and its output is low in four states of eight, so the mean is 20.6 uA (14.3 to 25.7 uA from -40 to 150 C) against the locked 100 nA. Its static rows can never pass, and design 2's fail as well (case 1). The plan keeps such misses in ``signoff/pending`` and cuts no release while that list holds a row, so no release can ever be cut. Rows of unbuilt steps 6 to 8 also block a release at step 5. The case holds.
+     - The reconstructed pseudo-nMOS carry stage draws 41.1 uA with its output low at typ 25 C, and its output is low in four states of eight, so the mean is 20.6 uA (14.3 to 25.7 uA from -40 to 150 C) against the locked 100 nA. Its static rows can never pass, and design 2's fail as well (case 1). The plan keeps such misses in ``signoff/pending`` and cuts no release while that list holds a row, so no release can ever be cut. Rows of steps not yet built also block any release cut before the last step. The case holds.
      - high
      - The release is moved after the last build step. The conflict between the locked static rows of the TG/pseudo-nMOS adder and design 2 and the release rule can only be settled by the specification's owner, so it stays open.
      - ``plan:release:static_rows``, open
@@ -113,7 +113,7 @@ A second review found five cases by reading the plan and the specification. Case
    * - 5
      - The first release was budgeted at 56 of 60 minutes on 2 cores. The fast corner, two more adders, the compressor, drives and the flip-flop add sweeps, benches and checks beyond that. ``.ci/run`` on a fresh clone limited to two cores took 6 min 10 s with the three cells of step 1 (install 16 s, unit tests 13 s, views 5 s, characterisation 230 s, signoff 105 s). The adder alone takes 40 of the 44 sweeps, so three adders with XOR2 and XNOR2 come to about 13 minutes of characterisation, and five adders at three corners to about 33 minutes before any bench or routed check. The case holds.
      - medium
-     - No fix yet. The cost of a sweep and of a bench must come down (shorter transients, shared runs, fewer fastest-state sweeps where they add little) before the cells of steps 4 to 8 are added, and each step must show its stage times against 60 minutes.
+     - No fix yet. The cost of a sweep and of a bench must come down (shorter transients, shared runs, fewer fastest-state sweeps where they add little) before the cells of steps 6 to 11 are added, and each step must show its stage times against 60 minutes.
      - ``plan:ci:budget``, open, and the stage times that ``make test`` prints
 
 Changes to the plan
@@ -136,7 +136,7 @@ The cases above led to six changes to the plan, listed in ``tests/cases/plan_rev
      - The buffered variant is dropped. Design 2 stays in the study with its published stage and is not released. ``chain_ratio`` is bounded (at most 1.2) by a goal for every released adder once the carry-chain bench exists.
      - the study page, and ``plan:study:carry_chain``
    * - R2
-     - Fastest-state sweeps add about 56 full sweeps a corner, so the first release's CI grows from 56 to 61 to 66 minutes on 2 cores. A release after step 8 with three corners and five adders needs 80 to 110 minutes.
+     - Fastest-state sweeps add about 56 full sweeps a corner, so the first release's CI grows from 56 to 61 to 66 minutes on 2 cores. A release after step 11 with three corners and five adders needs 80 to 110 minutes.
      - high
      - The CI budget is redone from the stage times that ``make test`` prints (see the characterisation page).
      - the stage times of ``.ci/run``, and ``plan:ci:budget``
