@@ -1,7 +1,7 @@
 Row template
 ============
 
-Every Scaft cell stands on one row template, computed by ``scaft/template.py`` from the rule table ``tech/sg13g2_rules.toml``. The numbers below are those that ``template.build()`` returns for the current table. A change of the table moves them, and ``tests/test_template.py`` holds them to this page.
+Every Scaft cell stands on one row template, computed by ``scaft/template.py`` from the rule table ``tech/sg13g2_rules.toml``. The numbers below are those that ``template.build()`` returns for the current table. A change of the table moves them, and ``tests/test_template.py``, which repeats the numbers of this page, then fails until both are updated.
 
 Site and tracks
 ---------------
