@@ -289,7 +289,8 @@ y = 1.68 um, widened to the track at x = 1.20 um from y = 1.535 to 2.245 um. Pin
 column widened over the track at x = 2.16 um for the full pin height, and reaching back over the
 track at x = 1.68 um from y = 1.955 to 3.085 um, clear of ``n1``'s gate contact. The strips start
 0.02 um further in than the template's edge gap, so that ``n1``'s gate contact keeps M1.b from
-pin A's landing at x = 1.20 um.
+pin A's landing at x = 1.20 um. The layout code computes this start from the rule table, and a
+table with a smaller Cnt.f moves it further in.
 
 scaft_tiehi
 -----------

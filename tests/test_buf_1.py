@@ -46,14 +46,15 @@ def test_output_diffusion_steps_out_gat_d_past_the_first_gate(drawn, kind):
 
 # the cell's own limits
 
-@pytest.mark.parametrize("lead, fits", [(0.02, True), (0.015, False)])
-def test_lead_keeps_pin_a_clear_of_the_n1_contact(monkeypatch, lead, fits):
-    monkeypatch.setattr(buffer, "LEAD", lead)
-    if fits:
-        buffer.draw(fresh())
-    else:
-        with pytest.raises(DrawError, match="pin A at x = 1.2 um comes nearer than M1.b"):
-            buffer.draw(fresh())
+@pytest.mark.parametrize("spacing, start", [(0.11, 0.17), (0.1, 0.2), (0.12, 0.15)])
+def test_strips_start_where_the_n1_contact_keeps_clear_of_pin_a(table_with, spacing, start):
+    rules = table_with("Cnt.f", spacing)
+    cell = Cell("scaft_buf_1", buffer.SITES, rules)
+    buffer.draw(cell)
+    assert min(s.x0 for s in activ(cell)) == pytest.approx(start)
+    n1 = next(g.x for g in cell.gates if g.gate == "n1")
+    pin_a = max(s.x1 for s in cell.rects if s.layer == "Metal1.pin" and s.net == "A")
+    assert n1 - rules["Cnt.a"] / 2 - pin_a >= rules["M1.b"] - 1e-6
 
 
 def test_refuses_a_cell_too_narrow_for_its_diffusion():

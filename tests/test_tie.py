@@ -1,22 +1,10 @@
-import re
-
 import pytest
 
 from scaft import cells, netlist
 from scaft.cells import scaft_tiehi, scaft_tielo
 from scaft.draw import Cell, DrawError
-from scaft.rules import TABLE, Rules
 
 TIES = {"scaft_tiehi": ("L_HI", "lo", scaft_tiehi), "scaft_tielo": ("L_LO", "hi", scaft_tielo)}
-
-
-def table_with(tmp_path, name, value):
-    text = TABLE.read_text()
-    pattern = re.compile(rf'(name = "{re.escape(name)}"\nkind = "[a-z_]+"\nvalue = )[0-9.]+')
-    assert pattern.search(text), name
-    path = tmp_path / "rules.toml"
-    path.write_text(pattern.sub(rf"\g<1>{value}", text))
-    return Rules(path)
 
 
 @pytest.mark.parametrize("name", TIES)
@@ -47,9 +35,9 @@ def test_output_lands_on_two_vertical_tracks(name):
 
 
 @pytest.mark.parametrize("spacing, fits", [(0.205, True), (0.21, False)])
-def test_refuses_an_output_pin_over_fewer_than_two_tracks(tmp_path, monkeypatch, spacing, fits):
+def test_refuses_an_output_pin_over_fewer_than_two_tracks(table_with, monkeypatch, spacing, fits):
     monkeypatch.setattr(scaft_tielo, "DIODE_WIDTH", 1.6)
-    cell = Cell("scaft_tielo", scaft_tielo.SITES, table_with(tmp_path, "M1.b", spacing))
+    cell = Cell("scaft_tielo", scaft_tielo.SITES, table_with("M1.b", spacing))
     if fits:
         scaft_tielo.draw(cell)
     else:

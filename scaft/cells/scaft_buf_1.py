@@ -1,13 +1,11 @@
 from .. import template
 from ..draw import DrawError
 from ..draw.cell import Gate, on_grid
+from ..rules import snap
 
 SITES = 5
 FIRST_NMOS, FIRST_PMOS = 0.5, 1.0
 SECOND_NMOS, SECOND_PMOS = 0.8, 1.6
-# The strips start this far inside the edge gap, so that the gate contact of n1 keeps M1.b from pin A's
-# landing on the second track.
-LEAD = 0.02
 
 
 def draw(cell):
@@ -17,8 +15,12 @@ def draw(cell):
     via_side, via_cap = r["V1.a"] / 2 + r["V1.c"], r["V1.a"] / 2 + r["V1.c1"]
     cell.frame()
 
+    # The strips start at the edge gap, or further in where the output gate's contact would otherwise come
+    # nearer than M1.b to pin A's landing on the third track.
+    span = r["Cnt.c"] + 2 * r["Cnt.a"] + 3 * r["Cnt.f"] + 1.5 * row.gate_length
+    x0 = max(row.edge_gap, snap(row.vertical_track(2) + via_side + r["M1.b"] + half - span))
+
     # first stage, ending on the supply contacts that both stages share
-    x0 = row.edge_gap + LEAD
     supply_low = round(row.nmos_bottom + r["Cnt.c"] + half, 4)
     nmos, _ = cell.stack("nmos", FIRST_NMOS, [("n1", True), "XN0", ("VSS", [supply_low])], x0)
     cell.stack("pmos", FIRST_PMOS, [("n1", True), "XP0", ("VDD", True)], x0)
