@@ -41,6 +41,14 @@ def access_points(cell, net):
     return points
 
 
+def by_track(cell, net):
+    """{x of a vertical track: [y of each horizontal track]} of the net's access points."""
+    found = {}
+    for x, y in access_points(cell, net):
+        found.setdefault(x, []).append(y)
+    return found
+
+
 def box(shape):
     return box_of(shape.x0, shape.y0, shape.x1, shape.y1)
 

@@ -78,11 +78,12 @@ class Cell:
     def label(self, net, x, y, metal="Metal1"):
         self.labels.append((net, metal, on_grid(x), on_grid(y)))
 
-    def pin(self, net, x0, y0, x1, y1, metal="Metal1"):
-        """A signal pin: the metal, its pin shape and its label."""
+    def pin(self, net, x0, y0, x1, y1, metal="Metal1", label=True):
+        """A signal pin: the metal, its pin shape and, unless another shape of the pin has it, its label."""
         self.rect(f"{metal}.drawing", x0, y0, x1, y1, net)
         self.rect(f"{metal}.pin", x0, y0, x1, y1, net)
-        self.label(net, (x0 + x1) / 2, (y0 + y1) / 2, metal)
+        if label:
+            self.label(net, (x0 + x1) / 2, (y0 + y1) / 2, metal)
 
     def metal1(self, net, x0, y0, x1, y1):
         return self.rect("Metal1.drawing", x0, y0, x1, y1, net)
