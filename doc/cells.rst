@@ -327,7 +327,8 @@ y = 1.68 um, widened to the track at x = 1.20 um from y = 1.535 to 2.245 um. Pin
 column widened over the track at x = 2.16 um for the full pin height, and reaching back over the
 track at x = 1.68 um from y = 1.955 to 3.085 um, clear of ``n1``'s gate contact. The strips start
 0.02 um further in than the template's edge gap, so that ``n1``'s gate contact keeps M1.b from
-pin A's landing at x = 1.20 um.
+pin A's landing at x = 1.20 um. The layout code computes this start from the rule table, and a
+table with a smaller Cnt.f moves it further in.
 
 scaft_tiehi
 -----------
@@ -422,11 +423,11 @@ Pin access
 
 A router can drop Via1 on a pin wherever a vertical track (x = 0.24 + k x 0.48 um) crosses a
 horizontal track (y = k x 0.42 um) and the Metal1 of the kit's ``Via1_YX`` or ``Via1_XX``
-(0.21 x 0.29 um, end caps along y or along x) lies wholly on one pin shape.
-``Cell.landings()`` in ``scaft/draw/cell.py`` finds these crossings from the layout code, and the
-table lists them for every signal pin. The buffer's and the ties' pins offer two vertical tracks
-each, and so does every pin of the adder. The inverter's offer one. The adder's CI lands on one
-horizontal track only, which is fewer than the two that the row template asks for.
+(0.21 x 0.29 um, end caps along y or along x) lies wholly on the pin's shapes and keeps M1.b from
+the Metal1 of every other net. ``scaft/access.py`` finds these crossings in the drawn cell, and the
+table lists them for every signal pin. Every pin of the buffer, the ties and the adder offers two
+vertical tracks. The inverter's pins offer one. The adder's CI lands on one horizontal track
+only, because the A line lies M1.b above the CI line.
 
 ================  ====  ============  ==================================
 cell              pin   track x (um)  horizontal tracks y (um)
