@@ -28,7 +28,7 @@ On two cores (`taskset -c 0,1`) with an empty HOME, a fresh clone took 3 min 13 
 | verilog | 0 s |
 | signoff | 104 s |
 
-These come from one run of both commands on a clone of the commit that brought in this set-up, before the test block was added. The `lib` stage extracts every cell afresh before it characterises them. The `block` stage took 25 s on two cores in the run given in "Test block rca8", section Results.
+These come from one run of both commands on a clone of the commit that brought in this set-up, before the test block was added. The `lib` stage extracts every cell afresh before it characterises them. `make block` took 27 s on two cores in the run given in "Test block rca8", section Results.
 
 ## Tools
 
