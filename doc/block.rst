@@ -210,7 +210,6 @@ Results
 
 The figures below come from one run of ``taskset -c 0,1 make block`` on commit c4e75b0 on an
 otherwise busy machine, which took 27 s from a clean ``build/block/`` (the GDS of the cells included).
-An earlier run on commit 449d155 with the same cells' sizes gave the same figures in 25 s.
 
 .. list-table::
    :header-rows: 1
