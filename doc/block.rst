@@ -208,8 +208,8 @@ chain of inverters with its own parasitics.
 Results
 -------
 
-The figures below come from one run of ``taskset -c 0,1 make block`` on commit c4e75b0 on an
-otherwise busy machine, which took 27 s from a clean ``build/block/`` (the GDS of the cells included).
+The figures below come from one run of ``taskset -c 0,1 make block`` on commit c4e75b0, pinned to
+two cores of a shared machine, which took 27 s from a clean ``build/block/`` (the GDS of the cells included).
 
 .. list-table::
    :header-rows: 1
