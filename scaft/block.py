@@ -216,9 +216,9 @@ def timing(corner, lib, netlist, sdc, spef, top, folder):
 def build(netlist, design, platform, views, gds, out, platform_dir, cores):
     out.mkdir(parents=True, exist_ok=True)
     top = netlist.stem
-    finals = [out / f"{top}.{kind}" for kind in RESULTS.values()]
-    for path in finals:
-        path.unlink(missing_ok=True)
+    for kind in RESULTS.values():
+        (out / f"{top}.{kind}").unlink(missing_ok=True)
+        (out / f"{top}.{kind}.part").unlink(missing_ok=True)
     work = out / "work"
     if work.exists():
         shutil.rmtree(work)
@@ -235,8 +235,9 @@ def build(netlist, design, platform, views, gds, out, platform_dir, cores):
         raise BlockError(f"the flow changed the netlist: {'; '.join(changed[:3])}")
     settings = floorplan.numbers(platform / "config.mk")
     tap = settings["TAP_CELL_NAME"]
-    problems = floorplan.check_def((results / "6_final.def").read_text(), floorplan.widest_row_cell(views / "lef"),
-                                   float(settings["SCAFT_TAP_DISTANCE"]), tap, floorplan.library_sizes(views / "lef")[tap][1])
+    widest, tap_width = floorplan.widest_row_cell(views / "lef"), floorplan.library_sizes(views / "lef")[tap][1]
+    problems = floorplan.check_def((results / "6_final.def").read_text(), widest, float(settings["SCAFT_TAP_DISTANCE"]),
+                                   tap, tap_width)
     if problems:
         raise BlockError(f"taps: {problems[0]}")
     reports = {}
@@ -266,7 +267,7 @@ def main(argv=None):
     try:
         reports = build(Path(args.netlist), Path(args.design), Path(args.platform), Path(args.views), Path(args.gds),
                         Path(args.out), Path(args.assembled), args.cores)
-    except (BlockError, floorplan.FloorplanError) as error:
+    except (BlockError, floorplan.FloorplanError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for corner, (text, slack) in reports.items():
