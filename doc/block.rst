@@ -71,8 +71,9 @@ The sum output of ``overflow_or`` is left open.
 ``sum``, ``cout`` and ``fits`` with the sums that it computes itself, unsigned and signed. It runs on
 the committed Verilog models of ``verilog/`` with their ``specify`` delays (Icarus Verilog with
 ``-gspecify``). ``tests/test_rca8.py`` runs it and expects 65,536 passes and no failure, and also
-plants five faults in copies of the netlist (a cut carry chain, the carry-in tied high, the OR tied to
-an AND, the flag driven by a buffer, one sum output left open), each of which the bench must fail.
+plants five faults in copies of the netlist (a cut carry chain, the carry-in tied high, the OR made
+an AND by a low carry-in, the flag driven by a buffer, one sum output left open), each of which the
+bench must fail.
 
 The SDC (``block/rca8/rca8.sdc``) times every path from an input to an output against a virtual
 clock ``vclk`` of 20 ns with no input or output delay. Inputs are driven by ``scaft_buf_1`` and
