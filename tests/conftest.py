@@ -1,13 +1,34 @@
 import os
+import subprocess
 from pathlib import Path
 
 import pytest
+
+from scaft import threads
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 os.environ.setdefault("PDK_ROOT", "/opt/pdk")
 os.environ.setdefault("PDK", "ihp-sg13g2")
+
+RUN = subprocess.run
+
+
+def one_thread_run(command, *args, **kwargs):
+    """subprocess.run, which first refuses an ngspice deck that could start a second thread."""
+    words = [str(word) for word in (command if isinstance(command, (list, tuple)) else [command])]
+    if words and Path(words[0]).name == "ngspice":
+        decks = [word for word in words[1:] if not word.startswith("-")]
+        if len(decks) != 1:
+            raise threads.ThreadError(f"can't tell the deck of {' '.join(words)}")
+        threads.check_file(Path(kwargs.get("cwd") or ".") / decks[0])
+    return RUN(command, *args, **kwargs)
+
+
+@pytest.fixture(autouse=True)
+def ngspice_on_one_thread(monkeypatch):
+    monkeypatch.setattr(subprocess, "run", one_thread_run)
 
 
 @pytest.fixture
