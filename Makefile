@@ -6,6 +6,8 @@ export PDK_ROOT ?= /opt/pdk
 # the kit is fixed by the library, whatever the shell says
 export PDK := ihp-sg13g2
 CONFIG := signoff/scaft.toml
+# the unit tests that make unit runs; a fault names only the file or test that catches it
+TESTS ?= tests
 STAGES := unit views check-devices lib verilog signoff pending
 
 .PHONY: all views gds lef extract check-devices lib verilog publish unit test signoff pending clean
@@ -45,10 +47,11 @@ publish:
 	cp build/verilog/*.v verilog/
 
 unit: | $(SETUP)
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q $(TESTS)
 
 signoff:
 	signoff run $(CONFIG)
+	@$(PYTHON) -m scaft.faults build/signoff/scaft/faults
 
 pending:
 	@echo "=== signoff/pending"
