@@ -258,9 +258,9 @@ Sign-off
 In the run of ``signoff run signoff/scaft.toml --only routed`` that followed the ``make block`` run
 above, every row cell was found in the block as now drawn, the kit's KLayout decks found no violation
 (LU.a and LU.b among the rules run), and LVS matched 294 devices. ``make test`` runs ``make block``
-before ``signoff``. In the whole run of ``signoff run signoff/scaft.toml`` that ``make test`` made on
-two cores after the merge of the buffer, tie and fill cells, ``routed`` passed the same 11 items, and
-the ``block`` stage took 31 s.
+before ``signoff``. In the run of ``make test`` on commit 14c7e5f, pinned to two cores while other
+work shared the machine, the ``block`` stage took 40 s, ``routed`` passed the same 11 items in the
+whole ``signoff run``, and the run ended ``SIGNOFF OPEN`` with only the specification's rows open.
 
 Not covered
 -----------
