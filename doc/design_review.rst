@@ -155,3 +155,33 @@ The cases above led to six changes to the plan, listed in ``tests/cases/plan_rev
      - low
      - ``energy_fj`` subtracts the drivers-alone run too, and its hand check adds a driven case (a buffer into a known capacitor, with and without the subtraction).
      - the study page, and ``plan:study:hand_checks``
+
+Review of the plan's changes after step 2
+-----------------------------------------
+
+The plan's own review of its changes after step 2 gave three findings (13 to 15 in its numbering). They are kept here with the project's status.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 13
+     - From the measured figures, five adders at half cost and three corners, the small cells, signoff's other checks, faults, the block and the timing benches come to 49 minutes before the flip-flop's constraint tables, against a 45-minute budget.
+     - high
+     - Half cost is the bar for characterisation and a quarter the aim. The projection counts three corners, the flip-flop and every bench.
+     - ``plan:ci:budget`` until ``doc/ci.rst`` holds a projection that fits
+   * - 14
+     - ``tapcell`` places taps every 30 sites in the first and last rows, so only 28 sites lie free between them, and a 42-site CPL adder fails detailed placement there.
+     - medium
+     - The block's core is sized so that every free run is longer than the widest row cell. Sizing by the widest cell plus its endcaps alone does not hold this. A sweep of row lengths of 31 to 200 sites at five rows gave runs longer than 27 sites only at 34, 35, 64, 65, 94, 95 and 125 sites, and the pattern moves with the row count. With ``-distance 15`` the first and last rows never hold more than 28 free sites, so the 42-site CPL adder cannot be placed with ``tapcell`` at all.
+     - ``tests/test_floorplan.py``, which runs the platform's ``tapcell.tcl`` in OpenROAD on the block's core and holds the shortest free run (28 sites, 13.44 um) above the widest row cell (the adder, 12.96 um), and the tap check of ``make block``. The CPL case stays open as ``plan:block:edge_row_taps``.
+   * - 15
+     - PMajFA1's capacitive node at VDD/3 or 2VDD/3 in six of eight states drives an inverter that draws 15 to 45 uA, so at most two topologies can meet every row.
+     - medium
+     - None in the design. No row is eased, and the conflict with the release rule is left to the specification's owner.
+     - ``plan:release:static_rows``, and the levels bench of PMajFA1 when it is drawn (``plan:cell:scaft_fa_majority_1``)
