@@ -13,13 +13,19 @@ def schematic_path(name):
     return ROOT / "cells" / f"{name}.spice"
 
 
-def make(name):
-    """The drawn cell, after its devices have been held to the schematic's."""
+def draw(name):
+    """The drawn cell, not yet held to its schematic."""
     if name not in CELLS:
         raise DrawError(f"unknown cell {name}; the library has {', '.join(CELLS)}")
     module = importlib.import_module(f"{__name__}.{name}")
     cell = Cell(name, module.SITES)
     module.draw(cell)
+    return cell
+
+
+def make(name):
+    """The drawn cell, after its devices have been held to the schematic's."""
+    cell = draw(name)
     compare(cell, netlist.subckt(schematic_path(name), name))
     return cell
 
