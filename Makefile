@@ -10,7 +10,7 @@ CONFIG := signoff/scaft.toml
 TESTS ?= tests
 STAGES := unit views check-devices lib verilog block signoff pending
 
-.PHONY: all views gds lef extract check-devices lib verilog publish block unit test signoff pending clean
+.PHONY: all views gds lef extract check-devices lib verilog publish block unit test signoff pending study clean
 
 all: views lib verilog publish
 
@@ -56,6 +56,10 @@ unit: | $(SETUP)
 signoff:
 	signoff run $(CONFIG)
 	@$(PYTHON) -m scaft.faults build/signoff/scaft/faults
+
+# the study's table in doc/ and its plots in build/study, from signoff's report of the last run
+study: | $(SETUP)
+	$(PYTHON) -m scaft.study.table
 
 pending:
 	@echo "=== signoff/pending"
