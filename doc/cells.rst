@@ -253,8 +253,9 @@ A   B   CI  S (V)  CO (V)  supply current (pA)
 ==  ==  ==  =====  ======  =====================
 
 Every low output was below 1 nV and every high output was 3.3 V to the printed digits, and
-``s_n`` and ``co_n`` were the complements of S and CO in every state. Apart from the
-characterisation, no transient, timing or energy bench has been run on this cell yet.
+``s_n`` and ``co_n`` were the complements of S and CO in every state. The study's levels and
+timing benches of this cell, at both corners and four temperatures, are described on the study
+page.
 
 scaft_buf_1
 -----------

@@ -24,12 +24,12 @@ First review of the plan
      - A degraded level that drives an inverter leaves its output at full swing, and shows only as 4 to 5 uA of static current.
      - high
      - The locked limits hold static supply current (100 nA) beside output swing for every adder, XOR2 and XNOR2.
-     - the ``static`` rows of the locked limits, open under ``scaft:spec:*`` until the levels benches exist (``plan:study:levels_benches``)
+     - the locked ``static`` rows, which ``fa_ccmos_levels`` runs for the C-CMOS adder (cell and input drivers, drivers alone taken off), the hand check ``test_static_current_against_a_separate_operating_point_and_by_hand``, and ``scaft:spec:*`` for the cells not built yet
    * - 3
      - One swing row over four temperatures hides a second miss, and a delay that never crosses 50 % voids the swing figure too.
      - medium
      - One row per temperature, and separate levels and timing benches.
-     - the locked rows, and ``plan:fault:nonswitching_output``
+     - the locked rows, one for each temperature, the separate benches ``fa_ccmos_levels`` and ``fa_ccmos_timing``, and the fault ``nonswitching_output``
    * - 4
      - ``tapcell -distance 35`` gives taps 70 um apart in each row and breaks LU.a and LU.b (20 um).
      - high
@@ -39,22 +39,22 @@ First review of the plan
      - Leakage read at the end of a transient rings from +67 pA to -1.88 nA, against -3 fA to -125 pA by operating point.
      - medium
      - Static current and Liberty leakage come from an operating point for each input state.
-     - the characteriser's unit test that compares one leakage state with a separate ``.op``
+     - the characteriser's unit test that compares one leakage state with a separate ``.op``, and for the study ``fa_ccmos_levels`` (``static_na`` by operating point) with the hand check ``test_static_current_against_a_separate_operating_point_and_by_hand``
    * - 6
      - Energy from the adder's own supply alone makes pass-input topologies look cheap (141 uA from the A driver against 31 uA from VDD in a design 2 state).
      - high
      - Energy includes the input drivers' supply, for the kit row too.
-     - ``plan:study:timing_benches`` and ``plan:study:hand_checks``
+     - ``fa_ccmos_timing`` and the kit's timing benches, and the hand check ``test_energy_of_a_driven_buffer_with_and_without_the_drivers_alone``
    * - 7
      - A hand check of C V\ :sup:`2` per transition misses a factor of 2, because the supply gives C V\ :sup:`2` / 2 per input change.
      - medium
      - The check is C V\ :sup:`2` / 2 per transition, within 10 %.
-     - the characteriser's energy test on an inverter into a known capacitor, and ``plan:study:hand_checks``
+     - the characteriser's energy test on an inverter into a known capacitor, and the study's hand check ``test_energy_of_an_inverter_into_one_picofarad_is_c_v2_over_2``
    * - 8
      - A pseudo-nMOS low output draws 41 uA, so energy over a 10 ns step scales with the step.
      - medium
      - Energy in a fixed window after each transition less the settled static current, static current reported apart, PDP as the paper defines it.
-     - ``plan:study:timing_benches``
+     - ``fa_ccmos_timing`` (``energy_fj`` in a 5 ns window less the settled current, ``pdp_fj``), ``fa_ccmos_levels`` (``static_na``), and the tests ``test_timing_figures_of_a_known_run`` and ``test_pdp_of_an_inverter_into_one_picofarad_is_power_times_delay_by_hand``
    * - 9
      - ORFS synthesis of rca8 aborts in ABC with a library of no AND, NAND, OR or NOR, and the routed check fails a row cell with no instance.
      - high
@@ -94,7 +94,7 @@ A second review found five cases by reading the plan and the specification. Case
      - Design 2 at A = B = 0, CI = 1 passes 13.5 uA (typ, reconstructed, XOR at 0.90 V) from CI's driver through the carry gates into A's driver, and 30 to 44 uA with the XOR node forced to the plan's 1.1 to 1.24 V, while the cell's VDD carries picoamperes. Read on the cell's supply alone, ``static_na`` and ``pdp_fj`` leave out 26 to 37 % of the static power at typ. The case holds in part, because the ratioed XOR and XNOR states of the reconstruction also draw 71 to 87 uA from the cell's own VDD, so its 100 nA row fails either way.
      - high
      - ``static_na`` and ``pdp_fj`` are taken over the cell's supply and its input drivers' supplies, less the drivers' own current with the cell disconnected, as ``energy_fj`` is. The definitions are written in the study page.
-     - ``plan:study:levels_benches`` and ``plan:study:timing_benches``, whose benches do not exist yet
+     - ``fa_ccmos_levels`` and ``fa_ccmos_timing`` for the C-CMOS adder, and the levels and timing benches of design 2 when it is drawn (``plan:cell:scaft_fa_xorxnor_1``)
    * - 2
      - Eight reconstructed design 2 adders in a carry chain with A != B in every bit take 2332 ps (typ rise) from CI0 to CO7, 3.2 times eight single-stage delays and 2.8 times the table chain with slew propagation that STA would compute. CO7's slew (3.4 ns) lies beyond the 2.5 ns slew axis. The case holds.
      - high
@@ -154,7 +154,7 @@ The cases above led to six changes to the plan, listed in ``tests/cases/plan_rev
      - ``energy_fj`` counted the drivers' own energy while ``static_na`` and ``pdp_fj`` subtract it: 317.7 fJ against 264.2 fJ for one A edge of the 28T adder (``energy_drv.sp``, tt).
      - low
      - ``energy_fj`` subtracts the drivers-alone run too, and its hand check adds a driven case (a buffer into a known capacitor, with and without the subtraction).
-     - the study page, and ``plan:study:hand_checks``
+     - ``fa_ccmos_timing`` (``energy_alone_fj`` is printed beside ``energy_fj``), and the hand check ``test_energy_of_a_driven_buffer_with_and_without_the_drivers_alone``
 
 Review of the plan's changes after step 2
 -----------------------------------------

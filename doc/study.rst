@@ -1,15 +1,46 @@
 Full-adder study
 ================
 
-The study measures every adder topology on its extracted netlist at the typ and slow corners and at -40, 25, 125 and 150 C, and picks the topology for the library's arithmetic. No bench of the study exists yet. Its rows stand in ``signoff/pending`` under ``plan:study:`` and ``scaft:spec:``, and this page states the definitions that the benches must follow.
+The study measures every adder topology on its extracted netlist at the typ and slow corners and at -40, 25, 125 and 150 C, and picks the topology for the library's arithmetic. Each cell has a levels bench and a timing bench, and the kit's own cells run through the same benches as a reference. The C-CMOS adder ``scaft_fa_ccmos_1`` and the kit's full adder, XOR2 and XNOR2 are measured. The other adders and the library's XOR2 and XNOR2 are not built yet, and their rows stand in ``signoff/pending``.
 
 Benches
 -------
 
-Each adder ``NAME`` has a levels bench ``NAME_levels`` and a timing bench ``NAME_timing``. Inputs are driven from ideal ramps through ``scaft_buf_1``, each on its own supply, and each output drives four ``scaft_inv_1`` inputs on a supply of their own. A delay that cannot be measured voids the timing run only.
+The decks ``benches/NAME_levels.sp`` and ``benches/NAME_timing.sp`` are written by ``python -m scaft.study.benches`` and committed with it. The generator reads a library cell's ports from its schematic, its function from the table of cell functions (``scaft/cells/functions.py``) and its labelled internal nodes from the text labels that its layout code draws. A kit cell's ports come from the kit's ``sg13g2_stdcell.spice`` and its function from a table in ``scaft/study/subjects.py``. A new cell therefore needs only an entry in the study's list of subjects, and no bench text of its own. ``tests/test_study_benches.py`` holds the committed decks to what the generator writes.
+
+Every deck has the same circuit, which follows the paper's load bench (Figure 22).
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - supply
+     - use
+   * - ideal ramp of 50 ps into a driver, one for each input
+     - ``vdriver``
+     - drives the cell's input pin
+   * - a second, identical driver for each input, its output open
+     - ``valone``
+     - the drivers alone, taken off static current, energy and power
+   * - the cell
+     - ``vcell``
+     - its own supply
+   * - four loads on each output
+     - ``vload``
+     - not counted
+
+Drivers are ``scaft_buf_1`` and loads are ``scaft_inv_1`` for the library's cells, and ``sg13g2_buf_1`` and ``sg13g2_inv_1`` for the kit's. Every supply is ``{vdd}``, so it follows the corner or the row's condition.
+
+The input sequence is an Euler circuit over the ordered pairs of distinct input vectors, found by Hierholzer's walk from vector 0 in a fixed order. It passes once along every pair, so an adder steps through 56 transitions (57 vectors) and a two-input cell through 12. The first vector is held for 10 ns, and each later vector for 10 ns. The plan puts the 28T adder's settling within 1 % at 1.9 ns at ss 150 C, so each step ends settled.
+
+The levels bench takes the operating point of every input state, with the ideal sources set by ``alter``, and prints each output, each labelled node and the three counted supply currents. It then runs the sequence as a transient (Gear integration, 1 ns step) and writes the inputs and outputs with ``wrdata``. Gear is used because trapezoidal steps of 1 ns ring by about 20 mV on a settled output, which read as a swing loss of 0.66 % in a trial run of the adder at ss 150 C.
+
+The timing bench runs the sequence alone (Gear, ``reltol=1e-4``, ``trtol=1``, 200 ps step) and writes the inputs, the outputs and the currents of ``vcell``, ``vdriver`` and ``valone``. With these settings the adder's worst delay at ss 150 C came within 0.3 % of a run at a 2 ps step (989.2 ps against 986.9 ps, in trial runs of a hand-written copy of the deck), at 13 s a run on one core.
 
 Figures
 -------
+
+``python -m scaft.study.figures KIND NAME`` is the ``post`` of each bench. It reads the lines that the deck echoed into ``run.log`` and the waveforms that ``wrdata`` wrote in the run's folder, and prints the figures. Currents are taken as the charge that a supply delivers.
 
 .. list-table::
    :header-rows: 1
@@ -19,24 +50,155 @@ Figures
      - definition
    * - ``swing_loss_pct``
      - levels
-     - the worst of the highest low output and VDD less the lowest high output, over the 8 input states by operating point and over the settled ends of the transient sequence, as a share of VDD
+     - the worst of the highest low output and VDD less the lowest high output, over the 8 input states by operating point and over the last 1 ns of every step of the sequence, as a share of VDD
+   * - ``swing_loss_op_pct``, ``swing_loss_tran_pct``
+     - levels
+     - the same over the operating points alone and over the sequence alone
    * - ``static_na``
      - levels
-     - mean over the 8 input states, by operating point, of the current from the cell's supply plus the current from the input drivers' supplies, less the drivers' own current with the cell disconnected
+     - mean over the input states, by operating point, of the current from ``vcell`` plus the current from ``vdriver``, less the current from ``valone``
+   * - ``NODE_at_STATE``
+     - levels
+     - the level in volts of each labelled node in each input state by operating point, with the state's bits in port order (``s_n_at_011``)
    * - ``delay_ps``
      - timing
-     - worst 50 % to 50 % delay from a switching input pin to any output that switches
+     - worst 50 % to 50 % delay, over the transitions, from the earliest switching input pin to the last crossing of an output that switches
    * - ``energy_fj``
      - timing
-     - charge from the cell's supply and the input drivers' supplies in a fixed window after each transition, less the settled static current over that window and less the drivers' own charge with the cell disconnected, times VDD, averaged over the transitions
+     - charge from ``vcell`` and ``vdriver`` less that from ``valone`` in a 5 ns window from each transition, less the settled current (the mean over the last 1 ns of the step) over that window, times VDD, averaged over the transitions
+   * - ``energy_cell_fj``, ``energy_driver_fj``, ``energy_alone_fj``
+     - timing
+     - the same for each supply alone, so ``energy_fj`` is the first two less the third
+   * - ``power_uw``
+     - timing
+     - mean power from ``vcell`` and ``vdriver`` less ``valone`` over the sequence from its first transition, static power included
    * - ``pdp_fj``
      - timing
-     - mean power from the cell's supply and the input drivers' supplies over the sequence at its 10 ns step, static power included and the drivers' own power with the cell disconnected taken off, times ``delay_ps``
+     - ``power_uw`` times ``delay_ps`` (the paper's definition)
+   * - ``area_um2``
+     - timing
+     - the sum of the LEF SIZE of the cell's macros (``lef/NAME.lef``, or the kit's ``sg13g2_stdcell.lef``), not a simulation
    * - ``chain_ratio``
      - carry chain
-     - CI0-to-CO7 delay of an extracted 8-bit carry chain in ngspice, over the same delay from OpenSTA on the adder's Liberty
+     - CI0-to-CO7 delay of an extracted 8-bit carry chain in ngspice, over the same delay from OpenSTA on the adder's Liberty (not built yet)
 
-Static current, energy and power are taken over the input drivers as well as the cell's own supply, because a pass-input adder draws its static current through its inputs, and each subtracts the drivers' own share with the cell disconnected. A reconstruction of design 2 at A = B = 0, CI = 1 draws 13.5 uA from CI's driver and picoamperes from its own VDD (``tests/cases/review2``, case 1). The energy hand check covers a lone inverter into a known capacitor (C V\ :sup:`2` / 2 per transition, within 10 %) and a buffer driven through a driver of its own, with and without the subtraction.
+Static current, energy and power are taken over the input drivers as well as the cell's own supply, because a pass-input adder draws its static current through its inputs. A reconstruction of design 2 at A = B = 0, CI = 1 draws 13.5 uA from CI's driver and picoamperes from its own VDD (``tests/cases/review2``, case 1).
+
+The timing post also writes ``timing_transitions.csv`` in the run's folder, with the delay, the switching output and the energy of each supply for every transition.
+
+A timing run is void when a switching input pin does not cross VDD/2 within its step, when an output that must switch does not cross it in the right sense, or when an output ends a step on the wrong side of VDD/2. The post then prints ``delay_ps``, ``energy_fj``, ``pdp_fj`` and ``power_uw`` as ``failed`` with the first reason, and signoff counts each of them as a figure with no value. The levels bench is a separate run, so its figures still stand. Input the post cannot trust stops it with an error and no figure. This covers a missing ``run.log``, waveform file or ``cells.spice``, a ``cells.spice`` that defines no netlist of one of the bench's cells, a garbled or unfinished line, a state or setting printed twice or not at all, a sequence other than the generator's, columns other than the subject's, a transient that ends before the sequence, and a supply other than the corner's.
+
+At -40 and 25 C the adder's ``static_na`` is 0.02 to 0.6 pA, 2e-7 to 6e-6 of the 100 nA bar, which signoff takes for a figure printed without its prefix. The levels benches therefore list it in ``as_printed``, and its unit is held by the hand check below.
+
+Stretch rows and the kit's corners
+----------------------------------
+
+signoff runs only the benches that a ``[[spec]]`` row names. The locked swing and static rows run the levels bench of the C-CMOS adder. Its timing figures, and every figure of the kit's cells, have stretch rows in ``signoff/scaft.toml``. These are measured and printed and gate nothing.
+
+The kit's cells run at the kit's own supplies. Their rows name one corner each and set ``vdd`` by their ``at`` key, as the following table shows, and each runs at -40, 25, 125 and 150 C. signoff's header loads the ``mos_tt`` or ``mos_ss`` section of both ``cornerMOSlv.lib`` and ``cornerMOShv.lib``, so the kit's thin-oxide devices take the process of the corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - kit corner
+     - configuration corner
+     - models
+     - VDD
+   * - typical
+     - ``typ``
+     - ``cornerMOSlv.lib`` ``mos_tt``
+     - 1.20 V
+   * - slow
+     - ``slow``
+     - ``cornerMOSlv.lib`` ``mos_ss``
+     - 1.08 V
+
+A ``command`` bench with ``no_corners`` would have needed a second runner of its own. Rows at the kit's supplies run the very decks and post that the library's cells use.
+
+The kit's full adder is ``kit_fa``, a subcircuit in the deck that joins two ``sg13g2_xor2_1`` (``p = A ^ B`` and ``S = p ^ CI``), one ``sg13g2_a22oi_1`` (``co_n = !(A B + CI p)``) and one ``sg13g2_inv_1`` (``CO``). Its labelled nodes are ``p`` and ``co_n``, and its area is 45.36 um\ :sup:`2`. signoff extracts every kit cell that a bench instantiates from the kit's GDS, as it extracts the library's cells. ``signoff extract signoff/scaft.toml sg13g2_xor2_1`` writes the same netlist into ``build/extracted/`` for a run by hand. Kit cells are only instantiated by name, and nothing of the kit is copied into the library or committed.
+
+Runs by hand
+------------
+
+``python -m scaft.study.run KIND NAME --corner typ --temp 25`` runs a bench outside signoff in its own folder under ``build/study/runs``. It takes the netlists that ``signoff extract`` wrote into ``build/extracted`` (or, with ``--extracted ''``, the schematics and the kit's netlist), adds the models of the corner, runs ngspice and prints the same figures. The corners ``kit_typ`` and ``kit_slow`` give the kit's supplies. The unit tests use it on schematics.
+
+Hand checks
+-----------
+
+Each figure that signoff does not simulate again is compared once with a hand calculation or a second simulation, in ``tests/test_study_hand.py``. The bounds are those of the tests. The values are those of one run of the tests on the schematics at typ 25 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - against
+     - bound
+     - values
+   * - ``static_na``
+     - a separate operating point (``tests/cases/study/static_leaky.sp``) of an inverter with 1 MOhm on its output and 2 MOhm on its input, and VDD / R by hand
+     - 1 %, and 2 % by hand
+     - 2468.7 nA, against 2469.9 nA and 2475 nA by hand
+   * - ``energy_fj``
+     - C V\ :sup:`2` / 2 per transition of an inverter into 1 pF, with a 40 ns step and a 30 ns window
+     - 10 %
+     - 5687 fJ, against 5445 fJ
+   * - ``energy_fj``
+     - a hand-written deck (``tests/cases/study/energy_buf.sp``) of ``scaft_buf_1`` through a driver of its own, integrated by ``.meas`` with and without the driver alone
+     - 3 %
+     - 195.5 fJ, against 195.9 fJ with the subtraction and 249.6 fJ without it
+   * - ``delay_ps``
+     - a ``.meas`` of one A edge of the adder with B = CI = 0 at a 5 ps step (``tests/cases/study/delay_adder.sp``)
+     - 2 %
+     - A rise 369.9 ps against 370.4 ps, A fall 453.9 ps against 453.0 ps
+   * - ``pdp_fj``
+     - C V\ :sup:`2` over two steps for the inverter into 1 pF, times the bench's delay
+     - 10 %
+     - 142.2 uW against 136.1 uW by hand
+   * - ``area_um2``
+     - 27 sites of 0.48 x 3.78 um for the adder, and 45.36 um\ :sup:`2` for the kit's adder
+     - exact
+     - 48.9888 um\ :sup:`2` and 45.36 um\ :sup:`2`
+
+Each test also shows that its bound refuses what a factor of 2, a swapped edge or a left-out driver would give. The reductions themselves (the pick of the worst delay and of the worst swing in either order, a known synthetic run, the void cases and every garbled input) are tested in ``tests/test_study_figures.py``.
+
+Fault
+-----
+
+The fault ``nonswitching_output`` (``tests/faults/nonswitching_output.patch``) ties the gates of the adder's S output inverter to VSS in its schematic, so that S stays at VDD. It is caught by the own test ``tests/test_study_hand.py::test_the_adder_gives_figures_from_both_benches``, which runs both benches on the adder's schematic. In the faulted copy the test fails with ``the timing run is void, while the levels run gave its figures`` (the levels run gave a swing loss of 100 %), and signoff's ``says`` asks for that sentence.
+
+A signoff ``fails = "spec:ROW"`` was not used, for two reasons. The specification bounds no delay, and the timing rows are stretch rows, which a fault cannot fail. A delay row of the project's own would add a bound that the specification does not have. A failing row also cannot tell a void run from a measured miss, so it could not show that the levels run still gives its figures. The own test checks both halves in one run.
+
+Cost
+----
+
+The benches run only inside signoff's ``spec`` check. One run of each bench by hand (``python -m scaft.study.run``, pinned to one core with ``taskset``) on the extracted netlists at ss 150 C took these times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - levels (s)
+     - timing (s)
+   * - ``fa_ccmos``
+     - 3.7
+     - 13.5
+   * - ``kit_fa``
+     - 3.7
+     - 9.2
+   * - ``kit_xor2``, ``kit_xnor2``
+     - 0.7
+     - 1.1
+
+Each bench runs at 8 points (two corners and four temperatures), about 270 s of one core for all of them. ``taskset -c 4,5 signoff run signoff/scaft.toml --only spec,faults -j 2`` (signoff 1.6c) took 5 min 19 s on two cores of the shared machine, of which the ``spec`` check took 230 s and the ``faults`` check 88 s. The fault ``nonswitching_output`` took 30 s of that. ``make unit`` on two cores (``taskset -c 2,3``) ran 403 tests in 65 s, of which the study's hand checks took about 50 s.
+
+Results
+-------
+
+``make study`` writes the table below from signoff's report of the last run (``build/signoff/scaft/report.json`` and ``spec/values.csv`` beside it), and draws swing, delay and energy against temperature for each cell into ``build/study/NAME.png``. A figure outside its row's limit is marked as a miss, and a row that gave no value is listed under the table. The kit's rows give its supply in the VDD column.
+
+.. include:: study_table.rst
+
+In that run every locked swing and static row of the C-CMOS adder was met at both corners, and ``signoff/pending`` holds none of them. The worst swing loss was 3.3e-5 % and the worst static current 1.08 nA (typ, 150 C). Its worst delay was 989 ps (slow, 150 C), its energy 316 to 415 fJ a transition and its PDP 21 to 33 fJ. The kit's adder at its own 1.20 V and 1.08 V took at most 442 ps, 31 to 41 fJ and 1.1 to 1.4 fJ, on 45.36 um\ :sup:`2` against the adder's 48.99 um\ :sup:`2`, and drew up to 38 nA at 150 C. Figures at 150 C lie beyond the temperature at which the kit's slow corner is specified, so they are model extrapolation.
 
 Release
 -------

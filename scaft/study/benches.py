@@ -129,7 +129,7 @@ def timing(subject, schedule=Schedule()):
     lines, order = circuit(subject, schedule)
     columns = " ".join([*(f"v({net(pin)})" for pin in (*subject.inputs, *subject.outputs)),
                         *(f"i(v{supply})" for supply in SUPPLIES[:3])])
-    lines += ["", "* tighter than the defaults, so that the adder's delays come within 0.2 % of those at a 10 ps step",
+    lines += ["", "* tighter than the defaults, so that the adder's delays come within 0.3 % of those at a 2 ps step",
               ".option method=gear reltol=1e-4 trtol=1",
               "", ".control", "set num_threads=1", "let supply = @vcell[dc]", 'echo "timing supply $&supply"',
               f"tran 200p {number(schedule.end_ns(len(order) - 1))}n", "set wr_singlescale", "set wr_vecnames",
