@@ -86,7 +86,7 @@ Static current, energy and power are taken over the input drivers as well as the
 
 The timing post also writes ``timing_transitions.csv`` in the run's folder, with the delay, the switching output and the energy of each supply for every transition.
 
-A timing run is void when a switching input pin does not cross VDD/2 within its step, when an output that must switch does not cross it in the right sense, or when an output ends a step on the wrong side of VDD/2. The post then prints ``delay_ps``, ``energy_fj``, ``pdp_fj`` and ``power_uw`` as ``failed`` with the first reason, and signoff counts each of them as a figure with no value. The levels bench is a separate run, so its figures still stand. Input the post cannot trust stops it with an error and no figure. This covers a missing ``run.log``, waveform file or ``cells.spice``, a ``cells.spice`` that defines no netlist of one of the bench's cells, a garbled or unfinished line, a state or setting printed twice or not at all, a sequence other than the generator's, columns other than the subject's, a transient that ends before the sequence, and a supply other than the corner's.
+A timing run is void when a switching input pin does not cross VDD/2 within its step, when an output that must switch does not cross it in the right sense before the end of the 5 ns energy window, or when an output ends a step on the wrong side of VDD/2. The post then prints ``delay_ps``, ``energy_fj``, ``pdp_fj`` and ``power_uw`` as ``failed`` with the first reason, and signoff counts each of them as a figure with no value. The levels bench is a separate run, so its figures still stand. Input the post cannot trust stops it with an error and no figure. This covers a missing ``run.log``, waveform file or ``cells.spice``, a ``cells.spice`` that defines no netlist of one of the bench's cells, a garbled or unfinished line, a state or setting printed twice or not at all, a sequence other than the generator's, columns other than the subject's, a transient that ends before the sequence, and a supply other than the corner's.
 
 At -40 and 25 C the adder's ``static_na`` is 0.02 to 0.6 pA, 2e-7 to 6e-6 of the 100 nA bar, which signoff takes for a figure printed without its prefix. The levels benches therefore list it in ``as_printed``, and its unit is held by the hand check below.
 

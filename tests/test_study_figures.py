@@ -145,6 +145,17 @@ def test_an_output_just_past_half_the_supply_at_the_end_of_its_step_voids_the_ru
     assert any("X ends at" in note for note in notes) == void
 
 
+@pytest.mark.parametrize("delay, void", [(4.89e-9, False), (4.91e-9, True)])
+def test_an_output_that_crosses_just_after_the_energy_window_voids_the_run(run, delay, void):
+    last = switching()[-1]
+    found, notes, _ = figures.timing(subject(SUBJECT), run({k: 200e-12 for k in switching()} | {last: delay}), VDD)
+    assert (found["delay_ps"] is None) == void
+    if void:
+        assert notes[0] == f"timing run void: X switched after the 5 ns energy window of transition {last} (10 to 11)"
+    else:
+        assert found["delay_ps"] == pytest.approx(4890, abs=1e-3)
+
+
 def test_the_transitions_table_lists_each_transition(run, tmp_path):
     _, _, transitions = figures.timing(subject(SUBJECT), run(), VDD)
     figures.write_transitions(tmp_path / "table.csv", transitions)

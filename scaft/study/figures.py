@@ -262,6 +262,8 @@ def timing(one, folder, vdd=None):
                 edges = [when for when, rising in crossings(time, values, half, start, stop) if rising == bool(wanted_after[pin])]
                 if not edges:
                     void.append(f"{pin} did not switch in {said}")
+                elif edges[-1] > start + order.window_ns * 1e-9:
+                    void.append(f"{pin} switched after the {order.window_ns:g} ns energy window of {said}")
                 else:
                     delays[pin] = edges[-1] - min(inputs)
         if delays:

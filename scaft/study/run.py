@@ -77,8 +77,10 @@ def run(one, kind, folder, corner="typ", temp=None, extracted=None, schedule=Sch
     The cells come from the netlist text where one is given. Returns (figures, notes, transitions), with no
     transitions for a levels bench.
     """
-    simulate(folder, DECKS[kind](one, schedule), netlists(one, extracted) if netlist is None else netlist, corner, temp)
     folder, vdd = Path(folder), CORNERS[corner][1]
+    for stale in ("levels_waves.txt", "timing_waves.txt", "timing_transitions.csv"):
+        (folder / stale).unlink(missing_ok=True)
+    simulate(folder, DECKS[kind](one, schedule), netlists(one, extracted) if netlist is None else netlist, corner, temp)
     if kind == "levels":
         figures, notes = levels(one, folder, vdd)
         return figures, notes, []
