@@ -51,14 +51,10 @@ def kit_lef():
 
 @dataclass(frozen=True)
 class Part:
+    """An instance of a kit cell inside a subject of several, with its nets by port."""
     name: str
     cell: str
-    ports: tuple
     nets: tuple
-
-    def line(self, supply="VDD", ground="VSS"):
-        nets = dict(self.nets) | {"VDD": supply, "VSS": ground}
-        return " ".join([self.name, *(nets[port] for port in self.ports), self.cell])
 
 
 @dataclass(frozen=True)
@@ -142,7 +138,7 @@ def kit_adder():
         ports = ports_of(kit_netlist(), cell)
         if missing := [port for port in ports if port not in nets and port not in SUPPLIES]:
             raise SubjectError(f"{instance} leaves the ports {', '.join(missing)} of {cell} open")
-        parts.append(Part(instance, cell, ports, tuple(nets.items())))
+        parts.append(Part(instance, cell, tuple(nets.items())))
     inputs = tuple(port for port in KIT_ADDER_PORTS if port not in ADDER_FUNCTIONS and port not in SUPPLIES)
     function = Logic(KIT_ADDER, inputs, {pin: Expression(text) for pin, text in ADDER_FUNCTIONS.items()})
     inner = tuple(dict.fromkeys(net for *_, nets in KIT_ADDER_PARTS for net in nets.values() if net not in KIT_ADDER_PORTS))
