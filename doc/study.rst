@@ -8,7 +8,7 @@ Benches
 
 The decks ``benches/NAME_levels.sp`` and ``benches/NAME_timing.sp`` are written by ``python -m scaft.study.benches`` and committed with it. The generator reads a library cell's ports from its schematic, its function from the table of cell functions (``scaft/cells/functions.py``) and its labelled internal nodes from the text labels that its layout code draws. A kit cell's ports come from the kit's ``sg13g2_stdcell.spice`` and its function from a table in ``scaft/study/subjects.py``. A new cell therefore needs only an entry in the study's list of subjects, and no bench text of its own. ``tests/test_study_benches.py`` holds the committed decks to what the generator writes.
 
-Every deck has the same circuit, which follows the paper's load bench (Figure 22).
+Every deck has the same circuit, which follows the load bench (Figure 22) of "Performance Analysis of High Speed Hybrid CMOS Full Adder Circuits for Low Voltage VLSI Design".
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +31,7 @@ Every deck has the same circuit, which follows the paper's load bench (Figure 22
 
 Drivers are ``scaft_buf_1`` and loads are ``scaft_inv_1`` for the library's cells, and ``sg13g2_buf_1`` and ``sg13g2_inv_1`` for the kit's. Every supply is ``{vdd}``, so it follows the corner or the row's condition.
 
-The input sequence is an Euler circuit over the ordered pairs of distinct input vectors, found by Hierholzer's walk from vector 0 in a fixed order. It passes once along every pair, so an adder steps through 56 transitions (57 vectors) and a two-input cell through 12. The first vector is held for 10 ns, and each later vector for 10 ns. The plan puts the 28T adder's settling within 1 % at 1.9 ns at ss 150 C, so each step ends settled.
+The input sequence is an Euler circuit over the ordered pairs of distinct input vectors, found by Hierholzer's walk from vector 0 in a fixed order. It passes once along every pair, so an adder steps through 56 transitions (57 vectors) and a two-input cell through 12. Each vector, the first included, is held for 10 ns. The plan puts the 28T adder's settling within 1 % at 1.9 ns at ss 150 C, so each step ends settled.
 
 The levels bench takes the operating point of every input state, with the ideal sources set by ``alter``, and prints each output, each labelled node and the three counted supply currents. It then runs the sequence as a transient (Gear integration, 1 ns step) and writes the inputs and outputs with ``wrdata``. Gear is used because trapezoidal steps of 1 ns ring by about 20 mV on a settled output, which read as a swing loss of 0.66 % in a trial run of the adder at ss 150 C.
 
@@ -40,7 +40,7 @@ The timing bench runs the sequence alone (Gear, ``reltol=1e-4``, ``trtol=1``, 20
 Figures
 -------
 
-``python -m scaft.study.figures KIND NAME`` is the ``post`` of each bench. It reads the lines that the deck echoed into ``run.log`` and the waveforms that ``wrdata`` wrote in the run's folder, and prints the figures. Currents are taken as the charge that a supply delivers.
+``python -m scaft.study.figures KIND NAME`` is the ``post`` of each bench. It reads the lines that the deck echoed into ``run.log`` and the waveforms that ``wrdata`` wrote in the run's folder, and prints the figures. Each current is taken as the one that its supply delivers.
 
 .. list-table::
    :header-rows: 1
@@ -125,7 +125,7 @@ Runs by hand
 Hand checks
 -----------
 
-Each figure that signoff does not simulate again is compared once with a hand calculation or a second simulation, in ``tests/test_study_hand.py``. The bounds are those of the tests. The values are those of one run of the tests on the schematics at typ 25 C.
+Each figure that signoff does not simulate again is compared once with a hand calculation or a second simulation, in ``tests/test_study_hand.py``. The bounds are those of the tests. The values were printed by one run of the tests' cases by hand, with the same code, on the schematics at typ 25 C.
 
 .. list-table::
    :header-rows: 1
@@ -138,6 +138,14 @@ Each figure that signoff does not simulate again is compared once with a hand ca
      - a separate operating point (``tests/cases/study/static_leaky.sp``) of an inverter with 1 MOhm on its output and 2 MOhm on its input, and VDD / R by hand
      - 1 %, and 2 % by hand
      - 2468.7 nA, against 2469.9 nA and 2475 nA by hand
+   * - ``swing_loss_pct``
+     - the level of Y of the same inverter in the same separate operating point
+     - 1 %
+     - 0.3071 %, against 0.3070 %
+   * - ``NODE_at_STATE``
+     - ``s_n`` of the adder as the complement of S, worked from the inputs
+     - 1 % of VDD
+     - every state
    * - ``energy_fj``
      - C V\ :sup:`2` / 2 per transition of an inverter into 1 pF, with a 40 ns step and a 30 ns window
      - 10 %
@@ -189,7 +197,7 @@ The benches run only inside signoff's ``spec`` check. One run of each bench by h
      - 0.7
      - 1.1
 
-Each bench runs at 8 points (two corners and four temperatures), about 270 s of one core for all of them. ``taskset -c 4,5 signoff run signoff/scaft.toml --only spec,faults -j 2`` (signoff 1.6c) took 5 min 19 s on two cores of the shared machine, of which the ``spec`` check took 230 s and the ``faults`` check 88 s. The fault ``nonswitching_output`` took 30 s of that. ``make unit`` on two cores (``taskset -c 2,3``) ran 403 tests in 65 s, of which the study's hand checks took about 50 s.
+Each bench runs at 8 points (two corners and four temperatures), about 270 s of one core for all of them. ``taskset -c 4,5 signoff run signoff/scaft.toml --only spec,faults -j 2`` (signoff 1.6c, the run that the table below names) took 4 min 50 s on two cores of the shared machine, of which the ``spec`` check took 207 s and the ``faults`` check 82 s. The fault ``nonswitching_output`` took 23 s of that. ``make unit`` on two cores (``taskset -c 2,3``) ran 403 tests in 65 s, of which the study's hand checks took about 50 s.
 
 Results
 -------

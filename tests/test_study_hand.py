@@ -14,6 +14,7 @@ from scaft.study.subjects import Subject, library_subject, subject
 CASES = cells.ROOT / "tests" / "cases" / "study"
 VDD = CORNERS["typ"][1]
 STATIC = 0.01
+SWING = 0.01
 STATIC_BY_HAND = 0.02
 ENERGY_BY_HAND = 0.10
 ENERGY = 0.03
@@ -27,7 +28,7 @@ def agree(figure, reference, bound):
     return abs(figure - reference) <= bound * abs(reference)
 
 
-@pytest.mark.parametrize("bound", [STATIC, STATIC_BY_HAND, ENERGY_BY_HAND, ENERGY, DELAY, PDP_BY_HAND])
+@pytest.mark.parametrize("bound", [STATIC, SWING, STATIC_BY_HAND, ENERGY_BY_HAND, ENERGY, DELAY, PDP_BY_HAND])
 def test_each_bound_takes_a_figure_at_it_and_refuses_one_just_past_it(bound):
     assert agree(100 * (1 + bound) - 1e-9, 100, bound) and agree(100 * (1 - bound) + 1e-9, 100, bound)
     assert not agree(100 * (1 + bound) * 1.001, 100, bound) and not agree(100 * (1 - bound) * 0.999, 100, bound)
@@ -52,13 +53,18 @@ def values(log, words):
 
 # static current
 
-def test_static_current_against_a_separate_operating_point_and_by_hand(tmp_path):
+def test_static_current_and_swing_against_a_separate_operating_point_and_by_hand(tmp_path):
     one, path = own_cell("leaky")
     found, _, _ = run(one, "levels", tmp_path / "bench", netlist=netlist(one, path))
     log = simulate(tmp_path / "op", (CASES / "static_leaky.sp").read_text(), definition(path, "leaky"))
     states = [[float(word) for word in line.split()[3:]] for line in re.findall(r"^hand state .*$", log, re.M)]
     assert len(states) == 2
-    separate = sum(-supply - source for supply, source in states) / 2 * 1e9
+    separate = sum(-supply - source for supply, source, _ in states) / 2 * 1e9
+    # Y high with A low, through the PMOS into 1 Mohm, is the worst level
+    loss = max(VDD - states[0][2], states[1][2]) / VDD * 100
+    assert 0 < loss < 1
+    assert agree(found["swing_loss_op_pct"], loss, SWING) and agree(found["swing_loss_pct"], loss, SWING)
+    assert not agree(found["swing_loss_pct"], 2 * loss, SWING)
     # 3.3 V over 1 Mohm with A low, over 2 Mohm with A high
     by_hand = (VDD / 1e6 + VDD / 2e6) / 2 * 1e9
     assert agree(found["static_na"], separate, STATIC)
@@ -124,7 +130,9 @@ def test_the_adder_gives_figures_from_both_benches(adder):
         f"static_na = {levels['static_na']:.3g}): {notes[0]}")
     assert levels["swing_loss_pct"] < 1 and levels["static_na"] < 1
     assert 100 < timing["delay_ps"] < 2000 and timing["energy_fj"] > 0 and timing["area_um2"] > 0
-    assert [levels[f"s_n_at_{state}"] > VDD / 2 for state in ("000", "001", "011", "111")] == [True, False, True, False]
+    # s_n is the complement of S, worked by hand from the inputs
+    for state in ("000", "001", "010", "011", "100", "101", "110", "111"):
+        assert abs(levels[f"s_n_at_{state}"] - VDD * (1 - state.count("1") % 2)) < 0.01 * VDD
 
 
 def test_delay_against_a_single_transition_measure(adder, tmp_path):
