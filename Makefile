@@ -45,7 +45,7 @@ publish:
 	cp build/verilog/*.v verilog/
 
 unit: | $(SETUP)
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rxX tests
 
 signoff:
 	signoff run $(CONFIG)

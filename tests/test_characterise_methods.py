@@ -15,6 +15,8 @@ ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = CORNERS["typ"]
 VDD = TYPICAL.vdd
 EPSILON_OX = 3.9 * 8.854e-12
+# ngspice -b runs the deck's .tran by itself after this block, so the block holds no run
+ONE_THREAD = (".control", "set num_threads=1", ".endc")
 
 
 def lef(folder, name, width):
@@ -47,11 +49,12 @@ def adder(tmp_path_factory):
 
 def ngspice(folder, text):
     """{name: value} of the lines 'name = value' that a deck prints."""
+    assert "\nset num_threads=1\n" in text, "every deck runs one thread"
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(Path(pdk_root(), "ihp-sg13g2/libs.tech/ngspice/.spiceinit"), folder / ".spiceinit")
     (folder / "deck.sp").write_text(text)
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"PDK_ROOT": pdk_root(), "PDK": "ihp-sg13g2"})
+                          env=os.environ | {"PDK_ROOT": pdk_root(), "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
     assert done.returncode == 0, done.stdout + done.stderr
     assert "failed" not in done.stdout.lower(), done.stdout
     return {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*(\S+)", done.stdout, re.M)}
@@ -82,7 +85,7 @@ def test_inverter_delay_and_slew_against_one_transition(inverter, tmp_path):
         f".meas tran fall_delay trig v(a) val={VDD / 2} rise=1 targ v(y) val={VDD / 2} fall=1",
         f".meas tran fall_slew trig v(y) val={0.8 * VDD} fall=1 targ v(y) val={0.2 * VDD} fall=1",
         f".meas tran rise_delay trig v(a) val={VDD / 2} fall=1 targ v(y) val={VDD / 2} rise=1",
-        f".meas tran rise_slew trig v(y) val={0.2 * VDD} rise=1 targ v(y) val={0.8 * VDD} rise=1", ".end", ""]
+        f".meas tran rise_slew trig v(y) val={0.2 * VDD} rise=1 targ v(y) val={0.8 * VDD} rise=1", *ONE_THREAD, ".end", ""]
     found = ngspice(tmp_path, "\n".join(lines))
     arc = timing(inverter.all("pin")[1], "A")
     for edge in ("rise", "fall"):
@@ -118,7 +121,7 @@ def test_inverter_energy_into_a_known_capacitor(inverter):
 def test_inverter_leakage_against_an_operating_point(inverter, tmp_path):
     lines = header("inverter leakage with A high", ROOT / "cells" / "scaft_inv_1.spice") + [
         "x1 a y vdd vss scaft_inv_1", f"vdd vdd 0 {VDD}", "vss vss 0 0", f"va a 0 dc {VDD}",
-        ".control", "op", "let supplied = -v(vdd) * i(vdd) - v(a) * i(va)", "print supplied", ".endc", ".end", ""]
+        ".control", "set num_threads=1", "op", "let supplied = -v(vdd) * i(vdd) - v(a) * i(va)", "print supplied", ".endc", ".end", ""]
     watts = ngspice(tmp_path, "\n".join(lines))["supplied"]
     stated = [float(group.attributes["value"]) for group in inverter.all("leakage_power") if group.attributes["when"] == "A"]
     assert stated == [pytest.approx(watts * 1e12, rel=0.01)]
@@ -140,7 +143,7 @@ def test_adder_fastest_side_state_against_one_transition(adder, tmp_path):
         f"vb b 0 dc {levels['B'] * VDD}", f"vci ci 0 dc {levels['CI'] * VDD}",
         f"va a 0 pwl(0 {low} 0.2n {low} {0.2 + ramp}n {high})", f"cs s 0 {load}p", f"cco co 0 {load}p",
         ".tran 1p 3n",
-        f".meas tran delay trig v(a) val={VDD / 2} cross=1 targ v(s) val={VDD / 2} rise=1", ".end", ""]
+        f".meas tran delay trig v(a) val={VDD / 2} cross=1 targ v(s) val={VDD / 2} rise=1", *ONE_THREAD, ".end", ""]
     found = ngspice(tmp_path, "\n".join(lines))["delay"] * 1e9
     assert entry(arc, "cell_rise", 0, 0) == pytest.approx(found, rel=0.03)
     assert entry(timing(s, "A"), "cell_rise", 0, 0) > 1.2 * found
