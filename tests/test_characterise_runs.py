@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from scaft.characterise import library, measure, spice
-from scaft.characterise.conditions import CORNERS
+from scaft.characterise.conditions import CORNERS, GRID, Grid
 from scaft.characterise.spice import CharacteriseError, Deck, Transition
 
 TYPICAL = CORNERS["typ"]
@@ -147,3 +147,96 @@ def test_a_tie_gets_its_leakage_and_a_constant_and_no_transient(tmp_path, name, 
     assert model.area == pytest.approx(1.44 * 3.78)
     ((vector, watts),) = model.leakage
     assert vector == {} and watts == pytest.approx(VDD ** 2 / 1e6 * 1e12, rel=1e-3)
+
+
+def inverter_work(tmp_path):
+    (tmp_path / "scaft_inv_1.lef").write_text("MACRO scaft_inv_1\n  SIZE 1.44 BY 3.78 ;\nEND scaft_inv_1\n")
+    work = library.prepare(TYPICAL, "scaft_inv_1", Path(__file__).resolve().parent.parent / "cells", tmp_path, tmp_path / "build")
+    work.nodes = {library.state({"A": 0}): {"y": VDD}, library.state({"A": 1}): {"y": 0.0}}
+    return work
+
+
+def screened(work, grid, points=None):
+    """Screening results of the inverter's A rising, each standing for its own grid point."""
+    deck = library.screen_deck(work, "A", grid)
+    transitions = [t for t in deck.transitions if t.edge == 1][:points]
+    work.screen_transitions["A"] = {((), 1): transitions}
+    work.screens["A"] = {((), 1): [("screen", t.slew, t.load) for t in transitions]}
+
+
+def test_a_sweep_runs_only_the_points_that_screening_left(tmp_path):
+    work = inverter_work(tmp_path)
+    deck = library.sweep_deck(work, "A", (), 1, GRID)
+    points = {(t.slew, t.load) for t in deck.transitions}
+    assert len(deck.transitions) == 46 and not points & library.screened_points(GRID)
+    assert points | library.screened_points(GRID) == set(GRID.points())
+
+
+def test_a_full_sweep_takes_every_point_in_grid_order(tmp_path):
+    work = inverter_work(tmp_path)
+    screened(work, GRID)
+    deck = library.sweep_deck(work, "A", (), 1, GRID)
+    deck.transitions.reverse()
+    measured = [("sweep", t.slew, t.load) for t in deck.transitions]
+    merged = library.full_sweep(work, "A", (), 1, GRID, deck, measured)
+    assert [(slew, load) for _, slew, load in merged] == GRID.points()
+    assert [kind for kind, *_ in merged].count("screen") == 3
+    assert merged[0] == ("screen", 0.02, 0.001) and merged[1] == ("sweep", 0.02, 0.005)
+
+
+def test_a_full_sweep_with_a_point_missing_stops_the_build(tmp_path):
+    work = inverter_work(tmp_path)
+    screened(work, GRID, points=1)
+    deck = library.sweep_deck(work, "A", (), 1, GRID)
+    with pytest.raises(CharacteriseError, match="no transition at 2 grid points"):
+        library.full_sweep(work, "A", (), 1, GRID, deck, [("sweep",)] * len(deck.transitions))
+    screened(work, GRID)
+    with pytest.raises(CharacteriseError, match="no transition at 46 grid points"):
+        library.full_sweep(work, "A", (), 1, GRID)
+
+
+def test_a_grid_of_screened_points_alone_needs_no_sweep(tmp_path):
+    grid = Grid(slews=(0.7,), loads=(0.05,), screen=((0, 0),), middle=(0, 0))
+    work = inverter_work(tmp_path)
+    screened(work, grid)
+    assert not library.sweep_deck(work, "A", (), 1, grid).transitions
+    assert library.full_sweep(work, "A", (), 1, grid) == [("screen", 0.7, 0.05)]
+
+
+def test_a_sweep_starts_from_the_operating_point_of_its_first_state(tmp_path):
+    work = inverter_work(tmp_path)
+    rising, falling = (library.sweep_deck(work, "A", (), edge, GRID) for edge in (1, 0))
+    assert rising.nodeset == {"y": VDD} and falling.nodeset == {"y": 0.0}
+    assert ".nodeset v(y)=3.3" in rising.text().splitlines()
+    del work.nodes[library.state({"A": 1})]
+    with pytest.raises(CharacteriseError, match="no operating point of A"):
+        library.sweep_deck(work, "A", (), 0, GRID)
+
+
+def test_operating_points_keep_the_outputs_and_the_nets_inside_the_cell():
+    text = ("a = 3.3\nn.xdut.xmn.nsg13_hv_nmos#bi = 2.1e-11\nxdut.co_n = 1.35e-09\np0 = 3.2e-13\ny = 4.5e-10\nvdd = 3.3\n"
+            "vvdd#branch = -5.9e-13\n")
+    assert spice.read_nodes(text, ["y"], "nodes0.txt") == {"xdut.co_n": 1.35e-09, "y": 4.5e-10}
+
+
+@pytest.mark.parametrize("text, message", [("y = 1.0\ny = 1.0\n", "twice"), ("y = one\n", "not a number"), ("y  1.0\n", "cannot be read"),
+                                           ("a = 3.3\nxdut.n1 = 1.0\n", "no voltage of y"), ("y = nan\n", "nan"), ("", "no voltage of y")])
+def test_a_garbled_operating_point_stops_the_build(text, message):
+    with pytest.raises(CharacteriseError, match=message):
+        spice.read_nodes(text, ["y"], "nodes0.txt")
+
+
+def test_an_operating_point_that_ngspice_did_not_write_stops_the_build(tmp_path):
+    deck = library.leakage_deck(inverter_work(tmp_path))
+    deck.folder.mkdir(parents=True)
+    (deck.folder / "nodes0.txt").write_text("y = 3.3\n")
+    with pytest.raises(CharacteriseError, match="no nodes1.txt"):
+        spice.operating_points(deck)
+
+
+def test_the_leakage_run_gives_each_state_its_operating_point(tmp_path):
+    deck = library.leakage_deck(inverter_work(tmp_path))
+    spice.run(deck)
+    low, high = spice.operating_points(deck)
+    assert low["y"] == pytest.approx(VDD, abs=1e-3) and high["y"] == pytest.approx(0, abs=1e-3)
+    assert "a" not in low and "vdd" not in low

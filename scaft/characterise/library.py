@@ -31,9 +31,11 @@ class CellWork:
     area: float
     folder: Path
     screens: dict = field(default_factory=dict)
+    screen_transitions: dict = field(default_factory=dict)
     choices: dict = field(default_factory=dict)
     sweeps: dict = field(default_factory=dict)
     leakage: list = field(default_factory=list)
+    nodes: dict = field(default_factory=dict)
     waiting: int = 0
 
     def deck(self, title, folder):
@@ -89,19 +91,47 @@ def screen_deck(work, pin, grid):
     return deck
 
 
+def state(vector):
+    """An input vector as a key, in the order of its pins' names."""
+    return tuple(sorted(dict(vector).items()))
+
+
+def screened_points(grid):
+    return {(grid.slews[slew], grid.loads[load]) for slew, load in grid.screen}
+
+
 def sweep_deck(work, pin, side, edge, grid):
+    """The grid points of one way that its screening did not already run."""
     label = "".join(f"{other}{level}" for other, level in side) or "alone"
     deck = work.deck(f"{pin} {plan.EDGES[edge]} sweep with {label}", f"sweep_{pin}_{plan.EDGES[edge]}_{label}")
     moved = plan.moved(work.logic, pin, side, edge)
-    deck.transitions = [Transition(pin, edge, side, slew, load, moved) for slew, load in grid.points()]
+    start = state(dict(side) | {pin: 1 - edge})
+    if start not in work.nodes:
+        raise CharacteriseError(f"{work.name}: no operating point of {plan.when(start) or 'its one state'} to start from")
+    deck.nodeset = work.nodes[start]
+    screened = screened_points(grid)
+    deck.transitions = [Transition(pin, edge, side, slew, load, moved) for slew, load in grid.points() if (slew, load) not in screened]
     return deck
 
 
+def full_sweep(work, pin, side, edge, grid, deck=None, measured=()):
+    """The way's transitions over the whole grid in its order, from the sweep and the screening runs."""
+    found = {(t.slew, t.load): one for t, one in zip(work.screen_transitions[pin][side, edge], work.screens[pin][side, edge])}
+    if deck is not None:
+        found |= {(t.slew, t.load): one for t, one in zip(deck.transitions, measured)}
+    if missing := [point for point in grid.points() if point not in found]:
+        raise CharacteriseError(f"{work.name} {pin} {plan.EDGES[edge]} with {plan.when(side) or 'no side input'}: "
+                                f"no transition at {len(missing)} grid points")
+    return [found[point] for point in grid.points()]
+
+
 def read_screen(work, pin, deck, values):
-    found = {}
+    found, transitions = {}, {}
     for at, transition in enumerate(deck.transitions):
         found.setdefault((transition.side, transition.edge), []).append(measure.transition(deck, at, values))
+        transitions.setdefault((transition.side, transition.edge), []).append(transition)
     work.screens[pin] = found
+    work.screen_transitions[pin] = transitions
 
 
 def choose(work):
@@ -194,28 +224,40 @@ def characterise(corners, names, extracted, lef, build, jobs, grid=GRID, say=pri
             runs.append(run)
             pending[pool.submit(spice.run, run.deck)] = (run, done)
 
+        def arrived(work):
+            # sweeps start from the operating points of the leakage run and reuse the screening runs
+            work.waiting -= 1
+            if work.waiting:
+                return
+            for (name, side, way), extra in choose(work).items():
+                deck = sweep_deck(work, name, side, way, grid)
+                if deck.transitions:
+                    submit(Run(deck, "sweep", extra=extra), swept(work, name, side, way))
+                else:
+                    work.sweeps[name, side, way] = full_sweep(work, name, side, way, grid)
+
         def screened(work, pin):
             def done(deck, values):
                 read_screen(work, pin, deck, values)
-                work.waiting -= 1
-                if not work.waiting:
-                    for (name, side, way), extra in choose(work).items():
-                        submit(Run(sweep_deck(work, name, side, way, grid), "sweep", extra=extra), swept(work, name, side, way))
+                arrived(work)
             return done
 
         def swept(work, pin, side, way):
             def done(deck, values):
-                work.sweeps[pin, side, way] = [measure.transition(deck, at, values) for at in range(len(deck.transitions))]
+                measured = [measure.transition(deck, at, values) for at in range(len(deck.transitions))]
+                work.sweeps[pin, side, way] = full_sweep(work, pin, side, way, grid, deck, measured)
             return done
 
         def leaked(work):
             def done(deck, values):
                 work.leakage = [(vector, measure.leakage(values, at)) for at, vector in enumerate(deck.states)]
+                work.nodes = {state(vector): nodes for vector, nodes in zip(deck.states, spice.operating_points(deck))}
+                arrived(work)
             return done
 
         for work in works:
+            work.waiting = len(work.logic.inputs) + 1
             submit(Run(leakage_deck(work), "leakage"), leaked(work))
-            work.waiting = len(work.logic.inputs)
             for pin in work.logic.inputs:
                 submit(Run(screen_deck(work, pin, grid), "screen"), screened(work, pin))
         try:

@@ -10,12 +10,15 @@ from pathlib import Path
 from .conditions import DELAY_SHARE, SLEW_HIGH, SLEW_LOW, pdk_root
 
 RESULTS = "results.txt"
+NODES = "nodes{at}.txt"
 LOG = "ngspice.log"
+DUT = "xdut"
 LEAD = 0.05
 SETTLE_NS, SETTLE_NS_PER_PF = 2.0, 60.0
 SETTLED_SHARE = 0.01
-OPTIONS = "method=gear reltol=1e-4 trtol=0.5 chgtol=1e-16"
+OPTIONS = "method=gear reltol=1e-4 trtol=0.5 chgtol=3e-15"
 RESULT = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
+NODE = re.compile(r"^(\S+) = (\S+)$")
 STEPPING = re.compile(r"\s*Warning: (dynamic gmin|true gmin|gmin|source) stepping failed\s*$", re.I)
 TROUBLE = re.compile(r"error|fatal|failed|aborted|timestep too small|singular|cannot|can't|not found|no such|unknown", re.I)
 
@@ -74,6 +77,7 @@ class Deck:
     corner: object
     transitions: list = field(default_factory=list)
     states: list = field(default_factory=list)
+    nodeset: dict = field(default_factory=dict)
 
     @property
     def path(self):
@@ -95,11 +99,13 @@ class Deck:
                  f".include {self.netlist.resolve()}",
                  f".temp {self.corner.temp:g}",
                  f".option {OPTIONS}",
-                 f"xdut {' '.join(self.node(port) for port in self.ports)} {self.cell}",
+                 f"{DUT} {' '.join(self.node(port) for port in self.ports)} {self.cell}",
                  f"vvdd {self.node('VDD')} 0 {vdd:g}",
                  f"vvss {self.node('VSS')} 0 0"]
         lines += [f"{self.source(pin)} {self.node(pin)} 0 pwl(0 0 1 0)" for pin in self.inputs]
         lines += [f"{self.load(pin)} {self.node(pin)} 0 1f" for pin in self.outputs]
+        if self.nodeset:
+            lines.append(".nodeset " + " ".join(f"v({name})={volts:.9g}" for name, volts in self.nodeset.items()))
         return lines
 
     def text(self):
@@ -144,7 +150,7 @@ class Deck:
                  for pin, level in vector.items()]
         sources = ["vvdd", *(self.source(pin) for pin in vector)]
         power = " + ".join(f"(-v({self.node(port)}) * i({source}))" for port, source in zip(("VDD", *vector), sources))
-        return lines + ["op", f"let p{at} = {power}", f"print p{at} >> {RESULTS}", "destroy all"]
+        return lines + ["op", f"let p{at} = {power}", f"print p{at} >> {RESULTS}", f"print all > {NODES.format(at=at)}", "destroy all"]
 
     def expected(self):
         names = []
@@ -181,6 +187,47 @@ def read_results(text, expected, where):
     if missing := [name for name in expected if name not in found]:
         raise CharacteriseError(f"{where}: ngspice gave no value for {', '.join(missing[:4])}"
                                 + (f" and {len(missing) - 4} more" if len(missing) > 4 else ""))
+    return found
+
+
+def read_nodes(text, outputs, where):
+    """{node: volts} of an operating point's 'print all', for the outputs and the nets inside the cell.
+
+    Branch currents, the devices' own internal nodes and vectors of the deck are left out.
+    """
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        match = NODE.match(line.strip())
+        if not match:
+            raise CharacteriseError(f"{where}: line {number} cannot be read: {line.strip()[:80]!r}")
+        name, word = match.groups()
+        if name not in outputs and not (name.startswith(f"{DUT}.") and "#" not in name):
+            continue
+        if name in found:
+            raise CharacteriseError(f"{where}: holds {name} twice")
+        try:
+            volts = float(word)
+        except ValueError:
+            raise CharacteriseError(f"{where}: {name} is {word!r}, which is not a number") from None
+        if not math.isfinite(volts):
+            raise CharacteriseError(f"{where}: {name} is {word}")
+        found[name] = volts
+    if missing := [name for name in outputs if name not in found]:
+        raise CharacteriseError(f"{where}: holds no voltage of {', '.join(missing)}")
+    return found
+
+
+def operating_points(deck):
+    """{node: volts} of the outputs and inner nets, for each input state of a deck that ran."""
+    outputs = [deck.node(pin) for pin in deck.outputs]
+    found = []
+    for at in range(len(deck.states)):
+        path = deck.folder / NODES.format(at=at)
+        if not path.is_file():
+            raise CharacteriseError(f"{deck.path}: ngspice wrote no {path.name}")
+        found.append(read_nodes(path.read_text(errors="replace"), outputs, path))
     return found
 
 
