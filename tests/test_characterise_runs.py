@@ -240,3 +240,25 @@ def test_the_leakage_run_gives_each_state_its_operating_point(tmp_path):
     low, high = spice.operating_points(deck)
     assert low["y"] == pytest.approx(VDD, abs=1e-3) and high["y"] == pytest.approx(0, abs=1e-3)
     assert "a" not in low and "vdd" not in low
+
+
+def test_tolerances_change_at_their_least_load():
+    tiers = spice.TOLERANCES
+    assert tiers[0][0] == 0 and spice.tolerances(0.0) == tiers[0][1]
+    for (_, lighter), (bound, options) in zip(tiers, tiers[1:]):
+        assert spice.tolerances(bound * 0.999) == lighter != options == spice.tolerances(bound)
+    assert spice.tolerances(1e3) == tiers[-1][1]
+
+
+@pytest.mark.parametrize("load", [-0.001, float("nan"), float("inf"), None, "0.001"])
+def test_a_load_without_tolerances_stops_the_build(load):
+    with pytest.raises(CharacteriseError, match="no tolerances"):
+        spice.tolerances(load)
+
+
+def test_every_transient_sets_its_tolerances_first(tmp_path):
+    deck = fake_deck(tmp_path, STAIRS, 1)
+    deck.transitions.append(Transition("A", 0, (), 0.1, 0.2, (("Y", 0),)))
+    lines = deck.text().splitlines()
+    runs = [at for at, line in enumerate(lines) if line.startswith("tran ")]
+    assert [lines[at - 1] for at in runs] == [f"option {spice.tolerances(0.001)}", f"option {spice.tolerances(0.2)}"]

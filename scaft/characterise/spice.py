@@ -16,7 +16,10 @@ DUT = "xdut"
 LEAD = 0.05
 SETTLE_NS, SETTLE_NS_PER_PF = 2.0, 60.0
 SETTLED_SHARE = 0.01
-OPTIONS = "method=gear reltol=1e-4 trtol=0.5 chgtol=3e-15"
+OPTIONS = "method=gear reltol=1e-4"
+# Truncation error tolerances by the least load (pF) that takes them. A charge floor above the charge
+# that the load swings lets its output's edges through too coarsely, so light loads keep finer floors.
+TOLERANCES = ((0.0, "trtol=0.5 chgtol=3e-15"), (0.005, "trtol=0.5 chgtol=1e-14"), (0.025, "trtol=0.5 chgtol=3e-14"))
 RESULT = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
 NODE = re.compile(r"^(\S+) = (\S+)$")
 STEPPING = re.compile(r"\s*Warning: (dynamic gmin|true gmin|gmin|source) stepping failed\s*$", re.I)
@@ -25,6 +28,13 @@ TROUBLE = re.compile(r"error|fatal|failed|aborted|timestep too small|singular|ca
 
 class CharacteriseError(Exception):
     pass
+
+
+def tolerances(load):
+    """The truncation error tolerances of a transition into this load (pF)."""
+    if isinstance(load, bool) or not isinstance(load, (int, float)) or not math.isfinite(load) or load < 0:
+        raise CharacteriseError(f"a load of {load!r} pF has no tolerances")
+    return [options for least, options in TOLERANCES if load >= least][-1]
 
 
 @dataclass(frozen=True)
@@ -128,6 +138,7 @@ class Deck:
                 points = [0, level, 1e-6, level]
             lines.append(f"alter @{self.source(pin)}[pwl] = [ {' '.join(f'{value:.6g}' for value in points)} ]")
         lines += [f"alter {self.load(pin)} = {t.load * 1e-12:.6g}" for pin in self.outputs]
+        lines.append(f"option {tolerances(t.load)}")
         lines.append(f"tran {t.step * 1e-9:.6g} {t.stop * 1e-9:.6g} 0 {t.step * 1e-9:.6g}")
         span = f"from={t.start * 1e-9:.6g} to={t.end * 1e-9:.6g}"
         names = []
