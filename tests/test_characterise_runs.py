@@ -55,7 +55,7 @@ def test_an_output_just_past_80_percent_is_measured_and_then_refused_as_unsettle
 
 
 def settled_values(level):
-    values = {"d0_y": 1e-10, "s0_y": 1e-10, "v0_y": level * VDD}
+    values = {"d0_y": 1e-10, "s0_y": 1e-10, "v0_y": level * VDD, "l0_y": 0.0}
     values |= {f"{kind}0_{source}": 0.0 for kind in "qi" for source in ("vvdd", "vvss", "vin_a")}
     return values
 
@@ -65,6 +65,18 @@ def test_settling_limit(tmp_path):
     assert measure.transition(deck, 0, settled_values(0.991)).delay["Y"] == pytest.approx(0.1)
     with pytest.raises(CharacteriseError, match="stands at"):
         measure.transition(deck, 0, settled_values(0.989))
+
+
+@pytest.mark.parametrize("summed", [1.0, 0.998, 1.002])
+def test_energy_leaves_out_the_load_charge_as_summed(tmp_path, summed):
+    # a rising Y: the supply gives the load's charge, as the sum over the steps finds it, and 2 fC more
+    deck = fake_deck(tmp_path, STAIRS, 1)
+    load = deck.transitions[0].load * 1e-12 * VDD * summed
+    values = settled_values(1.0) | {"q0_vvdd": -(load + 2e-15), "q0_vvss": 1e-15, "l0_y": load}
+    assert measure.transition(deck, 0, values).energy == pytest.approx(VDD * 3e-15 / 2 * 1e12)
+    falling = fake_deck(tmp_path, [(time, 1 - share) for time, share in STAIRS], 0)
+    values = settled_values(0.0) | {"q0_vvdd": -2e-15, "q0_vvss": load + 1e-15, "l0_y": -load}
+    assert measure.transition(falling, 0, values).energy == pytest.approx(VDD * 3e-15 / 2 * 1e12)
 
 
 def test_results_must_hold_every_measure_once_and_nothing_else():

@@ -38,8 +38,11 @@ def transition(deck, at, values):
     window = (t.end - t.start) * 1e-9
     supply = delivered(values, at, "vvdd", window)
     ground = -delivered(values, at, "vvss", window)
+    # Each load's charge is summed over the same steps as the supplies' and taken off in place of C VDD, so
+    # that the error of the sum on the load's large current cancels and only the cell's own charge is left.
+    loads = sum(abs(values[f"l{at}_{deck.node(pin)}"]) for pin, _ in t.moved)
     # The mean of what the supply gave and what ground took back is the same on a rising and a falling output.
-    energy = vdd * (supply + ground) / 2 * 1e12 - sum(0.5 * t.load * vdd ** 2 for _ in t.moved)
+    energy = vdd * (supply + ground - loads) / 2 * 1e12
     return Measured(delay, slew, energy, delivered(values, at, deck.source(t.pin), window) * 1e12)
 
 

@@ -120,6 +120,8 @@ class Deck:
 
     def text(self):
         lines = self.head() + [".control", "set num_threads=1"]
+        if self.transitions:
+            lines.append("save all " + " ".join(f"@{self.load(pin)}[i]" for pin in self.outputs))
         for at, transition in enumerate(self.transitions):
             lines += self.transition_lines(at, transition)
         for at, vector in enumerate(self.states):
@@ -147,8 +149,9 @@ class Deck:
             first, second = (SLEW_LOW, SLEW_HIGH) if edge else (SLEW_HIGH, SLEW_LOW)
             lines += [f"meas tran d{at}_{node} trig at={t.middle * 1e-9:.6g} targ v({node}) val={DELAY_SHARE * vdd:.6g} {way}=last",
                       f"meas tran s{at}_{node} trig v({node}) val={first * vdd:.6g} {way}=last targ v({node}) val={second * vdd:.6g} {way}=last",
-                      f"meas tran v{at}_{node} find v({node}) at={t.end * 1e-9:.6g}"]
-            names += [f"d{at}_{node}", f"s{at}_{node}", f"v{at}_{node}"]
+                      f"meas tran v{at}_{node} find v({node}) at={t.end * 1e-9:.6g}",
+                      f"meas tran l{at}_{node} integ @{self.load(pin)}[i] {span}"]
+            names += [f"d{at}_{node}", f"s{at}_{node}", f"v{at}_{node}", f"l{at}_{node}"]
         for source in ("vvdd", "vvss", self.source(t.pin)):
             lines += [f"meas tran q{at}_{source} integ i({source}) {span}",
                       f"meas tran i{at}_{source} find i({source}) at={t.end * 1e-9:.6g}"]
@@ -167,7 +170,7 @@ class Deck:
         names = []
         for at, transition in enumerate(self.transitions):
             for pin, _ in transition.moved:
-                names += [f"{kind}{at}_{self.node(pin)}" for kind in "dsv"]
+                names += [f"{kind}{at}_{self.node(pin)}" for kind in "dsvl"]
             for source in ("vvdd", "vvss", self.source(transition.pin)):
                 names += [f"q{at}_{source}", f"i{at}_{source}"]
         names += [f"p{at}" for at in range(len(self.states))]
