@@ -75,7 +75,7 @@ the one that signoff's ``arcs`` check compares with ngspice. A way that is not t
 score but has the greatest delay at one of the three screening points is swept as well. Each
 delay and slew entry of the unconditional group is the greatest over every swept way of that
 output edge (the fastest included), because ways that score alike can cross between the
-screening points. The fastest way from ``CI`` to a falling ``CO`` is up to 1.1 % slower than the
+screening points. The fastest way from ``CI`` to a falling ``CO`` is up to 1.0 % slower than the
 slowest one at the heavier loads.
 
 An unconditional arc that keeps only the slowest side state hides the fast paths from hold
@@ -87,21 +87,23 @@ only the output edges for which its side state is the fastest, so an arc gets on
 side state is the fastest for both edges and two groups otherwise. The inverter has one side
 state and gets no conditional group.
 
-One ngspice run sweeps one input edge in one side state over the 49 grid points and measures
-every output that the edge moves, so the sweep of ``A`` falling with ``B`` high and ``CI`` low
-gives the tables of both ``S`` and ``CO``. A sweep that serves several arcs is run once.
+One ngspice run sweeps one input edge in one side state and measures every output that the edge
+moves, so the sweep of ``A`` falling with ``B`` high and ``CI`` low gives the tables of both ``S``
+and ``CO``. The sweep runs the 46 grid points that the screening left, and its three screening
+points are taken from the screening run, which ran the same transitions with the same settings. A
+sweep that serves several arcs is run once.
 
-The screening of ``A`` at typical (from the run described under `Run time`_) shows how far the
-two kinds of group lie apart. The delays in ns at the three screening points are:
+The screening of ``A`` at typical (from the ``make`` run described under `Run time`_) shows how
+far the two kinds of group lie apart. The delays in ns at the three screening points are:
 
 =================  =========  ========  ======  ======  ========
 output edge        side       A edge    least   middle  greatest
 =================  =========  ========  ======  ======  ========
-S rise (fastest)   !B&!CI     rise      0.198   0.404   1.525
-S rise (slowest)   B&!CI      fall      0.430   0.643   1.933
-S fall (fastest)   B&CI       fall      0.200   0.430   1.747
-S fall (slowest)   !B&CI      rise      0.408   0.620   1.806
-S fall             !B&!CI     fall      0.282   0.509   1.884
+S rise (fastest)   !B&!CI     rise      0.199   0.406   1.529
+S rise (slowest)   B&!CI      fall      0.437   0.649   1.939
+S fall (fastest)   B&CI       fall      0.201   0.432   1.748
+S fall (slowest)   !B&CI      rise      0.414   0.626   1.812
+S fall             !B&!CI     fall      0.285   0.513   1.888
 =================  =========  ========  ======  ======  ========
 
 The last row is not the slowest way to a falling ``S`` by its score, but it is 4 % slower than
@@ -122,13 +124,41 @@ moved, the current of every source, and the charge that each source gave since t
 An output more than 1 % of VDD from its final rail at that time stops the build, since either
 the window is too short or the cell does not switch.
 
-ngspice runs with ``method=gear reltol=1e-4 trtol=0.5 chgtol=1e-16`` and a longest step of a
-fiftieth of the run. Truncation error control sets the step on the edges. In a one-off
-comparison of all 98 transitions of the inverter at typical against a run at ``reltol=1e-6`` with
-a longest step of 1/400 of the ramp (a script that is not kept in the repository), delays agreed
-within 0.4 ps, slews within 0.4 % and supply charges within 0.3 %. A ``trtol`` of 1 with
-``reltol=1e-3`` ran about twice as fast but missed delays by up to 3.3 ps, more than the 2 ps
-that signoff allows.
+The leakage run finds the operating point of every input vector and writes the voltage of the
+outputs and of every net inside the cell. Each sweep gives ngspice the voltages of its first input
+vector as ``.nodeset``, so that the operating point at the start of each of its transients
+converges in about 9 Newton iterations instead of 81. The values only seed the solver, and with
+them no table entry of the adder moved by more than 0.07 %. A screening run mixes input vectors
+and starts without them. Sweeps therefore wait for the leakage
+run as well as for the screening runs of their cell.
+
+ngspice runs with ``method=gear reltol=1e-4`` and a longest step of a fiftieth of the run. The
+truncation error control sets the step on the edges, and the deck sets its tolerances before each
+transient by the load:
+
+==========================  ==========================
+load (pF)                   tolerances
+==========================  ==========================
+below 0.005                 ``trtol=0.5 chgtol=3e-15``
+0.005 to below 0.025        ``trtol=0.5 chgtol=1e-14``
+0.025 and above             ``trtol=0.5 chgtol=3e-14``
+==========================  ==========================
+
+The charge floor ``chgtol`` sets how finely the small charges of the cell's own nodes and of a
+light load are followed. A floor above the charge that the load swings passes over the edges of
+a light output, which shows first in its slew, so each floor stays at or below the charge that the
+least load of its row swings. A uniform floor of 1e-14 moved slews at 1 fF by up to 1.9 %, and
+one of 3e-14 moved them by up to 4.1 %, against 0.9 % at 5 fF and above for 1e-14.
+
+Two sweeps of the adder (``A`` falling with ``B`` low and ``CI`` high at typical, ``A`` falling
+with ``B`` high and ``CI`` low at slow) were compared with runs at ``reltol=1e-6 trtol=0.2
+chgtol=1e-17`` and a longest step of 1/400 of the run. With the tolerances above, delays agreed
+within 0.34 % (3.5 ps), slews within 1.0 % and internal energies (taken as described under
+`Energy, capacitance and leakage`_) within 0.43 %. The single setting used before,
+``trtol=0.5 chgtol=1e-16``, agreed within 0.07 %, 0.36 % and 0.42 % (energies as they were taken
+then) at about 2.2 times the Newton iterations. On the inverter's two sweeps at typical, delays
+agreed within 2.5 ps, slews within 0.9 % and internal energies into 0.2 pF within 0.6 %. The
+scripts of these comparisons are not kept in the repository.
 
 Each deck holds ``set num_threads=1`` in its ``.control`` block, the kit's ngspice
 ``.spiceinit`` beside it and ``PDK=ihp-sg13g2`` in its environment, and loads the models once for
@@ -139,8 +169,9 @@ drawn at random, and the Liberty files do not depend on the number of workers. R
 three workers gave identical files.
 
 A deck that ngspice ends with an error, a measure that fails or returns nothing, a value
-printed twice, a line of the results file that cannot be read and a missing netlist or LEF each
-stop the build with the path of the deck or file. A failed convergence aid of the operating point
+printed twice, a line of the results file that cannot be read, an operating point that is missing
+or cannot be read, and a missing netlist or LEF each stop the build with the path of the deck or
+file. A failed convergence aid of the operating point
 is passed over only where the next aid completes.
 
 
@@ -148,11 +179,17 @@ Energy, capacitance and leakage
 -------------------------------
 
 The internal energy of a transition is VDD times the mean of the charge that the supply gave and
-the charge that ground took back, less C VDD2 / 2 for each output that moved. The mean is the
-same for a rising and a falling output, so both edges show the energy that is lost inside the
-cell rather than the charge of the load. Where one input edge moves two outputs (``A`` moving
-``S`` and ``CO``), the energy is split evenly between them. The ``rise_power`` and ``fall_power``
-tables of each arc come from the sweeps of its slowest side states.
+the charge that ground took back, less the charge that went into the load of each output that
+moved. The mean is the same for a rising and a falling output, so both edges show the energy that
+is lost inside the cell rather than the charge of the load. ngspice sums the load's current over
+the same steps as the supplies' currents, and that sum is taken off in place of C VDD, so that the
+error of the sum on the load's large current cancels and only the cell's own charge is left. With
+C VDD taken off instead, the inverter's internal energy into 0.2 pF with the tolerances above fell
+9.7 % short of the reference run, because the sum over the steps missed 0.16 % of the load's
+charge, a tenth of the inverter's own charge at that load. With the load's sum taken off it agreed
+within 0.6 %. Where one input edge moves two outputs (``A`` moving ``S`` and ``CO``), the energy is
+split evenly between them. The ``rise_power`` and ``fall_power`` tables of each arc come from the
+sweeps of its slowest side states.
 
 Each input has ``rise_capacitance`` and ``fall_capacitance`` from the charge that its driver gave
 over a rising or falling edge at the least slew and load, divided by VDD and averaged over the
@@ -211,40 +248,104 @@ leakage               a separate ``.op`` of the inverter with ``A`` high        
 adder minimum delay   a ``.meas`` deck of ``A`` raising ``S`` in the side state  3 %, and the unconditional
                       of the conditional group                                   arc 20 % slower
 thresholds            a stand-in output with 2 % steps across 20, 50 and 80 %    3 ps
+adder slew            a ``.meas`` deck on the extracted adder, ``A`` raising     the table at most 1 %
+                      ``S`` with ``B`` and ``CI`` high, at 0.35 ns and 0.025 pF  below it
 ====================  =========================================================  ==========================
 
 The adder test characterises the adder's schematic on a grid of one point to keep the unit stage
-short. In the committed typical Liberty the inverter's input capacitance is 4.80 fF against
-5.25 fF of gate oxide, and its energy per transition into 0.1 pF at 0.02 ns is 0.562 pJ against
-C VDD2 / 2 of 0.545 pJ.
+short. That point is a screening point, so the test runs no sweep deck, and the inverter's test
+covers the sweeps. In the committed typical Liberty the inverter's input capacitance is 4.80 fF
+against 5.25 fF of gate oxide, and its energy per transition into 0.1 pF at 0.02 ns is 0.562 pJ
+against C VDD2 / 2 of 0.545 pJ.
+
+The adder slew deck is ``tests/cases/characterise/fa_a_rise_b1_ci1.sp``, run on
+``build/extracted/`` (the test runs ``make extract`` first where that netlist is missing) and
+compared with the committed typical Liberty. Its test is a listed miss (see `Known limits`_). It
+reports the shortfall and does not fail the unit stage, and ``make unit`` prints it.
 
 signoff's ``arcs`` check judges an unconditional arc that has conditional groups beside it only
 against the span of all its side states, so it would pass an unconditional table as fast as the
 fastest state. A unit test therefore holds every unconditional delay of the committed Liberty
 files at or above the delays of its conditional groups at every grid point.
 
-``signoff run signoff/scaft.toml --only logic,liberty,arcs,rebuilt`` passed on the inverter,
-the tap and ``scaft_fa_ccmos_1`` at both corners: 13 logic items, 36 liberty items, 132 arcs
-items and 5 rebuilt items. Each conditional group was compared with the one side state that its
-``when`` allows, and the largest difference of such a group or of an inverter table from
-signoff's own ngspice run was 0.6 %.
+``signoff run signoff/scaft.toml --only logic,liberty,arcs,rebuilt`` (signoff 1.6c) passed on
+the nine cells at both corners after the ``make`` run described under `Run time`_: 25 logic
+items, 85 liberty items, 150 arcs items and 21 rebuilt items. Each conditional group was compared
+with the one side state that its ``when`` allows. The largest difference of a table compared with
+one side state from signoff's own ngspice run was 0.26 % (2.2 ps) for a delay and 0.63 % (1.5 ps)
+for a slew, and the largest factor between a pin capacitance and signoff's was 1.06.
 
 
 Run time
 --------
 
-With the buffer, the ties and the fills added, ``make`` with ``SCAFT_JOBS=2`` (two workers, on a
-shared machine and not pinned to cores) characterised the nine cells at both corners in 180 s of
-wall time: 76 ngspice runs with 2,520 transitions. Each new cell added one leakage run at each
-corner, and the buffer two screening runs and four sweeps. The figures below are those of the
-first three cells.
+The ``make`` run whose Liberty files commit 24f9fcc holds, with ``SCAFT_JOBS=2`` and pinned to two
+cores of a shared machine (``taskset -c 2,3``), characterised the nine cells at both corners in
+97.5 s of wall time: 76 ngspice runs with 2,376 transients. The 48 sweeps took 173 s of run time, the ten screening runs 18 s and
+the 18 leakage runs 1.5 s. Seventeen of the sweeps (69 s of run time) serve only the conditional
+groups of the fastest side states. Each run's time and the screening table of every arc are
+written to ``build/characterise/summary.txt``. Runs with two and three workers gave identical
+files.
 
-``make lib`` on two cores (``taskset -c 0,1``, so two workers) characterised the three cells at
-both corners in 249 s of wall time: 58 ngspice runs with 2,312 transitions. The 44 sweeps took
-453 s of run time, the eight screening runs 35 s and the six leakage runs under 1 s. Seventeen of
-the sweeps (182 s of run time, 37 % of all ngspice time) serve only the conditional groups of the
-fastest side states. The same build with six workers gave identical files. Each run's time and
-the screening table of every arc are written to ``build/characterise/summary.txt``.
+The characteriser was compared with the one it replaced (commit 50f8d3b) on the adder alone:
+``python -m scaft.characterise scaft_fa_ccmos_1 --out DIR`` at both corners with
+``SCAFT_JOBS=2``, both pinned to the same two cores (``taskset -c 2,3``) and run one after the
+other on the same extracted netlist, once in each order. Other work shared the machine, so the
+times of one code differ from pair to pair by up to a third:
+
+========================  ================  ================  ================  ================
+pair                      first, 50f8d3b    then, 24f9fcc     first, 24f9fcc    then, 50f8d3b
+========================  ================  ================  ================  ================
+wall time                 249.7 s           89.1 s            118.6 s           231.3 s
+ngspice run time, summed  490.4 s           175.4 s           232.7 s           453.1 s
+ngspice runs              48                48                48                48
+transients                2,104             1,984             1,984             2,104
+========================  ================  ================  ================  ================
+
+The new code took 0.36 and 0.51 of the time of the old one in the two pairs. The Newton
+iterations, which the machine's load does not change, came to 2,759,381 before and 1,047,352
+after (0.38), counted with ``rusage`` in runs of the same commits with three workers. The
+transient count fell by the three screening points of each sweep. The Liberty files of the two
+codes differ by at most:
+
+===========  ========  ========
+entry        typ       slow
+===========  ========  ========
+delay        0.58 %    0.36 %
+slew         0.85 %    0.84 %
+energy       0.76 %    0.66 %
+capacitance  0.034 %   0.024 %
+leakage      0         0
+===========  ========  ========
+
+``python -m scaft.characterise.difference OLD NEW`` gives these figures, with the place of each.
+Over the whole library, the largest changes against the files committed before were in the
+inverter: 0.49 ps (4.9 %) on a ``cell_fall`` of 9.9 ps at 2.5 ns and 0.005 pF, and 3.6 % on an
+internal energy into 0.2 pF, where the energy measure of this page lies closer to the reference
+run. Slews moved by at most 0.87 % and pin capacitances by 0.05 %.
+
+At step 2, ``make lib`` on two cores characterised the first three cells at both corners in 249 s
+of wall time with 58 ngspice runs of 2,312 transients.
+
+Other ways to save time were measured and dropped:
+
+- A shorter window, ``1 ns + 30 ns/pF`` after the ramp in place of ``2 ns + 60 ns/pF``, saved no
+  measurable time on one sweep, because the steps after the output settles are few and cheap, and
+  it moved internal energies by up to 2.4 %. A longest step of a twentieth of the run left every
+  result as it was, so the truncation error control alone sets the steps.
+- ``method=trap`` ran a sweep 1.3 times faster, but its currents ring at the end of a transient
+  and moved the input charge by up to 5.3 %.
+- ``reltol=1e-3`` ran a sweep 1.7 times faster and moved slews by 1.5 % and energies by 2.5 %.
+  Against one ``chgtol=3e-15`` for every load, ``trtol=0.7``, ``reltol=1.5e-4`` or
+  ``chgtol=5e-15`` saved a further 7 to 10 % of the Newton iterations and moved slews at 1 fF by
+  1.0 to 1.1 %.
+- Conditional groups on a grid of their own were dropped, because the fastest ways' tables are
+  not linear between points. Interpolated from 4 x 4 of the 7 x 7 points, they missed the full
+  tables by up to 10 % (3 x 3, up to 17.5 %). Leaving out only the slew of 0.06 ns, the one row
+  or column whose loss misses by less than 2 %, would save about 6 % of the sweep time at up to
+  1.1 %.
+- The screening runs now count toward the sweeps, so fewer screening transients would save only
+  those of the eight ways that no sweep runs, 24 of the 1,984 transients.
 
 
 Known limits
@@ -253,6 +354,15 @@ Known limits
 - The unconditional arc is swept only in the ways that are the slowest by score or at one of the
   three screening points, and in the fastest way. A way that is slower than all of them only
   between the screening points is not found, and the table falls short of the worst case there.
+  In a run that swept all 24 ways of the adder at both corners (with ``chgtol=3e-15`` for every
+  load), the unconditional delays fell short of the slowest way by at most 0.21 %.
+- The unconditional slew tables take the greatest slew of the same swept ways, and the ways with
+  the greatest slew are often others. In the run that swept every way, the unconditional slews
+  fell short of the greatest slew by up to 11.4 % at typical (``B`` to a rising ``S`` at 0.35 ns
+  and 0.001 pF) and 18.3 % at slow (``B`` to a falling ``S`` at 0.7 ns and 0.001 pF), by more than
+  1 % at 77 and 159 of the 588 grid points of the output edges. The adder slew test in `Checks`_
+  finds ``A`` to a rising ``S`` 2.4 % short at 0.35 ns and 0.025 pF and is a listed miss. Sweeping
+  every way of the adder would mend it at 48 sweeps in place of 40.
 - Internal energy comes from the slowest side state. For the adder, a change that also moves
   ``CO`` costs several times the energy of one that moves only ``S``, so the tables are not an
   average over side states.
