@@ -279,32 +279,37 @@ for a slew, and the largest factor between a pin capacitance and signoff's was 1
 Run time
 --------
 
-The ``make`` run whose Liberty files commit 24f9fcc holds, with ``SCAFT_JOBS=2`` and pinned to two
-cores of a shared machine (``taskset -c 2,3``), characterised the nine cells at both corners in
-97.5 s of wall time: 76 ngspice runs with 2,376 transients. The 48 sweeps took 173 s of run time, the ten screening runs 18 s and
-the 18 leakage runs 1.5 s. Seventeen of the sweeps (69 s of run time) serve only the conditional
-groups of the fastest side states. Each run's time and the screening table of every arc are
+The ``make`` run whose Liberty files commit 24f9fcc holds, with ``SCAFT_JOBS=2`` and pinned to
+two cores of a shared machine (``taskset -c 2,3``), characterised the nine cells at both corners
+in 97.5 s of wall time: 76 ngspice runs with 2,376 transients. The 48 sweeps took 173 s of run
+time, the ten screening runs 18 s and the 18 leakage runs 1.5 s. Seventeen of the sweeps (69 s of
+run time) serve only the conditional groups of the fastest side states. Each run's time and the screening table of every arc are
 written to ``build/characterise/summary.txt``. Runs with two and three workers gave identical
 files.
 
 The characteriser was compared with the one it replaced (commit 50f8d3b) on the adder alone:
 ``python -m scaft.characterise scaft_fa_ccmos_1 --out DIR`` at both corners with
-``SCAFT_JOBS=2``, both pinned to the same two cores (``taskset -c 2,3``) and run one after the
-other on the same extracted netlist, once in each order. Other work shared the machine, so the
-times of one code differ from pair to pair by up to a third:
+``SCAFT_JOBS=2``, both pinned to the same two cores and run one after the other on the same
+extracted netlist, in four pairs. The new side ran the characteriser of commit 24f9fcc, unchanged
+in the later commits. Other work shared the machine, so the times of one code differ from pair to
+pair by up to a third:
 
-========================  ================  ================  ================  ================
-pair                      first, 50f8d3b    then, 24f9fcc     first, 24f9fcc    then, 50f8d3b
-========================  ================  ================  ================  ================
-wall time                 249.7 s           89.1 s            118.6 s           231.3 s
-ngspice run time, summed  490.4 s           175.4 s           232.7 s           453.1 s
-ngspice runs              48                48                48                48
-transients                2,104             1,984             1,984             2,104
-========================  ================  ================  ================  ================
+=====  ===========  ====================  ====================  =======
+cores  run first    50f8d3b: wall, run    new: wall, run        new/old
+=====  ===========  ====================  ====================  =======
+2, 3   50f8d3b      249.7 s, 490.4 s      89.1 s, 175.4 s       0.36
+2, 3   new          231.3 s, 453.1 s      118.6 s, 232.7 s      0.51
+4, 6   50f8d3b      277.3 s, 543.2 s      90.5 s, 177.0 s       0.33
+4, 6   new          265.1 s, 517.2 s      89.4 s, 176.3 s       0.34
+=====  ===========  ====================  ====================  =======
 
-The new code took 0.36 and 0.51 of the time of the old one in the two pairs. The Newton
-iterations, which the machine's load does not change, came to 2,759,381 before and 1,047,352
-after (0.38), counted with ``rusage`` in runs of the same commits with three workers. The
+The wall time is that of the whole command, and the run time is the sum of the ngspice runs' own
+times. Every run of 50f8d3b had 48 ngspice runs with 2,104 transients, and every run of the new
+code 48 runs with 1,984. The processor time (user and system, ngspice included) of the last two
+pairs was 510.4 s and 443.8 s for 50f8d3b and 178.3 s and 176.6 s for the new code.
+
+The Newton iterations, which the machine's load does not change, came to 2,759,381 before and
+1,047,352 after (0.38), counted with ``rusage`` in runs of the same code with three workers. The
 transient count fell by the three screening points of each sweep. The Liberty files of the two
 codes differ by at most:
 
