@@ -67,6 +67,7 @@ def unconditional(path, cell, pin, related, kind, slew, load):
     found = [group for group in liberty.read(path).all("cell") if group.name == cell]
     assert len(found) == 1, f"{path} has {len(found)} cells {cell}"
     pins = [group for group in found[0].all("pin") if group.name == pin]
+    assert len(pins) == 1, f"{cell} has {len(pins)} pins {pin}"
     timing = [group for group in pins[0].all("timing") if group.attributes.get("related_pin") == related
               and "when" not in group.attributes]
     assert len(timing) == 1, f"{cell} has {len(timing)} unconditional arcs from {related} to {pin}"
