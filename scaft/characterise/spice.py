@@ -10,18 +10,31 @@ from pathlib import Path
 from .conditions import DELAY_SHARE, SLEW_HIGH, SLEW_LOW, pdk_root
 
 RESULTS = "results.txt"
+NODES = "nodes{at}.txt"
 LOG = "ngspice.log"
+DUT = "xdut"
 LEAD = 0.05
 SETTLE_NS, SETTLE_NS_PER_PF = 2.0, 60.0
 SETTLED_SHARE = 0.01
-OPTIONS = "method=gear reltol=1e-4 trtol=0.5 chgtol=1e-16"
+OPTIONS = "method=gear reltol=1e-4"
+# Truncation error tolerances by the least load (pF) that takes them. A charge floor above the charge
+# that the load swings lets its output's edges through too coarsely, so light loads keep finer floors.
+TOLERANCES = ((0.0, "trtol=0.5 chgtol=3e-15"), (0.005, "trtol=0.5 chgtol=1e-14"), (0.025, "trtol=0.5 chgtol=3e-14"))
 RESULT = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
+NODE = re.compile(r"^(\S+) = (\S+)$")
 STEPPING = re.compile(r"\s*Warning: (dynamic gmin|true gmin|gmin|source) stepping failed\s*$", re.I)
 TROUBLE = re.compile(r"error|fatal|failed|aborted|timestep too small|singular|cannot|can't|not found|no such|unknown", re.I)
 
 
 class CharacteriseError(Exception):
     pass
+
+
+def tolerances(load):
+    """The truncation error tolerances of a transition into this load (pF)."""
+    if isinstance(load, bool) or not isinstance(load, (int, float)) or not math.isfinite(load) or load < 0:
+        raise CharacteriseError(f"a load of {load!r} pF has no tolerances")
+    return [options for least, options in TOLERANCES if load >= least][-1]
 
 
 @dataclass(frozen=True)
@@ -74,6 +87,7 @@ class Deck:
     corner: object
     transitions: list = field(default_factory=list)
     states: list = field(default_factory=list)
+    nodeset: dict = field(default_factory=dict)
 
     @property
     def path(self):
@@ -95,15 +109,19 @@ class Deck:
                  f".include {self.netlist.resolve()}",
                  f".temp {self.corner.temp:g}",
                  f".option {OPTIONS}",
-                 f"xdut {' '.join(self.node(port) for port in self.ports)} {self.cell}",
+                 f"{DUT} {' '.join(self.node(port) for port in self.ports)} {self.cell}",
                  f"vvdd {self.node('VDD')} 0 {vdd:g}",
                  f"vvss {self.node('VSS')} 0 0"]
         lines += [f"{self.source(pin)} {self.node(pin)} 0 pwl(0 0 1 0)" for pin in self.inputs]
         lines += [f"{self.load(pin)} {self.node(pin)} 0 1f" for pin in self.outputs]
+        if self.nodeset:
+            lines.append(".nodeset " + " ".join(f"v({name})={volts:.9g}" for name, volts in self.nodeset.items()))
         return lines
 
     def text(self):
         lines = self.head() + [".control", "set num_threads=1"]
+        if self.transitions:
+            lines.append("save all " + " ".join(f"@{self.load(pin)}[i]" for pin in self.outputs))
         for at, transition in enumerate(self.transitions):
             lines += self.transition_lines(at, transition)
         for at, vector in enumerate(self.states):
@@ -122,6 +140,7 @@ class Deck:
                 points = [0, level, 1e-6, level]
             lines.append(f"alter @{self.source(pin)}[pwl] = [ {' '.join(f'{value:.6g}' for value in points)} ]")
         lines += [f"alter {self.load(pin)} = {t.load * 1e-12:.6g}" for pin in self.outputs]
+        lines.append(f"option {tolerances(t.load)}")
         lines.append(f"tran {t.step * 1e-9:.6g} {t.stop * 1e-9:.6g} 0 {t.step * 1e-9:.6g}")
         span = f"from={t.start * 1e-9:.6g} to={t.end * 1e-9:.6g}"
         names = []
@@ -130,8 +149,9 @@ class Deck:
             first, second = (SLEW_LOW, SLEW_HIGH) if edge else (SLEW_HIGH, SLEW_LOW)
             lines += [f"meas tran d{at}_{node} trig at={t.middle * 1e-9:.6g} targ v({node}) val={DELAY_SHARE * vdd:.6g} {way}=last",
                       f"meas tran s{at}_{node} trig v({node}) val={first * vdd:.6g} {way}=last targ v({node}) val={second * vdd:.6g} {way}=last",
-                      f"meas tran v{at}_{node} find v({node}) at={t.end * 1e-9:.6g}"]
-            names += [f"d{at}_{node}", f"s{at}_{node}", f"v{at}_{node}"]
+                      f"meas tran v{at}_{node} find v({node}) at={t.end * 1e-9:.6g}",
+                      f"meas tran l{at}_{node} integ @{self.load(pin)}[i] {span}"]
+            names += [f"d{at}_{node}", f"s{at}_{node}", f"v{at}_{node}", f"l{at}_{node}"]
         for source in ("vvdd", "vvss", self.source(t.pin)):
             lines += [f"meas tran q{at}_{source} integ i({source}) {span}",
                       f"meas tran i{at}_{source} find i({source}) at={t.end * 1e-9:.6g}"]
@@ -144,13 +164,13 @@ class Deck:
                  for pin, level in vector.items()]
         sources = ["vvdd", *(self.source(pin) for pin in vector)]
         power = " + ".join(f"(-v({self.node(port)}) * i({source}))" for port, source in zip(("VDD", *vector), sources))
-        return lines + ["op", f"let p{at} = {power}", f"print p{at} >> {RESULTS}", "destroy all"]
+        return lines + ["op", f"let p{at} = {power}", f"print p{at} >> {RESULTS}", f"print all > {NODES.format(at=at)}", "destroy all"]
 
     def expected(self):
         names = []
         for at, transition in enumerate(self.transitions):
             for pin, _ in transition.moved:
-                names += [f"{kind}{at}_{self.node(pin)}" for kind in "dsv"]
+                names += [f"{kind}{at}_{self.node(pin)}" for kind in "dsvl"]
             for source in ("vvdd", "vvss", self.source(transition.pin)):
                 names += [f"q{at}_{source}", f"i{at}_{source}"]
         names += [f"p{at}" for at in range(len(self.states))]
@@ -181,6 +201,47 @@ def read_results(text, expected, where):
     if missing := [name for name in expected if name not in found]:
         raise CharacteriseError(f"{where}: ngspice gave no value for {', '.join(missing[:4])}"
                                 + (f" and {len(missing) - 4} more" if len(missing) > 4 else ""))
+    return found
+
+
+def read_nodes(text, outputs, where):
+    """{node: volts} of an operating point's 'print all', for the outputs and the nets inside the cell.
+
+    Branch currents, the devices' own internal nodes and vectors of the deck are left out.
+    """
+    found = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        if not line.strip():
+            continue
+        match = NODE.match(line.strip())
+        if not match:
+            raise CharacteriseError(f"{where}: line {number} cannot be read: {line.strip()[:80]!r}")
+        name, word = match.groups()
+        if name not in outputs and not (name.startswith(f"{DUT}.") and "#" not in name):
+            continue
+        if name in found:
+            raise CharacteriseError(f"{where}: holds {name} twice")
+        try:
+            volts = float(word)
+        except ValueError:
+            raise CharacteriseError(f"{where}: {name} is {word!r}, which is not a number") from None
+        if not math.isfinite(volts):
+            raise CharacteriseError(f"{where}: {name} is {word}")
+        found[name] = volts
+    if missing := [name for name in outputs if name not in found]:
+        raise CharacteriseError(f"{where}: holds no voltage of {', '.join(missing)}")
+    return found
+
+
+def operating_points(deck):
+    """{node: volts} of the outputs and inner nets, for each input state of a deck that ran."""
+    outputs = [deck.node(pin) for pin in deck.outputs]
+    found = []
+    for at in range(len(deck.states)):
+        path = deck.folder / NODES.format(at=at)
+        if not path.is_file():
+            raise CharacteriseError(f"{deck.path}: ngspice wrote no {path.name}")
+        found.append(read_nodes(path.read_text(errors="replace"), outputs, path))
     return found
 
 
