@@ -51,7 +51,7 @@ publish:
 	cp build/verilog/*.v verilog/
 
 unit: | $(SETUP)
-	$(PYTHON) -m pytest -q -rxX $(TESTS)
+	$(PYTHON) -m pytest -q -rfExX $(TESTS)
 
 signoff:
 	signoff run $(CONFIG)
