@@ -68,8 +68,8 @@ First review of the plan
    * - 11
      - Every side state on the full grid costs about 40 CPU minutes, and ngspice runs two threads unless told otherwise.
      - high
-     - Side states are screened at three grid points and only the slowest is swept, one run measures every output, and each deck sets ``num_threads=1``.
-     - the stage times that ``make test`` prints in CI
+     - Side states are screened at three grid points and only the slowest is swept, one run measures every output, and each deck sets ``num_threads=1``. Sweeps reuse the screening points and start from the leakage run's operating points, and tolerances follow the load.
+     - ``tests/test_threads.py`` and the test session's refusal of any deck without ``set num_threads=1``, and the ``.ci/run`` on two cores that ``doc/ci.rst`` names (characterisation 90 s for nine cells at both corners)
    * - 12
      - PMOS capacitors in PMajFA1 need an NWell island 1.80 um (NW.b1) from every other well, which the row cannot hold.
      - medium
@@ -113,8 +113,8 @@ A second review found five cases by reading the plan and the specification. Case
    * - 5
      - The first release was budgeted at 56 of 60 minutes on 2 cores. The fast corner, two more adders, the compressor, drives and the flip-flop add sweeps, benches and checks beyond that. ``.ci/run`` on a fresh clone limited to two cores took 6 min 10 s with the three cells of step 1 (install 16 s, unit tests 13 s, views 5 s, characterisation 230 s, signoff 105 s). The adder alone takes 40 of the 44 sweeps, so three adders with XOR2 and XNOR2 come to about 13 minutes of characterisation, and five adders at three corners to about 33 minutes before any bench or routed check. The case holds.
      - medium
-     - No fix yet. The cost of a sweep and of a bench must come down (shorter transients, shared runs, fewer fastest-state sweeps where they add little) before the cells of steps 6 to 11 are added, and each step must show its stage times against 60 minutes.
-     - ``plan:ci:budget``, open, and the stage times that ``make test`` prints
+     - The characteriser costs 0.38 of the step-2 code's Newton iterations for the adder, with every table within 0.85 % of before. Faults build and test only what they need. A projection of the complete plan from measured per-cell costs comes to 36 minutes on two cores.
+     - the side-by-side run on the characterisation page, and the ``.ci/run`` and projection of ``doc/ci.rst``
 
 Changes to the plan
 -------------------
@@ -139,7 +139,7 @@ The cases above led to six changes to the plan, listed in ``tests/cases/plan_rev
      - Fastest-state sweeps add about 56 full sweeps a corner, so the first release's CI grows from 56 to 61 to 66 minutes on 2 cores. A release after step 11 with three corners and five adders needs 80 to 110 minutes.
      - high
      - The CI budget is redone from the stage times that ``make test`` prints (see the characterisation page).
-     - the stage times of ``.ci/run``, and ``plan:ci:budget``
+     - the stage times of ``.ci/run`` and the projection of ``doc/ci.rst``
    * - R3
      - One fastest side state per arc is optimistic for non-unate arcs. In the 28T adder (A to S, ss, 0.3 ns slew) the fastest S rise is at (B, CI) = (0, 0) and the fastest S fall at (1, 1), and OpenSTA with one ``when`` group gives an S-fall minimum 221 ps (41 %) too high (``sidestates.sp``, ``sta/``).
      - medium
@@ -174,7 +174,7 @@ The plan's own review of its changes after step 2 gave three findings (13 to 15 
      - From the measured figures, five adders at half cost and three corners, the small cells, signoff's other checks, faults, the block and the timing benches come to 49 minutes before the flip-flop's constraint tables, against a 45-minute budget.
      - high
      - Half cost is the bar for characterisation and a quarter the aim. The projection counts three corners, the flip-flop and every bench.
-     - ``plan:ci:budget`` until ``doc/ci.rst`` holds a projection that fits
+     - the projection of ``doc/ci.rst`` (36 minutes, from the ``.ci/run`` that it names), and the side-by-side characterisation run on the characterisation page
    * - 14
      - ``tapcell`` places taps every 30 sites in the first and last rows, so only 28 sites lie free between them, and a 42-site CPL adder fails detailed placement there.
      - medium
