@@ -70,7 +70,7 @@ class Transition:
 
     @property
     def step(self):
-        # The truncation error control sets the step on the edges; this only bounds it on the flat parts.
+        # The truncation error control sets every step; a run with a twentieth of the window left every result as it was.
         return self.stop / 50
 
 
