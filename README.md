@@ -13,7 +13,7 @@ make
 make test
 ```
 
-`make` makes the Python virtual environment `.venv` from `requirements.txt` if it is missing, then builds every view from source (GDS, LEF, extracted netlists, Liberty and Verilog) into `build/` and refreshes the committed views in `lef/`, `lib/` and `verilog/`. `make test` runs the unit tests, rebuilds every view, places and routes the test block `rca8` (`make block`), runs `signoff run signoff/scaft.toml` whole and prints `signoff/pending`. Each stage of `make test` prints its time.
+`make` makes the Python virtual environment `.venv` from `requirements.txt` if it is missing, then builds every view from source (GDS, LEF, extracted netlists, Liberty and Verilog) into `build/` and refreshes the committed views in `lef/`, `lib/` and `verilog/`. `make test` runs the unit tests, rebuilds every view, places and routes the test block `rca8` (`make block`), runs `signoff run signoff/scaft.toml` whole and prints `signoff/pending`. Each stage of `make test` prints its time. After a whole signoff run, `make study` writes the study table `doc/study_table.rst` from signoff's report and draws its plots under `build/study/`.
 
 The machine must already have the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3.11 with `venv`, ngspice, Magic, Netgen, KLayout, Yosys, Icarus Verilog, OpenROAD with OpenSTA (`sta`) and OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), and `signoff`. The Makefile sets `PDK` to `ihp-sg13g2` whatever the shell says. Continuous integration runs `.ci/run`, which installs the Debian packages that the build uses (make, rsync, patch, python3-venv), checks that the tools are on the PATH and then calls `make test`.
 
