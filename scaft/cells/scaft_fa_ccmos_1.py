@@ -20,7 +20,10 @@ def draw(cell):
     jumper = round(supply_low + half + r["M1.c1"] + r["M1.b"] + line / 2, 4)
     gap = [round(jumper + pitch * k, 4) for k in (1, 2, 3)]
     nmos_top = round(row.nmos_bottom + NMOS_WIDTH, 4)
-    nmos_contact = cell.contact_heights("s_n", row.nmos_bottom, nmos_top)[0]
+    nmos_contacts = cell.contact_heights("s_n", row.nmos_bottom, nmos_top)
+    if not nmos_contacts:
+        raise DrawError(f"{cell.name}: no contact of a signal net fits on an NMOS of {NMOS_WIDTH} um")
+    nmos_contact = nmos_contacts[0]
     pmos_bottom = round(row.pmos_top - PMOS_WIDTH, 4)
     if gap[0] - half - r["Cnt.e"] < nmos_top - 1e-6 or gap[2] + half + r["Cnt.e"] > pmos_bottom + 1e-6:
         raise DrawError(f"{cell.name}: three rows of gate contacts do not fit between the bands")

@@ -1,12 +1,13 @@
 SITES = 3
+NMOS_WIDTH, PMOS_WIDTH = 0.8, 1.6
 
 
 def draw(cell):
     row, r = cell.row, cell.rules
     cell.frame()
     x0 = row.edge_gap + 0.005
-    nplaces, nbox = cell.stack("nmos", 0.8, [("VSS", True), "XMN", ("Y", True)], x0)
-    pplaces, pbox = cell.stack("pmos", 1.6, [("VDD", True), "XMP", ("Y", True)], x0)
+    nplaces, nbox = cell.stack("nmos", NMOS_WIDTH, [("VSS", True), "XMN", ("Y", True)], x0)
+    pplaces, pbox = cell.stack("pmos", PMOS_WIDTH, [("VDD", True), "XMP", ("Y", True)], x0)
     gate_x = nplaces["XMN"]
     cell.column("A", gate_x)
 

@@ -1,0 +1,372 @@
+"""Energy-delay sizing sweep of a library cell on its schematic, at the slow corner at -40 and 150 C.
+
+It is a design tool, run by hand and never in CI:
+
+    SCAFT_JOBS=2 .venv/bin/python -m scaft.study.sweep scaft_xor2_1
+
+The run writes every point to build/sweep/CELL/points.csv and the grid and the pick to
+doc/sweep/CELL.rst. A cell joins the sweep with one entry in PLANS: its device groups, each with the
+schematic's instance names, the candidate widths and the width setting of the cell's layout code
+that the group drives. Points that the layout code refuses to draw are left out before any run.
+"""
+import argparse
+import csv
+import importlib
+import itertools
+import math
+import os
+import re
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field, replace
+from datetime import datetime, timezone
+from pathlib import Path
+
+from .. import cells, netlist, template
+from ..draw import DrawError
+from ..netlist import NetlistError
+from .figures import FigureError
+from .run import RunError, definition, run
+from .subjects import SubjectError, library_subject
+
+CORNER = "slow"
+TEMPS = (-40, 150)
+# the sweep's own bound on swing, well inside the specification's 10 %
+FULL_SWING_PCT = 1.0
+MOST_POINTS = 1000
+SHOWN = 10
+KINDS = {"nmos": ("sg13_hv_nmos", template.NMOS_WIDTH_MAX), "pmos": ("sg13_hv_pmos", template.PMOS_WIDTH_MAX)}
+WIDTH = re.compile(r"(?i)(\bw\s*=\s*)(\S+)")
+
+
+class SweepError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Group:
+    """Devices that always share one width, the widths tried, and the layout code's setting for that width."""
+    name: str
+    kind: str
+    devices: tuple
+    widths: tuple
+    setting: str
+
+
+@dataclass(frozen=True)
+class Plan:
+    cell: str
+    groups: tuple
+    bound: str = ""
+
+
+def steps(first, last, step):
+    count = round((last - first) / step)
+    return tuple(round(first + k * step, 4) for k in range(count + 1))
+
+
+PMOS_RANGE = steps(0.30, 1.60, 0.10)
+
+PLANS = {
+    "scaft_inv_1": Plan("scaft_inv_1", (
+        Group("nmos", "nmos", ("XMN",), steps(0.30, 0.80, 0.05), "NMOS_WIDTH"),
+        Group("pmos", "pmos", ("XMP",), PMOS_RANGE, "PMOS_WIDTH"))),
+    "scaft_buf_1": Plan("scaft_buf_1", (
+        Group("first nmos", "nmos", ("XN0",), (0.3, 0.4, 0.5, 0.6, 0.8), "FIRST_NMOS"),
+        Group("first pmos", "pmos", ("XP0",), (0.3, 0.6, 0.8, 1.0, 1.2, 1.6), "FIRST_PMOS"),
+        Group("output nmos", "nmos", ("XN1",), (0.4, 0.5, 0.6, 0.7, 0.8), "SECOND_NMOS"),
+        Group("output pmos", "pmos", ("XP1",), (0.8, 1.0, 1.2, 1.4, 1.6), "SECOND_PMOS"))),
+    "scaft_fa_ccmos_1": Plan("scaft_fa_ccmos_1", (
+        Group("nmos", "nmos", ("XNC1", "XNC2", "XNC3", "XNC4", "XNC5", "XNS1", "XNS2", "XNS3", "XNS4", "XNS5", "XNS6",
+                               "XNS7", "XNIS", "XNIC"), (0.3, 0.4, 0.42, 0.45, 0.5, 0.55, 0.6, 0.66, 0.7, 0.8), "NMOS_WIDTH"),
+        Group("pmos", "pmos", ("XPC1", "XPC2", "XPC3", "XPC4", "XPC5", "XPS1", "XPS2", "XPS3", "XPS4", "XPS5", "XPS6",
+                               "XPS7", "XPIS", "XPIC"), (*PMOS_RANGE[:11], 1.37, 1.4, 1.43, 1.45, 1.46, 1.5, 1.6), "PMOS_WIDTH")),
+        bound="the layout code draws NMOS from 0.42 to 0.66 um and PMOS from 1.37 to 1.46 um. Below 0.42 um no contact "
+              "of a signal net fits on the NMOS, above 0.66 um and 1.46 um the three rows of gate contacts no longer fit "
+              "between the bands, and below 1.37 um the PMOS wiring rows reach the VDD contacts"),
+}
+
+
+# points
+
+def points(plan):
+    """Every combination of the groups' widths, as {group: width}, in the order of the table."""
+    groups = [group.name for group in plan.groups]
+    if len(set(groups)) != len(groups):
+        raise SweepError(f"{plan.cell}: two groups share a name")
+    for group in plan.groups:
+        if group.kind not in KINDS:
+            raise SweepError(f"{plan.cell}: group {group.name} is of unknown kind {group.kind!r}")
+        if not group.widths or any(not isinstance(w, (int, float)) or not math.isfinite(w) or w <= 0 for w in group.widths):
+            raise SweepError(f"{plan.cell}: group {group.name} has no usable widths {group.widths!r}")
+    found = [dict(zip(groups, widths)) for widths in itertools.product(*(group.widths for group in plan.groups))]
+    if len(found) > MOST_POINTS:
+        raise SweepError(f"{plan.cell}: {len(found)} points, more than the sweep's {MOST_POINTS}")
+    return found
+
+
+def beyond(plan, point):
+    """Why the point cannot be drawn, or '' where the band and the cell's layout code take it."""
+    for group in plan.groups:
+        limit = KINDS[group.kind][1]
+        if point[group.name] > limit + 1e-9:
+            return f"{group.name} {point[group.name]:g} um is wider than the {group.kind} band's {limit:g} um"
+    module = importlib.import_module(f"scaft.cells.{plan.cell}")
+    saved = {}
+    try:
+        for group in plan.groups:
+            if not hasattr(module, group.setting):
+                raise SweepError(f"{plan.cell}: the layout code has no setting {group.setting}")
+            saved[group.setting] = getattr(module, group.setting)
+            setattr(module, group.setting, point[group.name])
+        cells.draw(plan.cell)
+    except DrawError as error:
+        return str(error)
+    finally:
+        for setting, value in saved.items():
+            setattr(module, setting, value)
+    return ""
+
+
+def committed(plan):
+    """The schematic's own widths, as a point; every device of a group must have the same width."""
+    devices = {device.name: device for device in schematic(plan).devices}
+    point = {}
+    for group in plan.groups:
+        widths = {devices[name].width_um for name in group.devices}
+        if len(widths) != 1:
+            raise SweepError(f"{plan.cell}: the devices of group {group.name} differ in width in the schematic")
+        point[group.name] = widths.pop()
+    return point
+
+
+def schematic(plan):
+    try:
+        found = netlist.subckt(cells.schematic_path(plan.cell), plan.cell)
+    except NetlistError as error:
+        raise SweepError(str(error)) from None
+    devices = {device.name: device for device in found.devices}
+    grouped = [name for group in plan.groups for name in group.devices]
+    if len(set(grouped)) != len(grouped):
+        raise SweepError(f"{plan.cell}: a device is in two groups")
+    for group in plan.groups:
+        for name in group.devices:
+            if name not in devices:
+                raise SweepError(f"{plan.cell}: group {group.name} names {name}, which the schematic does not have")
+            if devices[name].model != KINDS[group.kind][0]:
+                raise SweepError(f"{plan.cell}: {name} of group {group.name} is {devices[name].model}, not {KINDS[group.kind][0]}")
+    return found
+
+
+# netlists and runs
+
+def alias(plan):
+    return f"{plan.cell}_sized"
+
+
+def sized(plan, point):
+    """The cell's schematic under another name, with each group's devices at the point's width."""
+    schematic(plan)
+    text = definition(cells.schematic_path(plan.cell), plan.cell)
+    widths = {name: point[group.name] for group in plan.groups for name in group.devices}
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] in widths:
+            line, count = WIDTH.subn(lambda match: f"{match[1]}{widths[words[0]]:g}u", line)
+            if count != 1:
+                raise SweepError(f"{plan.cell}: {words[0]} has {count} widths on its line, not one")
+        elif words and words[0].lower() == ".subckt":
+            line = line.replace(plan.cell, alias(plan), 1)
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def subject(plan):
+    """The study's subject of the cell, with the sized copy in its place and its drivers and loads as committed."""
+    try:
+        one = library_subject(plan.cell, plan.cell)
+    except SubjectError as error:
+        raise SweepError(str(error)) from None
+    return replace(one, cell=alias(plan), area_cells=())
+
+
+def measure(plan, point, folder):
+    """{temperature: figures} of both benches at the point, each run in its own folder."""
+    one = subject(plan)
+    text = sized(plan, point) + "".join(definition(cells.schematic_path(name), name) for name in (one.driver, one.load))
+    found = {}
+    for temp in TEMPS:
+        figures = {}
+        for kind in ("levels", "timing"):
+            try:
+                values, _, _ = run(one, kind, Path(folder) / f"{kind}_{temp:g}", CORNER, temp, netlist=text)
+            except (RunError, FigureError) as error:
+                raise SweepError(str(error)) from None
+            figures |= values
+        found[temp] = {name: figures[name] for name in ("swing_loss_pct", "static_na", "delay_ps", "energy_fj")}
+    return found
+
+
+# the pick
+
+@dataclass
+class Result:
+    point: dict
+    figures: dict = field(default_factory=dict)
+    label: str = ""
+
+
+def checked(result):
+    """The result's figures at every temperature, refused where a figure is missing, not a number or negative."""
+    if set(result.figures) != set(TEMPS):
+        raise SweepError(f"point {result.point}: figures at {sorted(result.figures)}, not at {list(TEMPS)} C")
+    for temp, figures in result.figures.items():
+        for name in ("swing_loss_pct", "static_na", "delay_ps", "energy_fj"):
+            if name not in figures:
+                raise SweepError(f"point {result.point}: no {name} at {temp} C")
+            value = figures[name]
+            if value is None and name in ("delay_ps", "energy_fj"):
+                continue
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+                raise SweepError(f"point {result.point}: {name} at {temp} C is {value!r}, not a number")
+            if name in ("delay_ps", "energy_fj") and value <= 0:
+                raise SweepError(f"point {result.point}: {name} at {temp} C is {value!r}, not above zero")
+    return result.figures
+
+
+def swing(result):
+    return max(figures["swing_loss_pct"] for figures in checked(result).values())
+
+
+def product(result):
+    """The greater energy-delay product of the two temperatures in fJ ns, or None where a timing run was void."""
+    figures = checked(result)
+    if any(one["delay_ps"] is None or one["energy_fj"] is None for one in figures.values()):
+        return None
+    return max(one["energy_fj"] * one["delay_ps"] / 1000 for one in figures.values())
+
+
+def qualifies(result, limit=FULL_SWING_PCT):
+    return swing(result) <= limit and product(result) is not None
+
+
+def least(results, limit=FULL_SWING_PCT):
+    """The result with the least energy-delay product among those that keep full swing with a measured delay
+    at both temperatures, the first of equal ones."""
+    best = None
+    for result in results:
+        if qualifies(result, limit) and (best is None or product(result) < product(best)):
+            best = result
+    if best is None:
+        raise SweepError("no point keeps full swing with a measured delay at both temperatures")
+    return best
+
+
+# the run
+
+def jobs():
+    given = os.environ.get("SCAFT_JOBS", "1").strip()
+    if not given.isdigit() or int(given) < 1:
+        raise SweepError(f"SCAFT_JOBS={given!r} is not a positive whole number")
+    return int(given)
+
+
+def sweep(plan, folder, workers=1):
+    """(results of the points that can be drawn, [(point, reason)] of those that cannot, committed result)."""
+    grid, refused, kept = points(plan), [], []
+    for point in grid:
+        reason = beyond(plan, point)
+        (refused.append((point, reason)) if reason else kept.append(point))
+    own = committed(plan)
+    if beyond(plan, own):
+        raise SweepError(f"{plan.cell}: the schematic's own widths cannot be drawn")
+    folder = Path(folder)
+    runs = [(f"point_{k:04d}", point) for k, point in enumerate(kept)] + [("committed", own)]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        measured = list(pool.map(lambda item: measure(plan, item[1], folder / item[0]), runs))
+    results = [Result(point, figures, label) for (label, point), figures in zip(runs, measured)]
+    return results[:-1], refused, results[-1]
+
+
+def number(value, digits=4):
+    return "void" if value is None else f"{value:.{digits}g}"
+
+
+def write_points(path, plan, results, refused):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    with open(path, "w", newline="") as stream:
+        table = csv.writer(stream)
+        columns = [f"{name}_{temp:g}" for temp in TEMPS for name in ("swing_loss_pct", "static_na", "delay_ps", "energy_fj")]
+        table.writerow(["label", *(group.name for group in plan.groups), *columns, "edp_fj_ns", "refused"])
+        for result in results:
+            values = [number(result.figures[temp][name], 6) for temp in TEMPS
+                      for name in ("swing_loss_pct", "static_na", "delay_ps", "energy_fj")]
+            table.writerow([result.label, *(result.point[group.name] for group in plan.groups), *values,
+                            number(product(result), 6), ""])
+        for point, reason in refused:
+            table.writerow(["", *(point[group.name] for group in plan.groups), *[""] * len(columns), "", reason])
+
+
+def listing(rows, header):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        lines += [f"   * - {row[0]}", *(f"     - {cell}" for cell in row[1:])]
+    return lines + [""]
+
+
+def report(plan, results, refused, own, best, stamp):
+    """The grid and the pick as reStructuredText, for the cells page to include."""
+    groups = [group.name for group in plan.groups]
+    ranked = sorted((result for result in results if qualifies(result)), key=product)
+    lines = [f".. generated by python -m scaft.study.sweep {plan.cell} ({stamp}); do not edit", ""]
+    lines += listing([[group.name, group.kind, ", ".join(group.devices), ", ".join(f"{w:g}" for w in group.widths)]
+                      for group in plan.groups], ["group", "kind", "devices", "candidate widths (um)"])
+    lines += [f"The grid has {len(results) + len(refused)} points. {len(refused)} are beyond the template bands or "
+              f"the layout bound and were not run. Of the {len(results)} run, {len(ranked)} keep the swing loss at "
+              f"or below {FULL_SWING_PCT:g} % of VDD with a measured delay at {TEMPS[0]} and {TEMPS[1]} C."]
+    if plan.bound:
+        lines[-1] += f" For this cell {plan.bound}."
+    lines += [""]
+    header = [*(f"{name} (um)" for name in groups), *(f"delay at {t:g} C (ps)" for t in TEMPS),
+              *(f"energy at {t:g} C (fJ)" for t in TEMPS), "EDP (fJ ns)", "rank"]
+
+    def row(result, rank):
+        return [*(f"{result.point[name]:g}" for name in groups),
+                *(number(result.figures[t]["delay_ps"]) for t in TEMPS),
+                *(number(result.figures[t]["energy_fj"]) for t in TEMPS), number(product(result)), rank]
+
+    rows = [row(result, str(k + 1)) for k, result in enumerate(ranked[:SHOWN])]
+    place = next((k + 1 for k, result in enumerate(ranked) if result.point == own.point), None)
+    rows.append(row(own, f"schematic ({place})" if place else "schematic (off the grid)" if qualifies(own) else "schematic (fails)"))
+    lines += listing(rows, header)
+    lines += [f"The least energy-delay product is {number(product(best))} fJ ns at "
+              + ", ".join(f"{name} {best.point[name]:g} um" for name in groups)
+              + f", against {number(product(own))} fJ ns at the schematic's widths.", ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m scaft.study.sweep", description="energy-delay sizing sweep of a cell")
+    parser.add_argument("cell", choices=sorted(PLANS))
+    parser.add_argument("--out", default="build/sweep")
+    parser.add_argument("--doc", default="doc/sweep")
+    args = parser.parse_args(argv)
+    plan = PLANS[args.cell]
+    try:
+        results, refused, own = sweep(plan, Path(args.out) / plan.cell, jobs())
+        write_points(Path(args.out) / plan.cell / "points.csv", plan, results, refused)
+        best = least([*results, own])
+        stamp = datetime.now(timezone.utc).strftime("run of %Y-%m-%d %H:%M UTC")
+        target = Path(args.doc) / f"{plan.cell}.rst"
+        target.parent.mkdir(parents=True, exist_ok=True)
+        target.write_text(report(plan, results, refused, own, best, stamp))
+    except (SweepError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"{plan.cell}: least EDP {number(product(best))} fJ ns at {best.point}; schematic {number(product(own))} fJ ns")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

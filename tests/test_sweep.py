@@ -1,0 +1,171 @@
+import math
+
+import pytest
+
+from scaft import cells
+from scaft.study import sweep
+from scaft.study.sweep import FULL_SWING_PCT, Group, Plan, Result, SweepError, least, product
+
+INVERTER = sweep.PLANS["scaft_inv_1"]
+
+
+def result(energy=100.0, delay=200.0, loss=1e-5, hot=None, label=""):
+    """A result with the given figures at -40 C, and at 150 C those of hot or else the same."""
+    cold = {"swing_loss_pct": loss, "static_na": 0.1, "delay_ps": delay, "energy_fj": energy}
+    warm = dict(cold) | (hot or {})
+    return Result({"nmos": 0.8, "pmos": 1.6}, {-40: cold, 150: warm}, label)
+
+
+# the pick
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_least_product_is_picked_in_either_order(order):
+    candidates = [result(100, 200, label="dear"), result(90, 200, label="cheap")]
+    picked = least([candidates[k] for k in order])
+    assert picked.label == "cheap"
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_product_is_that_of_the_worse_temperature_in_either_order(order):
+    hot = result(100, 200, hot={"delay_ps": 300.0}, label="hot")
+    even = result(100, 250, label="even")
+    picked = least([[hot, even][k] for k in order])
+    assert picked.label == "even"
+    assert product(hot) == pytest.approx(30.0) and product(even) == pytest.approx(25.0)
+
+
+def test_of_equal_products_the_first_is_picked():
+    assert least([result(label="first"), result(label="second")]).label == "first"
+
+
+@pytest.mark.parametrize("loss, taken", [(FULL_SWING_PCT, True), (FULL_SWING_PCT * 1.0001, False)])
+def test_a_swing_loss_just_past_the_bound_drops_the_point(loss, taken):
+    lossy = result(50, 100, hot={"swing_loss_pct": loss}, label="lossy")
+    plain = result(100, 200, label="plain")
+    assert least([lossy, plain]).label == ("lossy" if taken else "plain")
+
+
+def test_a_void_timing_run_drops_the_point():
+    void = result(50, 100, hot={"delay_ps": None, "energy_fj": None}, label="void")
+    assert product(void) is None
+    assert least([void, result(label="plain")]).label == "plain"
+
+
+def test_nothing_to_pick_is_an_error():
+    with pytest.raises(SweepError, match="no point keeps full swing"):
+        least([result(loss=5.0)])
+    with pytest.raises(SweepError, match="no point"):
+        least([])
+
+
+@pytest.mark.parametrize("damage, words", [
+    (lambda r: r.figures.pop(150), "not at"),
+    (lambda r: r.figures[-40].pop("delay_ps"), "no delay_ps at -40 C"),
+    (lambda r: r.figures[150].update(energy_fj=math.nan), "energy_fj at 150 C is nan"),
+    (lambda r: r.figures[150].update(swing_loss_pct="0.1"), "not a number"),
+    (lambda r: r.figures[-40].update(swing_loss_pct=None), "not a number"),
+    (lambda r: r.figures[-40].update(delay_ps=-3.0), "not above zero"),
+    (lambda r: r.figures.update({25: r.figures[150]}), "not at"),
+])
+def test_a_garbled_result_is_refused(damage, words):
+    broken = result(label="broken")
+    damage(broken)
+    with pytest.raises(SweepError, match=words):
+        least([result(label="plain"), broken])
+
+
+# the grid and the layout bound
+
+def test_the_grid_is_every_combination_in_table_order():
+    grid = sweep.points(INVERTER)
+    assert len(grid) == 11 * 14
+    assert grid[0] == {"nmos": 0.3, "pmos": 0.3} and grid[-1] == {"nmos": 0.8, "pmos": 1.6}
+
+
+def test_a_grid_past_its_count_is_refused(monkeypatch):
+    monkeypatch.setattr(sweep, "MOST_POINTS", 11 * 14 - 1)
+    with pytest.raises(SweepError, match="more than the sweep's"):
+        sweep.points(INVERTER)
+
+
+@pytest.mark.parametrize("widths, words", [((), "no usable widths"), ((0.5, math.inf), "no usable"), ((0.5, "0.6"), "no usable")])
+def test_a_garbled_width_list_is_refused(widths, words):
+    plan = Plan("scaft_inv_1", (Group("nmos", "nmos", ("XMN",), widths, "NMOS_WIDTH"),))
+    with pytest.raises(SweepError, match=words):
+        sweep.points(plan)
+
+
+@pytest.mark.parametrize("width, drawn", [(1.46, True), (1.47, False)])
+def test_the_adder_pmos_just_past_its_layout_bound_is_not_run(width, drawn):
+    plan = sweep.PLANS["scaft_fa_ccmos_1"]
+    reason = sweep.beyond(plan, {"nmos": 0.55, "pmos": width})
+    assert (reason == "") == drawn
+    assert drawn or "three rows" in reason
+
+
+@pytest.mark.parametrize("point, words", [({"nmos": 0.85, "pmos": 1.6}, "wider than the nmos band"),
+                                          ({"nmos": 0.8, "pmos": 1.65}, "wider than the pmos band")])
+def test_a_width_past_the_band_is_not_run(point, words):
+    assert words in sweep.beyond(INVERTER, point)
+
+
+def test_the_bound_check_leaves_the_layout_settings_as_they_were():
+    from scaft.cells import scaft_fa_ccmos_1 as adder
+    sweep.beyond(sweep.PLANS["scaft_fa_ccmos_1"], {"nmos": 0.4, "pmos": 1.47})
+    assert (adder.NMOS_WIDTH, adder.PMOS_WIDTH) == (0.55, 1.45)
+
+
+def test_a_group_without_its_layout_setting_is_refused():
+    plan = Plan("scaft_inv_1", (Group("nmos", "nmos", ("XMN",), (0.8,), "NO_SUCH_WIDTH"),))
+    with pytest.raises(SweepError, match="no setting NO_SUCH_WIDTH"):
+        sweep.beyond(plan, {"nmos": 0.8})
+
+
+# the sized netlist
+
+def test_the_sized_copy_changes_only_its_groups_and_its_name():
+    plan = sweep.PLANS["scaft_buf_1"]
+    text = sweep.sized(plan, {"first nmos": 0.4, "first pmos": 0.8, "output nmos": 0.7, "output pmos": 1.4})
+    assert text.splitlines()[0] == ".subckt scaft_buf_1_sized A X VDD VSS"
+    assert "XN0 n1 A VSS VSS sg13_hv_nmos w=0.4u l=0.45u ng=1" in text
+    assert "XP1 X n1 VDD VDD sg13_hv_pmos w=1.4u l=0.45u ng=1" in text
+    assert sweep.committed(plan) == {"first nmos": 0.5, "first pmos": 1.0, "output nmos": 0.8, "output pmos": 1.6}
+
+
+def test_a_device_line_without_a_width_is_refused(cases, monkeypatch):
+    monkeypatch.setattr(cells, "schematic_path", lambda name: cases / "sweep" / "inv_no_width.spice")
+    with pytest.raises(SweepError, match="XMN has 0 widths"):
+        sweep.sized(INVERTER, {"nmos": 0.6, "pmos": 1.6})
+
+
+def test_a_group_of_unequal_widths_in_the_schematic_is_refused(cases, monkeypatch):
+    monkeypatch.setattr(cells, "schematic_path", lambda name: cases / "sweep" / "buf_unequal.spice")
+    plan = Plan("scaft_buf_1", (Group("nmos", "nmos", ("XN0", "XN1"), (0.5,), "FIRST_NMOS"),))
+    with pytest.raises(SweepError, match="differ in width"):
+        sweep.committed(plan)
+
+
+@pytest.mark.parametrize("group, words", [
+    (Group("nmos", "nmos", ("XMQ",), (0.5,), "NMOS_WIDTH"), "names XMQ, which the schematic does not have"),
+    (Group("nmos", "nmos", ("XMP",), (0.5,), "NMOS_WIDTH"), "XMP of group nmos is sg13_hv_pmos"),
+    (Group("nmos", "nokit", ("XMN",), (0.5,), "NMOS_WIDTH"), "unknown kind"),
+])
+def test_a_group_that_does_not_fit_the_schematic_is_refused(group, words):
+    plan = Plan("scaft_inv_1", (group,))
+    with pytest.raises(SweepError, match=words):
+        sweep.points(plan) and sweep.sized(plan, {"nmos": 0.5})
+
+
+def test_the_candidate_stands_beside_the_committed_drivers_and_loads():
+    one = sweep.subject(INVERTER)
+    assert one.cell == "scaft_inv_1_sized" and one.needed == ("scaft_inv_1_sized", "scaft_buf_1", "scaft_inv_1")
+
+
+@pytest.mark.parametrize("given, ok", [("2", True), ("0", False), ("two", False), ("", False)])
+def test_the_worker_count_must_be_a_positive_whole_number(monkeypatch, given, ok):
+    monkeypatch.setenv("SCAFT_JOBS", given)
+    if ok:
+        assert sweep.jobs() == 2
+    else:
+        with pytest.raises(SweepError, match="not a positive whole number"):
+            sweep.jobs()
