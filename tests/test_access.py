@@ -29,7 +29,7 @@ def drawn():
 def test_every_signal_pin_offers_via1_landings(drawn, name, port):
     points = access.access_points(drawn[name], port)
     assert points, f"{name} {port} has no access point"
-    if name.startswith("scaft_fa_"):
+    if name.startswith("scaft_fa_") or (name in ("scaft_xor2_1", "scaft_xnor2_1") and port in ("A", "B")):
         tracks = sorted({x for x, _ in points})
         assert len(points) >= 2 and len(tracks) >= 2, f"{name} {port} has access points {points}"
 

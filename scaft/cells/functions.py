@@ -14,6 +14,8 @@ FUNCTIONS = {
     "scaft_fill_1": {},
     "scaft_fill_2": {},
     "scaft_fill_4": {},
+    "scaft_xor2_1": {"Y": "A^B"},
+    "scaft_xnor2_1": {"Y": "!(A^B)"},
 }
 
 TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|([01])|(.))")

@@ -76,6 +76,8 @@ class Cell:
         return shape
 
     def label(self, net, x, y, metal="Metal1"):
+        """A text label on the metal's text layer, or on a whole layer name such as Activ.drawing for a net
+        of diffusion alone, where Magic takes a label on the drawing layer."""
         self.labels.append((net, metal, on_grid(x), on_grid(y)))
 
     def pin(self, net, x0, y0, x1, y1, metal="Metal1", label=True):
@@ -263,7 +265,7 @@ class Cell:
             number, datatype = layer(shape.layer)
             top.add(gdstk.rectangle((shape.x0, shape.y0), (shape.x1, shape.y1), layer=number, datatype=datatype))
         for net, metal, x, y in self.labels:
-            number, datatype = layer(f"{metal}.{LABEL_PURPOSE}")
+            number, datatype = layer(metal if "." in metal else f"{metal}.{LABEL_PURPOSE}")
             top.add(gdstk.Label(net, (x, y), layer=number, texttype=datatype))
         return lib
 

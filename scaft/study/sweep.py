@@ -84,6 +84,14 @@ PLANS = {
         bound="the layout code draws NMOS from 0.42 to 0.66 um and PMOS from 1.37 to 1.46 um. Below 0.42 um no contact "
               "of a signal net fits on the NMOS, above 0.66 um and 1.46 um the three rows of gate contacts no longer fit "
               "between the bands, and below 1.37 um the PMOS wiring rows reach the VDD contacts"),
+    **{name: Plan(name, (
+        Group("inverter nmos", "nmos", ("XNIA", "XNIB"), (0.3, 0.42, 0.5, 0.6, 0.8), "INVERTER_NMOS"),
+        Group("inverter pmos", "pmos", ("XPIA", "XPIB"), (0.3, 0.6, 0.9, 1.2, 1.6), "INVERTER_PMOS"),
+        Group("gate nmos", "nmos", ("XN1", "XN2", "XN3", "XN4"), (0.3, 0.42, 0.5, 0.6, 0.7, 0.8), "GATE_NMOS"),
+        Group("gate pmos", "pmos", ("XP1", "XP2", "XP3", "XP4"), (0.3, 1.0, 1.13, 1.25, 1.4, 1.6), "GATE_PMOS")),
+        bound="the layout code draws every NMOS and the inverters' PMOS from 0.41 um, where a contact of a signal "
+              "net first fits, and the PMOS of the complex gate from 1.13 um, where Y's PMOS contact leaves room for "
+              "the row that crosses over it") for name in ("scaft_xor2_1", "scaft_xnor2_1")},
 }
 
 
