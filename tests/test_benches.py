@@ -65,5 +65,5 @@ def drive(tmp_path):
 
 def test_chosen_sizes_drive_alike_at_the_slow_corner(tmp_path):
     current = drive(tmp_path)
-    assert current["NMOS 0.55"] == pytest.approx(current["PMOS 1.45"], rel=0.05)
+    assert current["NMOS 0.50"] == pytest.approx(current["PMOS 1.37"], rel=0.05)
     assert current["NMOS 0.80"] > 1.2 * current["PMOS 1.60"]

@@ -112,7 +112,7 @@ def test_a_width_past_the_band_is_not_run(point, words):
 def test_the_bound_check_leaves_the_layout_settings_as_they_were():
     from scaft.cells import scaft_fa_ccmos_1 as adder
     sweep.beyond(sweep.PLANS["scaft_fa_ccmos_1"], {"nmos": 0.4, "pmos": 1.47})
-    assert (adder.NMOS_WIDTH, adder.PMOS_WIDTH) == (0.55, 1.45)
+    assert (adder.NMOS_WIDTH, adder.PMOS_WIDTH) == (0.5, 1.37)
 
 
 def test_a_group_without_its_layout_setting_is_refused():

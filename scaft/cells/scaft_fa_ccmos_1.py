@@ -4,8 +4,8 @@ from ..draw import DrawError
 from ..rules import snap
 
 SITES = 27
-NMOS_WIDTH = 0.55
-PMOS_WIDTH = 1.45
+NMOS_WIDTH = 0.5
+PMOS_WIDTH = 1.37
 
 
 def draw(cell):
