@@ -2,17 +2,17 @@
 .subckt scaft_xor2_1 A B Y VDD VSS
 * input inverters, an = !A and bn = !B
 XNIA an A VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
-XPIA an A VDD VDD sg13_hv_pmos w=1.2u l=0.45u ng=1
+XPIA an A VDD VDD sg13_hv_pmos w=0.6u l=0.45u ng=1
 XNIB bn B VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
-XPIB bn B VDD VDD sg13_hv_pmos w=1.2u l=0.45u ng=1
+XPIB bn B VDD VDD sg13_hv_pmos w=0.6u l=0.45u ng=1
 * pull-down A B + an bn
 XN1 Y B n1 VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
 XN2 n1 A VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
 XN3 n2 bn VSS VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
 XN4 Y an n2 VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
 * pull-up (A + B) (an + bn)
-XP1 p1 B VDD VDD sg13_hv_pmos w=1.4u l=0.45u ng=1
-XP2 p1 A VDD VDD sg13_hv_pmos w=1.4u l=0.45u ng=1
-XP3 Y bn p1 VDD sg13_hv_pmos w=1.4u l=0.45u ng=1
-XP4 Y an p1 VDD sg13_hv_pmos w=1.4u l=0.45u ng=1
+XP1 p1 B VDD VDD sg13_hv_pmos w=1.6u l=0.45u ng=1
+XP2 p1 A VDD VDD sg13_hv_pmos w=1.6u l=0.45u ng=1
+XP3 Y bn p1 VDD sg13_hv_pmos w=1.6u l=0.45u ng=1
+XP4 Y an p1 VDD sg13_hv_pmos w=1.6u l=0.45u ng=1
 .ends
