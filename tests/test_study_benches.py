@@ -129,3 +129,9 @@ def test_the_levels_deck_takes_every_state_by_operating_point_once():
     states = re.findall(r'^echo "levels state (\d+) ', deck, re.M)
     assert states == [f"{n:03b}" for n in range(8)]
     assert deck.count("\nop\n") == 8
+
+
+@pytest.mark.parametrize("kind", benches.KINDS)
+def test_waveforms_are_written_at_fifteen_digits(kind):
+    deck = benches.DECKS[kind](subject("xnor2")).splitlines()
+    assert deck.index("set numdgt=15") < next(k for k, line in enumerate(deck) if line.startswith("wrdata"))

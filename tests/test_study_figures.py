@@ -170,6 +170,7 @@ def test_the_transitions_table_lists_each_transition(run, tmp_path):
     (lambda folder: (folder / "run.log").unlink(), "no ngspice log"),
     (lambda folder: garble(folder / "timing_waves.txt", 5, "1.0e-10 0.3 0.0 x"), "a row is garbled"),
     (lambda folder: garble(folder / "timing_waves.txt", 5, "1.0e-10 0.3 0.0 nan 0 0 0"), "not finite"),
+    (lambda folder: repeat(folder / "timing_waves.txt", 5), "the time does not rise"),
     (lambda folder: garble(folder / "timing_waves.txt", 0, "time v(a) v(x) v(b) i(vcell) i(vdriver) i(valone)"), "the columns are not"),
     (lambda folder: garble(folder / "run.log", 1, "timing supply 1.2 1.2"), "the supply line is garbled"),
     (lambda folder: garble(folder / "run.log", 1, "timing supply 1.2x"), "'1.2x' is not a number"),
@@ -212,6 +213,12 @@ def test_the_command_line_needs_a_folder(capsys, monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert figures.main(["levels", SUBJECT]) == 1
     assert "no run folder" in capsys.readouterr().err
+
+
+def repeat(path, number):
+    """The waveform with its row number printed twice, as at a breakpoint at too few digits."""
+    lines = path.read_text().splitlines(True)
+    path.write_text("".join(lines[:number + 1] + [lines[number]] + lines[number + 1:]))
 
 
 def garble(path, number, text):

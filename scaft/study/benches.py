@@ -8,6 +8,8 @@ FOLDER = ROOT / "benches"
 FANOUT = 4
 KINDS = ("levels", "timing")
 SUPPLIES = ("cell", "driver", "alone", "load")
+# wrdata prints to numdgt digits, and at the default of 9 two steps at a breakpoint can print at one time
+WAVE_DIGITS = "set numdgt=15"
 
 
 @dataclass(frozen=True)
@@ -119,7 +121,7 @@ def levels(subject, schedule=Schedule()):
         lines += [f"alter vin_{net(pin)} dc = {'$&supply' if vector[pin] else 0}" for pin in subject.inputs]
         values = " ".join([*(f"$&v({probe})" for probe in probes), "$&i(vcell)", "$&i(vdriver)", "$&i(valone)"])
         lines += ["op", f'echo "levels state {bits(subject, vector)} {values}"', "destroy all"]
-    lines += [f"tran 1n {number(schedule.end_ns(len(order) - 1))}n", "set wr_singlescale", "set wr_vecnames",
+    lines += [f"tran 1n {number(schedule.end_ns(len(order) - 1))}n", "set wr_singlescale", "set wr_vecnames", WAVE_DIGITS,
               f"wrdata levels_waves.txt {columns}",
               f'echo "levels sequence {schedule.words()} vectors {" ".join(map(str, order))}"', ".endc", ".end"]
     return "\n".join(header(subject, "levels") + lines) + "\n"
@@ -132,7 +134,7 @@ def timing(subject, schedule=Schedule()):
     lines += ["", "* tighter than the defaults, so that the adder's delays come within 0.3 % of those at a 2 ps step",
               ".option method=gear reltol=1e-4 trtol=1",
               "", ".control", "set num_threads=1", "let supply = @vcell[dc]", 'echo "timing supply $&supply"',
-              f"tran 200p {number(schedule.end_ns(len(order) - 1))}n", "set wr_singlescale", "set wr_vecnames",
+              f"tran 200p {number(schedule.end_ns(len(order) - 1))}n", "set wr_singlescale", "set wr_vecnames", WAVE_DIGITS,
               f"wrdata timing_waves.txt {columns}",
               f'echo "timing sequence {schedule.words()} vectors {" ".join(map(str, order))}"', ".endc", ".end"]
     return "\n".join(header(subject, "timing") + lines) + "\n"
