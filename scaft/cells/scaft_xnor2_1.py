@@ -2,7 +2,7 @@ from . import xor
 
 SITES = 14
 INVERTER_NMOS, INVERTER_PMOS = 0.6, 0.9
-GATE_NMOS, GATE_PMOS = 0.5, 1.4
+GATE_NMOS, GATE_PMOS = 0.6, 1.6
 # A drives the first column by a bridge and an the third, bn crosses to the second and B takes the fourth
 LEFT = xor.Inverter("A", "an", "XNIA", "XPIA")
 RIGHT = xor.Inverter("B", "bn", "XNIB", "XPIB")
