@@ -12,12 +12,12 @@ module scaft_fa_ccmos_1 (A, B, CI, S, CO);
   assign CO = (((A & B) | (A & CI)) | (B & CI));
 
   specify
-    (A => S) = (648, 625);
-    (B => S) = (686, 677);
-    (CI => S) = (687, 639);
-    (A => CO) = (450, 507);
-    (B => CO) = (500, 556);
-    (CI => CO) = (468, 513);
+    (A => S) = (662, 649);
+    (B => S) = (696, 699);
+    (CI => S) = (703, 663);
+    (A => CO) = (465, 520);
+    (B => CO) = (511, 564);
+    (CI => CO) = (483, 526);
   endspecify
 endmodule
 `endcelldefine
