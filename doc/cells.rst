@@ -3,7 +3,7 @@ Cells
 
 Every cell is drawn by its own layout code in ``scaft/cells/NAME.py`` on the primitives of ``scaft/draw/``, from the schematic ``cells/NAME.spice``. The layout code places each schematic device by its instance name, and the build stops when a device is missing, extra, or differs in model, gate net, diffusion nets, width or length. All devices are ``sg13_hv_nmos`` or ``sg13_hv_pmos`` with L = 0.45 um, and ``make check-devices`` holds every schematic and every extracted netlist to that.
 
-Areas are those that signoff's ``lvs`` check reports as ``CELL.area_um2``. For the inverter, the tap and the adder they come from a whole run of ``signoff run signoff/scaft.toml`` (5.4432 um\ :sup:`2` for the inverter, 3.6288 um\ :sup:`2` for the tap and 48.989 um\ :sup:`2` for the adder). For the buffer, the ties and the fills they come from ``signoff run signoff/scaft.toml --only drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,rebuilt`` on all nine cells, which passed every item and gave the same figures for the first three. The kit's areas are the SIZE of its macros in ``sg13g2_stdcell.lef``, whose site is also 0.48 x 3.78 um.
+Areas are those that signoff's ``lvs`` check reports as ``CELL.area_um2``. For the inverter, the tap and the adder they come from a whole run of ``signoff run signoff/scaft.toml`` (5.4432 um\ :sup:`2` for the inverter, 3.6288 um\ :sup:`2` for the tap and 48.989 um\ :sup:`2` for the adder). For the buffer, the ties and the fills they come from ``signoff run signoff/scaft.toml --only drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,rebuilt`` on all nine cells, which passed every item and gave the same figures for the first three. For XOR2 and XNOR2 (25.4016 um\ :sup:`2` each) they come from the same items run on all eleven cells, named under scaft_fa_ccmos_1, section Runs. The kit's areas are the SIZE of its macros in ``sg13g2_stdcell.lef``, whose site is also 0.48 x 3.78 um.
 
 scaft_inv_1
 -----------
@@ -75,62 +75,64 @@ bodies on VDD. The internal nodes are ``nc1`` and ``nc2`` (carry NMOS), ``pc1`` 
 ======  ============  ======  =====  =====  ======
 device  kind          W (um)  drain  gate   source
 ======  ============  ======  =====  =====  ======
-XNC1    sg13_hv_nmos  0.55    nc1    A      VSS
-XNC2    sg13_hv_nmos  0.55    nc1    B      VSS
-XNC3    sg13_hv_nmos  0.55    co_n   CI     nc1
-XNC4    sg13_hv_nmos  0.55    nc2    A      VSS
-XNC5    sg13_hv_nmos  0.55    co_n   B      nc2
-XPC1    sg13_hv_pmos  1.45    pc1    A      VDD
-XPC2    sg13_hv_pmos  1.45    pc1    B      VDD
-XPC3    sg13_hv_pmos  1.45    co_n   CI     pc1
-XPC4    sg13_hv_pmos  1.45    pc2    A      VDD
-XPC5    sg13_hv_pmos  1.45    co_n   B      pc2
-XNS1    sg13_hv_nmos  0.55    ns1    A      VSS
-XNS2    sg13_hv_nmos  0.55    ns1    B      VSS
-XNS3    sg13_hv_nmos  0.55    ns1    CI     VSS
-XNS4    sg13_hv_nmos  0.55    s_n    co_n   ns1
-XNS5    sg13_hv_nmos  0.55    ns2    A      VSS
-XNS6    sg13_hv_nmos  0.55    ns3    B      ns2
-XNS7    sg13_hv_nmos  0.55    s_n    CI     ns3
-XPS1    sg13_hv_pmos  1.45    ps1    A      VDD
-XPS2    sg13_hv_pmos  1.45    ps1    B      VDD
-XPS3    sg13_hv_pmos  1.45    ps1    CI     VDD
-XPS4    sg13_hv_pmos  1.45    s_n    co_n   ps1
-XPS5    sg13_hv_pmos  1.45    ps2    A      VDD
-XPS6    sg13_hv_pmos  1.45    ps3    B      ps2
-XPS7    sg13_hv_pmos  1.45    s_n    CI     ps3
-XNIS    sg13_hv_nmos  0.55    S      s_n    VSS
-XPIS    sg13_hv_pmos  1.45    S      s_n    VDD
-XNIC    sg13_hv_nmos  0.55    CO     co_n   VSS
-XPIC    sg13_hv_pmos  1.45    CO     co_n   VDD
+XNC1    sg13_hv_nmos  0.50    nc1    A      VSS
+XNC2    sg13_hv_nmos  0.50    nc1    B      VSS
+XNC3    sg13_hv_nmos  0.50    co_n   CI     nc1
+XNC4    sg13_hv_nmos  0.50    nc2    A      VSS
+XNC5    sg13_hv_nmos  0.50    co_n   B      nc2
+XPC1    sg13_hv_pmos  1.37    pc1    A      VDD
+XPC2    sg13_hv_pmos  1.37    pc1    B      VDD
+XPC3    sg13_hv_pmos  1.37    co_n   CI     pc1
+XPC4    sg13_hv_pmos  1.37    pc2    A      VDD
+XPC5    sg13_hv_pmos  1.37    co_n   B      pc2
+XNS1    sg13_hv_nmos  0.50    ns1    A      VSS
+XNS2    sg13_hv_nmos  0.50    ns1    B      VSS
+XNS3    sg13_hv_nmos  0.50    ns1    CI     VSS
+XNS4    sg13_hv_nmos  0.50    s_n    co_n   ns1
+XNS5    sg13_hv_nmos  0.50    ns2    A      VSS
+XNS6    sg13_hv_nmos  0.50    ns3    B      ns2
+XNS7    sg13_hv_nmos  0.50    s_n    CI     ns3
+XPS1    sg13_hv_pmos  1.37    ps1    A      VDD
+XPS2    sg13_hv_pmos  1.37    ps1    B      VDD
+XPS3    sg13_hv_pmos  1.37    ps1    CI     VDD
+XPS4    sg13_hv_pmos  1.37    s_n    co_n   ps1
+XPS5    sg13_hv_pmos  1.37    ps2    A      VDD
+XPS6    sg13_hv_pmos  1.37    ps3    B      ps2
+XPS7    sg13_hv_pmos  1.37    s_n    CI     ps3
+XNIS    sg13_hv_nmos  0.50    S      s_n    VSS
+XPIS    sg13_hv_pmos  1.37    S      s_n    VDD
+XNIC    sg13_hv_nmos  0.50    CO     co_n   VSS
+XPIC    sg13_hv_pmos  1.37    CO     co_n   VDD
 ======  ============  ======  =====  =====  ======
 
 Sizing
 ~~~~~~
 
-Every NMOS is 0.55 um wide and every PMOS 1.45 um. The sizes are chosen for the slow corner
-(cornerMOShv ``mos_ss``, 3.0 V, 125 C), where the hv PMOS is much the weaker device. The PMOS
-width is bounded by the layout at 1.46 um, where the highest row of gate contacts between the
-bands meets Cnt.e against the PMOS diffusion. The PMOS is set just below that bound and the NMOS
-is sized to carry the same current, so that with the equal stack depths of the mirror networks
-each stage pulls up and down with about the same strength. The output inverters use the same
-sizes. The cell's width is set by its gate count and not by these widths.
+Every NMOS is 0.50 um wide and every PMOS 1.37 um, the widths with the least energy-delay product
+in the sizing sweep (see Sizing sweep below). The output inverters use the same sizes. The layout
+code draws the adder only within a narrow range of widths. Below 0.42 um NMOS no contact of a
+signal net fits inside the pin limits. Above 0.66 um NMOS or 1.46 um PMOS the three rows of gate
+contacts between the bands meet Cnt.e against the diffusion. Below 1.37 um PMOS the upper wiring
+rows, which follow the PMOS diffusion, reach the VDD contacts. The sweep's pick lies on that last
+bound. The cell's width is set by its gate count and not by these widths.
 
-The drain currents below come from one operating point of ``benches/hv_drive_ss.sp`` at the slow
-corner, with each device at full gate and drain bias.
+The widths before the sweep were 0.55 um and 1.45 um. They were chosen so that the NMOS carries the
+same current as a PMOS just below the upper bound, so that with the equal stack depths of the
+mirror networks each stage pulls up and down with about the same strength. The sweep's pick keeps
+that balance, as the drain currents below show. They come from one operating point of
+``benches/hv_drive_ss.sp`` at the slow corner (cornerMOShv ``mos_ss``, 3.0 V, 125 C), with each
+device at full gate and drain bias.
 
 ======  ==========  ===============
 device  W (um)      drain current
 ======  ==========  ===============
 NMOS    0.80        274 uA
-NMOS    0.55        188 uA
+NMOS    0.50        172 uA
 PMOS    1.60        203 uA
-PMOS    1.45        184 uA
+PMOS    1.37        174 uA
 ======  ==========  ===============
 
-Per micrometre of width the PMOS gives 127 uA against 342 uA for the NMOS. These sizes are a
-starting point. The sizing sweep of the study, at the slow corner at -40 and 150 C, has not been
-run yet and will replace them.
+Per micrometre of width the PMOS gives 127 uA against 342 uA for the NMOS.
 
 Layout
 ~~~~~~
@@ -157,14 +159,14 @@ horizontal tracks instead, as the last two rows of the table show.
 height (um)              Metal1
 =======================  ==================================================
 0.42                     VSS contacts, strapped down to the rail
-0.60                     other NMOS contacts
+0.575                    other NMOS contacts
 0.81                     jumpers of ``ns1`` and ``nc1`` over the VSS contacts
 1.15                     CI line and its gate contacts
 1.49                     A line and its gate contacts, ``s_n`` to XNIS
 1.83                     B line and its gate contacts, ``co_n`` gate contacts
-2.21                     ``co_n`` across the cell
-2.55                     ``s_n`` across the sum stage, ``pc1`` jumper
-2.89                     ``ps1`` jumper
+2.29                     ``co_n`` across the cell
+2.63                     ``s_n`` across the sum stage, ``pc1`` jumper
+2.97                     ``ps1`` jumper
 3.36                     VDD contacts, strapped up to the rail
 0.84 (track)             CI pin block, tabs of S and CO to their second track
 1.26 and 1.68 (tracks)   A and B pin blocks, from the CI line to the B line
@@ -203,7 +205,7 @@ applies.
 The pin shapes and the counts are those of the layout code at the run named under Runs below.
 ``tests/test_access.py`` counts the access points of every signal pin of every cell from the
 drawn cell, and requires at least one for every pin and two vertical tracks for every pin of an
-adder.
+adder and every input of XOR2 and XNOR2.
 
 Labelled internal nets
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -215,41 +217,42 @@ Labelled internal nets
 Runs
 ~~~~
 
-The layout with the pins above was built by ``make`` with ``SCAFT_JOBS=2`` (GDS, LEF,
-extraction, Liberty at typ and slow from 58 ngspice runs of 2,312 transients, and Verilog). It then
-passed ``signoff run signoff/scaft.toml --only
-drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,rebuilt`` (signoff 1.6c) together with
-``scaft_inv_1`` and ``scaft_tap_1``, and ``make unit`` passed. That signoff run gave the area of
-48.989 um2 and a ``wiring_fF`` figure of 18.07 fF. The pex check on the layout before the input
-pins were widened gave 17.61 fF. The input capacitances below are those of the Liberty files that
-the same ``make`` wrote, beside those of the Liberty files of the earlier layout.
+The adder at the sweep's widths was built by ``make`` with ``SCAFT_JOBS=2`` together with the rest of
+the library, XOR2 and XNOR2 included (GDS, LEF, extraction, Liberty at typ and slow from 120 ngspice
+runs of 4,184 transients in 346 s, and Verilog). All eleven cells then passed ``signoff run
+signoff/scaft.toml --only drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,rebuilt -j 2``
+(signoff 1.6c). That run gave the adder's area of 48.989 um2 and a ``wiring_fF`` figure of
+17.87 fF, against 18.07 fF at 0.55/1.45 um. The input capacitances below are those of the Liberty
+files that the same ``make`` wrote, beside those of the Liberty files at 0.55/1.45 um.
 
-====  ===================  ================  ====================  =================
-pin   typ, earlier (fF)    typ, now (fF)     slow, earlier (fF)    slow, now (fF)
-====  ===================  ================  ====================  =================
-A     17.82                18.03             17.21                 17.42
-B     17.36                17.54             16.86                 17.04
-CI    11.41                11.52             11.09                 11.19
-====  ===================  ================  ====================  =================
+====  =====================  ====================  ======================  =====================
+pin   typ, 0.55/1.45 (fF)    typ, 0.50/1.37 (fF)   slow, 0.55/1.45 (fF)    slow, 0.50/1.37 (fF)
+====  =====================  ====================  ======================  =====================
+A     18.03                  17.23                 17.42                   16.66
+B     17.54                  16.22                 17.04                   15.76
+CI    11.52                  11.05                 11.19                   10.75
+====  =====================  ====================  ======================  =====================
+
+The typical delays of the Verilog model, at the middle grid point, rose by 1 to 4 % (A to S,
+648/625 ps rising/falling before, 662/649 ps now).
 
 ``benches/fa_ccmos_states.sp`` was run on the netlist that ``signoff extract signoff/scaft.toml``
 wrote for this layout (``build/extracted/scaft_fa_ccmos_1.spice``) at the typical corner
-(cornerMOShv ``mos_tt``, 3.3 V, 25 C), one operating point for each input state. It gave the same
-figures to the printed digits as on the layout before the pin change. The deck runs in a folder
-two levels below ``build/`` beside a copy of the kit's ngspice ``.spiceinit``, with
+(cornerMOShv ``mos_tt``, 3.3 V, 25 C), one operating point for each input state. The deck runs in a
+folder two levels below ``build/`` beside a copy of the kit's ngspice ``.spiceinit``, with
 ``PDK=ihp-sg13g2`` in the environment because that file reads it.
 
 ==  ==  ==  =====  ======  =====================
 A   B   CI  S (V)  CO (V)  supply current (pA)
 ==  ==  ==  =====  ======  =====================
-0   0   0   0.0    0.0     0.51
-0   0   1   3.3    0.0     0.67
-0   1   0   3.3    0.0     0.60
-0   1   1   0.0    3.3     0.68
-1   0   0   3.3    0.0     0.61
-1   0   1   0.0    3.3     0.60
-1   1   0   0.0    3.3     0.64
-1   1   1   3.3    3.3     0.71
+0   0   0   0.0    0.0     0.48
+0   0   1   3.3    0.0     0.63
+0   1   0   3.3    0.0     0.56
+0   1   1   0.0    3.3     0.64
+1   0   0   3.3    0.0     0.58
+1   0   1   0.0    3.3     0.57
+1   1   0   0.0    3.3     0.61
+1   1   1   3.3    3.3     0.68
 ==  ==  ==  =====  ======  =====================
 
 Every low output was below 1 nV and every high output was 3.3 V to the printed digits, and
@@ -419,6 +422,202 @@ scaft_fill_4
 Row fill of four sites (1.92 x 3.78 um, 7.26 um\ :sup:`2`, the same area as the kit's
 ``sg13g2_fill_4``), drawn as ``scaft_fill_1``.
 
+scaft_xor2_1
+------------
+
+Exclusive OR, Y = A ^ B, fourteen sites (6.72 x 3.78 um, 25.40 um\ :sup:`2`, against
+14.52 um\ :sup:`2` for the kit's eight-site ``sg13g2_xor2_1``).
+
+Circuit
+~~~~~~~
+
+Two input inverters make ``an`` = !A and ``bn`` = !B, and a complementary complex gate makes the
+output. ::
+
+   Y = !(A B + an bn)
+
+The NMOS network holds the series pairs A, B and ``an``, ``bn`` in parallel. The PMOS network holds
+the parallel pairs A, B and ``an``, ``bn`` in series, joined at ``p1``. In every input state one
+network conducts from its rail to Y and the other is off, so the output swings from rail to rail and
+the cell draws only leakage when it is settled. The kit's ``sg13g2_xor2_1`` uses ten devices and a
+NOR2 in place of the inverters. The twelve devices here are those of "Scaft architecture", section Cells.
+
+====  =========  ========
+port  direction  function
+====  =========  ========
+A     input      operand
+B     input      operand
+Y     output     A xor B
+VDD   supply     3.3 V
+VSS   supply     ground
+====  =========  ========
+
+Devices
+~~~~~~~
+
+Every device is a single finger with L = 0.45 um. NMOS bodies are on VSS and PMOS bodies on VDD. The
+internal nodes are ``an``, ``bn``, ``n1`` and ``n2`` (between the NMOS of each series pair) and
+``p1``.
+
+======  ============  ======  =====  =====  ======
+device  kind          W (um)  drain  gate   source
+======  ============  ======  =====  =====  ======
+XNIA    sg13_hv_nmos  0.60    an     A      VSS
+XPIA    sg13_hv_pmos  0.60    an     A      VDD
+XNIB    sg13_hv_nmos  0.60    bn     B      VSS
+XPIB    sg13_hv_pmos  0.60    bn     B      VDD
+XN1     sg13_hv_nmos  0.60    Y      B      n1
+XN2     sg13_hv_nmos  0.60    n1     A      VSS
+XN3     sg13_hv_nmos  0.60    n2     bn     VSS
+XN4     sg13_hv_nmos  0.60    Y      an     n2
+XP1     sg13_hv_pmos  1.60    p1     B      VDD
+XP2     sg13_hv_pmos  1.60    p1     A      VDD
+XP3     sg13_hv_pmos  1.60    Y      bn     p1
+XP4     sg13_hv_pmos  1.60    Y      an     p1
+======  ============  ======  =====  =====  ======
+
+Sizing
+~~~~~~
+
+The widths are the sizing sweep's pick (see Sizing sweep below) over four groups: the inverters'
+NMOS and PMOS, and the complex gate's NMOS and PMOS. The complex gate's PMOS sits at the full PMOS
+band. The inverters drive only the complex gate, and the sweep found them best at equal NMOS and
+PMOS widths, which keeps their input capacitance small. The sweep's ten best points lie within
+1.5 % of one another.
+
+Layout
+~~~~~~
+
+Three diffusion strips run from left to right: the B inverter, the complex gate and the A inverter.
+Each inverter's gate lies on a vertical track (x = 0.72 and 6.00 um) and shares no diffusion with
+the complex gate.
+
+==================  ================  ==============================================  ==============================
+strip               x (um)            NMOS terminals and gates                        PMOS terminals
+==================  ================  ==============================================  ==============================
+B inverter          0.155 to 1.285    ``bn``, XNIB, VSS                               ``bn``, VDD
+complex gate        1.495 to 5.115    Y, XN1, ``n1``, XN2, VSS, XN3, ``n2``, XN4, Y   ``p1``, VDD, ``p1``, Y, ``p1``
+A inverter          5.435 to 6.565    VSS, XNIA, ``an``                               VDD, ``an``
+==================  ================  ==============================================  ==============================
+
+The complex gate's four columns carry B, A, ``bn`` and ``an`` from left to right (x = 2.06, 2.89,
+3.72 and 4.55 um), each an NMOS over its PMOS on one straight poly column. Because the PMOS strip
+needs a contact at every terminal, the NMOS nodes ``n1`` and ``n2`` keep a contact's spacing but
+have no contact. They are labelled on the diffusion layer (Activ, 1/0), where Magic takes a label.
+
+Wiring is in poly and Metal1. The left inverter reaches the first column by a poly bridge and the
+third on the lowest row. A, which the right inverter takes, must reach the second column across Y,
+so it climbs beside the third and fourth columns to a row of its own in the PMOS band and crosses
+over Y's PMOS contact there.
+
+=====================  ==========================================================
+height (um)            Metal1 or poly
+=====================  ==========================================================
+0.42                   VSS contacts, strapped down to the rail
+0.73 to 0.945          output row joining both NMOS ends of Y, and the Y pin
+1.205                  ``bn`` to the third column, ``an`` to the fourth
+1.545                  A from its pin to the fourth column, and from the third
+                       column to the second column's gate contact
+1.68                   the inverters' gate contacts, and the poly bridge from
+                       the B inverter to the first column (poly 1.53 to 1.83)
+1.465 to 2.245         input pin blocks
+2.92                   A across Y's PMOS contact, from x = 3.72 to 4.55 um
+2.97                   ``p1`` under the VDD contact, from the first ``p1``
+                       column to the second
+3.26                   ``p1`` over Y's PMOS contact, from the second ``p1``
+                       column to the third
+3.36                   VDD contacts, strapped up to the rail
+=====================  ==========================================================
+
+The ``p1`` row over Y's contact runs 1.7 um beside the VDD rail, which is wider than 0.3 um, so it
+keeps M1.e (0.22 um) from the rail instead of M1.b. Y's PMOS contact is the lowest that fits on the
+PMOS diffusion, and the crossing row must lie M1.b above it. The complex gate's PMOS therefore
+cannot be narrower than 1.13 um. Every NMOS and the inverters' PMOS can go down to 0.41 um, the least
+width on which a contact of a signal net fits inside the pin limits. ``tests/test_xor2.py`` holds
+each of these bounds.
+
+Every signal pin is Metal1. Each input pin is a block over two vertical tracks around its inverter's
+gate contact, from M1.b above the lowest row to a landing on the track at y = 2.10 um. The output
+pin is the output row, with the vertical from it to Y's PMOS contact (x = 4.135 um, between tracks)
+as a second shape. The output lands only on y = 0.84 um, but on six vertical tracks. The internal
+nodes ``an``, ``bn`` and ``p1`` carry Metal1 text labels in the top cell, and ``n1`` and ``n2``
+diffusion labels, all under the schematic's net names.
+
+Runs
+~~~~
+
+Both gates were built by the ``make`` run and passed the signoff items named under scaft_fa_ccmos_1,
+section Runs. That run gave 8.04 fF of ``wiring_fF`` for ``scaft_xor2_1`` and 7.95 fF for
+``scaft_xnor2_1``. The Liberty files of the same ``make`` give these input capacitances and, in the
+Verilog models, these typical delays at the middle grid point (slew 0.35 ns, load 0.025 pF).
+
+=============  ====  ============  =============  ==============================
+cell           pin   typ (fF)      slow (fF)      typ delay to Y, rise/fall (ps)
+=============  ====  ============  =============  ==============================
+scaft_xor2_1   A     9.30          9.02           398/492
+scaft_xor2_1   B     7.07          6.83           393/505
+scaft_xnor2_1  A     7.46          7.20           406/456
+scaft_xnor2_1  B     6.77          6.57           460/524
+=============  ====  ============  =============  ==============================
+
+Each input drives one inverter and one column of the complex gate. In XOR2, A also carries the
+route that crosses over Y in the PMOS band, the longest wiring of the cell, and it takes 2.2 fF more
+than B. The study's levels and timing benches of both gates, at both corners and four
+temperatures, are described on the study page.
+
+In that ``make`` run the two gates took 81 s and 77 s of ngspice time (22 runs each), about 80 s
+of the wall time on two workers, and their study benches add about 48 s of one core to signoff's
+``spec`` check. ``make unit`` then ran 509 tests, of which 508 passed. The one that fails,
+``tests/test_rca8.py::test_every_row_cell_with_a_function_has_an_instance``, stays as a listed
+miss, because the test block ``rca8`` has no instance of either gate yet.
+
+scaft_xnor2_1
+-------------
+
+Exclusive NOR, Y = !(A ^ B), fourteen sites (6.72 x 3.78 um, 25.40 um\ :sup:`2`, against
+14.52 um\ :sup:`2` for the kit's eight-site ``sg13g2_xnor2_1``).
+
+The cell is drawn by the same layout code as ``scaft_xor2_1``, with the roles of its nets exchanged.
+::
+
+   Y = !(A bn + an B)
+
+The NMOS network holds the series pairs A, ``bn`` and ``an``, B in parallel, and the PMOS network the
+parallel pairs A, ``bn`` and ``an``, B in series through ``p1``. The ports are those of
+``scaft_xor2_1``, with Y the complement of A xor B.
+
+======  ============  ======  =====  =====  ======
+device  kind          W (um)  drain  gate   source
+======  ============  ======  =====  =====  ======
+XNIA    sg13_hv_nmos  0.60    an     A      VSS
+XPIA    sg13_hv_pmos  0.90    an     A      VDD
+XNIB    sg13_hv_nmos  0.60    bn     B      VSS
+XPIB    sg13_hv_pmos  0.90    bn     B      VDD
+XN1     sg13_hv_nmos  0.60    Y      A      n1
+XN2     sg13_hv_nmos  0.60    n1     bn     VSS
+XN3     sg13_hv_nmos  0.60    n2     an     VSS
+XN4     sg13_hv_nmos  0.60    Y      B      n2
+XP1     sg13_hv_pmos  1.60    p1     A      VDD
+XP2     sg13_hv_pmos  1.60    p1     bn     VDD
+XP3     sg13_hv_pmos  1.60    Y      an     p1
+XP4     sg13_hv_pmos  1.60    Y      B      p1
+======  ============  ======  =====  =====  ======
+
+The widths are the third point of the sizing sweep over the same four groups, 0.5 % above its
+least product. The sweep's pick, with 0.5/1.4 um in the complex gate, stopped the characterisation
+at the slow corner. Into the Liberty table's greatest load (0.2 pF) after its slowest input edge
+(2.5 ns), Y rose through the two 1.4 um PMOS in series to only 2.968 V within the characteriser's
+window, short of the 2.970 V (1 % of VDD) that it requires. The third point is the best with the
+complex gate's PMOS at 1.6 um, which ``scaft_xor2_1`` settles at 2.986 V in the same case. The
+sweep's ten best points lie within 1 % of one another.
+
+The A inverter stands on the left and the B inverter on the right. The columns carry A, ``bn``,
+``an`` and B from left to right. A reaches the first column by a poly bridge and ``an`` the third on
+the lowest row, as in ``scaft_xor2_1``. On the right, B reaches the fourth column by a second poly
+bridge, and ``bn`` leaves the B inverter's output on the lowest row, climbs beside the fourth column
+to the crossing row and comes down beside the third to the second column's gate contact. The pins,
+heights and bounds are those of ``scaft_xor2_1``, with A on the left and B on the right.
+
 Pin access
 ----------
 
@@ -426,9 +625,10 @@ A router can drop Via1 on a pin wherever a vertical track (x = 0.24 + k x 0.48 u
 horizontal track (y = k x 0.42 um) and the Metal1 of the kit's ``Via1_YX`` or ``Via1_XX``
 (0.21 x 0.29 um, end caps along y or along x) lies wholly on the pin's shapes and keeps M1.b from
 the Metal1 of every other net. ``scaft/access.py`` finds these crossings in the drawn cell, and the
-table lists them for every signal pin. Every pin of the buffer, the ties and the adder offers two
-vertical tracks. The inverter's pins offer one. The adder's CI lands on one horizontal track
-only, because the A line lies M1.b above the CI line.
+table lists them for every signal pin. Every pin of the buffer, the ties and the adder, and every
+input of XOR2 and XNOR2, offers two vertical tracks. The inverter's pins offer one. The adder's CI
+lands on one horizontal track only, because the A line lies M1.b above the CI line. The output of
+XOR2 and XNOR2 lands on the output row alone, on six vertical tracks.
 
 ================  ====  ============  ==================================
 cell              pin   track x (um)  horizontal tracks y (um)
@@ -453,4 +653,120 @@ scaft_tiehi       L_HI  0.72          1.68, 2.10, 2.52, 2.94
 scaft_tiehi       L_HI  1.20          1.68, 2.10, 2.52, 2.94
 scaft_tielo       L_LO  0.72          0.84, 1.26, 1.68
 scaft_tielo       L_LO  1.20          0.84, 1.26, 1.68
+scaft_xor2_1      A     5.52          1.68, 2.10
+scaft_xor2_1      A     6.00          1.68, 2.10
+scaft_xor2_1      B     0.72          1.68, 2.10
+scaft_xor2_1      B     1.20          1.68, 2.10
+scaft_xor2_1      Y     2.16          0.84
+scaft_xor2_1      Y     2.64          0.84
+scaft_xor2_1      Y     3.12          0.84
+scaft_xor2_1      Y     3.60          0.84
+scaft_xor2_1      Y     4.08          0.84
+scaft_xor2_1      Y     4.56          0.84
+scaft_xnor2_1     A     0.72          1.68, 2.10
+scaft_xnor2_1     A     1.20          1.68, 2.10
+scaft_xnor2_1     B     5.52          1.68, 2.10
+scaft_xnor2_1     B     6.00          1.68, 2.10
+scaft_xnor2_1     Y     2.16          0.84
+scaft_xnor2_1     Y     2.64          0.84
+scaft_xnor2_1     Y     3.12          0.84
+scaft_xnor2_1     Y     3.60          0.84
+scaft_xnor2_1     Y     4.08          0.84
+scaft_xnor2_1     Y     4.56          0.84
 ================  ====  ============  ==================================
+
+Sizing sweep
+------------
+
+``python -m scaft.study.sweep CELL`` sizes a cell on its schematic at the slow corner (cornerMOShv
+``mos_ss``, 3.0 V) at -40 and 150 C. It is a design tool and runs by hand, never in CI. Each cell
+has a table of device groups in ``scaft/study/sweep.py``, each group a set of schematic devices
+that share one width, with its candidate widths and the width setting of the cell's layout code.
+The sweep runs every combination of the groups' widths that the template bands and the cell's
+layout code accept. A point that the layout code refuses to draw is left out before any run, so
+each cell's layout bound is the layout code's own.
+
+Each point is measured by the study's levels and timing benches (see "Full-adder study", sections
+Benches and Figures), so drivers, loads, sequence, ``delay_ps`` and ``energy_fj`` are those of the
+study: inputs through ``scaft_buf_1``, each output into four ``scaft_inv_1`` inputs. The candidate
+stands in the bench under a name of its own (``CELL_sized``), so the drivers and loads keep their
+committed widths when the inverter or the buffer is swept. A point keeps full swing when its
+``swing_loss_pct`` is at most 1 % of VDD at both temperatures, the sweep's own bound inside the
+specification's 10 %. A point whose timing run is void is dropped. The energy-delay product of a
+point is ``energy_fj`` times ``delay_ps`` at each temperature, and the greater of the two counts.
+The sweep picks the least, and of equal products the first in the table's order.
+``tests/test_sweep.py`` holds the pick to unequal values in both orders, to a swing just past the
+bound and to garbled figures, and holds the grid, the layout bound and the sized netlist. It runs
+no simulation.
+
+Each run writes every point to ``build/sweep/CELL/points.csv`` and the grid and the ten best points
+to ``doc/sweep/CELL.rst``, which this page includes. The last row of each table is the schematic as
+it stood at the run. The runs took these times with ``SCAFT_JOBS=2`` on the shared machine, four
+ngspice runs a point.
+
+================  ======  =========
+cell              points  time (s)
+================  ======  =========
+scaft_inv_1       96      79
+scaft_buf_1       300     233
+scaft_fa_ccmos_1  30      575
+scaft_xor2_1      320     897
+scaft_xnor2_1     320     783
+================  ======  =========
+
+The first run of ``scaft_xnor2_1`` stopped at its 171st point, where two steps of a transient at a
+breakpoint printed at one time in ``levels_waves.txt`` and the figures refused the file. The study's
+decks now write waveforms at 15 digits (``set numdgt=15``), and the run above came after that.
+
+scaft_inv_1
+~~~~~~~~~~~
+
+.. include:: sweep/scaft_inv_1.rst
+
+The committed inverter, 0.80/1.60 um, has a P/N width ratio of 2.0. Its switching point is
+1.496 V, 0.453 VDD (``benches/inv_switching_point.sp``, typ, 25 C), and its typical ``cell_rise``
+is 1.32 times its ``cell_fall``. The sweep's delay is the worse of the two edges, so it narrows the
+NMOS until the edges meet. At 0.55/1.60 um the output rises in 223.6 ps and falls in 223.0 ps at
+150 C, against 228.8 ps and 168.9 ps at 0.80/1.60 um, the switching point moves to 1.607 V
+(0.487 VDD), and the smaller gate takes less energy from the driver. The product falls by 5.4 %.
+The committed widths were kept. The inverter is the load of every bench of the study, so a change
+moves every figure of the study as well as its own Liberty and the routed block, and the decision
+is left to the owner of the plan.
+
+scaft_buf_1
+~~~~~~~~~~~
+
+.. include:: sweep/scaft_buf_1.rst
+
+The sweep picks a first stage larger than the committed 0.50/1.00 um. The study's delay runs from
+the cell's own input pin, so the slower edge that a larger input gives its driver is not counted,
+while the faster first stage is. The product therefore favours large input devices, against the
+reason the first stage was made small. The committed buffer was kept, for that reason and because
+it drives every bench of the study.
+
+scaft_fa_ccmos_1
+~~~~~~~~~~~~~~~~
+
+.. include:: sweep/scaft_fa_ccmos_1.rst
+
+The run was made on the schematic at 0.55/1.45 um, the row marked schematic. Its pick,
+0.50/1.37 um, now stands in the schematic and the layout code. It lies on the least PMOS that the
+layout code can draw, so a narrower PMOS could be better still.
+
+scaft_xor2_1
+~~~~~~~~~~~~
+
+.. include:: sweep/scaft_xor2_1.rst
+
+The run was made on the schematic at 0.6/1.2 um for the inverters and 0.6/1.4 um for the complex
+gate, the row marked schematic. Its pick now stands in the schematic and the layout code.
+
+scaft_xnor2_1
+~~~~~~~~~~~~~
+
+.. include:: sweep/scaft_xnor2_1.rst
+
+The run was made on the same starting widths as that of ``scaft_xor2_1``. Its third point, with the
+complex gate at 0.6/1.6 um, stands in the schematic and the layout code, because the pick does not
+settle into 0.2 pF within the characteriser's window at the slow corner (see scaft_xnor2_1, above).
+The sweep does not weigh the drive into the Liberty table's greatest load.

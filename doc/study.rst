@@ -1,7 +1,7 @@
 Full-adder study
 ================
 
-The study measures every adder topology on its extracted netlist at the typ and slow corners and at -40, 25, 125 and 150 C, and picks the topology for the library's arithmetic. Each cell has a levels bench and a timing bench, and the kit's own cells run through the same benches as a reference. The C-CMOS adder ``scaft_fa_ccmos_1`` and the kit's full adder, XOR2 and XNOR2 are measured. The other adders and the library's XOR2 and XNOR2 are not built yet, and their rows stand in ``signoff/pending``.
+The study measures every adder topology on its extracted netlist at the typ and slow corners and at -40, 25, 125 and 150 C, and picks the topology for the library's arithmetic. Each cell has a levels bench and a timing bench, and the kit's own cells run through the same benches as a reference. The C-CMOS adder ``scaft_fa_ccmos_1``, the library's XOR2 and XNOR2 (``scaft_xor2_1``, ``scaft_xnor2_1``) and the kit's full adder, XOR2 and XNOR2 are measured. The other adders are not built yet, and their rows stand in ``signoff/pending``.
 
 Benches
 -------
@@ -93,7 +93,7 @@ At -40 and 25 C the adder's ``static_na`` is 0.02 to 0.6 pA, 2e-7 to 6e-6 of the
 Stretch rows and the kit's corners
 ----------------------------------
 
-signoff runs only the benches that a ``[[spec]]`` row names. The locked swing and static rows run the levels bench of the C-CMOS adder. Its timing figures, and every figure of the kit's cells, have stretch rows in ``signoff/scaft.toml``. These are measured and printed and gate nothing.
+signoff runs only the benches that a ``[[spec]]`` row names. The locked swing and static rows run the levels benches of the C-CMOS adder, XOR2 and XNOR2. Their timing figures, and every figure of the kit's cells, have stretch rows in ``signoff/scaft.toml``. These are measured and printed and gate nothing.
 
 The kit's cells run at the kit's own supplies. Their rows name one corner each and set ``vdd`` by their ``at`` key, as the following table shows, and each runs at -40, 25, 125 and 150 C. signoff's header loads the ``mos_tt`` or ``mos_ss`` section of both ``cornerMOSlv.lib`` and ``cornerMOShv.lib``, so the kit's thin-oxide devices take the process of the corner.
 
@@ -157,7 +157,7 @@ Each figure that signoff does not simulate again is compared once with a hand ca
    * - ``delay_ps``
      - a ``.meas`` of one A edge of the adder with B = CI = 0 at a 5 ps step (``tests/cases/study/delay_adder.sp``)
      - 2 %
-     - A rise 369.9 ps against 370.4 ps, A fall 453.9 ps against 453.0 ps
+     - A rise 382.2 ps against 382.5 ps, A fall 461.8 ps against 461.0 ps, on the adder at 0.50/1.37 um
    * - ``pdp_fj``
      - C V\ :sup:`2` over two steps for the inverter into 1 pF, times the bench's delay
      - 10 %
@@ -196,8 +196,14 @@ The benches run only inside signoff's ``spec`` check. One run of each bench by h
    * - ``kit_xor2``, ``kit_xnor2``
      - 0.7
      - 1.1
+   * - ``xor2``
+     - 0.9
+     - 2.0
+   * - ``xnor2``
+     - 0.9
+     - 2.2
 
-Each bench runs at 8 points (two corners and four temperatures), about 270 s of one core for all of them. ``taskset -c 4,5 signoff run signoff/scaft.toml --only spec,faults -j 2`` (signoff 1.6c, the run that the table below names) took 4 min 50 s on two cores of the shared machine, of which the ``spec`` check took 207 s and the ``faults`` check 82 s. The fault ``nonswitching_output`` took 23 s of that. ``make unit`` on two cores (``taskset -c 2,3``) ran 403 tests in 65 s, of which the study's hand checks took about 50 s.
+Each bench runs at 8 points (two corners and four temperatures), about 320 s of one core for all of them. ``signoff run signoff/scaft.toml --only spec -j 2`` (signoff 1.6c, the run that the table below names) took 166 s on the shared machine, not pinned to its cores, and ``signoff run signoff/scaft.toml --only faults -j 2`` on the same tree took 101 s. Before XOR2 and XNOR2 were added, ``taskset -c 4,5 signoff run signoff/scaft.toml --only spec,faults -j 2`` took 4 min 50 s on two cores, of which the ``spec`` check took 207 s and the ``faults`` check 82 s, and ``make unit`` on two cores (``taskset -c 2,3``) ran 403 tests in 65 s, of which the study's hand checks took about 50 s.
 
 Results
 -------
@@ -206,7 +212,7 @@ Results
 
 .. include:: study_table.rst
 
-In that run every locked swing and static row of the C-CMOS adder was met at both corners, and ``signoff/pending`` holds none of them. The worst swing loss was 3.3e-5 % and the worst static current 1.08 nA (typ, 150 C). Its worst delay was 989 ps (slow, 150 C), its energy 316 to 415 fJ a transition and its PDP 21 to 33 fJ. The kit's adder at its own 1.20 V and 1.08 V took at most 442 ps, 31 to 41 fJ and 1.1 to 1.4 fJ, on 45.36 um\ :sup:`2` against the adder's 48.99 um\ :sup:`2`, and drew up to 38 nA at 150 C. Figures at 150 C lie beyond the temperature at which the kit's slow corner is specified, so they are model extrapolation.
+In that run every locked swing and static row of the C-CMOS adder, XOR2 and XNOR2 was met at both corners, and ``signoff/pending`` holds none of them. The adder, now at the sizing sweep's widths of 0.50/1.37 um, lost at most 3.5e-5 % of its swing and drew at most 1.03 nA (typ, 150 C). Its worst delay was 1004 ps (slow, 150 C), its energy 302 to 397 fJ a transition and its PDP 20 to 32 fJ. The kit's adder at its own 1.20 V and 1.08 V took at most 442 ps, 31 to 41 fJ and 1.1 to 1.4 fJ, on 45.36 um\ :sup:`2` against the adder's 48.99 um\ :sup:`2`, and drew up to 38 nA at 150 C. XOR2 lost at most 0.0036 % of its swing and drew at most 0.62 nA. Its worst delay was 542 ps, its energy 157 to 203 fJ and its PDP 5.8 to 9.0 fJ on 25.40 um\ :sup:`2`, against at most 207 ps, 12 to 16 fJ, 0.20 to 0.26 fJ and up to 12.3 nA for the kit's ``sg13g2_xor2_1`` at its own supplies on 14.52 um\ :sup:`2`. XNOR2 lost at most 0.0036 % and drew at most 0.66 nA, with a worst delay of 598 ps, 165 to 213 fJ and a PDP of 6.9 to 10.5 fJ, against at most 179 ps, 12 to 16 fJ, 0.17 to 0.23 fJ and up to 12.8 nA for ``sg13g2_xnor2_1``. The adder's static current at slow 25 C, 0.036 nA, comes almost wholly from one state (A = B = CI = 1), where the operating point after gmin stepping reads 222 pA from the cell against about 0.1 pA in the other states and at the other temperatures, so that figure is a residue of the solver and not a leakage. Figures at 150 C lie beyond the temperature at which the kit's slow corner is specified, so they are model extrapolation.
 
 Release
 -------

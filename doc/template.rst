@@ -71,7 +71,7 @@ Rails and bands
 Pins and wiring
 ---------------
 
-Signal pins are drawn on Metal1. Each pin covers at least one vertical track over at least two horizontal tracks, between y = 0.40 and 3.38 um, so that it keeps M1.b from both rails. The router drops Via1 on a track crossing. Contacts of a signal net are placed so that its Metal1, with the M1.c1 end cap, stays in that range. A crossing is an access point of a pin when a Via1 with its Metal1 enclosure (V1.c and V1.c1) lies inside the pin shapes there and keeps M1.b from every other net, so only the tracks from y = 0.84 to 2.94 um can hold one. Every signal pin has at least one access point, and every pin of an adder has access points on two vertical tracks. Intra-cell wiring uses poly and Metal1. The adders may also use Metal2 on vertical tracks, and their LEF declares it as an obstruction. The cells page lists the access points of every pin. Ports are labelled on Metal1 text (8/25) with a pin shape on 8/2.
+Signal pins are drawn on Metal1. Each pin covers at least one vertical track over at least two horizontal tracks, between y = 0.40 and 3.38 um, so that it keeps M1.b from both rails. The router drops Via1 on a track crossing. Contacts of a signal net are placed so that its Metal1, with the M1.c1 end cap, stays in that range. A crossing is an access point of a pin when a Via1 with its Metal1 enclosure (V1.c and V1.c1) lies inside the pin shapes there and keeps M1.b from every other net, so only the tracks from y = 0.84 to 2.94 um can hold one. Every signal pin has at least one access point, and every pin of an adder and every input of XOR2 and XNOR2 has access points on two vertical tracks. Intra-cell wiring uses poly and Metal1. The adders may also use Metal2 on vertical tracks, and their LEF declares it as an obstruction. The cells page lists the access points of every pin. Ports are labelled on Metal1 text (8/25) with a pin shape on 8/2.
 
 Tap policy
 ----------
