@@ -1,8 +1,8 @@
 from dataclasses import dataclass
 
 from ..draw import DrawError
-from ..template import M1_PITCH
 from ..rules import snap
+from ..template import M1_PITCH
 
 # internal nodes of the series pairs, drawn as plain diffusion at a contact's spacing
 SPACED = ("n1", "n2")
@@ -51,7 +51,8 @@ def draw(cell, widths, left, right, columns):
     high = round(low + line + space, 4)
     pin_track = min(t for t in tracks if t - side >= high - half - 1e-6)
     block = (round(high - line / 2, 4), round(pin_track + M1_PITCH + end, 4))
-    # the top row runs beside the VDD rail, which is wider than 0.3 um, so M1.e holds there and not M1.b
+    # The top row keeps M1.e from the VDD rail, because the rail is wider than 0.3 um and runs beside it
+    # for more than 1 um.
     rail_edge = row.height - row.rail_width / 2 - r["M1.e"]
     top_row = (round(rail_edge - line, 4), round(rail_edge, 4))
     cross_row = (round(top_row[0] - space - line, 4), round(top_row[0] - space, 4))
@@ -113,10 +114,9 @@ def draw(cell, widths, left, right, columns):
         cell.metal1("VDD", x - half, vdd_bottom, x + half, row.height)
 
     # inverter outputs, drain to drain
-    for net, x, nmos, pmos in ((left.output, left_out, inverter_nmos, inverter_pmos),
-                               (right.output, right_out, inverter_nmos, inverter_pmos)):
-        bottom = cell.contact_heights(net, row.nmos_bottom, round(row.nmos_bottom + nmos, 4))[0]
-        top = cell.contact_heights(net, round(row.pmos_top - pmos, 4), row.pmos_top)[-1]
+    for net, x in ((left.output, left_out), (right.output, right_out)):
+        bottom = cell.contact_heights(net, row.nmos_bottom, round(row.nmos_bottom + inverter_nmos, 4))[0]
+        top = cell.contact_heights(net, round(row.pmos_top - inverter_pmos, 4), row.pmos_top)[-1]
         cell.metal1(net, x - half, bottom - cap, x + half, top + cap)
 
     # Y: both NMOS ends on the output row, which is also the pin, and up to the PMOS contact
