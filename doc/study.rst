@@ -203,7 +203,7 @@ The benches run only inside signoff's ``spec`` check. One run of each bench by h
      - 0.9
      - 2.2
 
-Each bench runs at 8 points (two corners and four temperatures), about 320 s of one core for all of them. ``signoff run signoff/scaft.toml --only spec -j 2`` (signoff 1.6c, the run that the table below names) took 166 s on the shared machine, not pinned to its cores, and ``signoff run signoff/scaft.toml --only faults -j 2`` on the same tree took 101 s. Before XOR2 and XNOR2 were added, ``taskset -c 4,5 signoff run signoff/scaft.toml --only spec,faults -j 2`` took 4 min 50 s on two cores, of which the ``spec`` check took 207 s and the ``faults`` check 82 s, and ``make unit`` on two cores (``taskset -c 2,3``) ran 403 tests in 65 s, of which the study's hand checks took about 50 s.
+Each bench runs at 8 points (two corners and four temperatures), about 320 s of one core for all of them. The whole ``signoff run signoff/scaft.toml -j 2`` (signoff 1.6c, the run that the table below names) took 359 s on the shared machine, not pinned to its cores, of which the ``spec`` check took 271 s and the ``faults`` check 86 s. Alone, ``--only spec -j 2`` took 166 s on the same tree. Before XOR2 and XNOR2 were added, ``taskset -c 4,5 signoff run signoff/scaft.toml --only spec,faults -j 2`` took 4 min 50 s on two cores, of which the ``spec`` check took 207 s and the ``faults`` check 82 s, and ``make unit`` on two cores (``taskset -c 2,3``) ran 403 tests in 65 s, of which the study's hand checks took about 50 s.
 
 Results
 -------
