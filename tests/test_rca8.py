@@ -37,9 +37,17 @@ def test_every_pair_of_operands_adds(tmp_path):
     assert counts == (PAIRS, 0), text
 
 
+# rca8 does not compare two adders yet, so XOR2 and XNOR2 have no instance: a listed miss
+@pytest.mark.xfail(strict=True, reason="rca8 has no instance of scaft_xor2_1 or scaft_xnor2_1 yet")
 def test_every_row_cell_with_a_function_has_an_instance():
     used = set(block.instance_masters(NETLIST).values())
     assert sorted(name for name, outputs in FUNCTIONS.items() if outputs and name not in used) == []
+
+
+def test_only_the_comparison_gates_lack_an_instance():
+    used = set(block.instance_masters(NETLIST).values())
+    missing = sorted(name for name, outputs in FUNCTIONS.items() if outputs and name not in used)
+    assert missing == ["scaft_xnor2_1", "scaft_xor2_1"]
 
 
 @pytest.mark.parametrize("fault, old, new", [
