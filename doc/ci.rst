@@ -45,8 +45,10 @@ cell kind                  per corner  basis
 =========================  ==========  =====================================================
 no arc (tap, ties, fills)  0.05 s      one leakage run
 inverter-like              1.0 s       ``scaft_inv_1`` (1.0 s typ, 0.9 s slow), ``scaft_buf_1`` 1.3 s
-two-input gate             15 s        estimate: about 400 transients at 0.036 s each, the
-                                       adder's cost per transient scaled by 12 of 28 devices
+two-input gate             15 s        first an estimate (about 400 transients at 0.036 s), then
+                                       measured once the gates were drawn: 11.1 to 14.5 s for
+                                       ``scaft_xor2_1`` and ``scaft_xnor2_1`` at either corner, in
+                                       the ``make`` that rebuilt the views with them (8 workers)
 adder                      83 s        ``scaft_fa_ccmos_1``: 85.9 s typ, 80.7 s slow, 25 and 23 runs
 flip-flop                  185 s       estimate, below
 =========================  ==========  =====================================================
