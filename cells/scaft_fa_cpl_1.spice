@@ -19,11 +19,11 @@ XNBX xb xn VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XPBX xb xn VDD VDD sg13_hv_pmos w=0.8u l=0.45u ng=1
 XNBXN xnb x VSS VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XPBXN xnb x VDD VDD sg13_hv_pmos w=0.8u l=0.45u ng=1
-* sum rails, s_p = CI ? xnb : xb and s_n = CI ? xb : xnb, with their restoring pair
-XNS1 s_p CI xnb VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
-XNS2 s_p cin xb VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
-XNS3 s_n CI xb VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
-XNS4 s_n cin xnb VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
+* sum rails, s_p = xb ? cin : CI and s_n = xb ? CI : cin, with their restoring pair
+XNS1 s_p xnb CI VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
+XNS2 s_p xb cin VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
+XNS3 s_n xb CI VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
+XNS4 s_n xnb cin VSS sg13_hv_nmos w=0.6u l=0.45u ng=1
 XPRS1 s_p s_n VDD VDD sg13_hv_pmos w=0.3u l=0.45u ng=1
 XPRS2 s_n s_p VDD VDD sg13_hv_pmos w=0.3u l=0.45u ng=1
 * carry rails, co_p = xb ? CI : A and co_n = xb ? cin : an, with their restoring pair
