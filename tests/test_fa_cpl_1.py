@@ -3,7 +3,9 @@ from collections import Counter
 
 import pytest
 
-from scaft import cells, netlist
+from scaft import access, cells, netlist
+from scaft.cells import scaft_fa_cpl_1 as adder
+from scaft.draw import Cell, DrawError
 from scaft.study.run import CORNERS, definition, simulate
 
 CELL = "scaft_fa_cpl_1"
@@ -82,3 +84,79 @@ def test_the_rails_are_complementary_in_the_function():
         assert levels["S"] == a ^ b ^ ci and levels["CO"] == int(a + b + ci >= 2)
         for rail, other in RAILS.items():
             assert levels[rail] + levels[other] == 1
+
+
+# the drawn cell
+
+@pytest.fixture(scope="module")
+def drawn():
+    return cells.make(CELL)
+
+
+def shapes(cell, layer, net=None):
+    return [s for s in cell.rects if s.layer == layer and (net is None or s.net == net)]
+
+
+def test_draws_every_device_of_the_schematic_in_45_sites(drawn):
+    assert len(drawn.gates) == 32
+    assert drawn.width == pytest.approx(45 * 0.48)
+
+
+def test_every_pin_offers_via1_landings_on_two_vertical_tracks(drawn):
+    for net in ("A", "B", "CI", "S", "CO"):
+        points = access.access_points(drawn, net)
+        assert len({x for x, _ in points}) >= 2, f"{net} has access points {points}"
+
+
+def test_the_rails_and_buffers_are_labelled_on_metal1_by_their_schematic_names(drawn, schematic):
+    labels = {net: metal for net, metal, _, _ in drawn.labels}
+    nets = {net for device in schematic.devices for net in device.nets}
+    for net in ("x", "xn", "xb", "xnb", "s_p", "s_n", "co_p", "co_n"):
+        assert labels[net] == "Metal1" and net in nets, net
+
+
+def test_metal2_only_on_vertical_tracks(drawn):
+    metal2 = shapes(drawn, "Metal2.drawing")
+    assert metal2
+    tracks = [drawn.row.vertical_track(k) for k in range(drawn.sites)]
+    for shape in metal2:
+        assert any(abs((shape.x0 + shape.x1) / 2 - x) < 1e-6 for x in tracks), shape
+
+
+def test_metal1_keeps_half_a_spacing_from_the_cell_sides(drawn):
+    margin = drawn.rules["M1.b"] / 2
+    for shape in shapes(drawn, "Metal1.drawing"):
+        if shape.net not in ("VDD", "VSS"):
+            assert shape.x0 >= margin - 1e-6 and shape.x1 <= drawn.width - margin + 1e-6, shape
+
+
+# the cell's own limits
+
+@pytest.mark.parametrize("width, fits", [(0.39, True), (0.385, False), (0.41, True), (0.415, False)])
+def test_nmos_width_between_the_contact_row_and_the_lowest_wiring_row(monkeypatch, width, fits):
+    monkeypatch.setattr(adder, "NMOS_WIDTH", width)
+    if fits:
+        adder.draw(Cell(CELL, adder.SITES))
+    else:
+        with pytest.raises(DrawError, match="NMOS of"):
+            adder.draw(Cell(CELL, adder.SITES))
+
+
+@pytest.mark.parametrize("width, fits", [(0.31, True), (0.305, False), (0.72, True), (0.725, False)])
+def test_inverter_pmos_width_between_the_contact_row_and_the_rows_above(monkeypatch, width, fits):
+    monkeypatch.setattr(adder, "INVERTER_PMOS", width)
+    if fits:
+        adder.draw(Cell(CELL, adder.SITES))
+    else:
+        with pytest.raises(DrawError, match="PMOS of"):
+            adder.draw(Cell(CELL, adder.SITES))
+
+
+def test_refuses_a_cell_too_narrow_for_its_diffusion():
+    with pytest.raises(DrawError, match="too near the side"):
+        adder.draw(Cell(CELL, 44))
+
+
+def test_two_levels_of_metal2_on_one_track_keep_a_level_between_them():
+    assert adder.slots(3, "N", "L1")[-1] < adder.slots(3, "M", "R")[0]
+    assert adder.slots(3, "N", "L2")[-1] >= adder.slots(3, "M", "R")[0]
