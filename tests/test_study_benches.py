@@ -49,6 +49,16 @@ def test_the_adder_is_read_from_its_schematic_function_and_labels():
     assert one.needed == ("scaft_fa_ccmos_1", "scaft_buf_1", "scaft_inv_1")
 
 
+def test_the_cpl_adder_is_read_from_its_schematic_function_and_labels():
+    one = subject("fa_cpl")
+    assert (one.cell, one.inputs, one.outputs) == ("scaft_fa_cpl_1", ("A", "B", "CI"), ("S", "CO"))
+    assert one.nodes == ("x", "xn", "xb", "xnb", "s_p", "s_n", "co_p", "co_n")
+    assert one.needed == ("scaft_fa_cpl_1", "scaft_buf_1", "scaft_inv_1")
+    levels = benches.levels(one)
+    assert "$&v(x1.s_p)" in levels and "$&v(x1.co_n)" in levels
+    assert "x1 a b ci s co cell_vdd 0 scaft_fa_cpl_1" in benches.timing(one)
+
+
 def test_the_kit_adder_joins_four_kit_cells():
     one = subject("kit_fa")
     assert [part.cell for part in one.parts] == ["sg13g2_xor2_1", "sg13g2_xor2_1", "sg13g2_a22oi_1", "sg13g2_inv_1"]
