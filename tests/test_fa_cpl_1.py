@@ -160,3 +160,32 @@ def test_refuses_a_cell_too_narrow_for_its_diffusion():
 def test_two_levels_of_metal2_on_one_track_keep_a_level_between_them():
     assert adder.slots(3, "N", "L1")[-1] < adder.slots(3, "M", "R")[0]
     assert adder.slots(3, "N", "L2")[-1] >= adder.slots(3, "M", "R")[0]
+
+
+# the kept routes
+
+@pytest.mark.parametrize("text", ["", "{not json", '{"key": "other", "routes": {}}', '{"routes": {}}'])
+def test_kept_routes_that_are_garbled_or_of_another_arrangement_are_not_used(tmp_path, monkeypatch, text):
+    monkeypatch.setattr(adder, "CACHE", tmp_path)
+    key = (45, adder.SEED, ())
+    adder.cache_path(key).write_text(text)
+    assert adder.stored(key) is None
+
+
+def test_kept_routes_read_back_as_they_were_written(tmp_path, monkeypatch):
+    monkeypatch.setattr(adder, "CACHE", tmp_path)
+    key = (45, adder.SEED, (("A", 1.0, "gate", ("L1",), None),))
+    routes = {"A": ({0: ((2, "L1"), [(2, "L1"), (3, "L1")], "gate")}, [("metal1", (2, "L1"), (3, "L1"))],
+                    {(2, "L1"), ("metal2", 2, 3)})}
+    adder.store(key, routes)
+    assert adder.stored(key) == routes
+
+
+@pytest.mark.parametrize("width, fits", [(0.31, True), (0.305, False), (0.33, True), (0.335, False)])
+def test_restoring_pmos_width_between_the_contact_row_and_the_lowest_row_above(monkeypatch, width, fits):
+    monkeypatch.setattr(adder, "RESTORE_PMOS", width)
+    if fits:
+        adder.draw(Cell(CELL, adder.SITES))
+    else:
+        with pytest.raises(DrawError, match="PMOS of"):
+            adder.draw(Cell(CELL, adder.SITES))

@@ -1,5 +1,9 @@
+import hashlib
+import json
+import os
 import random
 from dataclasses import dataclass, field, replace
+from pathlib import Path
 
 from ..draw import DrawError
 
@@ -39,6 +43,7 @@ GATES = {
     "XNC1": "x", "XNC2": "xn", "XNC3": "x", "XNC4": "xn", "XPRC1": "co_n", "XPRC2": "co_p",
     "XNOS": "s_n", "XPOS": "s_n", "XNOC": "co_n", "XPOC": "co_n",
 }
+RESTORING = {device for items, _, _, kind in PMOS if kind == "restore" for device in items[1::2]}
 INPUTS = ("A", "B", "CI")
 OUTPUTS = ("S", "CO")
 PROBED = ("x", "xn", "xb", "xnb", "s_p", "s_n", "co_p", "co_n")
@@ -60,6 +65,8 @@ SEED = 20
 STRIP_GAP = 0.55
 GATE_BOX = {}
 ROUTES = {}
+# Routing takes minutes, so each arrangement's routes are kept in the build folder for later processes.
+CACHE = Path(__file__).resolve().parents[2] / "build" / "cache"
 
 
 @dataclass
@@ -134,9 +141,9 @@ def draw(cell):
     nets = reserve(cell, grid, pins)
     # the routes depend only on where the pins are and which rows they may take, not on the device widths,
     # so a process routes each arrangement once
-    key = (cell.sites, tuple((pin.net, pin.x, pin.kind, pin.levels, pin.node) for pin in pins))
+    key = (cell.sites, SEED, tuple((pin.net, pin.x, pin.kind, pin.levels, pin.node) for pin in pins))
     if key not in ROUTES:
-        ROUTES[key] = route(cell, grid, nets)
+        ROUTES[key] = stored(key) or store(key, route(cell, grid, nets))
     found = ROUTES[key]
     routes = {name: ({id(pin): found[name][0][n] for n, pin in enumerate(nets[name].pins)}, *found[name][1:])
               for name in nets}
@@ -159,7 +166,7 @@ def place(cell):
         raise DrawError(f"{cell.name}: an inverter PMOS of {INVERTER_PMOS} um comes within Cnt.e of the gate contacts above it")
     if PMOS_FOOT + OUTPUT_PMOS > min(HEIGHT["U2"] - half - r["Cnt.e"], row.pmos_top) + 1e-6:
         raise DrawError(f"{cell.name}: an output PMOS of {OUTPUT_PMOS} um comes within Cnt.e of the gate contacts above it")
-    if PMOS_FOOT + RESTORE_PMOS > HEIGHT["U1"] - half - r["Cnt.e"] + 1e-6:
+    if PMOS_FOOT + RESTORE_PMOS > HEIGHT["U0"] - half - r["Cnt.e"] + 1e-6:
         raise DrawError(f"{cell.name}: a restoring PMOS of {RESTORE_PMOS} um comes within Cnt.e of the gate contacts above it")
 
     pins, gate_x, gate_box = [], {}, {}
@@ -223,7 +230,11 @@ def place(cell):
         nets = {GATES[d] for d in devices}
         pmos_top = gate_box[kinds["pmos"]][2] if "pmos" in kinds else None
         low_rows = [name for name in ("L0", "L1", "L2") if HEIGHT[name] - half - r["Cnt.e"] >= row.nmos_bottom + NMOS_WIDTH - 1e-6]
-        high_rows = [name for name in ("U0", "U1", "U2") if pmos_top is not None and HEIGHT[name] - half - r["Cnt.e"] >= pmos_top - 1e-6]
+        # only the restoring pairs, the narrowest PMOS, take gate contacts on the lowest row above the PMOS, so
+        # that the rows a gate may take, and with them the routes, stay the same across the drawable widths
+        restoring = "pmos" in kinds and kinds["pmos"] in RESTORING
+        high_rows = [name for name in ("U0", "U1", "U2") if pmos_top is not None and (name != "U0" or restoring)
+                     and HEIGHT[name] - half - r["Cnt.e"] >= pmos_top - 1e-6]
         if len(nets) == 1 and len(kinds) == 2:
             pins.append(Pin(nets.pop(), x, "gate", tuple(low_rows + high_rows), kinds["nmos"]))
         elif len(kinds) == 2:
@@ -643,6 +654,41 @@ def joined(wires):
                 merged.append([low, high, set(vias)])
         found += [(k, LEVELS[low], LEVELS[high], sorted(LEVELS[v] for v in vias)) for low, high, vias in merged]
     return metal1, found
+
+
+def cache_path(key):
+    digest = hashlib.sha256(repr(key).encode()).hexdigest()[:16]
+    return CACHE / f"scaft_fa_cpl_1_routes_{digest}.json"
+
+
+def stored(key):
+    """The routes that an earlier process found for the same arrangement, or None."""
+    path = cache_path(key)
+    if not path.is_file():
+        return None
+    try:
+        saved = json.loads(path.read_text())
+        if saved["key"] != repr(key):
+            return None
+        return {name: ({int(n): (tuple(node), [tuple(h) for h in held], kind) for n, (node, held, kind) in chosen.items()},
+                       [(layer, tuple(a), tuple(b)) for layer, a, b in wires],
+                       {tuple(node) for node in used})
+                for name, (chosen, wires, used) in saved["routes"].items()}
+    except (ValueError, KeyError, TypeError):
+        return None
+
+
+def store(key, routes):
+    """Keeps the routes in the build folder for later processes, through a temporary file."""
+    path = cache_path(key)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    text = json.dumps({"key": repr(key), "routes": {
+        name: ({n: (node, held, kind) for n, (node, held, kind) in chosen.items()}, wires, sorted(used, key=str))
+        for name, (chosen, wires, used) in routes.items()}})
+    partial = path.with_name(f"{path.name}.{os.getpid()}.partial")
+    partial.write_text(text)
+    os.replace(partial, path)
+    return routes
 
 
 def metal2(cell, net, x, low, high):
