@@ -618,6 +618,186 @@ bridge, and ``bn`` leaves the B inverter's output on the lowest row, climbs besi
 to the crossing row and comes down beside the third to the second column's gate contact. The pins,
 heights and bounds are those of ``scaft_xor2_1``, with A on the left and B on the right.
 
+scaft_fa_cpl_1
+--------------
+
+Circuit
+~~~~~~~
+
+``scaft_fa_cpl_1`` is a complementary pass-transistor logic (CPL) full adder with swing
+restoration, 32 transistors. Section 2 of "Performance Analysis of High Speed Hybrid CMOS Full
+Adder Circuits for Low Voltage VLSI Design" describes it only in words: 32 transistors, many
+intermediate nodes together with their complements, small stack height, swing restoration, and
+output inverters whose low-swing gates cost static power. Its transcript has no transistor-level
+figure of it, so the circuit below is a reconstruction from that text.
+
+Every network is an NMOS pass network that drives two complementary rails, and every rail pair
+carries a cross-coupled PMOS pair. The NMOS passes a high level only up to VDD less a threshold,
+and the PMOS pair then pulls the high rail to VDD and turns itself off. Every node therefore
+settles at a rail, and the output inverters see full-swing gates, which is the swing restoration
+of the text and removes the static current that the text attributes to plain CPL. ::
+
+   an, bn, cin  = !A, !B, !CI                      input inverters
+   x  = A ? bn : B       xn = A ? B : bn           XOR and XNOR rails
+   xb = !xn              xnb = !x                  rail buffers
+   s_p = CI ? xnb : xb   s_n = CI ? xb : xnb       sum rails
+   co_p = x ? CI : B     co_n = x ? cin : bn       carry rails
+   S  = !s_n             CO = !co_n
+
+The sum network is gated by CI and cin and passes the buffered XOR rails, so that the XOR rails
+drive only gates. The carry network is gated by the XOR rails and passes CI, cin, B and bn (when
+A = B, the carry is B). B rather than A is passed because the XOR strip ends on ``bn`` and B's contact lies in it, so
+the carry strips can sit next to the XOR strip. The three input inverters (6 devices), the twelve
+pass devices, the three restoring pairs (6), the two rail buffers (4) and the two output inverters
+(4) make the 32 devices.
+
+====  =========  ===========================
+port  direction  function
+====  =========  ===========================
+A     input      addend
+B     input      addend
+CI    input      carry in
+S     output     A xor B xor CI
+CO    output     AB + CI (A + B)
+VDD   supply     3.3 V
+VSS   supply     ground
+====  =========  ===========================
+
+Devices
+~~~~~~~
+
+Every device is a single finger (``ng=1``) with L = 0.45 um. NMOS bodies are on VSS and PMOS
+bodies on VDD.
+
+=======  ============  ======  =====  =====  ======
+device   kind          W (um)  drain  gate   source
+=======  ============  ======  =====  =====  ======
+XNIA     sg13_hv_nmos  0.40    an     A      VSS
+XPIA     sg13_hv_pmos  0.60    an     A      VDD
+XNIB     sg13_hv_nmos  0.40    bn     B      VSS
+XPIB     sg13_hv_pmos  0.60    bn     B      VDD
+XNIC     sg13_hv_nmos  0.40    cin    CI     VSS
+XPIC     sg13_hv_pmos  1.00    cin    CI     VDD
+XNX1     sg13_hv_nmos  0.40    x      A      bn
+XNX2     sg13_hv_nmos  0.40    x      an     B
+XNX3     sg13_hv_nmos  0.40    xn     A      B
+XNX4     sg13_hv_nmos  0.40    xn     an     bn
+XPRX1    sg13_hv_pmos  0.32    x      xn     VDD
+XPRX2    sg13_hv_pmos  0.32    xn     x      VDD
+XNBX     sg13_hv_nmos  0.40    xb     xn     VSS
+XPBX     sg13_hv_pmos  0.60    xb     xn     VDD
+XNBXN    sg13_hv_nmos  0.40    xnb    x      VSS
+XPBXN    sg13_hv_pmos  0.60    xnb    x      VDD
+XNS1     sg13_hv_nmos  0.40    s_p    CI     xnb
+XNS2     sg13_hv_nmos  0.40    s_p    cin    xb
+XNS3     sg13_hv_nmos  0.40    s_n    CI     xb
+XNS4     sg13_hv_nmos  0.40    s_n    cin    xnb
+XPRS1    sg13_hv_pmos  0.32    s_p    s_n    VDD
+XPRS2    sg13_hv_pmos  0.32    s_n    s_p    VDD
+XNC1     sg13_hv_nmos  0.40    co_p   x      CI
+XNC2     sg13_hv_nmos  0.40    co_p   xn     B
+XNC3     sg13_hv_nmos  0.40    co_n   x      cin
+XNC4     sg13_hv_nmos  0.40    co_n   xn     bn
+XPRC1    sg13_hv_pmos  0.32    co_p   co_n   VDD
+XPRC2    sg13_hv_pmos  0.32    co_n   co_p   VDD
+XNOS     sg13_hv_nmos  0.40    S      s_n    VSS
+XPOS     sg13_hv_pmos  1.00    S      s_n    VDD
+XNOC     sg13_hv_nmos  0.40    CO     co_n   VSS
+XPOC     sg13_hv_pmos  1.00    CO     co_n   VDD
+=======  ============  ======  =====  =====  ======
+
+Sizing
+~~~~~~
+
+The widths are those that the layout draws, not a sweep's pick; the sizing sweep of this cell has
+not been run. Every NMOS is 0.40 um wide. The layout code draws NMOS only from 0.39 um, where its
+single contact first fits, to 0.41 um, where the gate contacts on the lowest wiring row meet Cnt.e
+against the diffusion. The restoring PMOS are 0.32 um, narrow against the pass NMOS so that a rail
+is pulled down through its pass device against the pair, and just above the 0.31 um at which their
+contact fits. The input inverters and the rail buffers have 0.60 um PMOS. The output inverters,
+and the CI inverter that shares their strip, have 1.00 um PMOS. At 0.60 um, S did not settle
+within 1 % of VDD inside the characteriser's window for the slow input ramp into 0.2 pF at the
+slow corner (2.95 V against 3.0 V), and the characterisation stopped. The layout code draws the
+inverter PMOS from 0.31 to 0.72 um and the output PMOS up to 1.00 um, where it meets the gate
+contacts of the top row.
+
+Every input state was checked on the schematic by operating point at the slow corner at -40 and
+150 C and at the typical corner at 25 C (``tests/test_fa_cpl_1.py``). Both rails of every network
+and both outputs lay within 1 % of a rail in every state, with the complement on the other rail,
+and no state drew more than 10 nA.
+
+Layout
+~~~~~~
+
+The cell is 45 sites wide, 21.60 x 3.78 um, or 81.65 um2. The NMOS strips run from left to right.
+
+=====================  ==============================================
+strip                  gates from left to right
+=====================  ==============================================
+A and B inverters,     XNIA, XNIB, XNX4, XNX3, XNX2, XNX1
+XOR
+carry, true rail       XNC2, XNC1
+carry, complement      XNC4, XNC3
+CI and CO inverters    XNIC, XNOC
+buffers, sum           XNBXN, XNBX, XNS3, XNS4
+sum                    XNS1, XNS2
+S inverter             XNOS
+=====================  ==============================================
+
+The strips keep 0.55 um between them, so that each contact has a vertical track of its own. The
+PMOS lie at the foot of their band. Each inverter's PMOS shares its poly column. Each restoring pair
+is a strip of its own whose VDD contact lies over the gap after the XOR strip, the true carry strip
+and the first sum strip, so that no NMOS contact lies under a VDD contact, whose Metal2 runs up to
+the rail on that track.
+
+Every wire is drawn by a router in the layout code. It wires on Metal1 rows at y = 0.90, 1.29 and
+1.68 um above the NMOS, at 2.07 um (the PMOS contacts' height, where no PMOS contact is near) and
+at 2.46, 2.85 and 3.24 um above the PMOS, with Metal1 steps between neighbouring rows and Metal2
+on the vertical tracks. Gate contacts lie on a row, the NMOS gates' below the PMOS and the PMOS
+gates' above, and a column whose NMOS and PMOS gates differ is split between the bands. The router
+routes every net alone in each round and makes the nodes that two nets want dearer in the next,
+until no node is shared. The net order of each round is shuffled from a fixed seed, so the layout
+is the same on every run. One routing took 123 s on one core of the shared machine, so the layout
+code keeps the routes in ``build/cache/`` under a digest of the pins and their rows, and a later
+process that draws the same arrangement reads them back in under a second.
+
+The LEF declares the Metal2 of the internal nets as OBS. The Metal2 of A, B, CI, CO and VDD belongs
+to those nets and is part of their pins. Every input and output pin is a pair of Metal1 nodes on
+the row at y = 1.68 um, a horizontal track, over two vertical tracks. The access points that
+``tests/test_access.py`` counts are:
+
+===  =====================  ====================
+pin  vertical tracks (um)   horizontal track (um)
+===  =====================  ====================
+A    0.24 and 0.72          1.68
+B    1.68 and 2.16          1.68
+CI   7.92 and 8.40          1.68
+CO   12.72 and 13.20        1.68
+S    20.88 and 21.36        1.68
+===  =====================  ====================
+
+Labelled internal nets
+~~~~~~~~~~~~~~~~~~~~~~
+
+``x``, ``xn``, ``xb``, ``xnb``, ``s_p``, ``s_n``, ``co_p`` and ``co_n`` carry Metal1 text labels in
+the top cell, under the schematic's net names, so that a bench probes them as ``v(x1.x)`` and so
+on.
+
+Runs
+~~~~
+
+The views were built by the steps of ``make`` run one by one with ``SCAFT_JOBS=3``, because each
+``make`` target that draws the cell routes it again: ``make gds lef``, ``signoff extract
+signoff/scaft.toml``, ``python -m scaft.devices``, ``python -m scaft.characterise``, ``python -m
+scaft.verilog`` and the copies of ``make publish``. The characteriser took 241 s of wall time for
+the whole library (168 ngspice runs, 5,928 transients). The adder's 24 runs a corner took 142 s of
+run time at typ and 179 s at slow, against 169 s and 124 s for ``scaft_fa_ccmos_1`` in the same
+run. ``signoff run signoff/scaft.toml --only drc,lvs,pex,lef,abutment,original`` and then ``--only
+logic,liberty,arcs,rebuilt`` passed every item of all twelve cells (signoff 1.6c). The lvs check
+gave the adder's area of 81.648 um2. The Liberty files give input capacitances at typ of 8.24 fF
+(A), 23.39 fF (B) and 12.83 fF (CI), and 8.12, 22.46 and 12.63 fF at slow. B drives both carry
+pass devices as data besides the XOR's, which makes it the heaviest input.
+
 Pin access
 ----------
 
@@ -626,7 +806,8 @@ horizontal track (y = k x 0.42 um) and the Metal1 of the kit's ``Via1_YX`` or ``
 (0.21 x 0.29 um, end caps along y or along x) lies wholly on the pin's shapes and keeps M1.b from
 the Metal1 of every other net. ``scaft/access.py`` finds these crossings in the drawn cell, and the
 table lists them for every signal pin. Every pin of the buffer, the ties and the adder, and every
-input of XOR2 and XNOR2, offers two vertical tracks. The inverter's pins offer one. The adder's CI
+input of XOR2 and XNOR2, offers two vertical tracks. Every pin of the CPL adder lands on the row at
+y = 1.68 um only. The inverter's pins offer one. The adder's CI
 lands on one horizontal track only, because the A line lies M1.b above the CI line. The output of
 XOR2 and XNOR2 lands on the output row alone, on six vertical tracks.
 
@@ -673,6 +854,16 @@ scaft_xnor2_1     Y     3.12          0.84
 scaft_xnor2_1     Y     3.60          0.84
 scaft_xnor2_1     Y     4.08          0.84
 scaft_xnor2_1     Y     4.56          0.84
+scaft_fa_cpl_1    A     0.24          1.68
+scaft_fa_cpl_1    A     0.72          1.68
+scaft_fa_cpl_1    B     1.68          1.68
+scaft_fa_cpl_1    B     2.16          1.68
+scaft_fa_cpl_1    CI    7.92          1.68
+scaft_fa_cpl_1    CI    8.40          1.68
+scaft_fa_cpl_1    S     20.88         1.68
+scaft_fa_cpl_1    S     21.36         1.68
+scaft_fa_cpl_1    CO    12.72         1.68
+scaft_fa_cpl_1    CO    13.20         1.68
 ================  ====  ============  ==================================
 
 Sizing sweep

@@ -1,7 +1,7 @@
 Full-adder study
 ================
 
-The study measures every adder topology on its extracted netlist at the typ and slow corners and at -40, 25, 125 and 150 C, and picks the topology for the library's arithmetic. Each cell has a levels bench and a timing bench, and the kit's own cells run through the same benches as a reference. The C-CMOS adder ``scaft_fa_ccmos_1``, the library's XOR2 and XNOR2 (``scaft_xor2_1``, ``scaft_xnor2_1``) and the kit's full adder, XOR2 and XNOR2 are measured. The other adders are not built yet, and their rows stand in ``signoff/pending``.
+The study measures every adder topology on its extracted netlist at the typ and slow corners and at -40, 25, 125 and 150 C, and picks the topology for the library's arithmetic. Each cell has a levels bench and a timing bench, and the kit's own cells run through the same benches as a reference. The C-CMOS adder ``scaft_fa_ccmos_1``, the CPL adder ``scaft_fa_cpl_1``, the library's XOR2 and XNOR2 (``scaft_xor2_1``, ``scaft_xnor2_1``) and the kit's full adder, XOR2 and XNOR2 are measured. The CPL adder's benches (``fa_cpl``) also print the levels of its eight labelled rails (``x``, ``xn``, ``xb``, ``xnb``, ``s_p``, ``s_n``, ``co_p`` and ``co_n``) in every input state. The other adders are not built yet, and their rows stand in ``signoff/pending``.
 
 Benches
 -------
@@ -211,6 +211,8 @@ Results
 ``make study`` writes the table below from signoff's report of the last run (``build/signoff/scaft/report.json`` and ``spec/values.csv`` beside it), and draws swing, delay and energy against temperature for each cell into ``build/study/NAME.png``. A figure outside its row's limit is marked as a miss, and a row that gave no value is listed under the table. The kit's rows give its supply in the VDD column.
 
 .. include:: study_table.rst
+
+The CPL adder was measured by ``signoff run signoff/scaft.toml --only spec`` (signoff 1.6c, the run of 06:23 UTC that the table names), on the netlist that ``signoff extract`` wrote for its 45-site layout. Every locked swing and static row of the CPL adder was met at both corners. It lost at most 4.0e-5 % of its swing and drew at most 1.63 nA (typ, 150 C). Its worst delay was 1164 ps at typ (150 C) and 1488 ps at slow (150 C), its energy 464 to 600 fJ a transition and its PDP 44 to 71 fJ, on 81.65 um\ :sup:`2`. In the same run the C-CMOS adder's benches took as long as the CPL adder's, 8 levels runs in 118 s and 8 timing runs in 360 s of wall time for the CPL adder against 123 s and 379 s, with three runs at a time on three shared cores.
 
 In that run every locked swing and static row of the C-CMOS adder, XOR2 and XNOR2 was met at both corners, and ``signoff/pending`` holds none of them. The adder, now at the sizing sweep's widths of 0.50/1.37 um, lost at most 3.5e-5 % of its swing and drew at most 1.03 nA (typ, 150 C). Its worst delay was 1004 ps (slow, 150 C), its energy 302 to 397 fJ a transition and its PDP 20 to 32 fJ. The kit's adder at its own 1.20 V and 1.08 V took at most 442 ps, 31 to 41 fJ and 1.1 to 1.4 fJ, on 45.36 um\ :sup:`2` against the adder's 48.99 um\ :sup:`2`, and drew up to 38 nA at 150 C. XOR2 lost at most 0.0036 % of its swing and drew at most 0.62 nA. Its worst delay was 542 ps, its energy 157 to 203 fJ and its PDP 5.8 to 9.0 fJ on 25.40 um\ :sup:`2`, against at most 207 ps, 12 to 16 fJ, 0.20 to 0.26 fJ and up to 12.3 nA for the kit's ``sg13g2_xor2_1`` at its own supplies on 14.52 um\ :sup:`2`. XNOR2 lost at most 0.0036 % and drew at most 0.66 nA, with a worst delay of 598 ps, 165 to 213 fJ and a PDP of 6.9 to 10.5 fJ, against at most 179 ps, 12 to 16 fJ, 0.17 to 0.23 fJ and up to 12.8 nA for ``sg13g2_xnor2_1``. The adder's static current at slow 25 C, 0.036 nA, comes almost wholly from one state (A = B = CI = 1), where the operating point after gmin stepping reads 222 pA from the cell against about 0.1 pA in the other states and at the other temperatures, so that figure is a residue of the solver and not a leakage. Figures at 150 C lie beyond the temperature at which the kit's slow corner is specified, so they are model extrapolation.
 
