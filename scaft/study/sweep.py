@@ -84,6 +84,17 @@ PLANS = {
         bound="the layout code draws NMOS from 0.42 to 0.66 um and PMOS from 1.37 to 1.46 um. Below 0.42 um no contact "
               "of a signal net fits on the NMOS, above 0.66 um and 1.46 um the three rows of gate contacts no longer fit "
               "between the bands, and below 1.37 um the PMOS wiring rows reach the VDD contacts"),
+    "scaft_fa_cpl_1": Plan("scaft_fa_cpl_1", (
+        Group("nmos", "nmos", ("XNIA", "XNIB", "XNIC", "XNX1", "XNX2", "XNX3", "XNX4", "XNBX", "XNBXN", "XNS1", "XNS2",
+                               "XNS3", "XNS4", "XNC1", "XNC2", "XNC3", "XNC4", "XNOS", "XNOC"), (0.4,), "NMOS_WIDTH"),
+        Group("restoring pmos", "pmos", ("XPRX1", "XPRX2", "XPRS1", "XPRS2", "XPRC1", "XPRC2"), (0.31, 0.33),
+              "RESTORE_PMOS"),
+        Group("inverter pmos", "pmos", ("XPIA", "XPIB", "XPBX", "XPBXN"), (0.4, 0.6, 0.72), "INVERTER_PMOS"),
+        Group("output pmos", "pmos", ("XPIC", "XPOS", "XPOC"), (0.8, 1.0), "OUTPUT_PMOS")),
+        bound="the layout code draws NMOS only from 0.39 to 0.41 um, between its contact and the gate contacts of the "
+              "lowest wiring row, the restoring and inverter PMOS from 0.31 um, where their contact fits, the "
+              "inverter PMOS up to 0.72 um and the output PMOS up to 1.00 um, below the gate contacts above them, and "
+              "the restoring PMOS up to 0.33 um, above which their gates lose the lowest row above the PMOS"),
     **{name: Plan(name, (
         Group("inverter nmos", "nmos", ("XNIA", "XNIB"), (0.3, 0.42, 0.5, 0.6, 0.8), "INVERTER_NMOS"),
         Group("inverter pmos", "pmos", ("XPIA", "XPIB"), (0.3, 0.6, 0.9, 1.2, 1.6), "INVERTER_PMOS"),
