@@ -709,8 +709,9 @@ XPOC     sg13_hv_pmos  1.00    CO     co_n   VDD
 Sizing
 ~~~~~~
 
-The widths are those that the layout draws, not a sweep's pick; the sizing sweep of this cell has
-not been run. Every NMOS is 0.40 um wide. The layout code draws NMOS only from 0.39 um, where its
+The widths are those with which the layout was first drawn and characterised. The sizing sweep
+(see Sizing sweep below) ran afterwards, and its pick is not yet in the schematic. Every NMOS is
+0.40 um wide. The layout code draws NMOS only from 0.39 um, where its
 single contact first fits, to 0.41 um, where the gate contacts on the lowest wiring row meet Cnt.e
 against the diffusion. The restoring PMOS are 0.32 um, narrow against the pass NMOS so that a rail
 is pulled down through its pass device against the pair, and just above the 0.31 um at which their
@@ -893,7 +894,8 @@ no simulation.
 Each run writes every point to ``build/sweep/CELL/points.csv`` and the grid and the ten best points
 to ``doc/sweep/CELL.rst``, which this page includes. The last row of each table is the schematic as
 it stood at the run. The runs took these times with ``SCAFT_JOBS=2`` on the shared machine, four
-ngspice runs a point.
+ngspice runs a point. The CPL adder's ran with ``SCAFT_JOBS=1`` beside other runs on three shared
+cores, and its time includes the first routing of the cell (about two minutes).
 
 ================  ======  =========
 cell              points  time (s)
@@ -903,6 +905,7 @@ scaft_buf_1       300     233
 scaft_fa_ccmos_1  30      575
 scaft_xor2_1      320     897
 scaft_xnor2_1     320     783
+scaft_fa_cpl_1    12      about 1,200
 ================  ======  =========
 
 The first run of ``scaft_xnor2_1`` stopped at its 171st point, where two steps of a transient at a
@@ -961,3 +964,16 @@ The run was made on the same starting widths as that of ``scaft_xor2_1``. Its th
 complex gate at 0.6/1.6 um, stands in the schematic and the layout code, because the pick does not
 settle into 0.2 pF within the characteriser's window at the slow corner (see scaft_xnor2_1, above).
 The sweep does not weigh the drive into the Liberty table's greatest load.
+
+scaft_fa_cpl_1
+~~~~~~~~~~~~~~
+
+.. include:: sweep/scaft_fa_cpl_1.rst
+
+The run was made on the schematic at 0.40 um NMOS, 0.32 um restoring PMOS, 0.60 um inverter PMOS
+and 1.00 um output PMOS, the row marked schematic. The NMOS group has one width, because the layout
+code draws the NMOS only from 0.39 to 0.41 um. The output PMOS stops at 1.00 um, the layout's
+bound, and 0.80 um was tried because 0.60 um did not settle in the characteriser's window (see
+scaft_fa_cpl_1, Sizing). The pick, with 0.31 um restoring and 0.40 um inverter PMOS, lies 1.6 %
+below the schematic's product. It is not yet in the schematic and the layout code, and the cell
+has not been characterised at it.
