@@ -673,33 +673,33 @@ bodies on VDD.
 device   kind          W (um)  drain  gate   source
 =======  ============  ======  =====  =====  ======
 XNIA     sg13_hv_nmos  0.40    an     A      VSS
-XPIA     sg13_hv_pmos  0.60    an     A      VDD
+XPIA     sg13_hv_pmos  0.40    an     A      VDD
 XNIB     sg13_hv_nmos  0.40    bn     B      VSS
-XPIB     sg13_hv_pmos  0.60    bn     B      VDD
+XPIB     sg13_hv_pmos  0.40    bn     B      VDD
 XNIC     sg13_hv_nmos  0.40    cin    CI     VSS
 XPIC     sg13_hv_pmos  1.00    cin    CI     VDD
 XNX1     sg13_hv_nmos  0.40    x      A      bn
 XNX2     sg13_hv_nmos  0.40    x      an     B
 XNX3     sg13_hv_nmos  0.40    xn     A      B
 XNX4     sg13_hv_nmos  0.40    xn     an     bn
-XPRX1    sg13_hv_pmos  0.32    x      xn     VDD
-XPRX2    sg13_hv_pmos  0.32    xn     x      VDD
+XPRX1    sg13_hv_pmos  0.31    x      xn     VDD
+XPRX2    sg13_hv_pmos  0.31    xn     x      VDD
 XNBX     sg13_hv_nmos  0.40    xb     xn     VSS
-XPBX     sg13_hv_pmos  0.60    xb     xn     VDD
+XPBX     sg13_hv_pmos  0.40    xb     xn     VDD
 XNBXN    sg13_hv_nmos  0.40    xnb    x      VSS
-XPBXN    sg13_hv_pmos  0.60    xnb    x      VDD
+XPBXN    sg13_hv_pmos  0.40    xnb    x      VDD
 XNS1     sg13_hv_nmos  0.40    s_p    CI     xnb
 XNS2     sg13_hv_nmos  0.40    s_p    cin    xb
 XNS3     sg13_hv_nmos  0.40    s_n    CI     xb
 XNS4     sg13_hv_nmos  0.40    s_n    cin    xnb
-XPRS1    sg13_hv_pmos  0.32    s_p    s_n    VDD
-XPRS2    sg13_hv_pmos  0.32    s_n    s_p    VDD
+XPRS1    sg13_hv_pmos  0.31    s_p    s_n    VDD
+XPRS2    sg13_hv_pmos  0.31    s_n    s_p    VDD
 XNC1     sg13_hv_nmos  0.40    co_p   x      CI
 XNC2     sg13_hv_nmos  0.40    co_p   xn     B
 XNC3     sg13_hv_nmos  0.40    co_n   x      cin
 XNC4     sg13_hv_nmos  0.40    co_n   xn     bn
-XPRC1    sg13_hv_pmos  0.32    co_p   co_n   VDD
-XPRC2    sg13_hv_pmos  0.32    co_n   co_p   VDD
+XPRC1    sg13_hv_pmos  0.31    co_p   co_n   VDD
+XPRC2    sg13_hv_pmos  0.31    co_n   co_p   VDD
 XNOS     sg13_hv_nmos  0.40    S      s_n    VSS
 XPOS     sg13_hv_pmos  1.00    S      s_n    VDD
 XNOC     sg13_hv_nmos  0.40    CO     co_n   VSS
@@ -709,16 +709,15 @@ XPOC     sg13_hv_pmos  1.00    CO     co_n   VDD
 Sizing
 ~~~~~~
 
-The widths are those with which the layout was first drawn and characterised. The sizing sweep
-(see Sizing sweep below) ran afterwards, and its pick is not yet in the schematic. Every NMOS is
-0.40 um wide. The layout code draws NMOS only from 0.39 um, where its
-single contact first fits, to 0.41 um, where the gate contacts on the lowest wiring row meet Cnt.e
-against the diffusion. The restoring PMOS are 0.32 um, narrow against the pass NMOS so that a rail
-is pulled down through its pass device against the pair, and just above the 0.31 um at which their
-contact fits. The input inverters and the rail buffers have 0.60 um PMOS. The output inverters,
-and the CI inverter that shares their strip, have 1.00 um PMOS. At 0.60 um, S did not settle
-within 1 % of VDD inside the characteriser's window for the slow input ramp into 0.2 pF at the
-slow corner (2.95 V against 3.0 V), and the characterisation stopped. The layout code draws the
+The widths are the sizing sweep's pick (see Sizing sweep below). Every NMOS is 0.40 um wide. The
+layout code draws NMOS only from 0.39 um, where its single contact first fits, to 0.41 um, where
+the gate contacts on the lowest wiring row meet Cnt.e against the diffusion. The restoring PMOS
+are 0.31 um, the least width at which their contact fits, narrow against the pass NMOS so that a
+rail is pulled down through its pass device against the pair. The input inverters and the rail
+buffers have 0.40 um PMOS. The output inverters, and the CI inverter that shares their strip,
+have 1.00 um PMOS. At 0.60 um, S did not settle within 1 % of VDD inside the characteriser's
+window for the slow input ramp into 0.2 pF at the slow corner (2.95 V against 3.0 V), and the
+characterisation stopped. The layout code draws the
 inverter PMOS from 0.31 to 0.72 um and the output PMOS up to 1.00 um, where it meets the gate
 contacts of the top row.
 
@@ -971,9 +970,10 @@ scaft_fa_cpl_1
 .. include:: sweep/scaft_fa_cpl_1.rst
 
 The run was made on the schematic at 0.40 um NMOS, 0.32 um restoring PMOS, 0.60 um inverter PMOS
-and 1.00 um output PMOS, the row marked schematic. The NMOS group has one width, because the layout
-code draws the NMOS only from 0.39 to 0.41 um. The output PMOS stops at 1.00 um, the layout's
-bound, and 0.80 um was tried because 0.60 um did not settle in the characteriser's window (see
-scaft_fa_cpl_1, Sizing). The pick, with 0.31 um restoring and 0.40 um inverter PMOS, lies 1.6 %
-below the schematic's product. It is not yet in the schematic and the layout code, and the cell
-has not been characterised at it.
+and 1.00 um output PMOS, the widths of the first drawing, which form the row marked schematic. The
+NMOS group has one width, because the layout code draws the NMOS only from 0.39 to 0.41 um. The
+output PMOS stops at 1.00 um, the layout's bound, and 0.80 um was tried because 0.60 um did not
+settle in the characteriser's window (see scaft_fa_cpl_1, Sizing). The pick, with 0.31 um
+restoring and 0.40 um inverter PMOS, lies 1.6 % below the first drawing's product, and the
+schematic and the layout code now hold it. The cell's Liberty, spec figures and study rows come
+from the pick.

@@ -12,12 +12,12 @@ module scaft_fa_cpl_1 (A, B, CI, S, CO);
   assign CO = (((A & B) | (A & CI)) | (B & CI));
 
   specify
-    (A => S) = (1001, 1012);
-    (B => S) = (933, 892);
-    (CI => S) = (644, 615);
-    (A => CO) = (930, 973);
-    (B => CO) = (932, 910);
-    (CI => CO) = (582, 561);
+    (A => S) = (1063, 1110);
+    (B => S) = (981, 948);
+    (CI => S) = (643, 616);
+    (A => CO) = (919, 1036);
+    (B => CO) = (920, 971);
+    (CI => CO) = (581, 563);
   endspecify
 endmodule
 `endcelldefine

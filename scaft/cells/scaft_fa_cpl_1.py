@@ -9,8 +9,8 @@ from ..draw import DrawError
 
 SITES = 45
 NMOS_WIDTH = 0.4
-INVERTER_PMOS = 0.6
-RESTORE_PMOS = 0.32
+INVERTER_PMOS = 0.4
+RESTORE_PMOS = 0.31
 # the output inverters' PMOS, and the CI inverter's, which shares their strip
 OUTPUT_PMOS = 1.0
 
