@@ -236,7 +236,7 @@ def build(netlist, design, platform, views, gds, out, platform_dir, cores):
     settings = floorplan.numbers(platform / "config.mk")
     tap = settings["TAP_CELL_NAME"]
     widest, tap_width = floorplan.widest_row_cell(views / "lef"), floorplan.library_sizes(views / "lef")[tap][1]
-    problems = floorplan.check_def((results / "6_final.def").read_text(), widest, float(settings["SCAFT_TAP_DISTANCE"]),
+    problems = floorplan.check_def(floorplan.read_def(results / "6_final.def"), widest, float(settings["SCAFT_TAP_DISTANCE"]),
                                    tap, tap_width)
     if problems:
         raise BlockError(f"taps: {problems[0]}")

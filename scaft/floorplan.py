@@ -86,14 +86,20 @@ def free_runs(row):
 
 
 def farthest_from_tie(row):
-    """The greatest distance from a site centre of the row to the nearest tap in it, in database units."""
-    centres = range(row.left + row.step // 2, row.right, row.step)
-    return max(min(0 if left <= x <= right else min(abs(x - left), abs(x - right)) for left, right in row.taps)
-               for x in centres)
+    """The greatest distance from any point of the row to the nearest tap in it, in database units."""
+    edges = [row.taps[0][0] - row.left, row.right - row.taps[-1][1]]
+    return max(edges + [run / 2 for run in free_runs(row)])
+
+
+def read_def(path):
+    path = Path(path)
+    if not path.is_file():
+        raise FloorplanError(f"{path} is missing")
+    return path.read_text()
 
 
 def check_def(def_text, widest_um, distance_um, tap_name, tap_width_um):
-    """Every free run between taps longer than the widest row cell, and every site within the distance of a tap."""
+    """Every free run between taps longer than the widest row cell, and every point within the distance of a tap."""
     placed, scale = tap_rows(def_text, tap_name, tap_width_um)
     problems = []
     for row in placed:
@@ -102,13 +108,17 @@ def check_def(def_text, widest_um, distance_um, tap_name, tap_width_um):
             continue
         if row.taps[0][0] != row.left or row.taps[-1][1] != row.right:
             problems.append(f"row {row.name} does not end in a {tap_name} at each side")
+        if any((left - row.left) % row.step for left, _ in row.taps):
+            problems.append(f"row {row.name} has a {tap_name} off the site grid")
+        if any(after[0] < before[1] for before, after in zip(row.taps, row.taps[1:])):
+            problems.append(f"row {row.name} has overlapping {tap_name}")
         for run in free_runs(row):
             if run <= round(widest_um * 1000 * scale):
                 problems.append(f"row {row.name} has a free run of {run / 1000 / scale:.2f} um between taps, "
                                 f"no longer than the widest row cell ({widest_um:.2f} um)")
         far = farthest_from_tie(row)
         if far > round(distance_um * 1000 * scale):
-            problems.append(f"row {row.name} has a site {far / 1000 / scale:.2f} um from the nearest tap, "
+            problems.append(f"row {row.name} has a point {far / 1000 / scale:.2f} um from the nearest tap, "
                             f"beyond {distance_um:g} um")
     return problems
 

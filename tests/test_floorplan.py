@@ -25,25 +25,31 @@ write_def {out}
 """
 
 
-@pytest.fixture(scope="module")
-def tapped(tmp_path_factory):
-    """The DEF of an empty core of the block's size after the platform's own tapcell.tcl."""
+def tap(folder, die, core_area):
+    """OpenROAD's run of the platform's own tapcell.tcl on an empty core, and the DEF that it wrote."""
     if shutil.which("openroad") is None:
         pytest.fail("openroad is not on the PATH")
-    folder = tmp_path_factory.mktemp("tapcell")
     lef = folder / "scaft_hv.lef"
     block.assemble_lef(ROOT / "lef", lef)
     netlist = folder / "one.v"
     netlist.write_text("module one (a, y);\n  input a;\n  output y;\n  scaft_inv_1 only (.A(a), .Y(y));\nendmodule\n")
     script = folder / "floorplan.tcl"
     script.write_text(FLOORPLAN.format(tech=block.KIT_PLATFORM / "lef" / "sg13g2_tech.lef", lef=lef, netlist=netlist,
-                                       die=DESIGN["DIE_AREA"], core=DESIGN["CORE_AREA"], site=PLATFORM["PLACE_SITE"],
+                                       die=die, core=core_area, site=PLATFORM["PLACE_SITE"],
                                        tapcell=ROOT / "block" / "platform" / "tapcell.tcl", out=folder / "tapped.def"))
     environment = os.environ | {name: PLATFORM[name] for name in ("TAP_CELL_NAME", "SCAFT_TAP_DISTANCE")}
     done = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
                           timeout=300, env=environment, cwd=folder)
-    assert done.returncode == 0, done.stdout + done.stderr
-    return (folder / "tapped.def").read_text()
+    written = folder / "tapped.def"
+    return done, written.read_text() if written.is_file() else None
+
+
+@pytest.fixture(scope="module")
+def tapped(tmp_path_factory):
+    """The DEF of an empty core of the block's size after the platform's own tapcell.tcl."""
+    done, text = tap(tmp_path_factory.mktemp("tapcell"), DESIGN["DIE_AREA"], DESIGN["CORE_AREA"])
+    assert done.returncode == 0 and text, done.stdout + done.stderr
+    return text
 
 
 def core():
@@ -59,6 +65,11 @@ def test_tapped_core_passes_the_flow_check(tapped):
     problems = floorplan.check_def(tapped, floorplan.widest_row_cell(ROOT / "lef"), float(PLATFORM["SCAFT_TAP_DISTANCE"]),
                                    TAP, SIZES[TAP][1])
     assert problems == []
+
+
+def test_every_row_of_the_core_is_tapped_alike(tapped):
+    rows, scale = floorplan.tap_rows(tapped, TAP, SIZES[TAP][1])
+    assert len({tuple(left - row.left for left, _ in row.taps) for row in rows}) == 1
 
 
 def test_core_origin_lies_on_sites_and_rows():
@@ -82,71 +93,131 @@ def test_utilisation_with_taps_is_at_most_60_percent(tapped):
     assert area / ((right - left) * (top - bottom)) <= 0.60
 
 
+# tapcell.tcl on rows just inside and just past its limits
+
+WIDEST_SITES = round(floorplan.widest_row_cell(ROOT / "lef") / SITE)
+TAP_SITES = round(SIZES[TAP][1] / SITE)
+LONGEST = int(2 * float(PLATFORM["SCAFT_TAP_DISTANCE"]) / SITE)
+
+
+def tap_row(folder, sites):
+    """tapcell.tcl on a core of three rows of the given length, and the tap sites of its first row."""
+    core_area = f"4.80 3.78 {4.80 + sites * SITE:.2f} {3.78 + 3 * ROW:.2f}"
+    done, text = tap(folder, f"0 0 {9.60 + sites * SITE:.2f} {7.56 + 3 * ROW:.2f}", core_area)
+    if done.returncode != 0:
+        return None, done.stdout + done.stderr
+    rows, scale = floorplan.tap_rows(text, TAP, SIZES[TAP][1])
+    assert floorplan.check_def(text, floorplan.widest_row_cell(ROOT / "lef"), float(PLATFORM["SCAFT_TAP_DISTANCE"]),
+                               TAP, SIZES[TAP][1]) == []
+    return [round((left - rows[0].left) / scale / 480) for left, _ in rows[0].taps], text
+
+
+def test_a_row_of_the_shortest_run_gets_two_taps(tmp_path):
+    sites, _ = tap_row(tmp_path, 2 * TAP_SITES + WIDEST_SITES + 1)
+    assert sites == [0, TAP_SITES + WIDEST_SITES + 1]
+
+
+def test_a_row_one_site_shorter_cannot_be_tapped(tmp_path):
+    sites, text = tap_row(tmp_path, 2 * TAP_SITES + WIDEST_SITES)
+    assert sites is None and "cannot be tapped" in text, text
+
+
+def test_a_row_of_the_longest_run_gets_two_taps(tmp_path):
+    sites, _ = tap_row(tmp_path, 2 * TAP_SITES + LONGEST)
+    assert sites == [0, TAP_SITES + LONGEST]
+
+
+def test_a_row_one_site_longer_gets_a_third_tap_or_none(tmp_path):
+    length = 2 * TAP_SITES + LONGEST + 1
+    sites, text = tap_row(tmp_path, length)
+    free = length - 3 * TAP_SITES
+    if free // 2 > WIDEST_SITES:
+        assert sites == [0, TAP_SITES + (free + 1) // 2, length - TAP_SITES]
+    else:
+        assert sites is None and "cannot be tapped" in text, text
+
+
 # the check itself, on rows written here
 
-def placed(rows, units=1000):
-    """A DEF of 64-site rows with taps at the given sites, one list a row."""
+def placed(rows, sites=130, units=1000):
+    """A DEF of rows of the given length with taps at the given sites, one list a row."""
     lines = [f"VERSION 5.8 ;\nDESIGN t ;\nUNITS DISTANCE MICRONS {units} ;"]
     components = []
     step = 480 * units // 1000
-    for index, sites in enumerate(rows):
+    for index, taps in enumerate(rows):
         y = index * 3780 * units // 1000
-        lines.append(f"ROW ROW_{index} scaft_hv_site 0 {y} N DO 64 BY 1 STEP {step} 0 ;")
-        components += [f"    - tap_{index}_{site} scaft_tap_1 + SOURCE DIST + FIXED ( {site * step} {y} ) N ;" for site in sites]
+        lines.append(f"ROW ROW_{index} scaft_hv_site 0 {y} N DO {sites} BY 1 STEP {step} 0 ;")
+        components += [f"    - tap_{index}_{site} scaft_tap_1 + SOURCE DIST + FIXED ( {round(site * step)} {y} ) N ;"
+                       for site in taps]
     lines += [f"COMPONENTS {len(components)} ;", *components, "END COMPONENTS", "END DESIGN"]
     return "\n".join(lines) + "\n"
 
 
-WIDEST = 27 * SITE
+WIDEST = 45 * SITE
 
 
-def check(rows, widest=WIDEST, distance=15.0):
-    return floorplan.check_def(placed(rows), widest, distance, "scaft_tap_1", 0.96)
+def check(rows, sites=130, widest=WIDEST, distance=15.0):
+    return floorplan.check_def(placed(rows, sites), widest, distance, "scaft_tap_1", 0.96)
 
 
-def test_a_run_one_site_longer_than_the_widest_cell_passes():
-    assert check([[0, 30, 62]]) == []  # runs of 28 and 30 sites
+def test_runs_from_one_site_longer_than_the_widest_cell_to_the_distance_pass():
+    assert check([[0, 48, 112]], sites=114) == []  # runs of 46 and 62 sites
 
 
-def test_a_run_as_long_as_the_widest_cell_fails():
-    assert any("free run of 12.96 um" in problem for problem in check([[0, 29, 62]]))
+def test_a_run_one_site_too_short_for_the_widest_cell_fails():
+    assert any("free run of 21.60 um" in problem for problem in check([[0, 47, 112]], sites=114))
 
 
-def test_a_site_just_beyond_the_distance_fails():
-    # one run of 60 sites puts the middle site 14.16 um from a tap
-    assert check([[0, 62]], distance=14.16) == []
-    assert any("14.16 um from the nearest tap" in problem for problem in check([[0, 62]], distance=14.15))
+def test_a_point_just_beyond_the_distance_fails():
+    # a run of 63 sites puts its middle 15.12 um from either tap
+    assert check([[0, 48, 113]], sites=115) != []
+    assert any("15.12 um from the nearest tap" in problem for problem in check([[0, 48, 113]], sites=115))
+    assert check([[0, 48, 113]], sites=115, distance=15.12) == []
 
 
 def test_a_row_without_endcaps_fails():
-    assert any("does not end" in problem for problem in check([[2, 30, 62]]))
-    assert any("has no scaft_tap_1" in problem for problem in check([[0, 30, 62], []]))
+    assert any("does not end" in problem for problem in check([[2, 60, 128]]))
+    assert any("has no scaft_tap_1" in problem for problem in check([[0, 64, 128], []]))
 
 
-@pytest.mark.parametrize("rows", [[[0, 30, 62], [0, 31, 62]], [[0, 31, 62], [0, 30, 62]]])
+def test_a_tap_off_the_site_grid_fails():
+    assert any("off the site grid" in problem for problem in check([[0, 64.5, 128]]))
+
+
+def test_overlapping_taps_fail():
+    assert any("overlapping" in problem for problem in check([[0, 63, 64, 128]]))
+
+
+@pytest.mark.parametrize("rows", [[[0, 48, 128], [0, 49, 128]], [[0, 49, 128], [0, 48, 128]]])
 def test_shortest_run_is_the_least_over_rows_in_either_order(rows):
-    assert floorplan.shortest_run(placed(rows), "scaft_tap_1", 0.96) == pytest.approx(28 * SITE)
+    assert floorplan.shortest_run(placed(rows), "scaft_tap_1", 0.96) == pytest.approx(46 * SITE)
 
 
 def test_abutted_taps_leave_no_run():
-    assert floorplan.shortest_run(placed([[0, 28, 30, 62]]), "scaft_tap_1", 0.96) == pytest.approx(26 * SITE)
+    assert floorplan.shortest_run(placed([[0, 62, 64, 128]]), "scaft_tap_1", 0.96) == pytest.approx(60 * SITE)
 
 
 def test_database_units_other_than_nanometres_are_scaled():
-    text = placed([[0, 30, 62]], units=2000)
-    assert floorplan.shortest_run(text, "scaft_tap_1", 0.96) == pytest.approx(28 * SITE)
+    text = placed([[0, 64, 128]], units=2000)
+    assert floorplan.shortest_run(text, "scaft_tap_1", 0.96) == pytest.approx(62 * SITE)
     assert floorplan.check_def(text, WIDEST, 15.0, "scaft_tap_1", 0.96) == []
 
 
-@pytest.mark.parametrize("text", ["", "garbled", placed([[0, 62]]).replace("UNITS DISTANCE MICRONS 1000 ;", "")])
+@pytest.mark.parametrize("text", ["", "garbled", placed([[0, 64, 128]]).replace("UNITS DISTANCE MICRONS 1000 ;", ""),
+                                  placed([[0, 64, 128]]).replace("END COMPONENTS", "")])
 def test_a_garbled_def_is_refused(text):
     with pytest.raises(floorplan.FloorplanError):
         floorplan.check_def(text, WIDEST, 15.0, "scaft_tap_1", 0.96)
 
 
+def test_a_missing_def_is_refused(tmp_path):
+    with pytest.raises(floorplan.FloorplanError, match="missing"):
+        floorplan.read_def(tmp_path / "6_final.def")
+
+
 def test_no_run_at_all_is_refused():
     with pytest.raises(floorplan.FloorplanError):
-        floorplan.shortest_run(placed([[0, 62]]).replace("scaft_tap_1", "other"), "scaft_tap_1", 0.96)
+        floorplan.shortest_run(placed([[0, 128]]).replace("scaft_tap_1", "other"), "scaft_tap_1", 0.96)
 
 
 def test_a_missing_configuration_is_refused(tmp_path):
@@ -154,8 +225,9 @@ def test_a_missing_configuration_is_refused(tmp_path):
         floorplan.numbers(tmp_path / "config.mk")
 
 
-@pytest.mark.parametrize("sites", [[0, 20, 62], [0, 42, 62]])
-def test_farthest_site_is_the_greatest_on_either_side(sites):
-    rows, _ = floorplan.tap_rows(placed([sites]), "scaft_tap_1", 0.96)
-    # the longer run of 40 sites has its middle site 19.5 sites from the nearer tap
-    assert floorplan.farthest_from_tie(rows[0]) == 19 * 480 + 240
+@pytest.mark.parametrize("taps, farthest", [([0, 20, 62], 20 * 480), ([0, 42, 62], 20 * 480),
+                                            ([12, 32], 30 * 480), ([30, 50], 30 * 480)])
+def test_farthest_point_is_the_greatest_on_either_side(taps, farthest):
+    rows, _ = floorplan.tap_rows(placed([taps], sites=64), "scaft_tap_1", 0.96)
+    # a run of 40 sites has its middle 20 sites from either tap; an open end is as far as the row's end
+    assert floorplan.farthest_from_tie(rows[0]) == farthest
