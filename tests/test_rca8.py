@@ -12,6 +12,8 @@ ROOT = Path(__file__).resolve().parent.parent
 RCA8 = ROOT / "block" / "rca8"
 NETLIST = (RCA8 / "rca8.v").read_text()
 PAIRS = 65536
+QUIET = ("both chains agree on every pair, so a comparison tree that flags less than it should is never seen by "
+         "the bench; a listed miss")
 
 
 def simulate(netlist_text, folder):
@@ -37,30 +39,41 @@ def test_every_pair_of_operands_adds(tmp_path):
     assert counts == (PAIRS, 0), text
 
 
-# rca8 does not compare two adders yet, so XOR2 and XNOR2 have no instance: a listed miss
-@pytest.mark.xfail(strict=True, reason="rca8 has no instance of scaft_xor2_1 or scaft_xnor2_1 yet")
 def test_every_row_cell_with_a_function_has_an_instance():
     used = set(block.instance_masters(NETLIST).values())
     assert sorted(name for name, outputs in FUNCTIONS.items() if outputs and name not in used) == []
 
 
-def test_only_the_comparison_gates_lack_an_instance():
-    used = set(block.instance_masters(NETLIST).values())
-    missing = sorted(name for name, outputs in FUNCTIONS.items() if outputs and name not in used)
-    assert missing == ["scaft_xnor2_1", "scaft_xor2_1"]
-
-
 @pytest.mark.parametrize("fault, old, new", [
     ("carry chain cut", ".CI(carry[3])", ".CI(carry[0])"),
     ("carry-in tied high", "scaft_tielo carry_in (.L_LO(carry[0]))", "scaft_tiehi carry_in (.L_HI(carry[0]))"),
-    ("OR made an AND", "scaft_tiehi or_high (.L_HI(high))", "scaft_tielo or_high (.L_LO(high))"),
+    ("OR made an AND", "scaft_tiehi overflow_high (.L_HI(high))", "scaft_tielo overflow_high (.L_LO(high))"),
     ("flag not inverted", "scaft_inv_1 fits_driver (.A(overflow), .Y(fits))", "scaft_buf_1 fits_driver (.A(overflow), .X(fits))"),
     ("sum bit left open", ".X(sum[5])", ".X()"),
+    ("CPL chain cut in the low bits", ".CI(cpl_carry[1])", ".CI(cpl_carry[0])"),
+    ("CPL chain cut in the high bits", ".CI(cpl_carry[6])", ".CI(cpl_carry[0])"),
+    ("CPL carry-in tied high", "scaft_tielo cpl_carry_in (.L_LO(cpl_carry[0]))", "scaft_tiehi cpl_carry_in (.L_HI(cpl_carry[0]))"),
+    ("XOR2 compare made an XNOR2", "scaft_xor2_1 compare2", "scaft_xnor2_1 compare2"),
+    ("XNOR2 compare made an XOR2", "scaft_xnor2_1 compare_carry", "scaft_xor2_1 compare_carry"),
+    pytest.param("difference OR made an AND", "scaft_tiehi or_tie2 (.L_HI(or_high[2]))",
+                 "scaft_tielo or_tie2 (.L_LO(or_high[2]))", marks=pytest.mark.xfail(strict=False, reason=QUIET)),
+    pytest.param("agreement AND made an OR", "scaft_tielo and_tie4 (.L_LO(and_low[4]))",
+                 "scaft_tiehi and_tie4 (.L_HI(and_low[4]))", marks=pytest.mark.xfail(strict=False, reason=QUIET)),
+    ("mismatch not inverted", "scaft_inv_1 mismatch_driver (.A(equal), .Y(mismatch))",
+     "scaft_buf_1 mismatch_driver (.A(equal), .X(mismatch))"),
 ])
 def test_the_bench_catches_a_planted_fault(tmp_path, fault, old, new):
     assert old in NETLIST, fault
     counts, text = simulate(NETLIST.replace(old, new), tmp_path)
     assert counts is not None and counts[0] + counts[1] == PAIRS and counts[1] > 0, text
+
+
+def test_a_wrong_bit_in_the_cpl_chain_raises_mismatch_alone(tmp_path):
+    # the sum, cout and fits ports come from the C-CMOS chain, so only mismatch can show the fault
+    counts, text = simulate(NETLIST.replace(".CI(cpl_carry[4])", ".CI(cpl_carry[0])"), tmp_path)
+    assert counts is not None and counts[1] > 0, text
+    wrong = re.findall(r"^wrong: .*sum=(\d+) cout=(\d) fits=(\d) mismatch=(\S+), want sum=(\d+) cout=(\d) fits=(\d)", text, re.M)
+    assert wrong and all(found[:3] == found[4:] and found[3] == "1" for found in wrong), text
 
 
 def test_a_netlist_that_does_not_compile_gives_no_count(tmp_path):
@@ -71,7 +84,8 @@ def test_a_netlist_that_does_not_compile_gives_no_count(tmp_path):
 def test_instances_are_read_with_their_cells():
     masters = block.instance_masters(NETLIST)
     assert masters["bit0"] == "scaft_fa_ccmos_1" and masters["carry_in"] == "scaft_tielo"
-    assert masters["fits_driver"] == "scaft_inv_1" and len(masters) == 21
+    assert masters["fits_driver"] == "scaft_inv_1" and masters["cpl_bit7"] == "scaft_fa_cpl_1"
+    assert masters["compare0"] == "scaft_xor2_1" and masters["compare_carry"] == "scaft_xnor2_1" and len(masters) == 57
 
 
 @pytest.mark.parametrize("text", ["", "module m (a); input a; endmodule", "garbled ((( text"])
