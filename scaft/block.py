@@ -236,10 +236,12 @@ def build(netlist, design, platform, views, gds, out, platform_dir, cores):
     settings = floorplan.numbers(platform / "config.mk")
     tap = settings["TAP_CELL_NAME"]
     widest, tap_width = floorplan.widest_row_cell(views / "lef"), floorplan.library_sizes(views / "lef")[tap][1]
-    problems = floorplan.check_def(floorplan.read_def(results / "6_final.def"), widest, float(settings["SCAFT_TAP_DISTANCE"]),
-                                   tap, tap_width)
-    if problems:
+    placed = floorplan.read_def(results / "6_final.def")
+    if problems := floorplan.check_def(placed, widest, float(settings["SCAFT_TAP_DISTANCE"]), tap, tap_width):
         raise BlockError(f"taps: {problems[0]}")
+    if edge := floorplan.numbers(design).get("SCAFT_EDGE_CELL"):
+        if problems := floorplan.check_edge_rows(placed, edge):
+            raise BlockError(f"edge rows: {problems[0]}")
     reports = {}
     for corner, name in CORNERS.items():
         reports[corner] = timing(corner, platform_dir / "lib" / name, results / "6_final.v", results / "6_final.sdc",

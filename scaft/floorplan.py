@@ -130,3 +130,19 @@ def shortest_run(def_text, tap_name, tap_width_um):
     if not runs:
         raise FloorplanError(f"no row has a free run between two {tap_name}")
     return min(runs) / 1000 / scale
+
+
+def edge_rows(def_text):
+    """The cells placed in the first and in the last row of a DEF, as two sets of cell names."""
+    components = re.search(r"^\s*COMPONENTS\s+\d+\s*;(.*?)^\s*END COMPONENTS", def_text, re.M | re.S)
+    bottoms = sorted({int(row[3]) for row in ROW.findall(def_text)})
+    if not components or not bottoms:
+        raise FloorplanError("the DEF has no rows or no components")
+    placed = COMPONENT.findall(components[1])
+    return tuple({master for _, master, _, y in placed if int(y) == bottom} for bottom in (bottoms[0], bottoms[-1]))
+
+
+def check_edge_rows(def_text, cell):
+    """A cell of the given name in the first row and in the last."""
+    first, last = edge_rows(def_text)
+    return [f"the {which} row holds no {cell}" for which, cells in (("first", first), ("last", last)) if cell not in cells]

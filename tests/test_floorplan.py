@@ -1,4 +1,5 @@
 import os
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -12,42 +13,48 @@ PLATFORM = floorplan.numbers(ROOT / "block" / "platform" / "config.mk")
 DESIGN = floorplan.numbers(ROOT / "block" / "rca8" / "config.mk")
 SIZES = floorplan.library_sizes(ROOT / "lef")
 TAP = PLATFORM["TAP_CELL_NAME"]
+NETLIST = (ROOT / "block" / "rca8" / "rca8.v").read_text()
 SITE, ROW = 0.48, 3.78
 
 FLOORPLAN = """\
 read_lef {tech}
 read_lef {lef}
 read_verilog {netlist}
-link_design one
+link_design {top}
 initialize_floorplan -die_area {{{die}}} -core_area {{{core}}} -site {site}
 source {tapcell}
+{after}
 write_def {out}
 """
+ONE = "module one (a, y);\n  input a;\n  output y;\n  scaft_inv_1 only (.A(a), .Y(y));\nendmodule\n"
 
 
-def tap(folder, die, core_area):
-    """OpenROAD's run of the platform's own tapcell.tcl on an empty core, and the DEF that it wrote."""
+def tap(folder, die, core_area, netlist=ONE, after=""):
+    """OpenROAD's run of the platform's own tapcell.tcl on an unplaced netlist, and the DEF that it wrote."""
     if shutil.which("openroad") is None:
         pytest.fail("openroad is not on the PATH")
     lef = folder / "scaft_hv.lef"
     block.assemble_lef(ROOT / "lef", lef)
-    netlist = folder / "one.v"
-    netlist.write_text("module one (a, y);\n  input a;\n  output y;\n  scaft_inv_1 only (.A(a), .Y(y));\nendmodule\n")
+    source = folder / "netlist.v"
+    source.write_text(netlist)
     script = folder / "floorplan.tcl"
-    script.write_text(FLOORPLAN.format(tech=block.KIT_PLATFORM / "lef" / "sg13g2_tech.lef", lef=lef, netlist=netlist,
-                                       die=die, core=core_area, site=PLATFORM["PLACE_SITE"],
-                                       tapcell=ROOT / "block" / "platform" / "tapcell.tcl", out=folder / "tapped.def"))
-    environment = os.environ | {name: PLATFORM[name] for name in ("TAP_CELL_NAME", "SCAFT_TAP_DISTANCE")}
+    script.write_text(FLOORPLAN.format(tech=block.KIT_PLATFORM / "lef" / "sg13g2_tech.lef", lef=lef, netlist=source,
+                                       top=re.match(r"module (\w+)", netlist)[1], die=die, core=core_area,
+                                       site=PLATFORM["PLACE_SITE"], tapcell=ROOT / "block" / "platform" / "tapcell.tcl",
+                                       after=after, out=folder / "tapped.def"))
+    settings = {name: PLATFORM[name] for name in ("TAP_CELL_NAME", "SCAFT_TAP_DISTANCE")}
+    settings |= {name: DESIGN[name] for name in ("SCAFT_EDGE_CELL", "SCAFT_EDGE_INSTANCES")}
     done = subprocess.run(["openroad", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
-                          timeout=300, env=environment, cwd=folder)
+                          timeout=300, env=os.environ | settings, cwd=folder)
     written = folder / "tapped.def"
     return done, written.read_text() if written.is_file() else None
 
 
 @pytest.fixture(scope="module")
 def tapped(tmp_path_factory):
-    """The DEF of an empty core of the block's size after the platform's own tapcell.tcl."""
-    done, text = tap(tmp_path_factory.mktemp("tapcell"), DESIGN["DIE_AREA"], DESIGN["CORE_AREA"])
+    """The DEF of the block's core after the platform's tapcell.tcl and the block's edge_rows.tcl."""
+    done, text = tap(tmp_path_factory.mktemp("tapcell"), DESIGN["DIE_AREA"], DESIGN["CORE_AREA"], NETLIST,
+                     f"source {ROOT / 'block' / 'rca8' / 'edge_rows.tcl'}")
     assert done.returncode == 0 and text, done.stdout + done.stderr
     return text
 
@@ -86,11 +93,17 @@ def test_core_holds_three_rows_of_the_widest_cell_and_its_endcaps():
 
 def test_utilisation_with_taps_is_at_most_60_percent(tapped):
     left, bottom, right, top = core()
-    masters = block.instance_masters((ROOT / "block" / "rca8" / "rca8.v").read_text()).values()
+    masters = block.instance_masters(NETLIST).values()
     rows, scale = floorplan.tap_rows(tapped, TAP, SIZES[TAP][1])
     taps = sum(len(row.taps) for row in rows)
     area = sum(SIZES[name][1] * SIZES[name][2] for name in masters) + taps * SIZES[TAP][1] * SIZES[TAP][2]
     assert area / ((right - left) * (top - bottom)) <= 0.60
+
+
+def test_the_widest_cell_stands_in_the_first_and_last_rows(tapped):
+    assert DESIGN["SCAFT_EDGE_CELL"] == "scaft_fa_cpl_1"
+    assert floorplan.check_edge_rows(tapped, "scaft_fa_cpl_1") == []
+    assert floorplan.widest_row_cell(ROOT / "lef") == SIZES["scaft_fa_cpl_1"][1]
 
 
 # tapcell.tcl on rows just inside and just past its limits
@@ -231,3 +244,26 @@ def test_farthest_point_is_the_greatest_on_either_side(taps, farthest):
     rows, _ = floorplan.tap_rows(placed([taps], sites=64), "scaft_tap_1", 0.96)
     # a run of 40 sites has its middle 20 sites from either tap; an open end is as far as the row's end
     assert floorplan.farthest_from_tie(rows[0]) == farthest
+
+
+def edged(first, last, middle="scaft_fa_cpl_1"):
+    """A DEF of three rows with one cell in each."""
+    text = placed([[0, 64, 128]] * 3)
+    cells = [f"    - cell_{index} {name} + PLACED ( 960 {index * 3780} ) N ;" for index, name in enumerate((first, middle, last))]
+    return text.replace("COMPONENTS 9 ;", "COMPONENTS 12 ;\n" + "\n".join(cells))
+
+
+def test_a_cell_in_the_first_and_last_rows_passes():
+    assert floorplan.check_edge_rows(edged("scaft_fa_cpl_1", "scaft_fa_cpl_1", "scaft_inv_1"), "scaft_fa_cpl_1") == []
+
+
+@pytest.mark.parametrize("first, last, says", [("scaft_inv_1", "scaft_fa_cpl_1", "first"),
+                                               ("scaft_fa_cpl_1", "scaft_inv_1", "last")])
+def test_a_cell_missing_from_an_edge_row_fails(first, last, says):
+    assert floorplan.check_edge_rows(edged(first, last), "scaft_fa_cpl_1") == [f"the {says} row holds no scaft_fa_cpl_1"]
+
+
+@pytest.mark.parametrize("text", ["", "garbled", edged("scaft_fa_cpl_1", "scaft_fa_cpl_1").replace("END COMPONENTS", "")])
+def test_a_garbled_def_has_no_edge_rows(text):
+    with pytest.raises(floorplan.FloorplanError):
+        floorplan.check_edge_rows(text, "scaft_fa_cpl_1")

@@ -5,10 +5,15 @@ export SYNTH_NETLIST_FILES ?= $(dir $(DESIGN_CONFIG))rca8.v
 export SDC_FILE = $(dir $(DESIGN_CONFIG))rca8.sdc
 export PRE_FLOORPLAN_TCL = $(PLATFORM_DIR)/keep_netlist.tcl
 
-# A row is 64 sites, a length at which every free run that tapcell leaves between taps, in the first and last
-# rows too, is longer than the 27-site adder. The core origin is a whole number of sites and rows.
-export DIE_AREA = 0 0 40.32 45.36
-export CORE_AREA = 4.80 3.78 35.52 41.58
+# A row is 130 sites, two free runs of 62 sites between three taps, and the core holds 16 rows. The core
+# origin is a whole number of sites and rows.
+export DIE_AREA = 0 0 72.00 68.04
+export CORE_AREA = 4.80 3.78 67.20 64.26
+
+# one CPL adder in the first row and one in the last
+export SCAFT_EDGE_CELL = scaft_fa_cpl_1
+export SCAFT_EDGE_INSTANCES = cpl_bit0 cpl_bit7
+export POST_TAPCELL_TCL = $(dir $(DESIGN_CONFIG))edge_rows.tcl
 
 export GPL_TIMING_DRIVEN = 0
 export SKIP_CTS_REPAIR_TIMING = 1
