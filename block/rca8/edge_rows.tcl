@@ -1,5 +1,5 @@
-# Global placement leaves the first and last rows to the small cells, so one CPL adder is fixed in each, right
-# after the row's left endcap, to show that the widest cell fits between the taps there.
+# Global placement does not promise a CPL adder in the first and last rows, so one is fixed in each, right
+# after the row's left endcap, before placement.
 set block [ord::get_db_block]
 set rows [lsort -command {apply {{one two} {expr {[lindex [$one getOrigin] 1] - [lindex [$two getOrigin] 1]}}}} \
   [$block getRows]]
