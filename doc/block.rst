@@ -1,18 +1,22 @@
 Test block rca8
 ===============
 
-``rca8`` is an 8-bit ripple-carry adder built from the library's own cells, placed and routed by
-OpenROAD-flow-scripts on the project's ``scaft_hv`` platform. It exists to show that every row cell
-with a function can be placed, routed, filled and signed off in a block, and to time a carry chain of
-``scaft_fa_ccmos_1`` with routed parasitics.
+``rca8`` holds two 8-bit ripple-carry adders built from the library's own cells, one of
+``scaft_fa_ccmos_1`` and one of ``scaft_fa_cpl_1``, fed by the same operands. The two sums are compared bit
+by bit, and a ``mismatch`` output is asserted when they differ. The block is placed and routed by
+OpenROAD-flow-scripts on the project's ``scaft_hv`` platform. It exists to show that every row cell with a
+function can be placed, routed, filled and signed off in a block, and to time the carry chains with routed
+parasitics.
 
 Function and ports
 ------------------
 
-The block adds two 8-bit operands with the carry-in held low. ``fits`` is high when the 8-bit sum is
-right whether the operands are read as unsigned numbers or as two's complement. An unsigned overflow
-sets the carry out of bit 7, and a two's complement overflow makes the carries into and out of bit 7
-differ, so ``fits`` is the complement of the OR of those two carries.
+The C-CMOS chain adds the two 8-bit operands with the carry-in held low and drives ``sum``, ``cout`` and
+``fits``. ``fits`` is high when the 8-bit sum is right whether the operands are read as unsigned numbers or
+as two's complement. An unsigned overflow sets the carry out of bit 7, and a two's complement overflow makes
+the carries into and out of bit 7 differ, so ``fits`` is the complement of the OR of those two carries. The
+CPL chain adds the same operands, and ``mismatch`` is high when any of its eight sum bits or its carry out
+differs from the C-CMOS chain's.
 
 .. list-table::
    :header-rows: 1
@@ -25,13 +29,16 @@ differ, so ``fits`` is the complement of the OR of those two carries.
      - operands
    * - ``sum[7:0]``
      - output
-     - ``a + b``, low 8 bits
+     - ``a + b``, low 8 bits, from the C-CMOS chain
    * - ``cout``
      - output
-     - carry out of bit 7
+     - carry out of bit 7, from the C-CMOS chain
    * - ``fits``
      - output
      - ``!(carry[7] | carry[8])``, high when the sum overflows neither as unsigned nor as two's complement
+   * - ``mismatch``
+     - output
+     - high when the two chains disagree on a sum bit or on the carry out
 
 The block has no clock and no register. Its supplies are ``VDD`` (3.3 V) and ``VSS``.
 
@@ -42,6 +49,13 @@ Netlist
 onto a library without AND, NAND, OR or NOR cells. Every row cell that has a function has at least one
 instance with a purpose. The flow adds taps, endcaps and fill.
 
+Sum bits 0 to 3 of the two chains are compared by XOR2, whose output is high where they differ, and sum bits
+4 to 7 and the carries out by XNOR2, whose output is high where they agree. Until the library has NAND2 and
+NOR2, the differences are ORed by full adders with the carry-in tied high (MAJ(x, y, 1) = x | y) and the
+agreements ANDed by full adders with the carry-in tied low (MAJ(x, y, 0) = x & y). The OR of the
+differences is inverted and ANDed with the agreements into ``equal``, and ``mismatch`` is its complement.
+Each tied carry-in has its own tie cell.
+
 .. list-table::
    :header-rows: 1
 
@@ -49,31 +63,46 @@ instance with a purpose. The flow adds taps, endcaps and fill.
      - instances
      - use
    * - ``scaft_fa_ccmos_1``
-     - 9
-     - ``bit0`` to ``bit7``, the ripple chain, and ``overflow_or``, an OR of ``carry[7]`` and ``carry[8]``
-       as an adder with its carry-in tied high (MAJ(x, y, 1) = x | y)
+     - 17
+     - ``bit0`` to ``bit7``, the C-CMOS ripple chain; ``overflow_or``, an OR of ``carry[7]`` and
+       ``carry[8]``; ``low_or0`` to ``low_or2``, the OR of the low bits' differences; ``high_and0`` to
+       ``high_and3`` and ``equal_and``, the AND of the agreements
+   * - ``scaft_fa_cpl_1``
+     - 8
+     - ``cpl_bit0`` to ``cpl_bit7``, the CPL ripple chain
+   * - ``scaft_xor2_1``
+     - 4
+     - ``compare0`` to ``compare3``, sum bits 0 to 3
+   * - ``scaft_xnor2_1``
+     - 5
+     - ``compare4`` to ``compare7``, sum bits 4 to 7, and ``compare_carry``, the carries out
    * - ``scaft_tielo``
-     - 1
-     - ``carry_in``, the carry-in of ``bit0``
+     - 7
+     - ``carry_in`` and ``cpl_carry_in``, the chains' carry-ins; ``and_tie0`` to ``and_tie4``, the carry-ins
+       of the ANDs
    * - ``scaft_tiehi``
-     - 1
-     - ``or_high``, the carry-in of ``overflow_or``
+     - 4
+     - ``overflow_high`` and ``or_tie0`` to ``or_tie2``, the carry-ins of the ORs
    * - ``scaft_buf_1``
      - 9
      - drivers of ``sum[7:0]`` and ``cout``
    * - ``scaft_inv_1``
-     - 1
-     - driver of ``fits``
+     - 3
+     - ``low_invert``, and the drivers of ``fits`` and ``mismatch``
 
-The sum output of ``overflow_or`` is left open.
+The sum outputs of the adders that serve as OR and AND gates are left open.
 
 ``block/rca8/rca8_tb.v`` applies all 65,536 pairs of operands, holds each for 20 ns, and compares
-``sum``, ``cout`` and ``fits`` with the sums that it computes itself, unsigned and signed. It runs on
-the committed Verilog models of ``verilog/`` with their ``specify`` delays (Icarus Verilog with
-``-gspecify``). ``tests/test_rca8.py`` runs it and expects 65,536 passes and no failure, and also
-plants five faults in copies of the netlist (a cut carry chain, the carry-in tied high, the OR made
-an AND by a low carry-in, the flag driven by a buffer, one sum output left open), each of which the
-bench must fail.
+``sum``, ``cout`` and ``fits`` with the sums that it computes itself, unsigned and signed, and ``mismatch``
+with 0. It runs on the committed Verilog models of ``verilog/`` with their ``specify`` delays (Icarus
+Verilog with ``-gspecify``). ``tests/test_rca8.py`` runs it and expects 65,536 passes and no failure. It
+also plants faults in copies of the netlist, each of which the bench must fail: in the C-CMOS chain a cut
+carry chain, the carry-in tied high, the overflow OR made an AND, the flag driven by a buffer and one sum
+output left open, in the CPL chain a cut carry chain in the low bits and in the high bits and the carry-in
+tied high, and in the comparison an XOR2 made an XNOR2, an XNOR2 made an XOR2 and the ``mismatch`` driver
+made a buffer. A wrong carry into ``cpl_bit4`` must show in ``mismatch`` alone. Because both chains agree on
+every pair, a comparison that flags less than it should (an OR of differences made an AND, an AND of
+agreements made an OR) is never seen by the bench. Those two cases are listed misses (non-strict xfail).
 
 The SDC (``block/rca8/rca8.sdc``) times every path from an input to an output against a virtual
 clock ``vclk`` of 20 ns with no input or output delay. Inputs are driven by ``scaft_buf_1`` and
@@ -102,10 +131,10 @@ tap and endcap, and ``scaft_fill_1``, ``_2`` and ``_4`` as ``FILL_CELLS``. No de
      - value
      - reason
    * - die
-     - 40.32 x 45.36 um
+     - 72.00 x 68.04 um
      -
    * - core
-     - origin (4.80, 3.78) um, 30.72 x 37.80 um (64 sites, 10 rows), 1,161.2 um\ :sup:`2`
+     - origin (4.80, 3.78) um, 62.40 x 60.48 um (130 sites, 16 rows), 3,774.0 um\ :sup:`2`
      - the origin is a whole number of sites and rows, so that the die's tracks and the cells' agree;
        in the routing probe of "Scaft architecture" (section Block) another origin made the floorplan
        snap the core (IFP-0028) and lose a row
@@ -118,60 +147,60 @@ tap and endcap, and ``scaft_fill_1``, ``_2`` and ``_4`` as ``FILL_CELLS``. No de
      - the kit's
    * - power grid
      - Metal1 follow-pins 0.44 um wide on the rails; one VDD and one VSS strap on TopMetal1, 2.20 um
-       wide, at a pitch equal to the core width (30.72 um) and an offset of a quarter of it (7.68 um);
+       wide, at a pitch equal to the core width (62.40 um) and an offset of a quarter of it (15.60 um);
        the straps are the block's supply pins
      - the kit's TopMetal1 pitch of 75.6 um does not fit this core (PDN-0185)
    * - taps
-     - ``tapcell -distance 15`` with ``scaft_tap_1`` as tap and endcap
-     - the distance is tapcell's checkerboard step
+     - the project's ``tapcell.tcl`` with ``scaft_tap_1`` as tap and endcap, at sites 0, 64 and 128 of
+       every row
+     - every point within 15 um of a tap, every free run longer than the widest row cell
+   * - edge rows
+     - ``cpl_bit0`` fixed at site 2 of the first row and ``cpl_bit7`` at site 2 of the last
+     - the widest cell must be shown to fit between the taps of the first and last rows
    * - utilisation
-     - 46 % of the core for the netlist, 55 % with taps and endcaps
+     - 49.6 % of the core for the netlist, 54.2 % with taps and endcaps
      - at most 60 %
 
-The floorplan numbers are written once, in ``block/rca8/config.mk`` (``DIE_AREA``, ``CORE_AREA``) and
-``block/platform/config.mk`` (``SCAFT_TAP_DISTANCE``, ``TAP_CELL_NAME``), and the Tcl reads them from
-there.
+The floorplan numbers are written once, in ``block/rca8/config.mk`` (``DIE_AREA``, ``CORE_AREA``,
+``SCAFT_EDGE_CELL``, ``SCAFT_EDGE_INSTANCES``) and ``block/platform/config.mk`` (``SCAFT_TAP_DISTANCE``,
+``TAP_CELL_NAME``), and the Tcl reads them from there.
 
 Taps and free runs
 ~~~~~~~~~~~~~~~~~~
 
-Logic cells are tapless, so every row needs ties at both ends and within 15 um of every site.
-``tapcell`` places the taps by a pattern that depends on the row length and the row count. The
-first and last rows get taps twice as often as the others, and near the right end of a row tapcell
-shifts or adds taps in ways that can leave a short run. A row of the widest cell plus its two endcaps
-(31 sites) gets a tap at site 27 of its first and last rows, which leaves a free run of 25 sites,
-shorter than the 27-site adder. In a one-off sweep of row lengths from 31 to 200 sites in a core of
-five rows (a script that is not kept in the repository), every free run was longer than 27 sites only
-at 34, 35, 64, 65, 94, 95 and 125 sites. The block uses 64 sites. The same length in a core of four
-rows gave a tap at site 60 in the second row, so the pattern must be checked at the block's own row
-count. In the routed block the taps stand at these sites:
+Logic cells are tapless, so every row needs ties at both ends and near every point. The platform's
+``tapcell.tcl`` places ``scaft_tap_1`` instances itself through OpenROAD's database, fixed on the site grid
+with the row's orientation, and never calls ``tapcell``. Every row, first and last included, is tapped by
+the same rule:
 
-.. list-table::
-   :header-rows: 1
+- A tap stands at each end of the row as its endcap.
+- The row gets the fewest inner taps that keep every point within ``SCAFT_TAP_DISTANCE`` (15 um) of a tap.
+  The middle of a free run lies half the run from the nearer tap, so a run may be at most 62 sites
+  (29.76 um).
+- The inner taps are spread so that the free runs differ by one site at most.
+- Every free run must be longer than the widest row cell of the library, or the script stops with an
+  error that names the row.
 
-   * - rows
-     - taps and endcaps at site
-     - free runs (sites)
-     - farthest site from a tap
-   * - first and last
-     - 0, 30, 60, 62
-     - 28, 28
-     - 6.48 um
-   * - 2, 4, 6, 8
-     - 0, 31, 62
-     - 29, 29
-     - 6.96 um
-   * - 1, 3, 5, 7
-     - 0, 62
-     - 60
-     - 14.16 um
+A row of *n* free runs of *r* sites is 2 + *n* (*r* + 2) sites long, with *r* from one site more than the
+widest row cell to 62. Row lengths between those ranges cannot be tapped, so the core's width is chosen from
+them. ``tapcell`` was not kept because its checkerboard leaves only 28 free sites between taps in the first
+and last rows at a distance of 15 um, too few for the CPL adder.
 
-The shortest free run is 28 sites (13.44 um), one site longer than ``scaft_fa_ccmos_1`` (12.96 um).
+The block's rows are 130 sites long, with taps at sites 0, 64 and 128 and two free runs of 62 sites
+(29.76 um). The farthest point of a row lies 14.88 um from a tap, and the shortest run is 17 sites
+longer than ``scaft_fa_cpl_1`` (45 sites, 21.60 um), the widest row cell.
+
 ``make block`` checks the placed taps of the final DEF and stops if any free run between neighbouring
-taps is no longer than the widest row cell of the LEF, if a row does not begin and end with a tap, or
-if a site centre lies more than ``SCAFT_TAP_DISTANCE`` from a tap of its own row.
-``tests/test_floorplan.py`` runs ``tapcell.tcl`` in OpenROAD on an empty core of the block's
-``CORE_AREA`` and holds the same limits, the core origin, the row count and the utilisation with taps.
+taps is no longer than the widest row cell of the LEF, if a row does not begin and end with a tap, if a tap
+lies off the site grid or overlaps another, or if any point of a row lies more than ``SCAFT_TAP_DISTANCE``
+from a tap of its own row. It also stops if the first or the last row holds no ``SCAFT_EDGE_CELL``.
+``tests/test_floorplan.py`` runs ``tapcell.tcl`` and ``edge_rows.tcl`` in OpenROAD on the block's netlist
+and ``CORE_AREA`` and holds the same limits, the core origin, the row count, the utilisation with taps and
+a CPL adder in the first and last rows. It also runs ``tapcell.tcl`` on rows just inside and just past each
+limit (a single run one site longer than the widest cell and one as long as it, a single run of 62 sites
+and a row one site longer, which needs a third tap and so cannot be tapped with runs longer than the CPL
+adder) and plants faults in written DEFs (a short run, a point 15.12 um from a tap, a missing endcap, a tap off the grid,
+overlapping taps, an edge row without the CPL adder, a garbled or missing DEF).
 
 Flow
 ----
@@ -183,6 +212,8 @@ kept as written. ``keep_netlist.tcl`` runs before the floorplan, marks every sig
 supplies, and the power grid cannot add pins to a ``dont_touch`` supply net (ODB-0376). Repair after
 CTS and after global routing is skipped, global placement is not timing driven, and the detailed
 router's seed is fixed (``OR_SEED = 7``). The flow runs on two cores (``NUM_CORES = 2``).
+``block/rca8/edge_rows.tcl`` runs right after the taps are placed (``POST_TAPCELL_TCL``) and fixes
+``cpl_bit0`` and ``cpl_bit7`` beside the left endcaps of the first and last rows.
 
 ``make block`` compares the flow's final netlist with the source, instance by instance and pin by
 pin, and stops on any difference, so the bench's result holds for the routed block's connections. The
@@ -190,7 +221,7 @@ router's antenna check finds nothing, so no diode is needed.
 
 ``make block`` writes ``build/block/rca8.odb``, ``.gds``, ``.def``, ``.v``, ``.sdc`` and ``.spef``.
 The flow runs in ``build/block/work/``, and the results are copied into place only after the flow,
-the tap check and timing at both corners have passed. Every run first removes the results of the run
+the tap and edge-row checks and timing at both corners have passed. Every run first removes the results of the run
 before. Each of these stops ``make block`` with a one-line error and a non-zero exit, and leaves no
 database or GDS in ``build/block/``:
 
@@ -199,6 +230,7 @@ database or GDS in ``build/block/``:
 - a flow step that fails (the error names the step's log);
 - a final netlist that differs from the source;
 - a tap placement that breaks the limits above;
+- a first or last row without a ``SCAFT_EDGE_CELL``;
 - an OpenSTA run that fails, finds no path, or leaves a driver with a load unannotated.
 
 ``tests/test_block_flow.py`` plants the first three, through a copy of the netlist with a
@@ -209,8 +241,9 @@ chain of inverters with its own parasitics.
 Results
 -------
 
-The figures below come from one run of ``taskset -c 0,1 make block`` on commit c4e75b0, pinned to
-two cores of a shared machine, which took 27 s from a clean ``build/block/`` (the GDS of the cells included).
+The figures below come from one run of ``taskset -c 3,4 make block NUM_CORES=2`` on commit a9f868d,
+pinned to two cores of a machine that other work shared, which took 180 s from a clean ``build/block/``
+(the GDS of the cells included).
 
 .. list-table::
    :header-rows: 1
@@ -218,11 +251,17 @@ two cores of a shared machine, which took 27 s from a clean ``build/block/`` (th
    * - figure
      - value
    * - core area
-     - 1,161.2 um\ :sup:`2` (30.72 x 37.80 um), die 1,828.9 um\ :sup:`2`
+     - 3,774.0 um\ :sup:`2` (62.40 x 60.48 um), die 4,898.9 um\ :sup:`2`
+   * - utilisation
+     - 49.6 % for the netlist (1,872.5 um\ :sup:`2`), 54.2 % with taps and endcaps (2,046.6 um\ :sup:`2`)
    * - instances
-     - 21 of the netlist, 28 taps and endcaps, 87 fill cells (13 ``scaft_fill_1``, 11 ``_2``, 63 ``_4``)
+     - 57 of the netlist, 48 taps and endcaps, 277 fill cells (34 ``scaft_fill_1``, 27 ``_2``, 216 ``_4``)
+   * - taps
+     - sites 0, 64 and 128 of all 16 rows, free runs of 62 sites, farthest point 14.88 um from a tap
+   * - edge rows
+     - ``cpl_bit0`` in the first row and ``cpl_bit7`` in the last
    * - wirelength
-     - 488 um after detailed routing (Metal2 307 um, Metal3 181 um)
+     - 1,242 um after detailed routing (Metal2 553 um, Metal3 657 um, Metal4 31 um)
    * - detailed routing
      - 0 violations
    * - antennas
@@ -230,7 +269,8 @@ two cores of a shared machine, which took 27 s from a clean ``build/block/`` (th
 
 OpenSTA reads the final netlist, the SDC and the parasitics that OpenRCX extracts with the kit's
 rules, once with each corner's Liberty. The same parasitics serve both corners. The worst path at
-both corners runs from ``b[0]`` through the carry chain and ``overflow_or`` to ``fits``:
+both corners runs from ``b[0]`` through the CPL carry chain, the XNOR2 of sum bit 7 and the AND of the
+agreements to ``mismatch``:
 
 .. list-table::
    :header-rows: 1
@@ -240,27 +280,27 @@ both corners runs from ``b[0]`` through the carry chain and ``overflow_or`` to `
      - arrival
      - slack against 20 ns
    * - typ (3.30 V, 25 C)
-     - ``b[0]`` falling, ``bit0/CO`` to ``bit7/CO``, ``overflow_or/CO``, ``fits`` rising
-     - 3.810 ns
-     - 16.190 ns
+     - ``b[0]`` rising, ``cpl_bit0/CO`` to ``cpl_bit6/CO``, ``cpl_bit7/S``, ``compare7``, ``high_and1``
+       to ``high_and3``, ``equal_and``, ``mismatch`` rising
+     - 6.313 ns
+     - 13.687 ns
    * - slow (3.00 V, 125 C)
      - the same
-     - 5.803 ns
-     - 14.197 ns
+     - 9.751 ns
+     - 10.249 ns
 
-A carry stage takes 0.36 to 0.50 ns at typ and 0.55 to 0.76 ns at slow. ``bit6`` is the slowest
-stage because ``carry[7]`` also drives ``overflow_or``.
+A CPL carry stage takes 0.44 to 0.45 ns at typ and 0.67 to 0.69 ns at slow. The first stage takes 0.81 ns at
+typ and 1.31 ns at slow from ``b[0]``.
 
 Sign-off
 --------
 
 ``[routed]`` in ``signoff/scaft.toml`` names ``build/block/rca8.odb`` and ``build/block/rca8.gds``.
 In the run of ``signoff run signoff/scaft.toml --only routed`` that followed the ``make block`` run
-above, every row cell was found in the block as now drawn, the kit's KLayout decks found no violation
-(LU.a and LU.b among the rules run), and LVS matched 294 devices. ``make test`` runs ``make block``
-before ``signoff``. In the run of ``make test`` on commit 14c7e5f, pinned to two cores while other
-work shared the machine, the ``block`` stage took 40 s, ``routed`` passed the same 11 items in the
-whole ``signoff run``, and the run ended ``SIGNOFF OPEN`` with only the specification's rows open.
+above, all 14 items passed in 16 s. Every row cell, ``scaft_xor2_1``, ``scaft_xnor2_1`` and
+``scaft_fa_cpl_1`` included, was found in the block as now drawn, the kit's KLayout decks found no
+violation (LU.a and LU.b among the rules run), and LVS matched 904 devices. ``make test`` runs ``make
+block`` before ``signoff``. No whole ``make test`` has been run on this block.
 
 Not covered
 -----------

@@ -178,8 +178,8 @@ The plan's own review of its changes after step 2 gave three findings (13 to 15 
    * - 14
      - ``tapcell`` places taps every 30 sites in the first and last rows, so only 28 sites lie free between them, and a 42-site CPL adder fails detailed placement there.
      - medium
-     - The block's core is sized so that every free run is longer than the widest row cell. Sizing by the widest cell plus its endcaps alone does not hold this. A sweep of row lengths of 31 to 200 sites at five rows gave runs longer than 27 sites only at 34, 35, 64, 65, 94, 95 and 125 sites, and the pattern moves with the row count. With ``-distance 15`` the first and last rows never hold more than 28 free sites, so the 42-site CPL adder cannot be placed with ``tapcell`` at all.
-     - ``tests/test_floorplan.py``, which runs the platform's ``tapcell.tcl`` in OpenROAD on the block's core and holds the shortest free run (28 sites, 13.44 um) above the widest row cell (the adder, 12.96 um), and the tap check of ``make block``. The CPL case stays open as ``plan:block:edge_row_taps``.
+     - ``tapcell`` is replaced by the platform's own ``tapcell.tcl``. Every row, first and last included, has a tap at each end and the fewest inner taps that keep every point within 15 um of one, spread so that the free runs differ by one site at most, and the script stops if a run would be no longer than the widest row cell. The block's rows are 130 sites with two runs of 62 sites, and ``block/rca8/edge_rows.tcl`` fixes one CPL adder in the first row and one in the last before placement.
+     - ``tests/test_floorplan.py``, which runs ``tapcell.tcl`` and ``edge_rows.tcl`` in OpenROAD on the block's netlist and core and holds every run above the CPL adder and every point within 15 um, and runs ``tapcell.tcl`` on rows just inside and past each limit. The tap and edge-row check of ``make block`` reads the final DEF, and in the runs named in "Test block rca8" (section Results) the routed block held a CPL adder in its first and last rows and ``routed`` passed every item.
    * - 15
      - PMajFA1's capacitive node at VDD/3 or 2VDD/3 in six of eight states drives an inverter that draws 15 to 45 uA, so at most two topologies can meet every row.
      - medium

@@ -76,7 +76,7 @@ Signal pins are drawn on Metal1. Each pin covers at least one vertical track ove
 Tap policy
 ----------
 
-Logic cells have no well ties. ``scaft_tap_1`` is two sites wide and ties the substrate to VSS and the NWell to VDD. It is also the endcap at both ends of every row, and the block flow places the rest with ``tapcell -distance 15``. That distance is the checkerboard step, so each row gets a tap every 30 um, no diffusion lies more than 15 um from a tie of its well, and LU.a and LU.b (20 um, SG13G2 Layout Rules section 7.2) hold.
+Logic cells have no well ties. ``scaft_tap_1`` is two sites wide and ties the substrate to VSS and the NWell to VDD. It is also the endcap at both ends of every row, and the block flow's own ``tapcell.tcl`` places the rest so that no point of a row lies more than 15 um from a tap and every free run between taps is longer than the widest row cell ("Test block rca8", section Taps and free runs). LU.a and LU.b (20 um, SG13G2 Layout Rules section 7.2) then hold with margin.
 
 The substrate tie lies under VSS with its own pSD, which stays half of pSD.b inside the cell box on every side. Two taps can then abut side by side or across a rail, and the implant keeps pSD.j1 from the NMOS gates of a flipped row. The tie's diffusion lies TGO.a inside the ThickGateOx and pSD.c1 inside its implant, and its area meets pSD.k.
 
