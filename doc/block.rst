@@ -241,9 +241,10 @@ chain of inverters with its own parasitics.
 Results
 -------
 
-The figures below come from one run of ``taskset -c 3,4 make block NUM_CORES=2`` on commit a9f868d,
-pinned to two cores of a machine that other work shared, which took 180 s from a clean ``build/block/``
-(the GDS of the cells included).
+The figures below come from one run of ``taskset -c 3,4 make block NUM_CORES=2`` on commit e3aae44,
+pinned to two cores of a machine that other work shared, which took 86 s from a clean ``build/block/``
+(the GDS of the cells included). An earlier run of the same block on commit a9f868d, with the CPL cell's
+previous layout and more load on the machine, gave the same figures in 180 s.
 
 .. list-table::
    :header-rows: 1
@@ -297,7 +298,7 @@ Sign-off
 
 ``[routed]`` in ``signoff/scaft.toml`` names ``build/block/rca8.odb`` and ``build/block/rca8.gds``.
 In the run of ``signoff run signoff/scaft.toml --only routed`` that followed the ``make block`` run
-above, all 14 items passed in 16 s. Every row cell, ``scaft_xor2_1``, ``scaft_xnor2_1`` and
+above, all 14 items passed in 17 s. Every row cell, ``scaft_xor2_1``, ``scaft_xnor2_1`` and
 ``scaft_fa_cpl_1`` included, was found in the block as now drawn, the kit's KLayout decks found no
 violation (LU.a and LU.b among the rules run), and LVS matched 904 devices. ``make test`` runs ``make
 block`` before ``signoff``. No whole ``make test`` has been run on this block.
