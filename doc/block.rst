@@ -311,3 +311,7 @@ Not covered
 - The routed netlist is not simulated with its delays. The bench runs on the source netlist, which
   the flow must keep unchanged.
 - The flow's own ``make drc`` and ``make lvs`` are not used. Sign-off runs the kit's decks.
+- The tap distance is measured from a point of the row to the nearer edge of a tap's cell box, not to the
+  tie diffusion inside it. The kit's LU.a and LU.b (20 um) are checked by the routed DRC.
+- The bench cannot see a comparison that flags less than it should, because both chains agree on every
+  pair of operands.
