@@ -1,7 +1,10 @@
+from types import SimpleNamespace
+
 import pytest
 
 from scaft.cells.functions import Expression, FunctionError, logic
-from scaft.characterise import plan
+from scaft.characterise import library, plan
+from scaft.characterise.spice import CharacteriseError
 
 ADDER = ("A", "B", "CI", "S", "CO", "VDD", "VSS")
 
@@ -109,3 +112,36 @@ def test_a_tie_named_with_an_input_is_refused():
 def test_a_fill_has_no_logic():
     fill = logic("scaft_fill_1", ("VDD", "VSS"))
     assert fill.inputs == () and fill.outputs == {}
+
+
+def corner_work(corner, fastest_rise, fastest_fall):
+    """The choices of the adder's B-to-S arc at one corner, with the given fastest side states."""
+    adder = logic("scaft_fa_ccmos_1", ADDER)
+    work = library.CellWork(SimpleNamespace(name=corner), "scaft_fa_ccmos_1", None, ADDER, adder, 0.0, None)
+    slowest = ((("A", 0), ("CI", 0)), 1)
+    work.choices = {("B", "S", 1): (slowest, fastest_rise, ()), ("B", "S", 0): (slowest, fastest_fall, ())}
+    return work
+
+
+RISE_AC = ((("A", 1), ("CI", 1)), 1)
+FALL_NAC = ((("A", 0), ("CI", 1)), 1)
+FALL_NANC = ((("A", 0), ("CI", 0)), 0)
+
+
+def test_conditional_groups_are_the_union_over_corners_in_either_order():
+    typ, slow = corner_work("typ", RISE_AC, FALL_NAC), corner_work("slow", RISE_AC, FALL_NANC)
+    union = {(RISE_AC[0], 1, 1), (FALL_NAC[0], 0, 1), (FALL_NANC[0], 0, 0)}
+    assert set(library.conditional_ways([typ, slow])[("B", "S")]) == union
+    assert set(library.conditional_ways([slow, typ])[("B", "S")]) == union
+
+
+def test_conditional_groups_of_agreeing_corners_are_unchanged():
+    typ, slow = corner_work("typ", RISE_AC, FALL_NAC), corner_work("slow", RISE_AC, FALL_NAC)
+    assert library.conditional_ways([typ, slow]) == {("B", "S"): [(RISE_AC[0], 1, 1), (FALL_NAC[0], 0, 1)]}
+
+
+def test_conditional_groups_refuse_corners_with_different_arcs():
+    typ, slow = corner_work("typ", RISE_AC, FALL_NAC), corner_work("slow", RISE_AC, FALL_NAC)
+    del slow.choices["B", "S", 0]
+    with pytest.raises(CharacteriseError, match="arcs differ"):
+        library.conditional_ways([typ, slow])

@@ -36,6 +36,7 @@ class CellWork:
     sweeps: dict = field(default_factory=dict)
     leakage: list = field(default_factory=list)
     nodes: dict = field(default_factory=dict)
+    conditional: dict = field(default_factory=dict)
     waiting: int = 0
 
     def deck(self, title, folder):
@@ -161,6 +162,26 @@ def choose(work):
     return needed
 
 
+def conditional_ways(works):
+    """The fastest way to each output edge at any corner, for the works of one cell at every corner.
+
+    Each corner writes a conditional group for every side state that is the fastest at one corner or more, so
+    that the corners' libraries hold the same groups and OpenSTA can read them together. Returns
+    {(pin, output): [(side, edge, way), ...]}, in the order of the corners and then of the edges.
+    """
+    keys = {key for work in works for key in work.choices}
+    ways = {}
+    for work in works:
+        if set(work.choices) != keys:
+            raise CharacteriseError(f"{work.name} at {work.corner.name}: its arcs differ from the other corners'")
+        for (pin, output, edge), (_, (side, way), _) in work.choices.items():
+            if len(plan.dependent(work.logic, pin, output)) > 1:
+                found = ways.setdefault((pin, output), [])
+                if (side, edge, way) not in found:
+                    found.append((side, edge, way))
+    return ways
+
+
 def rows(measured, take, grid):
     width = len(grid.loads)
     return [[take(found) for found in measured[row * width:(row + 1) * width]] for row in range(len(grid.slews))]
@@ -196,10 +217,9 @@ def model(work, grid):
             item.timing.append(default)
             item.power.append(power)
             if len(plan.dependent(cell, pin, output)) > 1:
-                # the fastest way to each edge, for hold checks; one group for both edges where they share a side state
+                # the fastest way to each edge at any corner, for hold checks; one group for each side state
                 fastest = {}
-                for edge in (1, 0):
-                    side, way = work.choices[pin, output, edge][1]
+                for side, edge, way in work.conditional[pin, output]:
                     timing = fastest.setdefault(side, liberty.Timing(pin, plan.sense(cell, pin, output, [side]), side))
                     swept = work.sweeps[pin, side, way]
                     timing.delay[edge] = rows(swept, lambda found: found.delay[output], grid)
@@ -229,12 +249,24 @@ def characterise(corners, names, extracted, lef, build, jobs, grid=GRID, say=pri
             work.waiting -= 1
             if work.waiting:
                 return
-            for (name, side, way), extra in choose(work).items():
-                deck = sweep_deck(work, name, side, way, grid)
-                if deck.transitions:
-                    submit(Run(deck, "sweep", extra=extra), swept(work, name, side, way))
-                else:
-                    work.sweeps[name, side, way] = full_sweep(work, name, side, way, grid)
+            # a cell's sweeps wait for its screening at every corner, because the conditional groups are chosen
+            # over all of them
+            siblings = [other for other in works if other.name == work.name]
+            if any(other.waiting for other in siblings):
+                return
+            needs = [choose(other) for other in siblings]
+            ways = conditional_ways(siblings)
+            for other, needed in zip(siblings, needs):
+                other.conditional = ways
+                for (pin, _), entries in ways.items():
+                    for side, _, way in entries:
+                        needed.setdefault((pin, side, way), True)
+                for (name, side, way), extra in needed.items():
+                    deck = sweep_deck(other, name, side, way, grid)
+                    if deck.transitions:
+                        submit(Run(deck, "sweep", extra=extra), swept(other, name, side, way))
+                    else:
+                        other.sweeps[name, side, way] = full_sweep(other, name, side, way, grid)
 
         def screened(work, pin):
             def done(deck, values):
