@@ -87,6 +87,14 @@ only the output edges for which its side state is the fastest, so an arc gets on
 side state is the fastest for both edges and two groups otherwise. The inverter has one side
 state and gets no conditional group.
 
+The fastest side state can differ between corners. OpenSTA warns when the libraries of two corners
+hold different timing groups for one arc, so a cell's sweeps wait for its screening at every
+corner, and each corner writes a group for every side state that is the fastest at any corner,
+with the output edges for which it is. In the build of the CPL adder at its swept widths, ``B`` to
+``S`` was fastest in ``A&CI`` and ``!A&CI`` at typ and in ``A&CI`` and ``!A&!CI`` at slow, so
+both libraries hold all three groups for that arc. The other cells' corners agree and their
+groups did not change.
+
 One ngspice run sweeps one input edge in one side state and measures every output that the edge
 moves, so the sweep of ``A`` falling with ``B`` high and ``CI`` low gives the tables of both ``S``
 and ``CO``. The sweep runs the 46 grid points that the screening left, and its three screening
