@@ -786,16 +786,14 @@ on.
 Runs
 ~~~~
 
-The views were built by the steps of ``make`` run one by one with ``SCAFT_JOBS=3``, because each
-``make`` target that draws the cell routes it again: ``make gds lef``, ``signoff extract
-signoff/scaft.toml``, ``python -m scaft.devices``, ``python -m scaft.characterise``, ``python -m
-scaft.verilog`` and the copies of ``make publish``. The characteriser took 241 s of wall time for
-the whole library (168 ngspice runs, 5,928 transients). The adder's 24 runs a corner took 142 s of
-run time at typ and 179 s at slow, against 169 s and 124 s for ``scaft_fa_ccmos_1`` in the same
-run. ``signoff run signoff/scaft.toml --only drc,lvs,pex,lef,abutment,original`` and then ``--only
-logic,liberty,arcs,rebuilt`` passed every item of all twelve cells (signoff 1.6c). The lvs check
-gave the adder's area of 81.648 um2. The Liberty files give input capacitances at typ of 8.24 fF
-(A), 23.39 fF (B) and 12.83 fF (CI), and 8.12, 22.46 and 12.63 fF at slow. B drives both carry
+The views at the sweep's widths were built by ``make`` and checked by the whole ``signoff run
+signoff/scaft.toml`` of ``.ci/run`` on a fresh clone of commit 8ac8b2e on two cores, while other
+work loaded the rest of the machine. drc, abutment, lvs, pex, lef, original, logic, liberty, arcs
+and rebuilt passed every item of all twelve cells (signoff 1.6c), and lvs gave the adder's area of
+81.648 um2. In that run the adder's characterisation took 224.8 s of run time in 24 ngspice runs at
+typ and 184.3 s in 23 runs at slow, against 188.5 s and 173.0 s for ``scaft_fa_ccmos_1``. The
+Liberty files give input capacitances at typ of 7.99 fF (A), 23.35 fF (B) and 12.81 fF (CI), and
+7.88, 22.45 and 12.62 fF at slow. B drives both carry
 pass devices as data besides the XOR's, which makes it the heaviest input.
 
 Pin access

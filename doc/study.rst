@@ -212,7 +212,9 @@ Results
 
 .. include:: study_table.rst
 
-The CPL adder was measured by ``signoff run signoff/scaft.toml --only spec`` (signoff 1.6c, the run of 06:23 UTC that the table names), on the netlist that ``signoff extract`` wrote for its 45-site layout. Every locked swing and static row of the CPL adder was met at both corners. It lost at most 4.0e-5 % of its swing and drew at most 1.63 nA (typ, 150 C). Its worst delay was 1164 ps at typ (150 C) and 1488 ps at slow (150 C), its energy 464 to 600 fJ a transition and its PDP 44 to 71 fJ, on 81.65 um\ :sup:`2`. In the same run the C-CMOS adder's benches took as long as the CPL adder's, 8 levels runs in 118 s and 8 timing runs in 360 s of wall time for the CPL adder against 123 s and 379 s, with three runs at a time on three shared cores.
+The CPL adder was measured in the whole ``signoff run signoff/scaft.toml`` of ``.ci/run`` on a fresh clone of commit 8ac8b2e (signoff 1.6c, the run of 07:18 UTC that the table names), on the netlist that ``signoff extract`` wrote for its 45-site layout at the sizing sweep's widths. Every locked swing and static row of the CPL adder was met at both corners. It lost at most 4.1e-5 % of its swing and drew at most 1.60 nA (typ, 150 C). Its worst delay was 1270 ps at typ and 1616 ps at slow (both at 150 C), its energy 463 to 598 fJ a transition and its PDP 48 to 77 fJ, on 81.65 um\ :sup:`2`. Against the C-CMOS adder in the same run it takes 1.5 to 1.6 times the delay, 1.5 times the energy and 2.3 to 2.5 times the PDP, on 1.7 times the area.
+
+The sweep's pick, 0.40 um inverter PMOS where the first drawing had 0.60 um, lies 1.6 % below the first drawing's energy-delay product on the schematic, but on the extracted netlist it is slower. An earlier spec run of the first drawing (signoff 1.6c, 06:23 UTC, not committed) gave 1164 ps at typ and 1488 ps at slow at 150 C with the same energy within 0.3 %, so the pick costs about 9 % of delay once the cell's wiring is extracted. The sweep runs on schematics and does not see that wiring. The pick stands, because the sizing rule of the library takes the sweep's least product.
 
 In that run every locked swing and static row of the C-CMOS adder, XOR2 and XNOR2 was met at both corners, and ``signoff/pending`` holds none of them. The adder, now at the sizing sweep's widths of 0.50/1.37 um, lost at most 3.5e-5 % of its swing and drew at most 1.03 nA (typ, 150 C). Its worst delay was 1004 ps (slow, 150 C), its energy 302 to 397 fJ a transition and its PDP 20 to 32 fJ. The kit's adder at its own 1.20 V and 1.08 V took at most 442 ps, 31 to 41 fJ and 1.1 to 1.4 fJ, on 45.36 um\ :sup:`2` against the adder's 48.99 um\ :sup:`2`, and drew up to 38 nA at 150 C. XOR2 lost at most 0.0036 % of its swing and drew at most 0.62 nA. Its worst delay was 542 ps, its energy 157 to 203 fJ and its PDP 5.8 to 9.0 fJ on 25.40 um\ :sup:`2`, against at most 207 ps, 12 to 16 fJ, 0.20 to 0.26 fJ and up to 12.3 nA for the kit's ``sg13g2_xor2_1`` at its own supplies on 14.52 um\ :sup:`2`. XNOR2 lost at most 0.0036 % and drew at most 0.66 nA, with a worst delay of 598 ps, 165 to 213 fJ and a PDP of 6.9 to 10.5 fJ, against at most 179 ps, 12 to 16 fJ, 0.17 to 0.23 fJ and up to 12.8 nA for ``sg13g2_xnor2_1``. The adder's static current at slow 25 C, 0.036 nA, comes almost wholly from one state (A = B = CI = 1), where the operating point after gmin stepping reads 222 pA from the cell against about 0.1 pA in the other states and at the other temperatures, so that figure is a residue of the solver and not a leakage. Figures at 150 C lie beyond the temperature at which the kit's slow corner is specified, so they are model extrapolation.
 
