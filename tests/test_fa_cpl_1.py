@@ -132,23 +132,17 @@ def test_metal1_keeps_half_a_spacing_from_the_cell_sides(drawn):
 
 # the cell's own limits
 
-@pytest.mark.parametrize("width, fits", [(0.39, True), (0.385, False), (0.41, True), (0.415, False)])
-def test_nmos_width_between_the_contact_row_and_the_lowest_wiring_row(monkeypatch, width, fits):
-    monkeypatch.setattr(adder, "NMOS_WIDTH", width)
+@pytest.mark.parametrize("setting, width, fits, says", [
+    ("NMOS_WIDTH", 0.39, True, ""), ("NMOS_WIDTH", 0.385, False, "NMOS of"),
+    ("NMOS_WIDTH", 0.41, True, ""), ("NMOS_WIDTH", 0.415, False, "NMOS of"),
+    ("INVERTER_PMOS", 0.31, True, ""), ("INVERTER_PMOS", 0.305, False, "PMOS of"),
+    ("INVERTER_PMOS", 0.72, True, ""), ("INVERTER_PMOS", 0.725, False, "PMOS of")])
+def test_widths_between_the_contact_rows_and_the_wiring_rows(monkeypatch, setting, width, fits, says):
+    monkeypatch.setattr(adder, setting, width)
     if fits:
         adder.draw(Cell(CELL, adder.SITES))
     else:
-        with pytest.raises(DrawError, match="NMOS of"):
-            adder.draw(Cell(CELL, adder.SITES))
-
-
-@pytest.mark.parametrize("width, fits", [(0.31, True), (0.305, False), (0.72, True), (0.725, False)])
-def test_inverter_pmos_width_between_the_contact_row_and_the_rows_above(monkeypatch, width, fits):
-    monkeypatch.setattr(adder, "INVERTER_PMOS", width)
-    if fits:
-        adder.draw(Cell(CELL, adder.SITES))
-    else:
-        with pytest.raises(DrawError, match="PMOS of"):
+        with pytest.raises(DrawError, match=says):
             adder.draw(Cell(CELL, adder.SITES))
 
 
