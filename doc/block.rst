@@ -287,11 +287,13 @@ agreements to ``mismatch``:
      - 13.687 ns
    * - slow (3.00 V, 125 C)
      - the same
-     - 9.751 ns
-     - 10.249 ns
+     - 9.822 ns
+     - 10.178 ns
 
-A CPL carry stage takes 0.44 to 0.45 ns at typ and 0.67 to 0.69 ns at slow. The first stage takes 0.81 ns at
-typ and 1.31 ns at slow from ``b[0]``.
+A CPL carry stage takes 0.43 to 0.44 ns at typ and 0.67 to 0.69 ns at slow. The first stage takes 0.85 ns at
+typ and 1.35 ns at slow from ``b[0]``. These and the slow row above come from the ``make block`` of the
+``.ci/run`` on a fresh clone of commit cac8e8e, with the CPL adder at the sizing sweep's widths, and the
+other figures from the run named above, at the widths of its first drawing.
 
 Sign-off
 --------
