@@ -9,8 +9,9 @@ Measured stages
 ---------------
 
 The run behind the figures below is ``.ci/run`` on a fresh clone of commit cac8e8e, pinned to
-two cores (``taskset -c 0,1``) with an empty HOME, with the rest of the machine idle but for a
-single-core test run. It held twelve cells (``scaft_inv_1``, ``scaft_buf_1``, ``scaft_tiehi``,
+two cores (``taskset -c 0,1``) with an empty HOME. A single-core test run and, during its block
+and signoff stages, two characterisation runs of two cores each used other cores of the machine.
+It held twelve cells (``scaft_inv_1``, ``scaft_buf_1``, ``scaft_tiehi``,
 ``scaft_tielo``, the tap, three fills, ``scaft_xor2_1``, ``scaft_xnor2_1``, ``scaft_fa_ccmos_1``
 and ``scaft_fa_cpl_1``), the routed block ``rca8`` with both adder chains and the comparison, and
 the study benches of both adders, both gates and the kit row. ``make test`` took 1,545 s and the
@@ -130,3 +131,6 @@ The first column is a fresh clone of the commit that brought in the two-command 
 tree after the block was merged, on ``taskset -c 6,7`` while other work loaded the machine, so
 its ``lib`` time is long. The third is ``.ci/run`` on a fresh clone of the commit that merged the cheaper
 characteriser, on the earlier machine. The fourth is the run described at the top of this page.
+A later ``.ci/run`` of commit 2540c66, which adds only documents, a test table and pending rows to
+it, on the same two cores of an otherwise idle machine, took 22 min 17 s: install 37 s, unit 260 s, views 5 s, check-devices 5 s, lib 350 s,
+verilog 1 s, block 78 s and signoff 601 s.
