@@ -43,11 +43,13 @@ def macro_text(cell):
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")
         for metal, by_net in shapes.items():
-            if by_net.get(port):
+            # Metal2 inside a row cell is an obstruction to the block's router, whatever its net
+            if by_net.get(port) and metal == "Metal1":
                 lines.append(f"      LAYER {metal} ;")
                 lines += [f"        RECT {s.x0:g} {s.y0:g} {s.x1:g} {s.y1:g} ;" for s in merged(by_net[port])]
         lines += ["    END", f"  END {port}"]
-    obstruction = [(metal, s) for metal, by_net in shapes.items() for net, rects in by_net.items() if net not in ports for s in merged(rects)]
+    obstruction = [(metal, s) for metal, by_net in shapes.items() for net, rects in by_net.items()
+                   if net not in ports or metal != "Metal1" for s in merged(rects)]
     if obstruction:
         lines.append("  OBS")
         for metal in METALS.values():

@@ -34,7 +34,7 @@ def test_a_failed_write_leaves_no_gds(tmp_path, monkeypatch):
     target = tmp_path / "scaft_inv_1.gds"
 
     class Broken:
-        def write_gds(self, path):
+        def write_gds(self, path, timestamp=None):
             path.write_bytes(b"half")
             raise OSError("disk full")
 

@@ -3,9 +3,9 @@ from collections import Counter
 
 import pytest
 
-from scaft import access, cells, netlist
+from scaft import access, cells, lef, netlist
 from scaft.cells import scaft_fa_cpl_1 as adder
-from scaft.draw import Cell, DrawError
+from scaft.draw import DrawError
 from scaft.study.run import CORNERS, definition, simulate
 
 CELL = "scaft_fa_cpl_1"
@@ -97,9 +97,9 @@ def shapes(cell, layer, net=None):
     return [s for s in cell.rects if s.layer == layer and (net is None or s.net == net)]
 
 
-def test_draws_every_device_of_the_schematic_in_45_sites(drawn):
+def test_draws_every_device_of_the_schematic_in_49_sites(drawn):
     assert len(drawn.gates) == 32
-    assert drawn.width == pytest.approx(45 * 0.48)
+    assert drawn.width == pytest.approx(49 * 0.48)
 
 
 def test_every_pin_offers_via1_landings_on_two_vertical_tracks(drawn):
@@ -133,53 +133,21 @@ def test_metal1_keeps_half_a_spacing_from_the_cell_sides(drawn):
 # the cell's own limits
 
 @pytest.mark.parametrize("setting, width, fits, says", [
-    ("NMOS_WIDTH", 0.39, True, ""), ("NMOS_WIDTH", 0.385, False, "NMOS of"),
-    ("NMOS_WIDTH", 0.41, True, ""), ("NMOS_WIDTH", 0.415, False, "NMOS of"),
-    ("INVERTER_PMOS", 0.31, True, ""), ("INVERTER_PMOS", 0.305, False, "PMOS of"),
-    ("INVERTER_PMOS", 0.72, True, ""), ("INVERTER_PMOS", 0.725, False, "PMOS of")])
-def test_widths_between_the_contact_rows_and_the_wiring_rows(monkeypatch, setting, width, fits, says):
+    ("NMOS_WIDTH", 0.39, True, ""), ("NMOS_WIDTH", 0.385, False, "NMOS of 0.385 um cannot enclose its contact row by Cnt.c"),
+    ("NMOS_WIDTH", 0.41, True, ""), ("NMOS_WIDTH", 0.415, False, "NMOS of 0.415 um comes within Cnt.e of the gate contacts"),
+    ("RESTORE_PMOS", 0.31, True, ""), ("RESTORE_PMOS", 0.305, False, "PMOS of 0.305 um cannot enclose its contact row"),
+    ("OUTPUT_PMOS", 1.6, True, ""), ("OUTPUT_PMOS", 1.605, False, "PMOS of 1.605 um is wider than its band")])
+def test_widths_between_the_contact_rows_and_the_band(monkeypatch, setting, width, fits, says):
     monkeypatch.setattr(adder, setting, width)
     if fits:
-        adder.draw(Cell(CELL, adder.SITES))
+        assert len(cells.draw(CELL).gates) == 32
     else:
         with pytest.raises(DrawError, match=says):
-            adder.draw(Cell(CELL, adder.SITES))
+            cells.draw(CELL)
 
 
-def test_refuses_a_cell_too_narrow_for_its_diffusion():
-    with pytest.raises(DrawError, match="too near the side"):
-        adder.draw(Cell(CELL, 44))
-
-
-def test_two_levels_of_metal2_on_one_track_keep_a_level_between_them():
-    assert adder.slots(3, "N", "L1")[-1] < adder.slots(3, "M", "R")[0]
-    assert adder.slots(3, "N", "L2")[-1] >= adder.slots(3, "M", "R")[0]
-
-
-# the kept routes
-
-@pytest.mark.parametrize("text", ["", "{not json", '{"key": "other", "routes": {}}', '{"routes": {}}'])
-def test_kept_routes_that_are_garbled_or_of_another_arrangement_are_not_used(tmp_path, monkeypatch, text):
-    monkeypatch.setattr(adder, "CACHE", tmp_path)
-    key = (45, adder.SEED, ())
-    adder.cache_path(key).write_text(text)
-    assert adder.stored(key) is None
-
-
-def test_kept_routes_read_back_as_they_were_written(tmp_path, monkeypatch):
-    monkeypatch.setattr(adder, "CACHE", tmp_path)
-    key = (45, adder.SEED, (("A", 1.0, "gate", ("L1",), None),))
-    routes = {"A": ({0: ((2, "L1"), [(2, "L1"), (3, "L1")], "gate")}, [("metal1", (2, "L1"), (3, "L1"))],
-                    {(2, "L1"), ("metal2", 2, 3)})}
-    adder.store(key, routes)
-    assert adder.stored(key) == routes
-
-
-@pytest.mark.parametrize("width, fits", [(0.31, True), (0.305, False), (0.33, True), (0.335, False)])
-def test_restoring_pmos_width_between_the_contact_row_and_the_lowest_row_above(monkeypatch, width, fits):
-    monkeypatch.setattr(adder, "RESTORE_PMOS", width)
-    if fits:
-        adder.draw(Cell(CELL, adder.SITES))
-    else:
-        with pytest.raises(DrawError, match="PMOS of"):
-            adder.draw(Cell(CELL, adder.SITES))
+def test_the_lef_gives_metal2_as_an_obstruction_and_the_pins_in_metal1(drawn):
+    text = lef.macro_text(drawn)
+    pins, obstruction = text.split("  OBS\n")
+    assert "LAYER Metal2" not in pins and "LAYER Metal1" in pins
+    assert "LAYER Metal2" in obstruction

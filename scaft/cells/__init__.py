@@ -1,8 +1,9 @@
 import importlib
 from pathlib import Path
 
-from .. import netlist
+from .. import netlist, template
 from ..draw import Cell, DrawError
+from ..rules import Rules
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 CELLS = ["scaft_inv_1", "scaft_tap_1", "scaft_fa_ccmos_1", "scaft_buf_1", "scaft_tiehi", "scaft_tielo",
@@ -13,19 +14,25 @@ def schematic_path(name):
     return ROOT / "cells" / f"{name}.spice"
 
 
-def draw(name):
-    """The drawn cell, not yet held to its schematic."""
+def draw(name, rules=None):
+    """The drawn cell, not yet held to its schematic. A routed cell is as wide as its placement needs."""
     if name not in CELLS:
         raise DrawError(f"unknown cell {name}; the library has {', '.join(CELLS)}")
     module = importlib.import_module(f"{__name__}.{name}")
-    cell = Cell(name, module.SITES)
+    rules = rules or Rules()
+    try:
+        row = template.build(rules)
+    except ValueError as error:
+        raise DrawError(f"{name}: {error}") from None
+    count = module.sites(rules, row) if hasattr(module, "sites") else module.SITES
+    cell = Cell(name, count, rules)
     module.draw(cell)
     return cell
 
 
-def make(name):
+def make(name, rules=None):
     """The drawn cell, after its devices have been held to the schematic's."""
-    cell = draw(name)
+    cell = draw(name, rules)
     compare(cell, netlist.subckt(schematic_path(name), name))
     return cell
 

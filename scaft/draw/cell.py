@@ -1,3 +1,4 @@
+import datetime
 import os
 from collections import defaultdict
 from dataclasses import dataclass, field
@@ -13,6 +14,8 @@ GRID = 0.005
 SUPPLIES = ("VDD", "VSS")
 MODELS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 LABEL_PURPOSE = "text"
+# GDS carries a date; a fixed one keeps the same sources giving the same bytes
+STAMP = datetime.datetime(2026, 1, 1)
 
 
 class DrawError(Exception):
@@ -275,7 +278,7 @@ class Cell:
         path.parent.mkdir(parents=True, exist_ok=True)
         partial = path.with_name(path.name + ".partial")
         try:
-            self.library().write_gds(partial)
+            self.library().write_gds(partial, timestamp=STAMP)
             os.replace(partial, path)
         finally:
             partial.unlink(missing_ok=True)
