@@ -158,7 +158,7 @@ tap and endcap, and ``scaft_fill_1``, ``_2`` and ``_4`` as ``FILL_CELLS``. No de
      - ``cpl_bit0`` fixed at site 2 of the first row and ``cpl_bit7`` at site 2 of the last
      - the widest cell must be shown to fit between the taps of the first and last rows
    * - utilisation
-     - 49.6 % of the core for the netlist, 54.2 % with taps and endcaps
+     - 51.2 % of the core for the netlist, 55.8 % with taps and endcaps
      - at most 60 %
 
 The floorplan numbers are written once, in ``block/rca8/config.mk`` (``DIE_AREA``, ``CORE_AREA``,
@@ -187,8 +187,8 @@ them. ``tapcell`` was not kept because its checkerboard leaves only 28 free site
 and last rows at a distance of 15 um, too few for the CPL adder.
 
 The block's rows are 130 sites long, with taps at sites 0, 64 and 128 and two free runs of 62 sites
-(29.76 um). The farthest point of a row lies 14.88 um from a tap, and the shortest run is 17 sites
-longer than ``scaft_fa_cpl_1`` (45 sites, 21.60 um), the widest row cell.
+(29.76 um). The farthest point of a row lies 14.88 um from a tap, and the shortest run is 13 sites
+longer than ``scaft_fa_cpl_1`` (49 sites, 23.52 um), the widest row cell.
 
 ``make block`` checks the placed taps of the final DEF and stops if any free run between neighbouring
 taps is no longer than the widest row cell of the LEF, if a row does not begin and end with a tap, if a tap
@@ -241,10 +241,8 @@ chain of inverters with its own parasitics.
 Results
 -------
 
-The figures below come from one run of ``taskset -c 3,4 make block NUM_CORES=2`` on commit e3aae44,
-pinned to two cores of a machine that other work shared, which took 86 s from a clean ``build/block/``
-(the GDS of the cells included). An earlier run of the same block on commit a9f868d, with the CPL cell's
-previous layout and more load on the machine, gave the same figures in 180 s.
+The figures below come from one ``make block`` (``NUM_CORES=2``) in the working tree of the commit that
+drew the CPL adder with the shared router (49 sites), on a machine that other work shared.
 
 .. list-table::
    :header-rows: 1
@@ -254,15 +252,15 @@ previous layout and more load on the machine, gave the same figures in 180 s.
    * - core area
      - 3,774.0 um\ :sup:`2` (62.40 x 60.48 um), die 4,898.9 um\ :sup:`2`
    * - utilisation
-     - 49.6 % for the netlist (1,872.5 um\ :sup:`2`), 54.2 % with taps and endcaps (2,046.6 um\ :sup:`2`)
+     - 51.2 % for the netlist (1,930.8 um\ :sup:`2`), 55.8 % with taps and endcaps (2,105 um\ :sup:`2`)
    * - instances
-     - 57 of the netlist, 48 taps and endcaps, 277 fill cells (34 ``scaft_fill_1``, 27 ``_2``, 216 ``_4``)
+     - 57 of the netlist, 48 taps and endcaps, 270 fill cells (34 ``scaft_fill_1``, 29 ``_2``, 207 ``_4``)
    * - taps
      - sites 0, 64 and 128 of all 16 rows, free runs of 62 sites, farthest point 14.88 um from a tap
    * - edge rows
      - ``cpl_bit0`` in the first row and ``cpl_bit7`` in the last
    * - wirelength
-     - 1,242 um after detailed routing (Metal2 553 um, Metal3 657 um, Metal4 31 um)
+     - 1,325 um after detailed routing (Metal2 613 um, Metal3 700 um, Metal4 12 um)
    * - detailed routing
      - 0 violations
    * - antennas
@@ -283,24 +281,23 @@ agreements to ``mismatch``:
    * - typ (3.30 V, 25 C)
      - ``b[0]`` rising, ``cpl_bit0/CO`` to ``cpl_bit6/CO``, ``cpl_bit7/S``, ``compare7``, ``high_and1``
        to ``high_and3``, ``equal_and``, ``mismatch`` rising
-     - 6.313 ns
-     - 13.687 ns
+     - 6.647 ns
+     - 13.353 ns
    * - slow (3.00 V, 125 C)
      - the same
-     - 9.822 ns
-     - 10.178 ns
+     - 10.335 ns
+     - 9.665 ns
 
-A CPL carry stage takes 0.43 to 0.44 ns at typ and 0.67 to 0.69 ns at slow. The first stage takes 0.85 ns at
-typ and 1.35 ns at slow from ``b[0]``. These and the slow row above come from the ``make block`` of the
-``.ci/run`` on a fresh clone of commit cac8e8e, with the CPL adder at the sizing sweep's widths, and the
-other figures from the run named above, at the widths of its first drawing.
+A CPL carry stage takes 0.47 to 0.48 ns at typ and 0.74 to 0.75 ns at slow. The first stage takes 0.91 ns at
+typ and 1.44 ns at slow from ``b[0]``. With the adder's earlier 45-site layout the same stages took 0.43 to
+0.44 ns and 0.67 to 0.69 ns, so the wider layout slows the chain by about 9 %.
 
 Sign-off
 --------
 
 ``[routed]`` in ``signoff/scaft.toml`` names ``build/block/rca8.odb`` and ``build/block/rca8.gds``.
 In the run of ``signoff run signoff/scaft.toml --only routed`` that followed the ``make block`` run
-above, all 14 items passed in 17 s. Every row cell, ``scaft_xor2_1``, ``scaft_xnor2_1`` and
+above, all 14 items passed in 13 s. Every row cell, ``scaft_xor2_1``, ``scaft_xnor2_1`` and
 ``scaft_fa_cpl_1`` included, was found in the block as now drawn, the kit's KLayout decks found no
 violation (LU.a and LU.b among the rules run), and LVS matched 904 devices. ``make test`` runs ``make
 block`` before ``signoff``. No whole ``make test`` has been run on this block.

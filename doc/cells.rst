@@ -710,16 +710,14 @@ Sizing
 ~~~~~~
 
 The widths are the sizing sweep's pick (see Sizing sweep below). Every NMOS is 0.40 um wide. The
-layout code draws NMOS only from 0.39 um, where its single contact first fits, to 0.41 um, where
-the gate contacts on the lowest wiring row meet Cnt.e against the diffusion. The restoring PMOS
-are 0.31 um, the least width at which their contact fits, narrow against the pass NMOS so that a
-rail is pulled down through its pass device against the pair. The input inverters and the rail
-buffers have 0.40 um PMOS. The output inverters, and the CI inverter that shares their strip,
-have 1.00 um PMOS. At 0.60 um, S did not settle within 1 % of VDD inside the characteriser's
+router draws NMOS from 0.39 um, where the single contact on the NMOS contact row first fits, to
+0.41 um, where the gate contacts on the lowest wiring row meet Cnt.e against the diffusion. The
+restoring PMOS are 0.31 um, the least width at which their contact fits, narrow against the pass
+NMOS so that a rail is pulled down through its pass device against the pair. The input inverters
+and the rail buffers have 0.40 um PMOS. The output inverters, and the CI inverter that shares their
+strip, have 1.00 um PMOS. At 0.60 um, S did not settle within 1 % of VDD inside the characteriser's
 window for the slow input ramp into 0.2 pF at the slow corner (2.95 V against 3.0 V), and the
-characterisation stopped. The layout code draws the
-inverter PMOS from 0.31 to 0.72 um and the output PMOS up to 1.00 um, where it meets the gate
-contacts of the top row.
+characterisation stopped. The router draws PMOS up to the 1.60 um of the band.
 
 Every input state was checked on the schematic by operating point at the slow corner at -40 and
 150 C and at the typical corner at 25 C (``tests/test_fa_cpl_1.py``). Both rails of every network
@@ -729,51 +727,44 @@ and no state drew more than 10 nA.
 Layout
 ~~~~~~
 
-The cell is 45 sites wide, 21.60 x 3.78 um, or 81.65 um2. The NMOS strips run from left to right.
+The cell is drawn by the shared router (see Routed cells below). It is 49 sites wide, 23.52 x
+3.78 um, or 88.91 um2. The NMOS strips run from left to right. Strips that meet on a net share its
+contact.
 
-=====================  ==============================================
-strip                  gates from left to right
-=====================  ==============================================
-A and B inverters,     XNIA, XNIB, XNX4, XNX3, XNX2, XNX1
-XOR
-carry, true rail       XNC2, XNC1
-carry, complement      XNC4, XNC3
-CI and CO inverters    XNIC, XNOC
-buffers, sum           XNBXN, XNBX, XNS3, XNS4
-sum                    XNS1, XNS2
-S inverter             XNOS
-=====================  ==============================================
+=======================  ==============================================
+strip                    gates from left to right
+=======================  ==============================================
+A and B inverters, XOR   XNIA, XNIB, XNX4, XNX3, XNX2, XNX1
+carry, true rail         XNC2, XNC1
+carry, complement, CI    XNC4, XNC3, XNIC, XNOC
+and CO inverters
+buffers, sum             XNBXN, XNBX, XNS3, XNS4, XNS1, XNS2
+S inverter               XNOS
+=======================  ==============================================
 
-The strips keep 0.55 um between them, so that each contact has a vertical track of its own. The
-PMOS lie at the foot of their band. Each inverter's PMOS shares its poly column. Each restoring pair
-is a strip of its own whose VDD contact lies over the gap after the XOR strip, the true carry strip
-and the first sum strip, so that no NMOS contact lies under a VDD contact, whose Metal2 runs up to
-the rail on that track.
+Each inverter's PMOS shares its poly column. Each restoring pair is a strip of its own, placed with
+its first gate over an NMOS gate of the network whose rails it holds (XPRX1 over XNX3, XPRC1 over
+XNC2, XPRS1 over XNS1). The columns of a restoring pair therefore hold two gates of different nets,
+and their poly is split between the bands.
 
-Every wire is drawn by a router in the layout code. It wires on Metal1 rows at y = 0.90, 1.29 and
-1.68 um above the NMOS, at 2.07 um (the PMOS contacts' height, where no PMOS contact is near) and
-at 2.46, 2.85 and 3.24 um above the PMOS, with Metal1 steps between neighbouring rows and Metal2
-on the vertical tracks. Gate contacts lie on a row, the NMOS gates' below the PMOS and the PMOS
-gates' above, and a column whose NMOS and PMOS gates differ is split between the bands. The router
-routes every net alone in each round and makes the nodes that two nets want dearer in the next,
-until no node is shared. The net order of each round is shuffled from a fixed seed, so the layout
-is the same on every run. One routing took 123 s on one core of the shared machine, so the layout
-code keeps the routes in ``build/cache/`` under a digest of the pins and their rows, and a later
-process that draws the same arrangement reads them back in under a second.
+The router wires the 22 nets in 16 rounds. Metal2 runs on 30 of the 49 vertical tracks, against the
+34 that the layout code allows. The rails of the XOR, carry and sum networks cross each other more
+often than the seven Metal1 rows can hold, so Metal2 carries them past the contact columns. By the
+spans of their pins alone, up to six nets cross one vertical track.
 
-The LEF declares the Metal2 of the internal nets as OBS. The Metal2 of A, B, CI, CO and VDD belongs
-to those nets and is part of their pins. Every input and output pin is a pair of Metal1 nodes on
-the row at y = 1.68 um, a horizontal track, over two vertical tracks. The access points that
+The LEF declares all Metal2 as OBS, that of A, B, CI, S, CO and VDD too, so the block's router sees
+the pins in Metal1 alone. Every input and output pin is a pair of Metal1 nodes on the row at
+y = 1.68 um, a horizontal track, over two vertical tracks. The access points that
 ``tests/test_access.py`` counts are:
 
 ===  =====================  ====================
 pin  vertical tracks (um)   horizontal track (um)
 ===  =====================  ====================
-A    0.24 and 0.72          1.68
-B    1.68 and 2.16          1.68
-CI   7.92 and 8.40          1.68
-CO   12.72 and 13.20        1.68
-S    20.88 and 21.36        1.68
+A    1.20 and 1.68          1.68
+B    4.56 and 5.04          1.68
+CI   11.76 and 12.24        1.68
+CO   14.16 and 14.64        1.68
+S    21.84 and 22.32        1.68
 ===  =====================  ====================
 
 Labelled internal nets
@@ -795,6 +786,92 @@ typ and 184.3 s in 23 runs at slow, against 188.5 s and 173.0 s for ``scaft_fa_c
 Liberty files give input capacitances at typ of 7.99 fF (A), 23.35 fF (B) and 12.81 fF (CI), and
 7.88, 22.45 and 12.62 fF at slow. B drives both carry
 pass devices as data besides the XOR's, which makes it the heaviest input.
+
+Routed cells
+------------
+
+Cells of more than a few devices are wired by one router, ``scaft/draw/router.py``. A cell's module
+gives its placement: the NMOS and PMOS diffusion strips in order, the nets and devices of each strip,
+the gate net of every device, the pins and the labelled internal nets. ``scaft_fa_cpl_1`` is the
+first cell drawn this way. ``scaft_fa_ccmos_1``, ``scaft_xor2_1`` and ``scaft_xnor2_1`` keep their
+hand wiring.
+
+Every diffusion contact and every gate lies on a vertical track (x = 0.24 + k x 0.48 um), so that
+each can be reached from its own track whatever the rule table. The distances are the rules'
+spacings rounded up to whole tracks:
+
+=====================================  ==================================  ======
+distance                               from                                tracks
+=====================================  ==================================  ======
+contact to gate                        Cnt.a / 2 + Cnt.f + L / 2           1
+gate to gate over a junction           L + Gat.b1                          2
+contact to the next strip's contact    Cnt.a + 2 Cnt.c + Act.b             2
+first contact from the cell side       Cnt.a / 2 + Cnt.c + 0.15 um         1
+=====================================  ==================================  ======
+
+A raised spacing can therefore make a cell wider, and a lowered one leaves the placement as it is
+until it crosses a whole track. The kit's DRC judges the lowered values in the hand-drawn cells,
+which are drawn at the rules' own values. A PMOS strip may name a device and the NMOS gate under
+which it should sit. It is placed there where the strips already placed leave room, and further
+right where they do not.
+
+The PMOS sit at the foot of their band (y = 1.91 um). The router wires on the levels below. Gate
+contacts take the rows between the bands for an NMOS gate and the rows above the PMOS for a PMOS
+gate, and a column whose two gates share a net takes either. A row is offered to a gate only where
+its contact and poly keep Cnt.e, Gat.d, Gat.b, Cnt.b and Cnt.f from every other shape.
+
+=====  ===========  =======================================================
+level  height (um)  holds
+=====  ===========  =======================================================
+N      0.51         NMOS contacts, VSS contacts strapped down to the rail
+L0     0.90         Metal1 row, NMOS gate contacts
+L1     1.29         Metal1 row, NMOS gate contacts
+L2     1.68         Metal1 row, gate contacts, the pins
+M      2.07         PMOS contacts, Metal1 row between them
+U0     2.46         Metal1 row, PMOS gate contacts
+U1     2.85         Metal1 row, PMOS gate contacts
+U2     3.24         Metal1 row, narrow lines (M1.e to the rail), gate contacts
+R      3.78         the VDD rail
+=====  ===========  =======================================================
+
+Metal1 runs along the rows and steps between neighbouring levels on a track. Metal2 runs on the
+vertical tracks between any two levels, with Via1 at both ends. Two nets on one track keep a level
+between their Metal2. Every VDD contact is joined to the rail, in Metal1 up its own track where
+that is free and in Metal2 where not. A Via1 landing that no Metal1 of its net reaches takes a
+neighbouring node of its level, so that it can grow to M1.d.
+
+Routing is negotiated. The first round routes every net by a least-cost search, in an order
+shuffled from a fixed seed. Each later round routes again every net that shares a node with
+another, against the routes of all the others, and a shared node grows dearer with every round it
+stays shared. A Metal2 jump costs as much as two Metal1 nodes, and once no node is shared each net
+with Metal2 is routed once more with Metal2 as dear as a whole row, and kept where it then has less
+Metal2. The same sources give the same GDS, byte for byte (the GDS carries a fixed date), and no
+route is kept between runs.
+
+A cell that cannot be drawn stops the build with its name. The router stops with the nets left
+open after the placement's rounds (40 unless a cell gives more), with the count after the cell's
+limit on Metal2 tracks, and before routing when the fixed rows cannot keep M1.b, M1.e or M2.b,
+when a strip cannot enclose its contact by Cnt.c, or when an NMOS comes within Cnt.e of the lowest
+row. Where a rule raised above the committed table has taken a row from a gate and the routing then
+fails, the error names the rule and the gate.
+
+``tests/test_router.py`` draws each routed cell under the committed table, under the table of the
+spacing fault and with each spacing of the table above lowered by a tenth, and holds the digest of
+two draws equal.
+
+The cells that use Metal2, and their widths against the narrowest placement that the rules allow
+(each band's strips packed at the contacted poly pitch of 0.83 um, Act.b apart, off the tracks):
+
+================  =====  ==============  =============  ============================
+cell              sites  narrowest       Metal2 tracks  Metal2 carries
+================  =====  ==============  =============  ============================
+scaft_fa_ccmos_1  27     27 (as drawn)   2              the NMOS ends of s_n and co_n
+scaft_fa_cpl_1    49     41              30 (of 34)     rails that cross, VDD
+================  =====  ==============  =============  ============================
+
+The other cells use poly and Metal1 alone. The CPL adder's placement on the tracks costs 8 sites
+(20 %) over the narrowest. Metal2 in a row cell is an obstruction to the block's router, which is
+why the router takes it only where Metal1 has no way.
 
 Pin access
 ----------
@@ -852,16 +929,16 @@ scaft_xnor2_1     Y     3.12          0.84
 scaft_xnor2_1     Y     3.60          0.84
 scaft_xnor2_1     Y     4.08          0.84
 scaft_xnor2_1     Y     4.56          0.84
-scaft_fa_cpl_1    A     0.24          1.68
-scaft_fa_cpl_1    A     0.72          1.68
-scaft_fa_cpl_1    B     1.68          1.68
-scaft_fa_cpl_1    B     2.16          1.68
-scaft_fa_cpl_1    CI    7.92          1.68
-scaft_fa_cpl_1    CI    8.40          1.68
-scaft_fa_cpl_1    S     20.88         1.68
-scaft_fa_cpl_1    S     21.36         1.68
-scaft_fa_cpl_1    CO    12.72         1.68
-scaft_fa_cpl_1    CO    13.20         1.68
+scaft_fa_cpl_1    A     1.20          1.68
+scaft_fa_cpl_1    A     1.68          1.68
+scaft_fa_cpl_1    B     4.56          1.68
+scaft_fa_cpl_1    B     5.04          1.68
+scaft_fa_cpl_1    CI    11.76         1.68
+scaft_fa_cpl_1    CI    12.24         1.68
+scaft_fa_cpl_1    S     21.84         1.68
+scaft_fa_cpl_1    S     22.32         1.68
+scaft_fa_cpl_1    CO    14.16         1.68
+scaft_fa_cpl_1    CO    14.64         1.68
 ================  ====  ============  ==================================
 
 Sizing sweep

@@ -12,12 +12,12 @@ module scaft_fa_cpl_1 (A, B, CI, S, CO);
   assign CO = (((A & B) | (A & CI)) | (B & CI));
 
   specify
-    (A => S) = (1063, 1110);
-    (B => S) = (981, 948);
-    (CI => S) = (643, 616);
-    (A => CO) = (919, 1036);
-    (B => CO) = (920, 971);
-    (CI => CO) = (581, 563);
+    (A => S) = (1063, 1079);
+    (B => S) = (1000, 945);
+    (CI => S) = (647, 623);
+    (A => CO) = (951, 1026);
+    (B => CO) = (938, 992);
+    (CI => CO) = (596, 575);
   endspecify
 endmodule
 `endcelldefine
