@@ -777,15 +777,14 @@ on.
 Runs
 ~~~~
 
-The views at the sweep's widths were built by ``make`` and checked by the whole ``signoff run
-signoff/scaft.toml`` of ``.ci/run`` on a fresh clone of commit 8ac8b2e on two cores, while other
-work loaded the rest of the machine. drc, abutment, lvs, pex, lef, original, logic, liberty, arcs
-and rebuilt passed every item of all twelve cells (signoff 1.6c), and lvs gave the adder's area of
-81.648 um2. In that run the adder's characterisation took 224.8 s of run time in 24 ngspice runs at
-typ and 184.3 s in 23 runs at slow, against 188.5 s and 173.0 s for ``scaft_fa_ccmos_1``. The
-Liberty files give input capacitances at typ of 7.99 fF (A), 23.35 fF (B) and 12.81 fF (CI), and
-7.88, 22.45 and 12.62 fF at slow. B drives both carry
-pass devices as data besides the XOR's, which makes it the heaviest input.
+The views of the routed layout at the sweep's widths were built by ``make`` and checked by the whole
+``signoff run signoff/scaft.toml`` of ``.ci/run`` on a fresh clone of commit 2dc1287, pinned to two
+cores. drc, abutment, lvs, pex, lef, original, logic, liberty, arcs and rebuilt passed every item of
+all twelve cells (signoff 1.6c), and lvs gave the adder's area of 88.906 um2. In that run the
+adder's characterisation took 164.5 s of run time in 25 ngspice runs at typ and 173.3 s in 24 runs
+at slow, against 186.0 s and 137.3 s for ``scaft_fa_ccmos_1``. The Liberty files give input
+capacitances at typ of 7.03 fF (A), 23.80 fF (B) and 15.75 fF (CI), and 6.92, 22.87 and 15.56 fF at
+slow. B drives both carry pass devices as data besides the XOR's, which makes it the heaviest input.
 
 Routed cells
 ------------
@@ -859,19 +858,27 @@ fails, the error names the rule and the gate.
 spacing fault and with each spacing of the table above lowered by a tenth, and holds the digest of
 two draws equal.
 
-The cells that use Metal2, and their widths against the narrowest placement that the rules allow
-(each band's strips packed at the contacted poly pitch of 0.83 um, Act.b apart, off the tracks):
+The widths of the cells with devices against the narrowest placement that the rules allow, and the
+vertical tracks on which they carry Metal2. For a routed cell the narrowest placement packs each
+band's strips at the contacted poly pitch of 0.83 um, Act.b apart, off the tracks. The hand-drawn
+cells are drawn at the rules' own values, so their diffusion spans their width less the side gaps.
 
-================  =====  ==============  =============  ============================
-cell              sites  narrowest       Metal2 tracks  Metal2 carries
-================  =====  ==============  =============  ============================
-scaft_fa_ccmos_1  27     27 (as drawn)   2              the NMOS ends of s_n and co_n
-scaft_fa_cpl_1    49     41              30 (of 34)     rails that cross, VDD
-================  =====  ==============  =============  ============================
+================  =====  =========  =============  ==========================================
+cell              sites  narrowest  Metal2 tracks  Metal2 carries
+================  =====  =========  =============  ==========================================
+scaft_inv_1       3      3          none
+scaft_buf_1       5      5          none
+scaft_tiehi       3      3          none
+scaft_tielo       3      3          none
+scaft_xor2_1      14     14         none
+scaft_xnor2_1     14     14         none
+scaft_fa_ccmos_1  27     27         2              the NMOS ends of ``s_n`` and ``co_n``
+scaft_fa_cpl_1    49     41         30 (of 34)     rails that cross each other, VDD contacts
+================  =====  =========  =============  ==========================================
 
-The other cells use poly and Metal1 alone. The CPL adder's placement on the tracks costs 8 sites
-(20 %) over the narrowest. Metal2 in a row cell is an obstruction to the block's router, which is
-why the router takes it only where Metal1 has no way.
+The CPL adder's placement on the tracks costs 8 sites (20 %) over the narrowest. Metal2 in a row
+cell is an obstruction to the block's router, which is why the router takes it only where Metal1
+has no way.
 
 Pin access
 ----------
@@ -968,8 +975,9 @@ no simulation.
 Each run writes every point to ``build/sweep/CELL/points.csv`` and the grid and the ten best points
 to ``doc/sweep/CELL.rst``, which this page includes. The last row of each table is the schematic as
 it stood at the run. The runs took these times with ``SCAFT_JOBS=2`` on the shared machine, four
-ngspice runs a point. The CPL adder's ran with ``SCAFT_JOBS=1`` beside other runs on three shared
-cores, and its time includes the first routing of the cell (about two minutes).
+ngspice runs a point. The CPL adder's table comes from a second run after the cell moved to the
+shared router, with ``SCAFT_JOBS=4`` on four pinned cores (``taskset -c 2-5``) while other work
+used the rest of the machine. Its pick did not change.
 
 ================  ======  =========
 cell              points  time (s)
@@ -979,7 +987,7 @@ scaft_buf_1       300     233
 scaft_fa_ccmos_1  30      575
 scaft_xor2_1      320     897
 scaft_xnor2_1     320     783
-scaft_fa_cpl_1    12      about 1,200
+scaft_fa_cpl_1    12      261
 ================  ======  =========
 
 The first run of ``scaft_xnor2_1`` stopped at its 171st point, where two steps of a transient at a

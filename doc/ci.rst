@@ -8,34 +8,54 @@ library of the complete plan must fit in 45 minutes, so that 15 minutes stay in 
 Measured stages
 ---------------
 
-The run behind the figures below is ``.ci/run`` on a fresh clone of commit cac8e8e, pinned to
-two cores (``taskset -c 0,1``) with an empty HOME. A single-core test run and, during its block
-and signoff stages, two characterisation runs of two cores each used other cores of the machine.
-It held twelve cells (``scaft_inv_1``, ``scaft_buf_1``, ``scaft_tiehi``,
-``scaft_tielo``, the tap, three fills, ``scaft_xor2_1``, ``scaft_xnor2_1``, ``scaft_fa_ccmos_1``
-and ``scaft_fa_cpl_1``), the routed block ``rca8`` with both adder chains and the comparison, and
-the study benches of both adders, both gates and the kit row. ``make test`` took 1,545 s and the
-whole ``.ci/run`` 26 min 18 s. ``signoff run`` ended ``SIGNOFF OPEN``.
+The run behind the figures below is ``.ci/run`` on a fresh clone of commit 2dc1287, pinned to
+two cores (``taskset -c 0,1``) with an empty HOME. During it a single-core test run, a profiled
+test run and a four-core sizing sweep used other cores of the machine. It held twelve cells
+(``scaft_inv_1``, ``scaft_buf_1``, ``scaft_tiehi``, ``scaft_tielo``, the tap, three fills,
+``scaft_xor2_1``, ``scaft_xnor2_1``, ``scaft_fa_ccmos_1`` and ``scaft_fa_cpl_1``, the last drawn by
+the shared router), the routed block ``rca8`` with both adder chains and the comparison, and the
+study benches of both adders, both gates and the kit row. ``make test`` took 1,312 s and the whole
+``.ci/run`` 22 min 20 s. ``signoff run`` ended ``SIGNOFF OPEN``.
 
 ==============  =======  ====================================================================
 stage           time     what it holds
 ==============  =======  ====================================================================
-install         33 s     Debian packages and the virtual environment
-unit            276 s    617 unit tests; the first drawing of the CPL adder routes it (136 s)
-views           7 s      GDS and LEF of twelve cells, extraction; the routes are kept by then
-check-devices   6 s
-lib             427 s    characterisation at typ and slow, 167 ngspice runs, 5,882 transients
+install         28 s     Debian packages and the virtual environment
+unit            167 s    642 unit tests, 3 expected failures
+views           6 s      GDS and LEF of twelve cells, extraction
+check-devices   7 s
+lib             385 s    characterisation at typ and slow
 verilog         0 s
-block           85 s     ``make block``: the flow, the netlist, tap and edge-row checks,
+block           68 s     ``make block``: the flow, the netlist, tap and edge-row checks,
                          OpenSTA twice
-signoff         744 s    every check; ``spec`` 599 s and ``faults`` 143 s of it
+signoff         679 s    every check; ``spec`` 590 s and ``faults`` 88 s of it
 ==============  =======  ====================================================================
 
 Checks of ``signoff run`` share the two cores, so their own times overlap and do not add up. The
-faults' own times were 140 s for ``rule_spacing_drc`` (its build routes the CPL adder for 400
-rounds under the lowered rule and fails, see ``signoff/pending``), 37 s for
-``nonswitching_output``, 9 s each for ``lv_device_both_views`` and ``tgo_off_adder_device``, 5 s
-for ``slowest_only_arcs`` and 1 s for ``rule_spacing_table``.
+faults' own times were 33 s for ``rule_spacing_drc`` (its build now draws every cell and the kit's
+DRC catches the lowered Cnt.f), 23 s for ``nonswitching_output``, 9 s for
+``lv_device_both_views``, 8 s for ``tgo_off_adder_device``, 4 s for ``slowest_only_arcs`` and 1 s
+for ``rule_spacing_table``.
+
+Router
+------
+
+``make gds`` from a clean ``build/`` (the virtual environment kept) on one pinned core
+(``taskset -c 7``), with the code before and after the shared router, back to back in one run:
+
+============================  =========  ==========================================
+code                          make gds   the CPL adder's routing
+============================  =========  ==========================================
+4cf597b, the adder's own      87.4 s     400 rounds at most, routes kept in
+router                                   ``build/cache/``
+2dc1287, the shared router    0.95 s     16 rounds, nothing kept
+============================  =========  ==========================================
+
+Every build that draws the CPL adder now routes it afresh in under a second. In a run of the unit
+tests on one pinned core (``taskset -c 6``) with a timer around the router, the router drew 62
+cells in 49.5 s of the 215 s that the tests took, 23 %. The same share of the unit stage above is
+about 38 s. Of the faults check, two builds (``rule_spacing_drc`` and ``tgo_off_adder_device``)
+route the adder, about 2 s of its 88 s.
 
 This machine is slower per ngspice run than the one behind the earlier figures. The
 characterisation of ``scaft_fa_ccmos_1`` alone at both corners (``python -m scaft.characterise
@@ -51,12 +71,12 @@ ngspice run time of the characteriser, from the log of the same run, one core pe
 =========================  ==========  =====================================================
 cell kind                  per corner  basis
 =========================  ==========  =====================================================
-no arc (tap, ties, fills)  0.05 s      one leakage run
-inverter-like              1.5 s       ``scaft_inv_1`` and ``scaft_buf_1``, 1 to 2 s
-two-input gate             28 s        ``scaft_xor2_1`` and ``scaft_xnor2_1``, 25 to 31 s
-adder                      176 s       ``scaft_fa_ccmos_1`` 196 s typ and 156 s slow (25 and 23
-                                       runs), ``scaft_fa_cpl_1`` 173 s typ and 179 s slow (24
-                                       and 23 runs)
+no arc (tap, ties, fills)  0.1 s       one leakage run
+inverter-like              2 s         ``scaft_inv_1`` and ``scaft_buf_1``, 1.8 to 2.2 s
+two-input gate             19 s        ``scaft_xor2_1`` and ``scaft_xnor2_1``, 18 to 21 s
+adder                      165 s       ``scaft_fa_ccmos_1`` 186 s typ and 137 s slow (25 and 23
+                                       runs), ``scaft_fa_cpl_1`` 165 s typ and 173 s slow (25
+                                       and 24 runs)
 flip-flop                  390 s       estimate: 185 s on the earlier machine, times 2.1
 =========================  ==========  =====================================================
 
@@ -70,10 +90,6 @@ kit's adder and gates at two corners and four temperatures. In an earlier spec r
 cores the CPL adder's 8 levels runs took 118 s and its 8 timing runs 360 s of wall time, and the
 C-CMOS adder's 123 s and 379 s.
 
-The layout code of the CPL adder routes the cell in about 136 s on one core and keeps the routes
-in ``build/cache/``. A fresh clone pays that once in the unit stage, and the fault
-``rule_spacing_drc`` pays it again for 400 rounds before it fails.
-
 Projection of the complete plan
 -------------------------------
 
@@ -86,51 +102,55 @@ and the fast corner as the typical one. The figures are those of this machine.
 =================  ========  ==============================================================
 stage              time      basis
 =================  ========  ==============================================================
-install            33 s      as measured
-unit               450 s     276 s measured, 136 s of it one router run, and about 60 s more
-                             for each of the three adders still to come
+install            28 s      as measured
+unit               300 s     167 s measured, of which about 38 s is the router, and about
+                             45 s more for each of the three adders still to come
 views and devices  25 s      13 s measured for twelve cells, scaled to twenty
-lib                2,003 s   per corner 5 adders (880 s), XOR2 and XNOR2 (56 s), six
-                             inverter-like cells (9 s), the flip-flop (390 s) and cells with
-                             no arc; 1,335 s a corner, three corners, two workers
+lib                1,900 s   per corner 5 adders (825 s), XOR2 and XNOR2 (40 s), six
+                             inverter-like cells (12 s), the flip-flop (390 s) and cells with
+                             no arc; 1,267 s a corner, three corners, two workers
 verilog            1 s
-block              250 s     85 s measured with two chains, five chains and the compressor
-signoff spec       1,440 s   599 s measured for two adders, the gates and the kit row, about
+block              200 s     68 s measured with two chains, five chains and the compressor
+signoff spec       1,430 s   590 s measured for two adders, the gates and the kit row, about
                              180 s for each further adder, and the carry chains (300 s)
-signoff, the rest  400 s     145 s measured beside spec, scaled by the cells and corners,
+signoff, the rest  400 s     89 s measured beside spec, scaled by the cells and corners,
                              and the faults
-total              77 min    4,602 s
+total              71 min    4,284 s
 =================  ========  ==============================================================
 
-The projection is 77 minutes, over both the 45-minute budget and the 60-minute limit, and
-``plan:ci:budget`` is back in ``signoff/pending``. Characterisation is 44 % of it and the
-study benches 31 %. The measured stages of the current library, 26 minutes, fit the budget.
-The first savings to weigh are the router's run in the unit stage, whose routes are the same on
-every run, the conditional-only sweeps (38 % of the sweep time), and the third corner.
+The projection is 71 minutes, over both the 45-minute budget and the 60-minute limit, and
+``plan:ci:budget`` stays in ``signoff/pending``. Characterisation is 44 % of it and the study
+benches 33 %. The measured stages of the current library, 22 minutes, fit the budget. The shared
+router took the CPL adder's routing out of the unit stage (136 s in the run of cac8e8e) and let the
+spacing fault build again. The next savings to weigh are the conditional-only sweeps (38 % of the
+sweep time) and the third corner. The reference characterisation, ``scaft_fa_ccmos_1`` at typ, took
+186 s of run time in this run, against 196 s in the run of cac8e8e.
 
 Before and after
 ----------------
 
-===============  =====================  =====================  =====================  =====================
-stage            three cells            nine cells and the     nine cells, block,     twelve cells, both
-                 (step 2 code)          block                  study, cheaper         adder chains, this
-                                                               characteriser          machine
-===============  =====================  =====================  =====================  =====================
-install          13 s                   not run                22 s                   33 s
-unit             10 s                   38 s                   56 s                   276 s
-views            2 s                    6 s                    3 s                    7 s
-check-devices    1 s                    6 s                    2 s                    6 s
-lib              185 s                  345 s                  90 s                   427 s
-verilog          0 s                    0 s                    1 s                    0 s
-block            none                   53 s                   34 s                   85 s
-signoff          104 s                  160 s                  250 s                  744 s
-===============  =====================  =====================  =====================  =====================
+===============  =====================  =====================  =====================  =====================  =====================
+stage            three cells            nine cells and the     nine cells, block,     twelve cells, both     twelve cells, the
+                 (step 2 code)          block                  study, cheaper         adder chains, own      shared router
+                                                               characteriser          CPL router
+===============  =====================  =====================  =====================  =====================  =====================
+install          13 s                   not run                22 s                   33 s                   28 s
+unit             10 s                   38 s                   56 s                   276 s                  167 s
+views            2 s                    6 s                    3 s                    7 s                    6 s
+check-devices    1 s                    6 s                    2 s                    6 s                    7 s
+lib              185 s                  345 s                  90 s                   427 s                  385 s
+verilog          0 s                    0 s                    1 s                    0 s                    0 s
+block            none                   53 s                   34 s                   85 s                   68 s
+signoff          104 s                  160 s                  250 s                  744 s                  679 s
+===============  =====================  =====================  =====================  =====================  =====================
 
 The first column is a fresh clone of the commit that brought in the two-command set-up, run with
 ``make`` and then ``make test`` on ``taskset -c 0,1``. The second is ``make test`` in the working
 tree after the block was merged, on ``taskset -c 6,7`` while other work loaded the machine, so
 its ``lib`` time is long. The third is ``.ci/run`` on a fresh clone of the commit that merged the cheaper
-characteriser, on the earlier machine. The fourth is the run described at the top of this page.
-A later ``.ci/run`` of commit 2540c66, which adds only documents, a test table and pending rows to
-it, on the same two cores of an otherwise idle machine, took 22 min 17 s: install 37 s, unit 260 s, views 5 s, check-devices 5 s, lib 350 s,
-verilog 1 s, block 78 s and signoff 601 s.
+characteriser, on the earlier machine. The fourth is ``.ci/run`` on a fresh clone of commit cac8e8e,
+on two pinned cores of this machine while other work used the rest of it. A later ``.ci/run`` of
+commit 2540c66, which adds only documents, a test table and pending rows to it, on the same two
+cores of an otherwise idle machine, took 22 min 17 s: install 37 s, unit 260 s, views 5 s,
+check-devices 5 s, lib 350 s, verilog 1 s, block 78 s and signoff 601 s. The fifth is the run
+described at the top of this page.

@@ -212,7 +212,7 @@ Results
 
 .. include:: study_table.rst
 
-The CPL adder was measured in the whole ``signoff run signoff/scaft.toml`` of ``.ci/run`` on a fresh clone of commit 8ac8b2e (signoff 1.6c, the run of 07:18 UTC that the table names), on the netlist that ``signoff extract`` wrote for its 45-site layout at the sizing sweep's widths. Every locked swing and static row of the CPL adder was met at both corners. It lost at most 4.1e-5 % of its swing and drew at most 1.60 nA (typ, 150 C). Its worst delay was 1270 ps at typ and 1616 ps at slow (both at 150 C), its energy 463 to 598 fJ a transition and its PDP 48 to 77 fJ, on 81.65 um\ :sup:`2`. Against the C-CMOS adder in the same run it takes 1.5 to 1.6 times the delay, 1.5 times the energy and 2.3 to 2.5 times the PDP, on 1.7 times the area.
+The CPL adder was measured in the whole ``signoff run signoff/scaft.toml`` of ``.ci/run`` on a fresh clone of commit 2dc1287 (signoff 1.6c, the run of 11:15 UTC that the table names), on the netlist that ``signoff extract`` wrote for its 49-site layout from the shared router at the sizing sweep's widths. Every locked swing and static row of the CPL adder was met at both corners. It lost at most 4.1e-5 % of its swing and drew at most 1.60 nA (typ, 150 C). Its worst delay was 1305 ps at typ and 1667 ps at slow (both at 150 C), its energy 466 to 601 fJ a transition and its PDP 50 to 80 fJ, on 88.91 um\ :sup:`2`. Against the C-CMOS adder in the same run it takes 1.6 to 1.7 times the delay, 1.5 times the energy and 2.4 to 2.5 times the PDP, on 1.8 times the area. Its earlier 45-site layout, measured in the same way on a fresh clone of commit 8ac8b2e, took 1270 ps and 1616 ps at 150 C, so the wider layout on the tracks costs about 3 % of delay at the cell's own pins.
 
 The sweep's pick, 0.40 um inverter PMOS where the first drawing had 0.60 um, lies 1.6 % below the first drawing's energy-delay product on the schematic, but on the extracted netlist it is slower. An earlier spec run of the first drawing (signoff 1.6c, 06:23 UTC, not committed) gave 1164 ps at typ and 1488 ps at slow at 150 C with the same energy within 0.3 %, so the pick costs about 9 % of delay once the cell's wiring is extracted. The sweep runs on schematics and does not see that wiring. The pick stands, because the sizing rule of the library takes the sweep's least product.
 

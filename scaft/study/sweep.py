@@ -91,10 +91,9 @@ PLANS = {
               "RESTORE_PMOS"),
         Group("inverter pmos", "pmos", ("XPIA", "XPIB", "XPBX", "XPBXN"), (0.4, 0.6, 0.72), "INVERTER_PMOS"),
         Group("output pmos", "pmos", ("XPIC", "XPOS", "XPOC"), (0.8, 1.0), "OUTPUT_PMOS")),
-        bound="the layout code draws NMOS only from 0.39 to 0.41 um, between its contact and the gate contacts of the "
-              "lowest wiring row, the restoring and inverter PMOS from 0.31 um, where their contact fits, the "
-              "inverter PMOS up to 0.72 um and the output PMOS up to 1.00 um, below the gate contacts above them, and "
-              "the restoring PMOS up to 0.33 um, above which their gates lose the lowest row above the PMOS"),
+        bound="the shared router draws NMOS only from 0.39 to 0.41 um, between its contact and the gate contacts of "
+              "the lowest wiring row, and every PMOS from 0.31 um, where its contact fits, up to the 1.60 um of the "
+              "band"),
     **{name: Plan(name, (
         Group("inverter nmos", "nmos", ("XNIA", "XNIB"), (0.3, 0.42, 0.5, 0.6, 0.8), "INVERTER_NMOS"),
         Group("inverter pmos", "pmos", ("XPIA", "XPIB"), (0.3, 0.6, 0.9, 1.2, 1.6), "INVERTER_PMOS"),
