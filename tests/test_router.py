@@ -115,24 +115,25 @@ def test_a_wrong_placement_stops_with_a_clear_error(changes, says):
 
 # the router's own limits, each just past
 
-def test_rounds_one_short_of_what_the_adder_needs_fail_by_count():
+def draw_adder(**changes):
+    placement = replace(adder.placement(), **changes)
+    return draw_small(placement)
+
+
+def test_rounds_just_enough_and_one_short_for_the_adder():
     needed = cells.make("scaft_fa_cpl_1").routing["rounds"]
     assert needed > 1
-    placement = replace(adder.placement(), rounds=needed - 1)
-    rules = Rules()
-    cell = Cell("scaft_fa_cpl_1", router.sites(placement, rules, template.build(rules)), rules)
+    assert draw_adder(rounds=needed).routing["rounds"] == needed
     with pytest.raises(DrawError, match=f"still wanted by two nets after {needed - 1} rounds, nets left open: "):
-        router.draw(cell, placement)
+        draw_adder(rounds=needed - 1)
 
 
-def test_metal2_tracks_one_short_of_what_the_adder_uses_fail():
+def test_metal2_tracks_just_enough_and_one_short_for_the_adder():
     used = len(cells.make("scaft_fa_cpl_1").routing["metal2_tracks"])
     assert used <= adder.METAL2_TRACKS
-    placement = replace(adder.placement(), metal2_tracks=used - 1)
-    rules = Rules()
-    cell = Cell("scaft_fa_cpl_1", router.sites(placement, rules, template.build(rules)), rules)
+    assert len(draw_adder(metal2_tracks=used).routing["metal2_tracks"]) == used
     with pytest.raises(DrawError, match=f"Metal2 on {used} tracks, more than the {used - 1}"):
-        router.draw(cell, placement)
+        draw_adder(metal2_tracks=used - 1)
 
 
 def test_a_cell_narrower_than_its_placement_is_refused():
