@@ -306,7 +306,7 @@ def draw_strips(cell, grid, placement, nmos, pmos):
             if strip.kind in column.devices:
                 raise DrawError(f"{cell.name}: two {strip.kind} gates on track {k}")
             column.devices[strip.kind] = (device, y0, y1)
-            grid.shapes["poly"].append((k, band_poly(cell, grid, k, y0, y1)))
+            grid.shapes["poly"].append((k, strip.kind, band_poly(cell, grid, k, y0, y1)))
     for device in placement.gates:
         if not any(gate.device == device for gate in cell.gates):
             raise DrawError(f"{cell.name}: {device} has a gate net but lies in no strip")
@@ -324,10 +324,6 @@ def distance(a, b):
     return math.hypot(dx, dy)
 
 
-def overlaps(a, b):
-    return a[0] < b[2] - SLACK and b[0] < a[2] - SLACK and a[1] < b[3] - SLACK and b[1] < a[3] - SLACK
-
-
 def gate_shapes(cell, grid, column, kinds, level):
     """The poly that a gate contact at this level adds to its column, and its contact cut."""
     r, row = cell.rules, cell.row
@@ -336,10 +332,10 @@ def gate_shapes(cell, grid, column, kinds, level):
     line = row.gate_length / 2
     poly = [(x - pad, y - pad, x + pad, y + pad)]
     if level in LOW_ROWS:
-        bottom = column.devices["nmos"][2] + r["Gat.c"] if "nmos" in kinds else y
+        # a contact between the bands always serves an NMOS gate, and a PMOS gate of its net joins it from above
+        bottom = column.devices["nmos"][2] + r["Gat.c"]
         top = column.devices["pmos"][1] - r["Gat.c"] if "pmos" in kinds else y + pad
-        bottom = min(bottom, y - pad) if "nmos" not in kinds else bottom
-        poly.append((x - line, min(bottom, y), x + line, max(top, y)))
+        poly.append((x - line, bottom, x + line, top))
     else:
         bottom = column.devices["pmos"][2] + r["Gat.c"]
         poly.append((x - line, bottom, x + line, max(bottom, y + pad)))
@@ -353,10 +349,10 @@ def clear(cell, grid, column, kinds, level, r):
     for box in grid.shapes["Activ"]:
         if distance(cut, box) < r["Cnt.e"] - SLACK:
             return False
-        if any(distance(p, box) < r["Gat.d"] - SLACK for p in poly[:1]):
+        if any(distance(p, box) < r["Gat.d"] - SLACK for p in poly):
             return False
-    for k, box in grid.shapes["poly"]:
-        if k == column.track and kind_of(cell, column, box) in kinds:
+    for k, kind, box in grid.shapes["poly"]:
+        if k == column.track and kind in kinds:
             continue
         if any(distance(p, box) < r["Gat.b"] - SLACK for p in poly):
             return False
@@ -366,15 +362,8 @@ def clear(cell, grid, column, kinds, level, r):
     return True
 
 
-def kind_of(cell, column, box):
-    for kind, (_, y0, y1) in column.devices.items():
-        if abs(box[1] - (y0 - cell.rules["Gat.c"])) < SLACK:
-            return kind
-    return ""
-
-
 def gate_pins(cell, grid, placement, columns):
-    pins = []
+    pins, committed = [], Rules()
     for k, column in sorted(columns.items()):
         nets = {kind: placement.gates[device] for kind, (device, _, _) in column.devices.items()}
         if len(set(nets.values())) == 1:
@@ -384,12 +373,11 @@ def gate_pins(cell, grid, placement, columns):
         for kinds, rows in groups:
             device = column.devices[kinds[0]][0]
             levels = tuple(level for level in rows if clear(cell, grid, column, kinds, level, cell.rules))
-            grid.losses += taken_by(cell, grid, column, kinds, rows, levels, device)
+            grid.losses += taken_by(cell, grid, column, kinds, rows, levels, device, committed)
             if not levels:
                 raise DrawError(f"{cell.name}: the gate of {device} on track {k} has no row clear of the diffusion "
                                 f"and poly around it (Cnt.e, Gat.b, Gat.d, Cnt.f)")
             pins.append(Pin(nets[kinds[0]], k, "gate", levels, device))
-            column.rows[kinds] = None
     return pins
 
 
@@ -403,10 +391,9 @@ class Lowered:
         return self.value if name == self.name else self.rules[name]
 
 
-def taken_by(cell, grid, column, kinds, rows, levels, device):
+def taken_by(cell, grid, column, kinds, rows, levels, device, committed):
     """What a rule raised above the committed table takes from a gate's rows. The rows are fixed by the row
     height, so a routing that fails after such a loss is stopped by the rule's name."""
-    committed = Rules()
     found = []
     for name in ROW_RULES:
         value = cell.rules[name]
@@ -470,7 +457,7 @@ def route(cell, grid, nets, placement):
                     continue
                 for node in routes[name][2]:
                     users[node].discard(name)
-            found = connect(cell, grid, nets[name], users, history, pressure)
+            found = connect(cell, grid, nets[name], users, history, pressure, METAL2_COST)
             if found is None:
                 raise DrawError(f"{cell.name}: {name} cannot be routed on the grid")
             routes[name] = found
@@ -490,7 +477,7 @@ def route(cell, grid, nets, placement):
     open_nets = sorted({name for node in shared for name in users[node]})
     if grid.losses:
         raise DrawError(f"{cell.name}: {grid.losses[0]}, and the rows left hold no routing: {len(shared)} nodes are "
-                        f"still wanted by two nets after {placement.rounds} rounds")
+                        f"still wanted by two nets after {placement.rounds} rounds, nets left open: {', '.join(open_nets)}")
     raise DrawError(f"{cell.name}: {len(shared)} nodes are still wanted by two nets after {placement.rounds} rounds, "
                     f"nets left open: {', '.join(open_nets)}")
 
@@ -498,18 +485,13 @@ def route(cell, grid, nets, placement):
 def tidy(cell, grid, nets, routes, users):
     """Takes up each net with Metal2 once more, in name order, where Metal2 costs as much as a detour along
     a whole row and the other nets' nodes are closed, and keeps the new route where it has less Metal2."""
-    global METAL2_COST
     for name in sorted(routes):
         before = routes[name]
         if not any(wire[0] == "metal2" for wire in before[1]):
             continue
         for node in before[2]:
             users[node].discard(name)
-        saved, METAL2_COST = METAL2_COST, len(grid.tracks)
-        try:
-            found = connect(cell, grid, nets[name], users, {}, 1e6)
-        finally:
-            METAL2_COST = saved
+        found = connect(cell, grid, nets[name], users, {}, 1e6, len(grid.tracks))
         better = found is not None and not any(users.get(node) for node in found[2]) and \
             metal2_length(found) < metal2_length(before)
         routes[name] = found if better else before
@@ -545,7 +527,7 @@ def options_of(grid, pin):
     return {(pin.track, pin.kind): [(pin.track, pin.kind)]}
 
 
-def connect(cell, grid, net, users, history, pressure):
+def connect(cell, grid, net, users, history, pressure, metal2_cost):
     """One tree from the net's first pin to each other pin by a least-cost search. VDD's tree starts on the
     rail. Returns (chosen nodes by pin, wires, every node and Metal2 slot used), or None where a pin is out
     of reach."""
@@ -557,7 +539,7 @@ def connect(cell, grid, net, users, history, pressure):
         return (1 + history.get(node, 0)) * (1 + pressure * others)
 
     def jump(k, low, high):
-        total = METAL2_COST
+        total = metal2_cost
         for slot in slots(k, low, high):
             if slot in users or slot in history:
                 total += cost(slot) - 1
