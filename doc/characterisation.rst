@@ -47,8 +47,35 @@ slew (ns)  0.02, 0.06, 0.15, 0.35, 0.7, 1.4, 2.5
 load (pF)  0.001, 0.005, 0.012, 0.025, 0.05, 0.1, 0.2
 =========  ====================================================
 
-Each output has ``max_capacitance`` 0.2 pF and each input ``max_transition`` 2.5 ns, the ends of
-the grid. The area of a cell is the product of its LEF ``SIZE`` from ``build/lef/``.
+Each input has ``max_transition`` 2.5 ns, the greatest input slew of the grid. The area of a cell
+is the product of its LEF ``SIZE`` from ``build/lef/``.
+
+Each output's ``max_capacitance`` is the lesser of the grid's greatest load (0.2 pF) and the load
+at which the output's slowest slew at the slow corner reaches 2.5 ns, so that no cell that it
+drives is timed past its own table. The slowest slew at each load is the greatest entry of that
+load's column over every transition table of the output (every arc, both edges and every input
+slew). The bound is interpolated linearly in load between the two columns on either side of
+2.5 ns, and both corners' Liberty files carry the value from the slow tables. A cell that the slow
+library leaves out (see `Transitions`_) takes the bound from its own corner's tables, and the build
+says so. An output whose slew is past 2.5 ns already at the least load stops the build.
+
+=================  ======  ====================  =====================================
+cell               pin     max_capacitance (pF)  slowest slew at slow into 0.2 pF (ns)
+=================  ======  ====================  =====================================
+scaft_inv_1        Y       0.2                   2.39
+scaft_buf_1        X       0.2                   2.30
+scaft_tiehi        L_HI    0.2                   no arc
+scaft_tielo        L_LO    0.2                   no arc
+scaft_xor2_1       Y       0.104962              4.47
+scaft_xnor2_1      Y       0.104438              4.46
+scaft_fa_ccmos_1   S       0.187391              2.66
+scaft_fa_ccmos_1   CO      0.187371              2.66
+scaft_fa_cpl_1     S       0.137362              3.63
+scaft_fa_cpl_1     CO      0.137214              3.62
+=================  ======  ====================  =====================================
+
+The values are those of the committed slow Liberty, made by the ``make lib`` run of commit
+MAXCAP_RUN. The hand run of the Checks table reproduces the bound of ``scaft_xor2_1``.
 
 
 Arcs and side states
@@ -126,11 +153,32 @@ Transitions
 Each transition starts from the DC operating point of its first input vector. The switching
 input begins its ramp 0.05 ns into the run, the side inputs stay at their rails, and every
 output carries the same load capacitor, as in signoff's own comparison. The run lasts
-``0.05 + ramp + 2 ns + 60 ns/pF * load``. Delay and slew are taken at the last crossing of each
+``0.05 + ramp + 2 ns + 100 ns/pF * load``. Delay and slew are taken at the last crossing of each
 threshold. At one step before the end the characteriser reads the level of every output that
 moved, the current of every source, and the charge that each source gave since the ramp began.
-An output more than 1 % of VDD from its final rail at that time stops the build, since either
-the window is too short or the cell does not switch.
+
+The window grows by 100 ns for each pF of load. With 60 ns/pF, XOR2 and XNOR2 at the slow corner
+into 0.2 pF were still rising by 30 to 38 mV (1.0 to 1.3 % of VDD) over the last fifth of their
+window, at 2.985 to 2.991 V, so they did not count as settled. With 80 or 100 ns/pF both gates
+settle, and their characterisation at slow took 16.6 and 16.1 s of wall time on two workers, so
+the longer window costs no measurable time.
+
+An output is settled when it moves by less than 1 % of VDD over the last fifth of the window, from
+``end - (end - 0.05 ns) / 5`` to the end, measured as the difference of its greatest and least
+voltage there. The test asks nothing of the level itself, because outputs that stop short of their
+rails are part of some topologies. Design 2's CO, after ``A`` falls with ``B`` low and ``CI``
+high, creeps down for microseconds behind a leaking XOR node at ss 125 C, and its S rises only
+to about 2.62 V. Such a cell's output levels are given to signoff's ``logic`` by the ``levels``
+key. Delays and slews keep the library's thresholds of VDD. The deck measures delay and slew of an
+output only where the output spans both 20 % and 80 % of VDD inside the window, and prints a flag
+that says whether it did.
+
+An arc whose output does not settle, or does not span the slew thresholds, is a property of its
+cell and is never filled with estimated values. The cell is left out of that corner's Liberty
+file, the build prints the arc, the corner and the level reached, and ``summary.txt`` lists every
+such transition. The other cells of the library are written as usual. signoff then fails the
+cell's items unless a row in ``signoff/pending`` lists the miss. A cell left out at one corner still
+chooses its conditional groups from the corners at which it is complete.
 
 The leakage run finds the operating point of every input vector and writes the voltage of the
 outputs and of every net inside the cell. Each sweep gives ngspice the voltages of its first input
@@ -177,9 +225,9 @@ drawn at random, and the Liberty files do not depend on the number of workers. R
 three workers gave identical files.
 
 A deck that ngspice ends with an error, a measure that fails or returns nothing, a value
-printed twice, a line of the results file that cannot be read, an operating point that is missing
-or cannot be read, and a missing netlist or LEF each stop the build with the path of the deck or
-file. A failed convergence aid of the operating point
+printed twice, a delay or slew that the crossing flag does not call for, a line of the results
+file that cannot be read, an operating point that is missing or cannot be read, and a missing
+netlist or LEF each stop the build with the path of the deck or file. A failed convergence aid of the operating point
 is passed over only where the next aid completes.
 
 
@@ -258,6 +306,14 @@ adder minimum delay   a ``.meas`` deck of ``A`` raising ``S`` in the side state 
 thresholds            a stand-in output with 2 % steps across 20, 50 and 80 %    3 ps
 adder slew            a ``.meas`` deck on the extracted adder, ``A`` raising     the table at most 1 %
                       ``S`` with ``B`` and ``CI`` high, at 0.35 ns and 0.025 pF  below it
+max_capacitance       a ``.meas`` deck on the extracted XOR2 at slow, every way  5 % of 2.5 ns
+                      of raising ``Y`` at 2.5 ns input slew into the bound
+settling              stand-in outputs that move by 0.99 % and 1.01 % of VDD     settled and not settled
+                      over the last fifth, one that creeps 14 % short of its
+                      rail and one still on its edge
+cells left out        a library of the inverter and a stand-in that rises to     the stand-in named and
+                      less than 70 % of VDD, and the same with a broken deck     left out, the build
+                                                                                 stopped
 ====================  =========================================================  ==========================
 
 The adder test characterises the adder's schematic on a grid of one point to keep the unit stage
@@ -342,8 +398,8 @@ of wall time with 58 ngspice runs of 2,312 transients.
 
 Other ways to save time were measured and dropped:
 
-- A shorter window, ``1 ns + 30 ns/pF`` after the ramp in place of ``2 ns + 60 ns/pF``, saved no
-  measurable time on one sweep, because the steps after the output settles are few and cheap, and
+- A shorter window, ``1 ns + 30 ns/pF`` after the ramp in place of the ``2 ns + 60 ns/pF`` of that
+  time, saved no measurable time on one sweep, because the steps after the output settles are few and cheap, and
   it moved internal energies by up to 2.4 %. A longest step of a twentieth of the run left every
   result as it was, so the truncation error control alone sets the steps.
 - ``method=trap`` ran a sweep 1.3 times faster, but its currents ring at the end of a transient

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "characterise"
 NETLIST = ROOT / "build" / "extracted" / "scaft_fa_ccmos_1.spice"
 TYPICAL = ROOT / "lib" / f"{CORNERS['typ'].stem}.lib"
+SLOW = ROOT / "lib" / f"{CORNERS['slow'].stem}.lib"
 VDD = CORNERS["typ"].vdd
 # how far an independent deck may lie above the unconditional table before the table counts as short
 MARGIN = 0.01
@@ -42,7 +43,7 @@ def run_case(deck, netlist, folder):
         raise CaseError(f"{netlist} is missing")
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(deck, folder)
-    shutil.copy(netlist, folder / "scaft_fa_ccmos_1.spice")
+    shutil.copy(netlist, folder / Path(netlist).name)
     shutil.copy(Path(pdk_root(), "ihp-sg13g2/libs.tech/ngspice/.spiceinit"), folder)
     done = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=folder, capture_output=True, text=True, timeout=300,
                           env=os.environ | {"PDK_ROOT": pdk_root(), "PDK": "ihp-sg13g2", "OMP_NUM_THREADS": "1"})
@@ -111,3 +112,23 @@ def test_adder_s_slew_with_b_and_ci_high_against_the_unconditional_table(extract
     if shortfall > MARGIN:
         pytest.xfail(f"known miss: A to S rise_transition at 0.35 ns, 0.025 pF holds {table:.4f} ns, {shortfall:.1%} "
                      f"short of {slew:.4f} ns with B and CI high")
+
+
+def max_capacitance(path, cell, pin):
+    found = [group for group in liberty.read(path).all("cell") if group.name == cell]
+    assert len(found) == 1, f"{path} has {len(found)} cells {cell}"
+    (output,) = [group for group in found[0].all("pin") if group.name == pin]
+    return float(output.attributes["max_capacitance"])
+
+
+def test_xor2_max_capacitance_against_a_hand_run_at_that_load(extracted, tmp_path):
+    # the bound falls inside the grid, between 0.1 and 0.2 pF, so it is interpolated in the slow tables
+    deck = CASES / "xor2_max_capacitance.sp"
+    bound = max_capacitance(SLOW, "scaft_xor2_1", "Y")
+    assert bound < GRID.loads[-1]
+    assert max_capacitance(TYPICAL, "scaft_xor2_1", "Y") == bound
+    load = float(re.search(r"^\.param cload=(\S+)p$", deck.read_text(), re.M)[1])
+    assert load == pytest.approx(bound, rel=0.001), "the case deck's load (pF) must be the committed bound"
+    found = run_case(deck, extracted.parent / "scaft_xor2_1.spice", tmp_path)
+    slowest = max(value for name, value in found.items() if name.startswith("slew_")) * 1e9
+    assert slowest == pytest.approx(GRID.slews[-1], rel=0.05)

@@ -39,32 +39,35 @@ def test_thresholds_are_50_20_and_80_percent(tmp_path, edge):
     assert found.slew["Y"] == pytest.approx(0.60, abs=0.003)
 
 
-@pytest.mark.parametrize("peak, failing", [(0.505, "s0_y"), (0.495, "d0_y"), (0.795, "s0_y")])
-def test_an_output_that_stops_short_of_a_threshold_stops_the_build(tmp_path, peak, failing):
+@pytest.mark.parametrize("peak", [0.505, 0.495, 0.795])
+def test_an_output_that_stops_short_of_a_threshold_is_a_miss_with_its_level(tmp_path, peak):
     deck = fake_deck(tmp_path, [(0.2, 0.0), (0.4, peak)], 1)
-    with pytest.raises(CharacteriseError, match=failing) as error:
-        spice.run(deck)
-    assert str(deck.path) in str(error.value)
-
-
-def test_an_output_just_past_80_percent_is_measured_and_then_refused_as_unsettled(tmp_path):
-    deck = fake_deck(tmp_path, [(0.2, 0.0), (0.4, 0.805)], 1)
     values, _ = spice.run(deck)
-    with pytest.raises(CharacteriseError, match="stands at"):
+    assert values["c0_y"] == 0 and "d0_y" not in values and "s0_y" not in values
+    with pytest.raises(measure.Miss, match=f"does not cross 20% and 80% of VDD, it stays between 0 V and .* V \\(0.0% to {peak:.1%} of VDD\\)"):
         measure.transition(deck, 0, values)
 
 
-def settled_values(level):
-    values = {"d0_y": 1e-10, "s0_y": 1e-10, "v0_y": level * VDD, "l0_y": 0.0}
+def test_an_output_just_past_80_percent_is_measured(tmp_path):
+    deck = fake_deck(tmp_path, [(0.2, 0.0), (0.4, 0.805)], 1)
+    values, _ = spice.run(deck)
+    found = measure.transition(deck, 0, values)
+    assert found.slew["Y"] > 0 and found.delay["Y"] > 0
+
+
+def settled_values(moved):
+    """Results of a rising Y that moves by this share of VDD over the last fifth of its window."""
+    values = {"d0_y": 1e-10, "s0_y": 1e-10, "v0_y": VDD, "l0_y": 0.0, "a0_y": VDD, "b0_y": 0.0, "c0_y": 1.0,
+              "h0_y": VDD, "m0_y": VDD * (1 - moved)}
     values |= {f"{kind}0_{source}": 0.0 for kind in "qi" for source in ("vvdd", "vvss", "vin_a")}
     return values
 
 
 def test_settling_limit(tmp_path):
     deck = fake_deck(tmp_path, STAIRS, 1)
-    assert measure.transition(deck, 0, settled_values(0.991)).delay["Y"] == pytest.approx(0.1)
-    with pytest.raises(CharacteriseError, match="stands at"):
-        measure.transition(deck, 0, settled_values(0.989))
+    assert measure.transition(deck, 0, settled_values(0.0099)).delay["Y"] == pytest.approx(0.1)
+    with pytest.raises(measure.Miss, match="does not settle, it moves by 33.3 mV"):
+        measure.transition(deck, 0, settled_values(0.0101))
 
 
 @pytest.mark.parametrize("summed", [1.0, 0.998, 1.002])
@@ -72,10 +75,10 @@ def test_energy_leaves_out_the_load_charge_as_summed(tmp_path, summed):
     # a rising Y: the supply gives the load's charge, as the sum over the steps finds it, and 2 fC more
     deck = fake_deck(tmp_path, STAIRS, 1)
     load = deck.transitions[0].load * 1e-12 * VDD * summed
-    values = settled_values(1.0) | {"q0_vvdd": -(load + 2e-15), "q0_vvss": 1e-15, "l0_y": load}
+    values = settled_values(0.0) | {"q0_vvdd": -(load + 2e-15), "q0_vvss": 1e-15, "l0_y": load}
     assert measure.transition(deck, 0, values).energy == pytest.approx(VDD * 3e-15 / 2 * 1e12)
     falling = fake_deck(tmp_path, [(time, 1 - share) for time, share in STAIRS], 0)
-    values = settled_values(0.0) | {"q0_vvdd": -2e-15, "q0_vvss": load + 1e-15, "l0_y": -load}
+    values = settled_values(0.0) | {"v0_y": 0.0, "q0_vvdd": -2e-15, "q0_vvss": load + 1e-15, "l0_y": -load}
     assert measure.transition(falling, 0, values).energy == pytest.approx(VDD * 3e-15 / 2 * 1e12)
 
 
@@ -94,6 +97,20 @@ def test_results_must_hold_every_measure_once_and_nothing_else():
         spice.read_results("d0_y = 1.5e-10\ns0_y = 2e-10\nq0_y = 1\n", expected, "deck")
     with pytest.raises(CharacteriseError, match="nan"):
         spice.read_results("d0_y = nan\ns0_y = 2e-10\n", expected, "deck")
+
+
+def test_a_crossing_flag_calls_for_exactly_its_delay_and_slew():
+    expected = ["v0_y", "c0_y"]
+    assert spice.read_results("v0_y = 1\nc0_y = 1\nd0_y = 1e-10\ns0_y = 2e-10\n", expected, "deck")["s0_y"] == 2e-10
+    assert spice.read_results("v0_y = 1\nc0_y = 0\n", expected, "deck") == {"v0_y": 1.0, "c0_y": 0.0}
+    with pytest.raises(CharacteriseError, match="no value for s0_y"):
+        spice.read_results("v0_y = 1\nc0_y = 1\nd0_y = 1e-10\n", expected, "deck")
+    with pytest.raises(CharacteriseError, match="c0_y = 0 leaves out"):
+        spice.read_results("v0_y = 1\nc0_y = 0\nd0_y = 1e-10\n", expected, "deck")
+    with pytest.raises(CharacteriseError, match="neither 0 nor 1"):
+        spice.read_results("v0_y = 1\nc0_y = 0.5\n", expected, "deck")
+    with pytest.raises(CharacteriseError, match="no value for c0_y"):
+        spice.read_results("v0_y = 1\nd0_y = 1e-10\ns0_y = 2e-10\n", expected, "deck")
 
 
 def test_a_failed_measure_in_the_log_stops_the_build():

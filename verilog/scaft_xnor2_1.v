@@ -9,7 +9,7 @@ module scaft_xnor2_1 (A, B, Y);
   assign Y = ~(A ^ B);
 
   specify
-    (A => Y) = (406, 456);
+    (A => Y) = (405, 456);
     (B => Y) = (460, 524);
   endspecify
 endmodule

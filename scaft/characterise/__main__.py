@@ -16,6 +16,8 @@ def summary(works, runs, wall, workers):
     for kind in ("leakage", "screen", "sweep"):
         chosen = [run for run in runs if run.kind == kind]
         lines.append(f"{kind}: {len(chosen)} runs, {sum(run.seconds for run in chosen):.1f} s of run time")
+    for work in works:
+        lines += [f"left out: {miss}" for miss in work.misses]
     extra = [run for run in runs if run.extra]
     lines.append(f"sweeps for conditional arcs alone: {len(extra)} runs, {sum(run.seconds for run in extra):.1f} s of run time")
     for work in works:
@@ -59,6 +61,11 @@ def main(argv=None):
         path = Path(args.out) / f"{corner.stem}.lib"
         liberty.write(path, corner, models[corner.name])
         print(f"wrote {path}")
+    # a cell that missed an arc is a property of the cell, which signoff fails unless signoff/pending lists it
+    for work in works:
+        if work.misses:
+            print(f"left out of the {work.corner.name} library: {work.name}, {len(work.misses)} transitions missed")
+            print("\n".join(f"  {miss}" for miss in work.misses[:5]))
     text = summary(works, runs, wall, workers)
     (Path(args.build) / "summary.txt").write_text(text)
     print(text.split("\n", 1)[0])

@@ -30,6 +30,7 @@ class Output:
     function: str
     timing: list = field(default_factory=list)
     power: list = field(default_factory=list)
+    max_capacitance: float = None
 
 
 @dataclass
@@ -121,7 +122,7 @@ def cell_lines(cell, grid):
                   f"      fall_capacitance : {number(fall)};", f"      max_transition : {number(grid.slews[-1])};", "    }"]
     for pin, output in cell.outputs.items():
         lines += [f"    pin ({pin}) {{", "      direction : output;", f'      function : "{output.function}";',
-                  "      related_power_pin : VDD;", "      related_ground_pin : VSS;", f"      max_capacitance : {number(grid.loads[-1])};"]
+                  "      related_power_pin : VDD;", "      related_ground_pin : VSS;", f"      max_capacitance : {number(grid.loads[-1] if output.max_capacitance is None else output.max_capacitance)};"]
         for timing in output.timing:
             lines += ["      timing () {", f'        related_pin : "{timing.related}";']
             if timing.side:

@@ -37,6 +37,7 @@ class CellWork:
     leakage: list = field(default_factory=list)
     nodes: dict = field(default_factory=dict)
     conditional: dict = field(default_factory=dict)
+    misses: list = field(default_factory=list)
     waiting: int = 0
 
     def deck(self, title, folder):
@@ -126,10 +127,22 @@ def full_sweep(work, pin, side, edge, grid, deck=None, measured=()):
     return [found[point] for point in grid.points()]
 
 
+def measured(work, deck, values):
+    """The figures of every transition of a deck; None for those that missed, which the cell's work keeps."""
+    found = []
+    for at in range(len(deck.transitions)):
+        try:
+            found.append(measure.transition(deck, at, values))
+        except measure.Miss as miss:
+            work.misses.append(str(miss))
+            found.append(None)
+    return found
+
+
 def read_screen(work, pin, deck, values):
     found, transitions = {}, {}
-    for at, transition in enumerate(deck.transitions):
-        found.setdefault((transition.side, transition.edge), []).append(measure.transition(deck, at, values))
+    for transition, figures in zip(deck.transitions, measured(work, deck, values)):
+        found.setdefault((transition.side, transition.edge), []).append(figures)
         transitions.setdefault((transition.side, transition.edge), []).append(transition)
     work.screens[pin] = found
     work.screen_transitions[pin] = transitions
@@ -254,6 +267,8 @@ def characterise(corners, names, extracted, lef, build, jobs, grid=GRID, say=pri
             siblings = [other for other in works if other.name == work.name]
             if any(other.waiting for other in siblings):
                 return
+            # a corner at which the cell missed an arc is left out of its library, so it chooses nothing
+            siblings = [other for other in siblings if not other.misses]
             needs = [choose(other) for other in siblings]
             ways = conditional_ways(siblings)
             for other, needed in zip(siblings, needs):
@@ -276,8 +291,9 @@ def characterise(corners, names, extracted, lef, build, jobs, grid=GRID, say=pri
 
         def swept(work, pin, side, way):
             def done(deck, values):
-                measured = [measure.transition(deck, at, values) for at in range(len(deck.transitions))]
-                work.sweeps[pin, side, way] = full_sweep(work, pin, side, way, grid, deck, measured)
+                figures = measured(work, deck, values)
+                if not work.misses:
+                    work.sweeps[pin, side, way] = full_sweep(work, pin, side, way, grid, deck, figures)
             return done
 
         def leaked(work):
@@ -305,5 +321,50 @@ def characterise(corners, names, extracted, lef, build, jobs, grid=GRID, say=pri
                 future.cancel()
             raise
     wall = time.monotonic() - began
-    models = {corner.name: [model(work, grid) for work in works if work.corner is corner] for corner in corners}
+    models = {corner.name: [model(work, grid) for work in works if work.corner is corner and not work.misses] for corner in corners}
+    bound_loads(models, grid, say)
     return models, runs, wall, works
+
+
+def slowest_slews(output):
+    """The greatest output slew (ns) at each load of the grid, over every arc, edge and input slew of an output."""
+    tables = [table for timing in output.timing for table in timing.slew.values()]
+    if not tables:
+        return None
+    return [max(row[column] for table in tables for row in table) for column in range(len(tables[0][0]))]
+
+
+def load_bound(slews, loads, limit):
+    """The least of the greatest load and the load at which the slews reach the limit, interpolated in load."""
+    if len(slews) != len(loads):
+        raise CharacteriseError(f"{len(slews)} slews against {len(loads)} loads")
+    if slews[0] >= limit:
+        raise CharacteriseError(f"the output slew is {slews[0]:.4g} ns at the least load of {loads[0]:g} pF, "
+                                f"past the greatest input slew of {limit:g} ns")
+    for column in range(1, len(loads)):
+        if slews[column] >= limit:
+            share = (limit - slews[column - 1]) / (slews[column] - slews[column - 1])
+            return loads[column - 1] + share * (loads[column] - loads[column - 1])
+    return loads[-1]
+
+
+def bound_loads(models, grid, say):
+    """Sets each output's max_capacitance at every corner from its slews at the slow corner.
+
+    A cell that the slow library leaves out, or a run without the slow corner, takes the bound from the tables at
+    hand and the build says so.
+    """
+    reference = {cell.name: cell for cell in models.get("slow", [])}
+    for corner, cells in models.items():
+        for cell in cells:
+            source = reference.get(cell.name)
+            if source is None:
+                source = cell
+                say(f"note: max_capacitance of {cell.name} at {corner} comes from its {corner} tables, because the slow "
+                    f"library does not hold it")
+            for pin, output in cell.outputs.items():
+                slews = slowest_slews(source.outputs[pin])
+                try:
+                    output.max_capacitance = grid.loads[-1] if slews is None else load_bound(slews, grid.loads, grid.slews[-1])
+                except CharacteriseError as error:
+                    raise CharacteriseError(f"{cell.name} {pin}: {error}") from None

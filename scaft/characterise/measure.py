@@ -1,5 +1,7 @@
 from dataclasses import dataclass
 
+from .conditions import SLEW_HIGH, SLEW_LOW
+from .plan import EDGES, when
 from .spice import SETTLED_SHARE, CharacteriseError
 
 
@@ -22,15 +24,30 @@ def delivered(values, at, source, window):
     return -(values[f"q{at}_{source}"] - values[f"i{at}_{source}"] * window)
 
 
+class Miss(Exception):
+    """An arc that ran but whose output did not settle or did not span the slew thresholds: a property of the cell."""
+
+
+def describe(deck, at):
+    t = deck.transitions[at]
+    return (f"{deck.cell} at {deck.corner.name}: {t.pin} {EDGES[t.edge]} with {when(t.side) or 'no side input'}, "
+            f"{t.slew:g} ns, {t.load:g} pF")
+
+
 def transition(deck, at, values):
+    """The figures of one transition; Miss where an output that should move does not settle or does not cross."""
     t, vdd = deck.transitions[at], deck.corner.vdd
     delay, slew = {}, {}
     for pin, level in t.moved:
         node = deck.node(pin)
-        settled = values[f"v{at}_{node}"]
-        if abs(settled - level * vdd) > SETTLED_SHARE * vdd:
-            raise CharacteriseError(f"{deck.path}: {pin} stands at {settled:.4g} V at the end of transition {at}, "
-                                    f"short of {level * vdd:g} V; the window is too short or the cell does not switch")
+        moved = values[f"h{at}_{node}"] - values[f"m{at}_{node}"]
+        if moved >= SETTLED_SHARE * vdd:
+            raise Miss(f"{describe(deck, at)}: {pin} {EDGES[level]} does not settle, it moves by {moved * 1e3:.1f} mV over "
+                       f"the last fifth of its window and ends at {values[f'v{at}_{node}']:.4g} V")
+        if not values[f"c{at}_{node}"]:
+            low, high = values[f"b{at}_{node}"], values[f"a{at}_{node}"]
+            raise Miss(f"{describe(deck, at)}: {pin} {EDGES[level]} does not cross {SLEW_LOW:.0%} and {SLEW_HIGH:.0%} of VDD, "
+                       f"it stays between {low:.4g} V and {high:.4g} V ({low / vdd:.1%} to {high / vdd:.1%} of VDD)")
         delay[pin] = values[f"d{at}_{node}"] * 1e9
         slew[pin] = values[f"s{at}_{node}"] * 1e9
         if slew[pin] <= 0:

@@ -14,8 +14,9 @@ NODES = "nodes{at}.txt"
 LOG = "ngspice.log"
 DUT = "xdut"
 LEAD = 0.05
-SETTLE_NS, SETTLE_NS_PER_PF = 2.0, 60.0
-SETTLED_SHARE = 0.01
+SETTLE_NS, SETTLE_NS_PER_PF = 2.0, 100.0
+# an output is settled when it moves by less than this share of VDD over the last fifth of its window
+SETTLED_SHARE, SETTLED_PART = 0.01, 0.2
 OPTIONS = "method=gear reltol=1e-4"
 # Truncation error tolerances by the least load (pF) that takes them. A charge floor above the charge
 # that the load swings lets its output's edges through too coarsely, so light loads keep finer floors.
@@ -67,6 +68,11 @@ class Transition:
     def end(self):
         """Where the settled levels and currents are read, one step short of the stop."""
         return self.stop - self.step
+
+    @property
+    def settling(self):
+        """Where the part of the window begins over which a settled output may move by less than SETTLED_SHARE."""
+        return self.end - SETTLED_PART * (self.end - self.start)
 
     @property
     def step(self):
@@ -144,14 +150,26 @@ class Deck:
         lines.append(f"tran {t.step * 1e-9:.6g} {t.stop * 1e-9:.6g} 0 {t.step * 1e-9:.6g}")
         span = f"from={t.start * 1e-9:.6g} to={t.end * 1e-9:.6g}"
         names = []
+        tail = f"from={t.settling * 1e-9:.6g} to={t.end * 1e-9:.6g}"
         for pin, edge in t.moved:
             node, way = self.node(pin), "rise" if edge else "fall"
             first, second = (SLEW_LOW, SLEW_HIGH) if edge else (SLEW_HIGH, SLEW_LOW)
-            lines += [f"meas tran d{at}_{node} trig at={t.middle * 1e-9:.6g} targ v({node}) val={DELAY_SHARE * vdd:.6g} {way}=last",
-                      f"meas tran s{at}_{node} trig v({node}) val={first * vdd:.6g} {way}=last targ v({node}) val={second * vdd:.6g} {way}=last",
-                      f"meas tran v{at}_{node} find v({node}) at={t.end * 1e-9:.6g}",
-                      f"meas tran l{at}_{node} integ @{self.load(pin)}[i] {span}"]
-            names += [f"d{at}_{node}", f"s{at}_{node}", f"v{at}_{node}", f"l{at}_{node}"]
+            lines += [f"meas tran v{at}_{node} find v({node}) at={t.end * 1e-9:.6g}",
+                      f"meas tran l{at}_{node} integ @{self.load(pin)}[i] {span}",
+                      f"meas tran a{at}_{node} max v({node}) {span}",
+                      f"meas tran b{at}_{node} min v({node}) {span}",
+                      f"meas tran h{at}_{node} max v({node}) {tail}",
+                      f"meas tran m{at}_{node} min v({node}) {tail}"]
+            names += [f"{kind}{at}_{node}" for kind in "vlabhm"]
+            # An output that never spans both slew thresholds is a property of the cell, not a failed run, so its
+            # delay and slew are measured only where they exist and the flag says which.
+            measured = [f"meas tran d{at}_{node} trig at={t.middle * 1e-9:.6g} targ v({node}) val={DELAY_SHARE * vdd:.6g} {way}=last",
+                        f"meas tran s{at}_{node} trig v({node}) val={first * vdd:.6g} {way}=last targ v({node}) "
+                        f"val={second * vdd:.6g} {way}=last"]
+            lines += [f"if a{at}_{node} ge {SLEW_HIGH * vdd:.6g} and b{at}_{node} le {SLEW_LOW * vdd:.6g}", *measured,
+                      f"print d{at}_{node} >> {RESULTS}", f"print s{at}_{node} >> {RESULTS}", f"let c{at}_{node} = 1",
+                      "else", f"let c{at}_{node} = 0", "end"]
+            names.append(f"c{at}_{node}")
         for source in ("vvdd", "vvss", self.source(t.pin)):
             lines += [f"meas tran q{at}_{source} integ i({source}) {span}",
                       f"meas tran i{at}_{source} find i({source}) at={t.end * 1e-9:.6g}"]
@@ -167,18 +185,29 @@ class Deck:
         return lines + ["op", f"let p{at} = {power}", f"print p{at} >> {RESULTS}", f"print all > {NODES.format(at=at)}", "destroy all"]
 
     def expected(self):
+        """The names that every run prints; the delay and slew of an output come only where its flag is 1."""
         names = []
         for at, transition in enumerate(self.transitions):
             for pin, _ in transition.moved:
-                names += [f"{kind}{at}_{self.node(pin)}" for kind in "dsvl"]
+                names += [f"{kind}{at}_{self.node(pin)}" for kind in "vlabhmc"]
             for source in ("vvdd", "vvss", self.source(transition.pin)):
                 names += [f"q{at}_{source}", f"i{at}_{source}"]
         names += [f"p{at}" for at in range(len(self.states))]
         return names
 
 
+def crossings(expected):
+    """{flag: (delay, slew)} of the measures that a flag of 1 among the expected names calls for."""
+    return {name: (f"d{name[1:]}", f"s{name[1:]}") for name in expected if name.startswith("c")}
+
+
 def read_results(text, expected, where):
-    """{name: value} from the lines that ngspice printed; any stray, repeated, garbled or missing line is an error."""
+    """{name: value} from the lines that ngspice printed; any stray, repeated, garbled or missing line is an error.
+
+    A flag (c...) must be 0 or 1; with 1 the delay and slew that it guards must be there, and with 0 they must not.
+    """
+    flags = crossings(expected)
+    guarded = {name for pair in flags.values() for name in pair}
     found = {}
     for number, line in enumerate(text.splitlines(), 1):
         if not line.strip():
@@ -187,7 +216,7 @@ def read_results(text, expected, where):
         if not match:
             raise CharacteriseError(f"{where}: line {number} of {RESULTS} cannot be read: {line.strip()[:80]!r}")
         name, word = match.groups()
-        if name not in expected:
+        if name not in expected and name not in guarded:
             raise CharacteriseError(f"{where}: {RESULTS} holds {name}, which the deck does not measure")
         if name in found:
             raise CharacteriseError(f"{where}: {RESULTS} holds {name} twice")
@@ -198,7 +227,17 @@ def read_results(text, expected, where):
         if not math.isfinite(value):
             raise CharacteriseError(f"{where}: {name} is {word}")
         found[name] = value
-    if missing := [name for name in expected if name not in found]:
+    wanted = list(expected)
+    for flag, pair in flags.items():
+        if flag not in found:
+            continue
+        if found[flag] not in (0.0, 1.0):
+            raise CharacteriseError(f"{where}: {flag} is {found[flag]:g}, neither 0 nor 1")
+        if found[flag]:
+            wanted += pair
+        elif stray := [name for name in pair if name in found]:
+            raise CharacteriseError(f"{where}: {RESULTS} holds {', '.join(stray)}, which {flag} = 0 leaves out")
+    if missing := [name for name in wanted if name not in found]:
         raise CharacteriseError(f"{where}: ngspice gave no value for {', '.join(missing[:4])}"
                                 + (f" and {len(missing) - 4} more" if len(missing) > 4 else ""))
     return found
