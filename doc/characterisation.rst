@@ -75,7 +75,8 @@ scaft_fa_cpl_1     CO      0.137214              3.62
 =================  ======  ====================  =====================================
 
 The values are those of the committed slow Liberty, made by the ``make lib`` run of commit
-MAXCAP_RUN. The hand run of the Checks table reproduces the bound of ``scaft_xor2_1``.
+c355457 (``SCAFT_JOBS=2`` on two pinned cores, 275 s of wall time, no cell left out). The hand run of
+the Checks table reproduces the bound of ``scaft_xor2_1``.
 
 
 Arcs and side states
