@@ -208,7 +208,7 @@ Each bench runs at 8 points (two corners and four temperatures), about 320 s of 
 Results
 -------
 
-``make study`` writes the table below from signoff's report of the last run (``build/signoff/scaft/report.json`` and ``spec/values.csv`` beside it), and draws swing, delay and energy against temperature for each cell into ``build/study/NAME.png``. A figure outside its row's limit is marked as a miss, and a row that gave no value is listed under the table. The kit's rows give its supply in the VDD column.
+``make study`` writes the table below from signoff's report of the last run (``build/signoff/scaft/report.json`` and ``spec/values.csv`` beside it), and draws swing, delay and energy against temperature for each cell into ``build/study/NAME.png``. A figure outside its row's limit is marked as a miss, and a row that gave no value is listed under the table. The kit's rows give its supply in the VDD column. The table's first lines name the run by signoff's version, the date of its report, the commit, the checks run, the verdict and a digest of the inputs, and name no file. signoff's report holds no commit, so the commit is the one checked out when ``make study`` runs, unless ``--commit`` names the commit of the run that wrote the report.
 
 .. include:: study_table.rst
 
