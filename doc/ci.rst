@@ -3,7 +3,8 @@ Continuous integration time
 
 ``.ci/run`` installs what the build uses and calls ``make test``, which prints the time of every
 stage and of every ``[[fault]]`` entry. CI runs on two cores with a limit of 60 minutes. The
-library of the complete plan must fit in 45 minutes, so that 15 minutes stay in hand.
+library of the complete plan must fit in 45 minutes on the slowest machine on record, so that 15
+minutes stay in hand.
 
 Measured stages
 ---------------
@@ -57,9 +58,9 @@ cells in 49.5 s of the 215 s that the tests took, 23 %. The same share of the un
 about 38 s. Of the faults check, two builds (``rule_spacing_drc`` and ``tgo_off_adder_device``)
 route the adder, about 2 s of its 88 s.
 
-This machine is slower per ngspice run than the one behind the earlier figures. The
-characterisation of ``scaft_fa_ccmos_1`` alone at both corners (``python -m scaft.characterise
-scaft_fa_ccmos_1 --out DIR``, ``SCAFT_JOBS=2`` on two pinned cores) took 179 s of wall time with
+The machine of the run of cac8e8e is slower per ngspice run than the one behind the earlier
+figures. The characterisation of ``scaft_fa_ccmos_1`` alone at both corners (``python -m
+scaft.characterise scaft_fa_ccmos_1 --out DIR``, ``SCAFT_JOBS=2`` on two pinned cores) took 179 s of wall time with
 the code of commit 90a80e8 and 174 s with the current code, against 167 s of run time, or about
 85 s of wall time, for the same adder before it was re-sized on the earlier machine.
 
@@ -97,7 +98,8 @@ The complete plan holds the cells of the plan's Cells section, the flip-flop, fo
 of the inverter and buffer, three corners, every study bench at two corners and four
 temperatures with the kit row, the carry-chain bench of each adder, the block with every adder
 and the compressor, and every fault of the plan. Each adder is costed as the two measured ones,
-and the fast corner as the typical one. The figures are those of this machine.
+and the fast corner as the typical one. The figures are those of the machine of the run of
+2dc1287.
 
 =================  ========  ==============================================================
 stage              time      basis
@@ -118,13 +120,69 @@ signoff, the rest  400 s     89 s measured beside spec, scaled by the cells and 
 total              71 min    4,284 s
 =================  ========  ==============================================================
 
-The projection is 71 minutes, over both the 45-minute budget and the 60-minute limit, and
-``plan:ci:budget`` stays in ``signoff/pending``. Characterisation is 44 % of it and the study
-benches 33 %. The measured stages of the current library, 22 minutes, fit the budget. The shared
-router took the CPL adder's routing out of the unit stage (136 s in the run of cac8e8e) and let the
-spacing fault build again. The next savings to weigh are the conditional-only sweeps (38 % of the
-sweep time) and the third corner. The reference characterisation, ``scaft_fa_ccmos_1`` at typ, took
-186 s of run time in this run, against 196 s in the run of cac8e8e.
+The projection is 71 minutes on the machine that made it, over both the 45-minute budget and
+the 60-minute limit. Characterisation is 44 % of it and the study benches 33 %. The measured
+stages of the current library, 22 minutes, fit the budget. The shared router took the CPL
+adder's routing out of the unit stage (136 s in the run of cac8e8e) and let the spacing fault
+build again. The next savings to weigh are the conditional-only sweeps (38 % of the sweep time)
+and the third corner.
+
+Reference characterisation
+--------------------------
+
+Machines differ in ngspice speed, so every projection names the time that one reference
+characterisation took on the machine that made it. The reference is ``scaft_fa_ccmos_1`` at typ
+with one ngspice run at a time. The projection is then scaled by the slowest reference time on
+record over its own. The table lists every machine on which a projection was made, by the run
+made on it, and the machine of the latest measurement.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 16 40 16
+
+   * - machine, by its run
+     - reference time
+     - how it was measured
+     - projection made there
+   * - ``.ci/run`` of 4422a83, 2026-12-20, the earlier machine
+     - 85.9 s
+     - ngspice run time in the characteriser's summary of that run, two workers on two pinned
+       cores. The adder was sized at NMOS 0.55 um and PMOS 1.45 um then, so this is not the present
+       reference.
+     - 36 minutes
+   * - ``.ci/run`` of cac8e8e, 2026-12-20
+     - 196 s
+     - ngspice run time in the characteriser's log of that run, two workers on two pinned cores
+     - 77 minutes
+   * - ``.ci/run`` of 4cf597b, 2026-12-20 (17 min 21 s, the run in the plan's section on
+       continuous integration)
+     - not on record
+     - none. The plan scaled the 77 minutes to this run and gives about 51 minutes without
+       naming its method. The ratio of this whole ``.ci/run`` to that of cac8e8e (26 min 18 s)
+       gives 50.8 minutes.
+     - about 51 minutes, scaled
+   * - ``.ci/run`` of 2dc1287, 2026-12-20 11:15 UTC
+     - 186 s
+     - ngspice run time in the characteriser's log of that run, two workers on two pinned cores
+     - 71 minutes
+   * - ``python -m scaft.characterise`` at 748a234, 2026-12-20 14:20 UTC, a later machine
+     - 126 s and 115 s
+     - wall time of ``SCAFT_JOBS=1 taskset -c 7 python -m scaft.characterise scaft_fa_ccmos_1
+       --corner typ --out DIR --build DIR``, twice back to back (ngspice run time 125.5 s and
+       114.3 s). The load average rose from 0.02 to 3.4 during the runs, from ngspice runs of
+       other work on other cores.
+     - none
+
+The slowest reference time on record is 196 s, from the run of cac8e8e. The projection of the
+complete plan above was made with a reference time of 186 s, so on the slowest machine on
+record it comes to 4,284 s times 196 / 186, which is 4,514 s or 75 minutes. ``plan:ci:budget``
+stays in ``signoff/pending`` with that figure. The same projection on the later machine is
+4,284 s times 126 / 186, about 48 minutes, still over the budget.
+
+A reference time from one run is no bound on its machine. The two reference runs on the later
+machine differ by 9 %. Two later ``.ci/run`` of 39af4b2 and 748a234 on the machine of 2dc1287 have no reference
+time on record, and their ``lib`` stages took 486 s and 355 s against 385 s in the run of
+2dc1287.
 
 Before and after
 ----------------
