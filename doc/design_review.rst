@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the library was reviewed before any design work, and a second review of the plan followed. This page keeps the findings with the project's own status. Each finding has a failing case, a severity, the fix taken (or the reason for none) and the test or run that covers it. Where the part is not built yet, the row of ``signoff/pending`` that holds it open is named instead.
+The plan of the library was reviewed before any design work, a second review of the plan followed, and the plan's changes were reviewed after step 2, after step 6 and after the shared router. This page keeps the findings with the project's own status. Each finding has a failing case, a severity, the fix taken (or the reason for none) and the test or run that covers it. Where the part is not built yet, the row of ``signoff/pending`` that holds it open is named instead.
 
 First review of the plan
 ------------------------
@@ -113,8 +113,8 @@ A second review found five cases by reading the plan and the specification. Case
    * - 5
      - The first release was budgeted at 56 of 60 minutes on 2 cores. The fast corner, two more adders, the compressor, drives and the flip-flop add sweeps, benches and checks beyond that. ``.ci/run`` on a fresh clone limited to two cores took 6 min 10 s with the three cells of step 1 (install 16 s, unit tests 13 s, views 5 s, characterisation 230 s, signoff 105 s). The adder alone takes 40 of the 44 sweeps, so three adders with XOR2 and XNOR2 come to about 13 minutes of characterisation, and five adders at three corners to about 33 minutes before any bench or routed check. The case holds.
      - medium
-     - The characteriser costs 0.38 of the step-2 code's Newton iterations for the adder, with every table within 0.85 % of before. Faults build and test only what they need. A projection of the complete plan from measured per-cell costs comes to 36 minutes on two cores.
-     - the side-by-side run on the characterisation page, and the ``.ci/run`` and projection of ``doc/ci.rst``
+     - The characteriser costs 0.38 of the step-2 code's Newton iterations for the adder, with every table within 0.85 % of before. Faults build and test only what they need. A projection of the complete plan from measured per-cell costs came to 36 minutes on two cores at first. The present projection comes to 71 minutes from the fresh-clone ``.ci/run`` of 2dc1287, and to 75 minutes scaled to the slowest reference characterisation on record, so the case is open.
+     - the side-by-side run on the characterisation page, the ``.ci/run`` and projection of ``doc/ci.rst``, and ``plan:ci:budget``, open
 
 Changes to the plan
 -------------------
@@ -174,7 +174,7 @@ The plan's own review of its changes after step 2 gave three findings (13 to 15 
      - From the measured figures, five adders at half cost and three corners, the small cells, signoff's other checks, faults, the block and the timing benches come to 49 minutes before the flip-flop's constraint tables, against a 45-minute budget.
      - high
      - Half cost is the bar for characterisation and a quarter the aim. The projection counts three corners, the flip-flop and every bench.
-     - the projection of ``doc/ci.rst`` (36 minutes, from the ``.ci/run`` that it names), and the side-by-side characterisation run on the characterisation page
+     - the projection of ``doc/ci.rst`` (71 minutes from the fresh-clone ``.ci/run`` of 2dc1287, 75 minutes scaled to the slowest reference characterisation on record), which keeps ``plan:ci:budget`` open, and the side-by-side characterisation run on the characterisation page
    * - 14
      - ``tapcell`` places taps every 30 sites in the first and last rows, so only 28 sites lie free between them, and a 42-site CPL adder fails detailed placement there.
      - medium
@@ -185,3 +185,83 @@ The plan's own review of its changes after step 2 gave three findings (13 to 15 
      - medium
      - None in the design. No row is eased, and the conflict with the release rule is left to the specification's owner.
      - ``plan:release:static_rows``, and the levels bench of PMajFA1 when it is drawn (``plan:cell:scaft_fa_majority_1``)
+
+Review of the plan's changes after step 6
+-----------------------------------------
+
+The plan's review of its changes after step 6 (one router for every cell, the flip-flop's constraint tables, the carry-chain bench, the registered block, the measured CI stages and budget, and the build order) gave findings 16 to 20. Figures in the failing cases are those of the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 16
+     - The 45-minute budget was set on the faster of two machines. The same ``.ci/run`` took 22 min 17 s on an idle earlier machine and 17 min 21 s on another, and the project's projections differed by 1.5 times (77 and 51 minutes), so a projection that fits on one machine can pass 60 minutes on a slower one. Without a route cache, every build that drew the CPL adder paid for its routing again (136 s in the unit stage of the run of cac8e8e).
+     - high
+     - Each projection names the time of one reference characterisation (``scaft_fa_ccmos_1`` at typ, one ngspice run at a time) on the machine that made it, and is scaled to the slowest such time on record. The shared router draws the CPL adder in under a second and keeps nothing, and the projection counts its runs in the unit stage and in the faults' builds.
+     - the reference times and the scaled projection of ``doc/ci.rst`` (75 minutes, the 71 minutes of the fresh-clone ``.ci/run`` of 2dc1287 scaled by 196 s over 186 s), which keep ``plan:ci:budget`` open, and the router's benchmark on the same page (``make gds`` from a clean ``build/`` on one pinned core, 87.4 s with the adder's own router and 0.95 s with the shared one)
+   * - 17
+     - OpenSTA reads a two-axis pulse-width table only along its constrained axis, with the related slew at 0, so a clock with 2.5 ns edges needs 4.14 ns by the table but 2.14 ns is taken, and a 3.0 ns pulse is reported as met. signoff's ``arcs`` runs one entry of each constraint table, never the 2.5 ns row or column.
+     - medium
+     - Pulse widths are one-axis tables over the pin's own slew, as the kit's ``mpw_CONSTRAINT_4x4``. The greatest-slew entry of each constraint table is compared with a second simulation of the project's own.
+     - ``plan:cell:scaft_dfrbp_1``, until the flip-flop and the second simulation of its setup, hold and pulse width at the greatest slews are built
+   * - 18
+     - The registered block times a design 2 carry chain with STA. A chain of eight HV transmission gates with one inverter load on each node (ss, 3.0 V, 125 C) takes 2.49 ns with a 3.96 ns final slew in ngspice, against 1.22 ns stage by stage as STA computes it. A period with less than about 1.3 ns of STA slack on that path fails in silicon.
+     - medium
+     - The clock period is at least the slowest chain's ``chain_ps`` at slow 150 C plus clock-to-Q and setup, and the block page gives that bound beside the STA slack.
+     - ``plan:study:carry_chain`` for ``chain_ps``, and ``plan:block:rca8_registered`` for the period bound and the slack
+   * - 19
+     - The slow Liberty is at 125 C, but 150 C is the hot point. An HV inverter into four loads at ss 3.0 V rises in 351 ps at 125 C and 366 ps at 150 C (+4.2 %), and falls in 280 and 295 ps (+5.4 %). A path with under 5 % setup slack at slow passes and fails at 150 C.
+     - medium
+     - Setup at slow is taken with a late derate equal to the measured ratio of ``chain_ps`` at 150 C and 125 C, at least 1.06. ``chain_ps`` is reported at all four temperatures.
+     - ``plan:block:rca8_registered`` for the STA run with the derate, and ``plan:study:carry_chain`` for ``chain_ps``
+   * - 20
+     - The shared router would put Metal2 into XOR2, XNOR2 and the flip-flop, which the template keeps free of it so that the block routes over row cells, and the routing probe behind the 60 % utilisation covered adders only.
+     - low
+     - The router takes Metal2 only where a cell cannot be wired in poly and Metal1. The cells page states which cells use it, and the registered block is the routing probe for the flip-flop.
+     - the cells page's table of Metal2 tracks (none in the inverter, buffer, ties, XOR2 and XNOR2, two in the C-CMOS adder, 30 in the CPL adder), ``tests/test_xor2.py::test_no_metal2`` for XOR2 and XNOR2, and the routed block ``rca8`` with both adders, XOR2 and XNOR2 (block page). The flip-flop's part is held by ``plan:cell:scaft_dfrbp_1`` and ``plan:block:rca8_registered``.
+
+Review of the plan's changes after the shared router
+----------------------------------------------------
+
+The plan's review of its changes after the shared router (the sizing rule for a topology that cannot keep full swing, the characterisation of outputs that stop short of a rail, and the tap paragraph) gave findings 21 to 25, from ngspice runs on a schematic reconstruction of design 2 with every NMOS at 0.40 um. Figures in the failing cases are those of the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 21
+     - Design 2, A falling with B = 0 and CI = 1, ss 125 C. The XOR node is pulled low only through two PMOS and stops at 1.13 to 1.22 V, then leaks down for microseconds, so CO ends at 76.3 mV (0.02 ns, 1 fF, 2.10 ns window) and 61.4 mV (2.5 ns, 0.2 pF, 17.85 ns window) against 24.2 mV at the final operating point and a 30 mV settle bound. Because every Liberty file was written only after every run succeeded, one such arc stopped the Liberty of the whole library and CI.
+     - high
+     - An output is settled when it moves by less than 1 % of VDD over the last fifth of its window. An arc that runs but does not settle or cross the thresholds leaves only its own cell out of that corner's Liberty, named with the level reached, and signoff fails the cell's items unless the miss is listed. A deck that fails still stops the build.
+     - the characteriser's unit tests just inside and past the settle bound and of a cell left out of a corner (``tests/test_characterise_settle.py``), and for design 2's characterisation at both corners ``plan:cell:scaft_fa_xorxnor_1``
+   * - 22
+     - The first wording sized a topology without full swing for the least worst swing loss alone. S at A = 1, B = 0, CI = 0 depends only on M2 against M3 and M8, so M5, M6 and the output gates give the same worst loss (2.7251 V at 0.40 or 0.80 um) and are set by grid order, while the S low at A = 0, B = 1, CI = 1 halves (0.246 to 0.122 V at 150 C). With M2 at 0.30 um the worst loss is 9.16 % and 9.82 %, inside the 10 % row, with cost ignored.
+     - medium
+     - Where no point keeps full swing, the sweep picks the least energy-delay product among the points that meet the specification's swing row at both temperatures, and only where none does, among the points within 0.5 % of VDD of the least loss.
+     - design 2's sweep table in ``doc/sweep/``, held open by ``plan:cell:scaft_fa_xorxnor_1`` and ``plan:study:sizing_sweep``
+   * - 23
+     - The first wording let a pick that the router cannot place be written up instead of drawn. The least swing loss falls as M2 narrows, and the router draws NMOS only from 0.39 to 0.41 um. Drawn at 0.40 um, design 2 loses 11.86 % (-40 C) and 12.68 % (150 C) and misses its swing rows, against 9.16 % and 9.82 % at the pick, so the study would carry a miss made by the router.
+     - medium
+     - A pick that the router cannot place is drawn by extending the router before the cell lands.
+     - design 2's drawn widths against its sweep pick, and router tests at the new widths, held open by ``plan:cell:scaft_fa_xorxnor_1``
+   * - 24
+     - Design 2's S rises only to 2.62 V at ss 125 C, so 80 % of VDD sits at 92 % of its own swing. Its 20 to 80 % slew into 0.2 pF is 5.87 ns, 2.3 times the tables' greatest input slew, and any cell that it drives at that load is timed by OpenSTA past its table, which ``arcs`` never compares.
+     - low
+     - Each output's ``max_capacitance`` is the least of the grid's greatest load and the load at which its slowest slew at slow reaches 2.5 ns.
+     - the characteriser's test of the bound on one cell against a hand run (``tests/test_characterise_capacitance.py``), and for the Liberty of design 2 ``plan:cell:scaft_fa_xorxnor_1``
+   * - 25
+     - The tap paragraph gave 60 % utilisation "because taps cut each row into pieces of about 13.4 um", which holds for the replaced ``tapcell`` only. Under ``tapcell.tcl`` the block's runs are 62 sites (29.76 um), and the middle of such a run is 15.07 um from the tie's Activ, since 15 um is measured to the tap cell's edge. LU.a and LU.b (20 um) still hold.
+     - low
+     - The plan gives the 60 % as the probe's figure and measures the 15 um to the tap cell's edge.
+     - ``tests/test_floorplan.py``, which holds every point of the block's rows within 15 um of a tap cell's edge and fails a point 15.12 um away, the block page's "Not covered" list, which says that the distance is measured to the cell box and not to the tie, and the routed DRC of the block, which runs LU.a and LU.b
