@@ -259,7 +259,7 @@ The plan's review of its changes after the shared router (the sizing rule for a 
      - Design 2's S rises only to 2.62 V at ss 125 C, so 80 % of VDD sits at 92 % of its own swing. Its 20 to 80 % slew into 0.2 pF is 5.87 ns, 2.3 times the tables' greatest input slew, and any cell that it drives at that load is timed by OpenSTA past its table, which ``arcs`` never compares.
      - low
      - Each output's ``max_capacitance`` is the least of the grid's greatest load and the load at which its slowest slew at slow reaches 2.5 ns.
-     - the characteriser's test of the bound on one cell against a hand run (``tests/test_characterise_capacitance.py``), and for the Liberty of design 2 ``plan:cell:scaft_fa_xorxnor_1``
+     - the bound's unit tests (``tests/test_characterise_capacitance.py``) and the hand run of ``scaft_xor2_1`` at its bound of 0.104962 pF, whose slowest Y rise at slow lies within 5 % of 2.5 ns (``tests/test_characterise_cases.py``), and for the Liberty of design 2 ``plan:cell:scaft_fa_xorxnor_1``
    * - 25
      - The tap paragraph gave 60 % utilisation "because taps cut each row into pieces of about 13.4 um", which holds for the replaced ``tapcell`` only. Under ``tapcell.tcl`` the block's runs are 62 sites (29.76 um), and the middle of such a run is 15.07 um from the tie's Activ, since 15 um is measured to the tap cell's edge. LU.a and LU.b (20 um) still hold.
      - low
