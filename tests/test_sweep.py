@@ -4,7 +4,7 @@ import pytest
 
 from scaft import cells
 from scaft.study import sweep
-from scaft.study.sweep import FULL_SWING_PCT, Group, Plan, Result, SweepError, least, product
+from scaft.study.sweep import FULL_SWING_PCT, LOSS_BAND_PCT, Group, Plan, Result, SweepError, least, pick, product
 
 INVERTER = sweep.PLANS["scaft_inv_1"]
 
@@ -72,6 +72,119 @@ def test_a_garbled_result_is_refused(damage, words):
     damage(broken)
     with pytest.raises(SweepError, match=words):
         least([result(label="plain"), broken])
+
+
+# the pick where no point keeps full swing
+
+SPEC = 10.0
+
+
+def lossy(energy, loss, label, cold_loss=1.0):
+    """A point with its worst loss at 150 C and a smaller one at -40 C."""
+    one = result(energy, 200, loss=cold_loss, hot={"swing_loss_pct": loss}, label=label)
+    return one
+
+
+@pytest.mark.parametrize("loss, taken", [(SPEC, True), (SPEC + 1e-6, False)])
+def test_a_point_just_inside_or_just_past_the_swing_row(loss, taken):
+    edge, safe = lossy(50, loss, "edge"), lossy(100, 9.0, "safe")
+    picked, rule = pick([edge, safe], SPEC)
+    assert rule.name == "swing row" and picked.label == ("edge" if taken else "safe")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_least_product_within_the_swing_row_in_either_order(order):
+    candidates = [lossy(100, 9.5, "dear"), lossy(90, 9.9, "cheap"), lossy(10, 10.5, "outside")]
+    picked, rule = pick([candidates[k] for k in (*order, 2)], SPEC)
+    assert (picked.label, rule.name, rule.bound) == ("cheap", "swing row", SPEC)
+
+
+def test_the_swing_row_holds_at_both_temperatures():
+    cold = lossy(10, 1.0, "cold", cold_loss=10.5)
+    picked, _ = pick([cold, lossy(100, 9.0, "both")], SPEC)
+    assert picked.label == "both"
+
+
+def test_full_swing_comes_before_the_swing_row():
+    picked, rule = pick([lossy(10, 5.0, "row"), lossy(100, FULL_SWING_PCT, "full")], SPEC)
+    assert (picked.label, rule.name) == ("full", "full swing")
+
+
+@pytest.mark.parametrize("extra, taken", [(LOSS_BAND_PCT, True), (LOSS_BAND_PCT + 1e-6, False)])
+def test_a_point_just_inside_or_just_past_the_band_above_the_least_loss(extra, taken):
+    least_loss, edge = lossy(100, 11.0, "least"), lossy(50, 11.0 + extra, "edge")
+    picked, rule = pick([edge, least_loss], SPEC)
+    assert rule.name == "least loss" and rule.bound == pytest.approx(11.0 + LOSS_BAND_PCT)
+    assert picked.label == ("edge" if taken else "least")
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_least_product_within_the_band_in_either_order(order):
+    candidates = [lossy(100, 12.0, "dear"), lossy(90, 12.3, "cheap"), lossy(10, 12.6, "outside")]
+    picked, rule = pick([candidates[k] for k in (*order, 2)], SPEC)
+    assert (picked.label, rule.name) == ("cheap", "least loss")
+    assert rule.bound == pytest.approx(12.0 + LOSS_BAND_PCT)
+
+
+def test_the_band_is_taken_from_the_least_loss_in_either_order():
+    for order in ((0, 1), (1, 0)):
+        candidates = [lossy(100, 12.0, "low"), lossy(10, 13.0, "high")]
+        _, rule = pick([candidates[k] for k in order], SPEC)
+        assert rule.bound == pytest.approx(12.0 + LOSS_BAND_PCT)
+
+
+def test_a_void_timing_run_neither_sets_the_band_nor_is_picked():
+    void = result(50, 100, loss=1.0, hot={"swing_loss_pct": 11.0, "delay_ps": None, "energy_fj": None}, label="void")
+    picked, rule = pick([void, lossy(100, 11.8, "measured")], SPEC)
+    assert picked.label == "measured" and rule.bound == pytest.approx(11.8 + LOSS_BAND_PCT)
+
+
+def test_nothing_measured_is_an_error():
+    void = result(50, 100, hot={"delay_ps": None, "energy_fj": None})
+    with pytest.raises(SweepError, match="no point has a measured delay"):
+        pick([void], SPEC)
+    with pytest.raises(SweepError, match="no point has a measured delay"):
+        pick([], SPEC)
+
+
+@pytest.mark.parametrize("damage, words", [
+    (lambda r: r.figures.pop(150), "not at"),
+    (lambda r: r.figures[150].update(swing_loss_pct="12"), "not a number"),
+    (lambda r: r.figures[-40].update(swing_loss_pct=math.inf), "not a number"),
+])
+def test_a_garbled_or_missing_result_fails_the_pick_without_full_swing(damage, words):
+    broken = lossy(10, 10.5, "broken")
+    damage(broken)
+    with pytest.raises(SweepError, match=words):
+        pick([lossy(100, 12.0, "plain"), broken], SPEC)
+
+
+# the specification's swing row
+
+def test_the_swing_row_is_read_from_the_locked_limits():
+    assert sweep.spec_swing() == 10.0
+    picked, rule = pick([lossy(50, 9.9, "inside")])
+    assert rule.bound == 10.0
+
+
+ROW = '[[spec]]\nname = "{name}"\nfigure = "{name}_levels.swing_loss_pct"\nmax = {bound}\nunit = "%"\n'
+
+
+@pytest.mark.parametrize("text, words", [
+    ("", "not one"),
+    ("[[spec]\n", "cannot read"),
+    (ROW.format(name="a", bound=10) + ROW.format(name="b", bound=12), "not one"),
+    (ROW.format(name="a", bound='"10"'), "not a positive number"),
+    (ROW.format(name="a", bound=0), "not a positive number"),
+    (ROW.format(name="a", bound=10).replace('"%"', '"mV"'), "not in %"),
+])
+def test_a_garbled_or_missing_limits_file_fails(tmp_path, text, words):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(SweepError, match=words):
+        sweep.spec_swing(path)
+    with pytest.raises(SweepError, match="cannot read"):
+        sweep.spec_swing(tmp_path / "missing.toml")
 
 
 # the grid and the layout bound
@@ -169,3 +282,26 @@ def test_the_worker_count_must_be_a_positive_whole_number(monkeypatch, given, ok
     else:
         with pytest.raises(SweepError, match="not a positive whole number"):
             sweep.jobs()
+
+
+# design 2, whose grid is not held to its drawing
+
+ADDER = sweep.PLANS["scaft_fa_xorxnor_1"]
+
+
+def test_design_2_grid_goes_below_the_router_and_is_not_cut():
+    grid = sweep.points(ADDER)
+    assert min(point["xor nmos"] for point in grid) < 0.3
+    assert not ADDER.drawn
+    assert all(sweep.beyond(ADDER, point) == "" for point in grid)
+
+
+def test_design_2_grid_stops_at_the_band():
+    point = sweep.points(ADDER)[0] | {"output nmos": 0.85}
+    assert "wider than the nmos band" in sweep.beyond(ADDER, point)
+
+
+def test_design_2_is_swept_from_its_schematic_without_drawing():
+    one = sweep.subject(ADDER)
+    assert one.nodes == () and one.needed == ("scaft_fa_xorxnor_1_sized", "scaft_buf_1", "scaft_inv_1")
+    assert set(sweep.committed(ADDER)) == {group.name for group in ADDER.groups}

@@ -17,6 +17,7 @@ FUNCTIONS = {
     "scaft_xor2_1": {"Y": "A^B"},
     "scaft_xnor2_1": {"Y": "!(A^B)"},
     "scaft_fa_cpl_1": {"S": "A^B^CI", "CO": "(A&B)|(A&CI)|(B&CI)"},
+    "scaft_fa_xorxnor_1": {"S": "A^B^CI", "CO": "(A&B)|(A&CI)|(B&CI)"},
 }
 
 TOKEN = re.compile(r"\s*(?:([A-Za-z_]\w*)|([01])|(.))")

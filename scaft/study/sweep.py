@@ -7,7 +7,8 @@ It is a design tool, run by hand and never in CI:
 The run writes every point to build/sweep/CELL/points.csv and the grid and the pick to
 doc/sweep/CELL.rst. A cell joins the sweep with one entry in PLANS: its device groups, each with the
 schematic's instance names, the candidate widths and the width setting of the cell's layout code
-that the group drives. Points that the layout code refuses to draw are left out before any run.
+that the group drives. Points that the layout code refuses to draw are left out before any run,
+unless the plan is not held to the drawing.
 """
 import argparse
 import csv
@@ -17,17 +18,20 @@ import math
 import os
 import re
 import sys
+import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 from datetime import datetime, timezone
 from pathlib import Path
 
 from .. import cells, netlist, template
+from ..cells.functions import FunctionError, logic
 from ..draw import DrawError
 from ..netlist import NetlistError
 from .figures import FigureError
 from .run import RunError, definition, run
-from .subjects import SubjectError, library_subject
+from .subjects import Subject
 
 CORNER = "slow"
 TEMPS = (-40, 150)
@@ -35,6 +39,9 @@ TEMPS = (-40, 150)
 FULL_SWING_PCT = 1.0
 MOST_POINTS = 1000
 SHOWN = 10
+# where no point keeps full swing, the points within this share of VDD of the least loss stand in for it
+LOSS_BAND_PCT = 0.5
+LIMITS = cells.ROOT / "signoff" / "scaft.limits.toml"
 KINDS = {"nmos": ("sg13_hv_nmos", template.NMOS_WIDTH_MAX), "pmos": ("sg13_hv_pmos", template.PMOS_WIDTH_MAX)}
 WIDTH = re.compile(r"(?i)(\bw\s*=\s*)(\S+)")
 
@@ -55,9 +62,13 @@ class Group:
 
 @dataclass(frozen=True)
 class Plan:
+    """A cell's groups. With drawn set, a point that the cell's layout code refuses is left out before any run;
+    without it only the template bands bound the grid, and a pick that the router cannot place is drawn by
+    extending the router."""
     cell: str
     groups: tuple
     bound: str = ""
+    drawn: bool = True
 
 
 def steps(first, last, step):
@@ -102,6 +113,16 @@ PLANS = {
         bound="the layout code draws every NMOS and the inverters' PMOS from 0.41 um, where a contact of a signal "
               "net first fits, and the PMOS of the complex gate from 1.13 um, where Y's PMOS contact leaves room for "
               "the row that crosses over it") for name in ("scaft_xor2_1", "scaft_xnor2_1")},
+    "scaft_fa_xorxnor_1": Plan("scaft_fa_xorxnor_1", (
+        Group("xor nmos", "nmos", ("XM2",), (0.2, 0.25, 0.3, 0.4), "XOR_NMOS"),
+        Group("xor pmos", "pmos", ("XM1", "XM3"), (1.2, 1.6), "XOR_PMOS"),
+        Group("xnor pmos", "pmos", ("XM5",), (0.3, 0.4), "XNOR_PMOS"),
+        Group("xnor nmos", "nmos", ("XM4", "XM6"), (0.4, 0.8), "XNOR_NMOS"),
+        Group("pair pmos", "pmos", ("XM7", "XM8"), (1.2, 1.6), "PAIR_PMOS"),
+        Group("output nmos", "nmos", ("XM9", "XM12", "XM13", "XM16"), (0.3, 0.4, 0.6), "OUTPUT_NMOS"),
+        Group("output pmos", "pmos", ("XM10", "XM11", "XM14", "XM15"), (0.8, 1.6), "OUTPUT_PMOS")),
+        bound="the grid is held to the template bands alone, and the router is extended to draw the pick",
+        drawn=False),
 }
 
 
@@ -124,11 +145,14 @@ def points(plan):
 
 
 def beyond(plan, point):
-    """Why the point cannot be drawn, or '' where the band and the cell's layout code take it."""
+    """Why the point cannot be drawn, or '' where the band and, for a plan held to its drawing, the cell's
+    layout code take it."""
     for group in plan.groups:
         limit = KINDS[group.kind][1]
         if point[group.name] > limit + 1e-9:
             return f"{group.name} {point[group.name]:g} um is wider than the {group.kind} band's {limit:g} um"
+    if not plan.drawn:
+        return ""
     module = importlib.import_module(f"scaft.cells.{plan.cell}")
     saved = {}
     try:
@@ -201,12 +225,15 @@ def sized(plan, point):
 
 
 def subject(plan):
-    """The study's subject of the cell, with the sized copy in its place and its drivers and loads as committed."""
+    """The study's subject of the cell from its schematic alone, with the sized copy in its place and its
+    drivers and loads as committed. It probes no internal node, so the cell need not be drawn."""
+    ports = tuple(schematic(plan).ports)
     try:
-        one = library_subject(plan.cell, plan.cell)
-    except SubjectError as error:
+        function = logic(plan.cell, ports)
+    except FunctionError as error:
         raise SweepError(str(error)) from None
-    return replace(one, cell=alias(plan), area_cells=())
+    return Subject(plan.cell, alias(plan), ports, function, (), "scaft_buf_1", "scaft_inv_1", (), (),
+                   about=f"{plan.cell} at a point of its sizing sweep, from the schematic")
 
 
 def measure(plan, point, folder):
@@ -281,6 +308,55 @@ def least(results, limit=FULL_SWING_PCT):
     return best
 
 
+def spec_swing(path=LIMITS):
+    """The specification's bound on swing loss in % of VDD, which every swing row of the limits file must share."""
+    try:
+        table = tomllib.loads(Path(path).read_text())
+    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
+        raise SweepError(f"{path}: cannot read the specification's limits ({error})") from None
+    rows = [row for row in table.get("spec", []) if isinstance(row, dict)
+            and str(row.get("figure", "")).endswith(".swing_loss_pct")]
+    bounds = {row.get("max") for row in rows}
+    if not rows or len(bounds) != 1:
+        raise SweepError(f"{path}: the swing rows give the bounds {sorted(map(repr, bounds))}, not one")
+    bound = bounds.pop()
+    if isinstance(bound, bool) or not isinstance(bound, (int, float)) or not math.isfinite(bound) or bound <= 0:
+        raise SweepError(f"{path}: the swing rows' bound {bound!r} is not a positive number")
+    if any(row.get("unit") != "%" for row in rows):
+        raise SweepError(f"{path}: a swing row is not in %")
+    return float(bound)
+
+
+@dataclass(frozen=True)
+class Rule:
+    """The rule under which a pick was made, and the bound on the worst swing loss that it takes."""
+    name: str
+    bound: float
+    text: str
+
+
+def rule(results, spec=None):
+    """Full swing where a point keeps it, else the specification's swing row, else the band above the least
+    loss, each among the points with a measured delay at both temperatures."""
+    if any(qualifies(result) for result in results):
+        return Rule("full swing", FULL_SWING_PCT, f"keep the swing loss at or below {FULL_SWING_PCT:g} % of VDD")
+    spec = spec_swing() if spec is None else spec
+    if any(qualifies(result, spec) for result in results):
+        return Rule("swing row", spec, f"meet the specification's swing row, at most {spec:g} % of VDD")
+    measured = [swing(result) for result in results if product(result) is not None]
+    if not measured:
+        raise SweepError("no point has a measured delay at both temperatures")
+    lowest = min(measured)
+    return Rule("least loss", lowest + LOSS_BAND_PCT,
+                f"lie within {LOSS_BAND_PCT:g} % of VDD of the least worst loss, {lowest:.4g} %")
+
+
+def pick(results, spec=None):
+    """(the result with the least energy-delay product under the rule that applies, that rule)."""
+    chosen = rule(results, spec)
+    return least(results, chosen.bound), chosen
+
+
 # the run
 
 def jobs():
@@ -333,34 +409,43 @@ def listing(rows, header):
     return lines + [""]
 
 
-def report(plan, results, refused, own, best, stamp):
+def report(plan, results, refused, own, best, chosen, stamp):
     """The grid and the pick as reStructuredText, for the cells page to include."""
     groups = [group.name for group in plan.groups]
-    ranked = sorted((result for result in results if qualifies(result)), key=product)
+    full = [result for result in results if qualifies(result)]
+    ranked = sorted((result for result in results if qualifies(result, chosen.bound)), key=product)
+    bound = "the template bands or the layout bound" if plan.drawn else "the template bands"
     lines = [f".. generated by python -m scaft.study.sweep {plan.cell} ({stamp}); do not edit", ""]
     lines += listing([[group.name, group.kind, ", ".join(group.devices), ", ".join(f"{w:g}" for w in group.widths)]
                       for group in plan.groups], ["group", "kind", "devices", "candidate widths (um)"])
-    lines += [f"The grid has {len(results) + len(refused)} points. {len(refused)} are beyond the template bands or "
-              f"the layout bound and were not run. Of the {len(results)} run, {len(ranked)} keep the swing loss at "
-              f"or below {FULL_SWING_PCT:g} % of VDD with a measured delay at {TEMPS[0]} and {TEMPS[1]} C."]
+    lines += [f"The grid has {len(results) + len(refused)} points. {len(refused)} are beyond {bound} and were not "
+              f"run. Of the {len(results)} run, {len(full)} keep the swing loss at or below {FULL_SWING_PCT:g} % of "
+              f"VDD with a measured delay at {TEMPS[0]} and {TEMPS[1]} C."]
+    if chosen.name != "full swing":
+        lines[-1] += (f" No point keeps full swing, so the pick is made among the {len(ranked)} points that "
+                      f"{chosen.text} at both temperatures with a measured delay.")
     if plan.bound:
         lines[-1] += f" For this cell {plan.bound}."
     lines += [""]
     header = [*(f"{name} (um)" for name in groups), *(f"delay at {t:g} C (ps)" for t in TEMPS),
-              *(f"energy at {t:g} C (fJ)" for t in TEMPS), "EDP (fJ ns)", "rank"]
+              *(f"energy at {t:g} C (fJ)" for t in TEMPS), "worst loss (%)", "EDP (fJ ns)", "rank"]
 
     def row(result, rank):
         return [*(f"{result.point[name]:g}" for name in groups),
                 *(number(result.figures[t]["delay_ps"]) for t in TEMPS),
-                *(number(result.figures[t]["energy_fj"]) for t in TEMPS), number(product(result)), rank]
+                *(number(result.figures[t]["energy_fj"]) for t in TEMPS), number(swing(result)),
+                number(product(result)), rank]
 
     rows = [row(result, str(k + 1)) for k, result in enumerate(ranked[:SHOWN])]
     place = next((k + 1 for k, result in enumerate(ranked) if result.point == own.point), None)
-    rows.append(row(own, f"schematic ({place})" if place else "schematic (off the grid)" if qualifies(own) else "schematic (fails)"))
+    rows.append(row(own, f"schematic ({place})" if place else "schematic (off the grid)"
+                    if qualifies(own, chosen.bound) else "schematic (fails)"))
     lines += listing(rows, header)
     lines += [f"The least energy-delay product is {number(product(best))} fJ ns at "
               + ", ".join(f"{name} {best.point[name]:g} um" for name in groups)
-              + f", against {number(product(own))} fJ ns at the schematic's widths.", ""]
+              + f", with a worst swing loss of {number(best.figures[TEMPS[0]]['swing_loss_pct'])} % at {TEMPS[0]} C and "
+              + f"{number(best.figures[TEMPS[1]]['swing_loss_pct'])} % at {TEMPS[1]} C, against "
+              + f"{number(product(own))} fJ ns at the schematic's widths.", ""]
     return "\n".join(lines)
 
 
@@ -371,18 +456,20 @@ def main(argv=None):
     parser.add_argument("--doc", default="doc/sweep")
     args = parser.parse_args(argv)
     plan = PLANS[args.cell]
+    began = time.monotonic()
     try:
         results, refused, own = sweep(plan, Path(args.out) / plan.cell, jobs())
         write_points(Path(args.out) / plan.cell / "points.csv", plan, results, refused)
-        best = least([*results, own])
+        best, chosen = pick([*results, own])
         stamp = datetime.now(timezone.utc).strftime("run of %Y-%m-%d %H:%M UTC")
         target = Path(args.doc) / f"{plan.cell}.rst"
         target.parent.mkdir(parents=True, exist_ok=True)
-        target.write_text(report(plan, results, refused, own, best, stamp))
+        target.write_text(report(plan, results, refused, own, best, chosen, stamp))
     except (SweepError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    print(f"{plan.cell}: least EDP {number(product(best))} fJ ns at {best.point}; schematic {number(product(own))} fJ ns")
+    print(f"{plan.cell}: least EDP {number(product(best))} fJ ns at {best.point} by the rule of {chosen.name}, worst "
+          f"loss {number(swing(best))} %; schematic {number(product(own))} fJ ns; {time.monotonic() - began:.0f} s")
     return 0
 
 
