@@ -305,3 +305,63 @@ def test_design_2_is_swept_from_its_schematic_without_drawing():
     one = sweep.subject(ADDER)
     assert one.nodes == () and one.needed == ("scaft_fa_xorxnor_1_sized", "scaft_buf_1", "scaft_inv_1")
     assert set(sweep.committed(ADDER)) == {group.name for group in ADDER.groups}
+
+
+# a point on which ngspice fails
+
+def fake_measure(failing):
+    def measure(plan, point, folder):
+        if point["nmos"] in failing:
+            raise sweep.PointFailed("levels at -40 C: doAnalyses: TRAN:  Timestep too small")
+        energy = {0.6: 90.0, 0.7: 80.0, 0.8: 100.0}[point["nmos"]]
+        return result(energy, 200).figures
+    return measure
+
+
+SMALL = Plan("scaft_inv_1", (Group("nmos", "nmos", ("XMN",), (0.6, 0.7, 0.8), "NMOS_WIDTH"),), drawn=False)
+
+
+def test_a_point_that_ngspice_fails_on_is_listed_and_left_out_of_the_pick(monkeypatch, tmp_path):
+    monkeypatch.setattr(sweep, "measure", fake_measure({0.7}))
+    results, refused, own = sweep.sweep(SMALL, tmp_path)
+    assert [result.failed != "" for result in results] == [False, True, False] and not refused
+    best, rule = pick([*sweep.measured(results), own])
+    assert best.point == {"nmos": 0.6} and rule.name == "full swing"
+    text = sweep.report(SMALL, results, refused, own, best, rule, "test")
+    assert "ngspice failed on 1" in text and "Timestep too small" in text
+    sweep.write_points(tmp_path / "points.csv", SMALL, results, refused)
+    assert "failed: levels at -40 C" in (tmp_path / "points.csv").read_text()
+
+
+def test_the_schematic_failing_stops_the_sweep(monkeypatch, tmp_path):
+    monkeypatch.setattr(sweep, "measure", fake_measure({0.8}))
+    with pytest.raises(SweepError, match="the schematic's own widths failed"):
+        sweep.sweep(SMALL, tmp_path)
+
+
+def test_garbled_figures_stop_the_sweep(monkeypatch, tmp_path):
+    def garbled(plan, point, folder):
+        raise SweepError("levels_waves.txt: a row is garbled")
+    monkeypatch.setattr(sweep, "measure", garbled)
+    with pytest.raises(SweepError, match="garbled"):
+        sweep.sweep(SMALL, tmp_path)
+
+
+def test_an_ngspice_failure_names_its_bench_and_the_line_of_the_log(monkeypatch, tmp_path):
+    def failing(one, kind, folder, corner, temp, netlist):
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text("Note: gmin\ndoAnalyses: TRAN:  Timestep too small; time = 7.06e-08\n"
+                                        "tran simulation(s) aborted\n")
+        raise sweep.RunError(f"{folder / 'run.log'}: ngspice failed: exit 1")
+    monkeypatch.setattr(sweep, "run", failing)
+    with pytest.raises(sweep.PointFailed, match="^levels at -40 C: doAnalyses: TRAN:  Timestep too small; time"):
+        sweep.measure(INVERTER, {"nmos": 0.8, "pmos": 1.6}, tmp_path)
+
+
+def test_figures_that_cannot_be_read_are_no_point_failure(monkeypatch, tmp_path):
+    def garbled(one, kind, folder, corner, temp, netlist):
+        raise sweep.FigureError("levels_waves.txt: a row is garbled")
+    monkeypatch.setattr(sweep, "run", garbled)
+    with pytest.raises(SweepError, match="garbled") as error:
+        sweep.measure(INVERTER, {"nmos": 0.8, "pmos": 1.6}, tmp_path)
+    assert not isinstance(error.value, sweep.PointFailed)

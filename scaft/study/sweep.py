@@ -30,7 +30,7 @@ from ..cells.functions import FunctionError, logic
 from ..draw import DrawError
 from ..netlist import NetlistError
 from .figures import FigureError
-from .run import RunError, definition, run
+from .run import FAILED, RunError, definition, run
 from .subjects import Subject
 
 CORNER = "slow"
@@ -48,6 +48,10 @@ WIDTH = re.compile(r"(?i)(\bw\s*=\s*)(\S+)")
 
 class SweepError(Exception):
     pass
+
+
+class PointFailed(SweepError):
+    """ngspice failed on one point of the grid, which the run lists and leaves out of the pick."""
 
 
 @dataclass(frozen=True)
@@ -102,9 +106,8 @@ PLANS = {
               "RESTORE_PMOS"),
         Group("inverter pmos", "pmos", ("XPIA", "XPIB", "XPBX", "XPBXN"), (0.4, 0.6, 0.72), "INVERTER_PMOS"),
         Group("output pmos", "pmos", ("XPIC", "XPOS", "XPOC"), (0.8, 1.0), "OUTPUT_PMOS")),
-        bound="the shared router draws NMOS only from 0.39 to 0.41 um, between its contact and the gate contacts of "
-              "the lowest wiring row, and every PMOS from 0.31 um, where its contact fits, up to the 1.60 um of the "
-              "band"),
+        bound="the shared router draws every width from Act.a up to the band, but above 0.41 um an NMOS gate gives "
+              "up the lowest wiring row, which this adder's routing needs"),
     **{name: Plan(name, (
         Group("inverter nmos", "nmos", ("XNIA", "XNIB"), (0.3, 0.42, 0.5, 0.6, 0.8), "INVERTER_NMOS"),
         Group("inverter pmos", "pmos", ("XPIA", "XPIB"), (0.3, 0.6, 0.9, 1.2, 1.6), "INVERTER_PMOS"),
@@ -246,7 +249,12 @@ def measure(plan, point, folder):
         for kind in ("levels", "timing"):
             try:
                 values, _, _ = run(one, kind, Path(folder) / f"{kind}_{temp:g}", CORNER, temp, netlist=text)
-            except (RunError, FigureError) as error:
+            except RunError as error:
+                log = Path(folder) / f"{kind}_{temp:g}" / "run.log"
+                said = FAILED.search(log.read_text(errors="replace")) if log.is_file() else None
+                line = said.string[said.string.rfind("\n", 0, said.start()) + 1:].split("\n", 1)[0] if said else ""
+                raise PointFailed(f"{kind} at {temp:g} C: {line.strip() or error}") from None
+            except FigureError as error:
                 raise SweepError(str(error)) from None
             figures |= values
         found[temp] = {name: figures[name] for name in ("swing_loss_pct", "static_na", "delay_ps", "energy_fj")}
@@ -260,6 +268,7 @@ class Result:
     point: dict
     figures: dict = field(default_factory=dict)
     label: str = ""
+    failed: str = ""
 
 
 def checked(result):
@@ -377,10 +386,24 @@ def sweep(plan, folder, workers=1):
         raise SweepError(f"{plan.cell}: the schematic's own widths cannot be drawn")
     folder = Path(folder)
     runs = [(f"point_{k:04d}", point) for k, point in enumerate(kept)] + [("committed", own)]
+
+    def attempt(item):
+        label, point = item
+        try:
+            return Result(point, measure(plan, point, folder / label), label)
+        except PointFailed as error:
+            return Result(point, {}, label, str(error))
+
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        measured = list(pool.map(lambda item: measure(plan, item[1], folder / item[0]), runs))
-    results = [Result(point, figures, label) for (label, point), figures in zip(runs, measured)]
+        results = list(pool.map(attempt, runs))
+    if results[-1].failed:
+        raise SweepError(f"{plan.cell}: the schematic's own widths failed: {results[-1].failed}")
     return results[:-1], refused, results[-1]
+
+
+def measured(results):
+    """The results whose runs all went through, for the pick."""
+    return [result for result in results if not result.failed]
 
 
 def number(value, digits=4):
@@ -394,6 +417,10 @@ def write_points(path, plan, results, refused):
         columns = [f"{name}_{temp:g}" for temp in TEMPS for name in ("swing_loss_pct", "static_na", "delay_ps", "energy_fj")]
         table.writerow(["label", *(group.name for group in plan.groups), *columns, "edp_fj_ns", "refused"])
         for result in results:
+            if result.failed:
+                table.writerow([result.label, *(result.point[group.name] for group in plan.groups),
+                                *[""] * len(columns), "", f"failed: {result.failed}"])
+                continue
             values = [number(result.figures[temp][name], 6) for temp in TEMPS
                       for name in ("swing_loss_pct", "static_na", "delay_ps", "energy_fj")]
             table.writerow([result.label, *(result.point[group.name] for group in plan.groups), *values,
@@ -412,15 +439,21 @@ def listing(rows, header):
 def report(plan, results, refused, own, best, chosen, stamp):
     """The grid and the pick as reStructuredText, for the cells page to include."""
     groups = [group.name for group in plan.groups]
+    failed = [result for result in results if result.failed]
+    results = measured(results)
     full = [result for result in results if qualifies(result)]
     ranked = sorted((result for result in results if qualifies(result, chosen.bound)), key=product)
     bound = "the template bands or the layout bound" if plan.drawn else "the template bands"
     lines = [f".. generated by python -m scaft.study.sweep {plan.cell} ({stamp}); do not edit", ""]
     lines += listing([[group.name, group.kind, ", ".join(group.devices), ", ".join(f"{w:g}" for w in group.widths)]
                       for group in plan.groups], ["group", "kind", "devices", "candidate widths (um)"])
-    lines += [f"The grid has {len(results) + len(refused)} points. {len(refused)} are beyond {bound} and were not "
-              f"run. Of the {len(results)} run, {len(full)} keep the swing loss at or below {FULL_SWING_PCT:g} % of "
-              f"VDD with a measured delay at {TEMPS[0]} and {TEMPS[1]} C."]
+    lines += [f"The grid has {len(results) + len(failed) + len(refused)} points. {len(refused)} are beyond {bound} "
+              f"and were not run."]
+    if failed:
+        lines[-1] += (f" ngspice failed on {len(failed)}, which are listed below the ranking and left out of the "
+                      f"pick.")
+    lines[-1] += (f" Of the {len(results)} measured, {len(full)} keep the swing loss at or below {FULL_SWING_PCT:g} % "
+                  f"of VDD with a measured delay at {TEMPS[0]} and {TEMPS[1]} C.")
     if chosen.name != "full swing":
         lines[-1] += (f" No point keeps full swing, so the pick is made among the {len(ranked)} points that "
                       f"{chosen.text} at both temperatures with a measured delay.")
@@ -441,6 +474,9 @@ def report(plan, results, refused, own, best, chosen, stamp):
     rows.append(row(own, f"schematic ({place})" if place else "schematic (off the grid)"
                     if qualifies(own, chosen.bound) else "schematic (fails)"))
     lines += listing(rows, header)
+    if failed:
+        lines += listing([[*(f"{result.point[name]:g}" for name in groups), result.failed] for result in failed],
+                         [*(f"{name} (um)" for name in groups), "failure"])
     lines += [f"The least energy-delay product is {number(product(best))} fJ ns at "
               + ", ".join(f"{name} {best.point[name]:g} um" for name in groups)
               + f", with a worst swing loss of {number(best.figures[TEMPS[0]]['swing_loss_pct'])} % at {TEMPS[0]} C and "
@@ -460,7 +496,7 @@ def main(argv=None):
     try:
         results, refused, own = sweep(plan, Path(args.out) / plan.cell, jobs())
         write_points(Path(args.out) / plan.cell / "points.csv", plan, results, refused)
-        best, chosen = pick([*results, own])
+        best, chosen = pick([*measured(results), own])
         stamp = datetime.now(timezone.utc).strftime("run of %Y-%m-%d %H:%M UTC")
         target = Path(args.doc) / f"{plan.cell}.rst"
         target.parent.mkdir(parents=True, exist_ok=True)
@@ -469,7 +505,8 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"{plan.cell}: least EDP {number(product(best))} fJ ns at {best.point} by the rule of {chosen.name}, worst "
-          f"loss {number(swing(best))} %; schematic {number(product(own))} fJ ns; {time.monotonic() - began:.0f} s")
+          f"loss {number(swing(best))} %; schematic {number(product(own))} fJ ns; "
+          f"{sum(1 for result in results if result.failed)} points failed; {time.monotonic() - began:.0f} s")
     return 0
 
 
