@@ -133,11 +133,12 @@ def test_metal1_keeps_half_a_spacing_from_the_cell_sides(drawn):
 # the cell's own limits
 
 @pytest.mark.parametrize("setting, width, fits, says", [
-    ("NMOS_WIDTH", 0.39, True, ""), ("NMOS_WIDTH", 0.385, False, "NMOS of 0.385 um cannot enclose its contact row by Cnt.c"),
-    ("NMOS_WIDTH", 0.41, True, ""), ("NMOS_WIDTH", 0.415, False, "NMOS of 0.415 um comes within Cnt.e of the gate contacts"),
-    ("RESTORE_PMOS", 0.31, True, ""), ("RESTORE_PMOS", 0.305, False, "PMOS of 0.305 um cannot enclose its contact row"),
+    ("NMOS_WIDTH", 0.2, True, ""), ("NMOS_WIDTH", 0.3, True, ""), ("NMOS_WIDTH", 0.39, True, ""),
+    ("NMOS_WIDTH", 0.145, False, "NMOS of 0.145 um is narrower than Act.a"),
+    ("NMOS_WIDTH", 0.41, True, ""), ("NMOS_WIDTH", 0.415, False, "nets left open"),
+    ("RESTORE_PMOS", 0.3, True, ""), ("RESTORE_PMOS", 0.31, True, ""),
     ("OUTPUT_PMOS", 1.6, True, ""), ("OUTPUT_PMOS", 1.605, False, "PMOS of 1.605 um is wider than its band")])
-def test_widths_between_the_contact_rows_and_the_band(monkeypatch, setting, width, fits, says):
+def test_widths_from_act_a_to_the_gate_rows_and_the_band(monkeypatch, setting, width, fits, says):
     monkeypatch.setattr(adder, setting, width)
     if fits:
         assert len(cells.draw(CELL).gates) == 32

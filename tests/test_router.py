@@ -167,3 +167,97 @@ def test_narrowest_placement_against_a_hand_count():
     assert router.narrowest(small(), rules, template.build(rules)) == 3
     # on the tracks the same inverter takes contacts on tracks 1 and 3 and the side track 4: five sites
     assert router.sites(small(), rules, template.build(rules)) == 5
+
+
+# widths beyond the contact rows and the gate rows
+
+def activ(cell):
+    return sorted((round(s.y0, 4), round(s.y1, 4), round(s.x1 - s.x0, 4)) for s in cell.rects if s.layer == "Activ.drawing")
+
+
+def gate_contacts(cell, device):
+    """Heights of the poly contacts on the track of a device's gate."""
+    x = next(gate.x for gate in cell.gates if gate.device == device)
+    return sorted(round((s.y0 + s.y1) / 2, 4) for s in cell.rects
+                  if s.layer == "Cont.drawing" and abs((s.x0 + s.x1) / 2 - x) < 1e-6 and s.net in ("A", "B"))
+
+
+def test_an_nmos_narrower_than_its_contact_gets_a_pad_around_each_contact():
+    cell = draw_small(small(nmos=(Strip("nmos", ("VSS", "XN", "Y"), 0.2),)))
+    # the channel keeps the contact row's top at 0.51 + 0.15 um, and each pad encloses its contact by Cnt.c
+    nmos = [shape for shape in activ(cell) if shape[1] < 1.0]
+    assert (0.46, 0.66) in {shape[:2] for shape in nmos}
+    assert [shape[:2] for shape in nmos].count((0.36, 0.66)) == 2
+    assert next(gate.width for gate in cell.gates if gate.device == "XN") == 0.2
+
+
+@pytest.mark.parametrize("kind, width, bottom", [("nmos", 0.3, 0.36), ("nmos", 0.38, 0.28), ("nmos", 0.39, 0.27),
+                                                 ("pmos", 0.3, 1.92), ("pmos", 0.31, 1.91)])
+def test_a_strip_too_narrow_for_its_contact_from_the_foot_is_raised_to_it(kind, width, bottom):
+    changes = {"nmos": (Strip("nmos", ("VSS", "XN", "Y"), width),)} if kind == "nmos" else \
+        {"pmos": (Strip("pmos", ("VDD", "XP", "Y"), width, ("XP", "XN")),)}
+    cell = draw_small(small(**changes))
+    assert (bottom, round(bottom + width, 4)) in {shape[:2] for shape in activ(cell)}
+    assert len(activ(cell)) == 2
+
+
+def gate_levels(placement):
+    """The rows offered to each gate, from the placed strips alone."""
+    rules = Rules()
+    nmos, pmos, needed = router.place(placement, rules, template.build(rules))
+    cell = Cell(placement.name, needed, rules)
+    grid = router.Grid(cell)
+    columns = router.draw_strips(cell, grid, placement, nmos, pmos)
+    return {pin.device: pin.levels for pin in router.gate_pins(cell, grid, placement, columns)}
+
+
+def split(nmos_width, pmos_width):
+    return small(nmos=(Strip("nmos", ("VSS", "XN", "Y"), nmos_width),),
+                 pmos=(Strip("pmos", ("VDD", "XP", "Y"), pmos_width, ("XP", "XN")),),
+                 gates={"XN": "A", "XP": "B"}, inputs=("A", "B"))
+
+
+@pytest.mark.parametrize("width, rows", [(0.41, ("L0", "L1")), (0.6, ("L1",)), (0.8, ("L1",))])
+def test_an_nmos_wider_than_the_lowest_gate_row_gives_that_row_up(width, rows):
+    assert gate_levels(split(width, 0.5))["XN"] == rows
+
+
+@pytest.mark.parametrize("width, rows", [(1.0, ("U2",)), (1.6, ("L0", "L1", "L2"))])
+def test_a_wide_pmos_alone_on_its_track_is_contacted_between_the_bands(width, rows):
+    # XQ shares the gate net of the NMOS under it, and XP, two tracks on, has no NMOS under it
+    placement = small(pmos=(Strip("pmos", ("VDD", "XQ", ("w", False), "XP", "Y"), width),),
+                      gates={"XN": "A", "XQ": "A", "XP": "B"}, inputs=("A", "B"))
+    assert gate_levels(placement)["XP"] == rows
+
+
+@pytest.mark.parametrize("width, nmos, pmos", [(1.0, ("L0", "L1"), ("U2",)), (1.6, ("L0",), ("L2",))])
+def test_a_wide_pmos_over_an_nmos_of_another_gate_net_takes_the_highest_row_between_the_bands(width, nmos, pmos):
+    levels = gate_levels(split(0.4, width))
+    assert (levels["XN"], levels["XP"]) == (nmos, pmos)
+
+
+def test_a_wide_pmos_over_a_wide_nmos_of_another_gate_net_has_no_row():
+    with pytest.raises(DrawError, match="the gate of XN on track 2 has no row"):
+        gate_levels(split(0.6, 1.6))
+
+
+@pytest.mark.parametrize("kind, width, says", [
+    ("nmos", 0.15, ""), ("nmos", 0.145, "an NMOS of 0.145 um is narrower than Act.a"),
+    ("pmos", 1.6, ""), ("pmos", 1.605, "a PMOS of 1.605 um is wider than its band"),
+    ("nmos", 0.8, ""), ("nmos", 0.805, "an NMOS of 0.805 um is wider than its band")])
+def test_widths_just_inside_and_just_past_the_diffusion_limits(kind, width, says):
+    changes = {"nmos": (Strip("nmos", ("VSS", "XN", "Y"), width),)} if kind == "nmos" else \
+        {"pmos": (Strip("pmos", ("VDD", "XP", "Y"), width, ("XP", "XN")),)}
+    if not says:
+        assert draw_small(small(**changes)).gates
+    else:
+        with pytest.raises(DrawError, match=says):
+            draw_small(small(**changes))
+
+
+def test_pads_that_come_within_gat_d_of_the_gate_stop_the_cell(table_with):
+    rules = table_with("Gat.d", 0.11)
+    placement = small(nmos=(Strip("nmos", ("VSS", "XN", "Y"), 0.2),))
+    cell = Cell(placement.name, router.sites(placement, rules, template.build(rules)), rules)
+    with pytest.raises(DrawError, match="contact pads of an NMOS of 0.2 um come within Gat.d"):
+        router.draw(cell, placement)

@@ -268,27 +268,18 @@ def draw_strips(cell, grid, placement, nmos, pmos):
     columns = {}
     for placed in nmos + pmos:
         strip = placed.strip
-        if strip.kind == "nmos":
-            y0, y1, level = row.nmos_bottom, round(row.nmos_bottom + strip.width, 4), "N"
-            limit = row.nmos_top - row.nmos_bottom
-        else:
-            y0, y1, level = PMOS_FOOT, round(PMOS_FOOT + strip.width, 4), "M"
-            limit = row.pmos_top - PMOS_FOOT
-        y = HEIGHT[level]
-        if y - reach < y0 - SLACK or y + reach > y1 + SLACK:
-            raise DrawError(f"{cell.name}: an {strip.kind.upper()} of {strip.width} um cannot enclose its contact row by Cnt.c")
-        if strip.width > limit + SLACK:
-            raise DrawError(f"{cell.name}: an {strip.kind.upper()} of {strip.width} um is wider than its band")
-        # the NMOS gates need all three rows between the bands
-        if strip.kind == "nmos" and y1 > HEIGHT[LOW_ROWS[0]] - half - r["Cnt.e"] + SLACK:
-            raise DrawError(f"{cell.name}: an NMOS of {strip.width} um comes within Cnt.e of the gate contacts on row {LOW_ROWS[0]}")
+        y0, y1, level, pads = strip_span(cell, strip)
         x0, x1 = grid.tracks[placed.start] - reach, grid.tracks[placed.end] + reach
         if x1 + row.edge_gap > cell.width + SLACK:
             raise DrawError(f"{cell.name}: the diffusion ends at {x1:.3f} um, too near the side of a {cell.width} um cell")
         box = cell.rect("Activ.drawing", x0, y0, x1, y1)
         grid.shapes["Activ"].append((box.x0, box.y0, box.x1, box.y1))
+        y = HEIGHT[level]
         for net, k in placed.terms:
             x = grid.tracks[k]
+            if pads:
+                pad = cell.rect("Activ.drawing", x - reach, y - reach, x + reach, y + reach)
+                grid.shapes["Activ"].append((pad.x0, pad.y0, pad.x1, pad.y1))
             cut = cell.contact(x, y, net)
             grid.shapes["cut"].append((cut.x0, cut.y0, cut.x1, cut.y1))
         items = strip.items
@@ -313,6 +304,59 @@ def draw_strips(cell, grid, placement, nmos, pmos):
     return columns
 
 
+def strip_span(cell, strip):
+    """(bottom, top, contact level, padded) of a strip's diffusion. A strip stands at the foot of its band
+    where, under the committed rule table, its contact row fits on it from there. A narrower one is raised
+    until its top encloses the contact row, and one narrower than the contact's enclosure gets a pad of
+    that height around each contact, so that its channel keeps the schematic's width."""
+    row, r, committed = cell.row, cell.rules, Rules()
+    reach = r["Cnt.a"] / 2 + r["Cnt.c"]
+    if strip.kind == "nmos":
+        foot, level, limit = row.nmos_bottom, "N", row.nmos_top - row.nmos_bottom
+    else:
+        foot, level, limit = PMOS_FOOT, "M", row.pmos_top - PMOS_FOOT
+    y = HEIGHT[level]
+    at_foot = committed["Cnt.a"] / 2 + committed["Cnt.c"] + y - foot
+    if strip.width < r["Act.a"] - SLACK:
+        raise DrawError(f"{cell.name}: {device_name(strip)} of {strip.width} um is narrower than Act.a ({r['Act.a']} um)")
+    if strip.width > limit + SLACK:
+        raise DrawError(f"{cell.name}: {device_name(strip)} of {strip.width} um is wider than its band")
+    if strip.width >= at_foot - SLACK:
+        y0, pads = foot, False
+        if y - reach < y0 - SLACK or y + reach > y0 + strip.width + SLACK:
+            raise DrawError(f"{cell.name}: {device_name(strip)} of {strip.width} um cannot enclose its contact row by Cnt.c")
+    else:
+        y0 = round(max(foot, y + reach - strip.width), 4)
+        pads = y0 > y - reach + SLACK
+        if y - reach < foot - SLACK:
+            raise DrawError(f"{cell.name}: the contacts of {device_name(strip)} of {strip.width} um reach past the foot of its band")
+        if pads:
+            check_pads(cell, strip)
+    y1 = round(y0 + strip.width, 4)
+    # the NMOS gates need all three rows between the bands, unless the strip is wider than the committed rows allow
+    half = r["Cnt.a"] / 2
+    room = HEIGHT[LOW_ROWS[0]] - committed["Cnt.a"] / 2 - committed["Cnt.e"] - foot
+    if strip.kind == "nmos" and strip.width <= room + SLACK and y1 > HEIGHT[LOW_ROWS[0]] - half - r["Cnt.e"] + SLACK:
+        raise DrawError(f"{cell.name}: an NMOS of {strip.width} um comes within Cnt.e of the gate contacts on row {LOW_ROWS[0]}")
+    return y0, y1, level, pads
+
+
+def device_name(strip):
+    return "an NMOS" if strip.kind == "nmos" else "a PMOS"
+
+
+def check_pads(cell, strip):
+    """A contact's pad must keep Gat.d from the gate beside it and Act.b across the gate."""
+    r, pitch = cell.rules, cell.row.site_width
+    reach = r["Cnt.a"] / 2 + r["Cnt.c"]
+    gap = steps(r, cell.row).contact_gate * pitch - cell.row.gate_length / 2 - reach
+    if gap < r["Gat.d"] - SLACK:
+        raise DrawError(f"{cell.name}: the contact pads of {device_name(strip)} of {strip.width} um come within "
+                        f"Gat.d of its gates")
+    if 2 * gap + cell.row.gate_length < r["Act.b"] - SLACK:
+        raise DrawError(f"{cell.name}: the contact pads of {device_name(strip)} of {strip.width} um are closer than Act.b")
+
+
 def band_poly(cell, grid, k, y0, y1):
     half, cap = cell.row.gate_length / 2, cell.rules["Gat.c"]
     return (grid.tracks[k] - half, y0 - cap, grid.tracks[k] + half, y1 + cap)
@@ -332,8 +376,9 @@ def gate_shapes(cell, grid, column, kinds, level):
     line = row.gate_length / 2
     poly = [(x - pad, y - pad, x + pad, y + pad)]
     if level in LOW_ROWS:
-        # a contact between the bands always serves an NMOS gate, and a PMOS gate of its net joins it from above
-        bottom = column.devices["nmos"][2] + r["Gat.c"]
+        # a contact between the bands serves the NMOS gate below it, and a PMOS gate of its net joins it from
+        # above; a PMOS gate whose own contact lies there comes down to it alone
+        bottom = column.devices["nmos"][2] + r["Gat.c"] if "nmos" in kinds else y - pad
         top = column.devices["pmos"][1] - r["Gat.c"] if "pmos" in kinds else y + pad
         poly.append((x - line, bottom, x + line, top))
     else:
@@ -370,15 +415,37 @@ def gate_pins(cell, grid, placement, columns):
             groups = [(tuple(nets), LOW_ROWS + HIGH_ROWS if len(nets) == 2 else (LOW_ROWS if "nmos" in nets else HIGH_ROWS))]
         else:
             groups = [(("nmos",), LOW_ROWS), (("pmos",), HIGH_ROWS)]
+        found = {}
         for kinds, rows in groups:
-            device = column.devices[kinds[0]][0]
             levels = tuple(level for level in rows if clear(cell, grid, column, kinds, level, cell.rules))
+            if not levels and kinds == ("pmos",):
+                levels, rows = below(cell, grid, column, nets)
+            found[kinds] = (rows, levels)
+        # a PMOS contacted between the bands keeps the row between its contact and the NMOS gate's free
+        if len(groups) == 2 and set(found[("pmos",)][1]) <= set(LOW_ROWS):
+            rows, levels = found[("nmos",)]
+            found[("nmos",)] = (rows, tuple(level for level in levels if level == LOW_ROWS[0]))
+        for kinds, (rows, levels) in found.items():
+            device = column.devices[kinds[0]][0]
             grid.losses += taken_by(cell, grid, column, kinds, rows, levels, device, committed)
             if not levels:
                 raise DrawError(f"{cell.name}: the gate of {device} on track {k} has no row clear of the diffusion "
                                 f"and poly around it (Cnt.e, Gat.b, Gat.d, Cnt.f)")
             pins.append(Pin(nets[kinds[0]], k, "gate", levels, device))
     return pins
+
+
+def below(cell, grid, column, nets):
+    """(levels, rows) between the bands for a PMOS gate too wide for any row above it: any of them where the
+    column holds no NMOS, and only the highest, two rows over the NMOS gate's contact, where it does."""
+    if "nmos" not in column.devices:
+        rows = LOW_ROWS + HIGH_ROWS
+        return tuple(level for level in LOW_ROWS if clear(cell, grid, column, ("pmos",), level, cell.rules)), rows
+    r, pad = cell.rules, cell.rules["Cnt.a"] / 2 + cell.rules["Cnt.d"]
+    if HEIGHT[LOW_ROWS[-1]] - HEIGHT[LOW_ROWS[0]] - 2 * pad < r["Gat.b"] - SLACK:
+        return (), HIGH_ROWS
+    rows = (LOW_ROWS[-1], *HIGH_ROWS)
+    return tuple(level for level in rows[:1] if clear(cell, grid, column, ("pmos",), level, r)), rows
 
 
 class Lowered:
