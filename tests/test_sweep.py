@@ -310,7 +310,7 @@ def test_design_2_is_swept_from_its_schematic_without_drawing():
 # a point on which ngspice fails
 
 def fake_measure(failing):
-    def measure(plan, point, folder):
+    def measure(plan, point, folder, again=False):
         if point["nmos"] in failing:
             raise sweep.PointFailed("levels at -40 C: doAnalyses: TRAN:  Timestep too small")
         energy = {0.6: 90.0, 0.7: 80.0, 0.8: 100.0}[point["nmos"]]
@@ -340,7 +340,7 @@ def test_the_schematic_failing_stops_the_sweep(monkeypatch, tmp_path):
 
 
 def test_garbled_figures_stop_the_sweep(monkeypatch, tmp_path):
-    def garbled(plan, point, folder):
+    def garbled(plan, point, folder, again=False):
         raise SweepError("levels_waves.txt: a row is garbled")
     monkeypatch.setattr(sweep, "measure", garbled)
     with pytest.raises(SweepError, match="garbled"):
@@ -364,4 +364,46 @@ def test_figures_that_cannot_be_read_are_no_point_failure(monkeypatch, tmp_path)
     monkeypatch.setattr(sweep, "run", garbled)
     with pytest.raises(SweepError, match="garbled") as error:
         sweep.measure(INVERTER, {"nmos": 0.8, "pmos": 1.6}, tmp_path)
+    assert not isinstance(error.value, sweep.PointFailed)
+
+
+# figures read again from an earlier run
+
+def earlier(tmp_path, text, log="levels supply 3\n"):
+    folder = tmp_path / "levels_-40"
+    folder.mkdir(parents=True)
+    (folder / "cells.spice").write_text(text)
+    (folder / "run.log").write_text(log)
+    return folder
+
+
+def point_text(plan, point):
+    one = sweep.subject(plan)
+    return sweep.sized(plan, point) + "".join(sweep.definition(cells.schematic_path(name), name)
+                                              for name in (one.driver, one.load))
+
+
+def test_reading_again_without_an_earlier_run_fails(tmp_path):
+    with pytest.raises(SweepError, match="no earlier run of this point's netlist"):
+        sweep.measure(INVERTER, {"nmos": 0.8, "pmos": 1.6}, tmp_path, again=True)
+
+
+def test_reading_again_a_run_of_another_netlist_fails(tmp_path):
+    earlier(tmp_path, point_text(INVERTER, {"nmos": 0.6, "pmos": 1.6}))
+    with pytest.raises(SweepError, match="no earlier run of this point's netlist"):
+        sweep.measure(INVERTER, {"nmos": 0.8, "pmos": 1.6}, tmp_path, again=True)
+
+
+def test_reading_again_a_failed_run_lists_the_point(tmp_path):
+    point = {"nmos": 0.8, "pmos": 1.6}
+    earlier(tmp_path, point_text(INVERTER, point), "doAnalyses: TRAN:  Timestep too small; time = 7e-08\n")
+    with pytest.raises(sweep.PointFailed, match="levels at -40 C: doAnalyses: TRAN:  Timestep too small"):
+        sweep.measure(INVERTER, point, tmp_path, again=True)
+
+
+def test_reading_again_a_run_without_waveforms_fails(tmp_path):
+    point = {"nmos": 0.8, "pmos": 1.6}
+    earlier(tmp_path, point_text(INVERTER, point))
+    with pytest.raises(SweepError) as error:
+        sweep.measure(INVERTER, point, tmp_path, again=True)
     assert not isinstance(error.value, sweep.PointFailed)
