@@ -1,10 +1,15 @@
 import itertools
 import math
 from collections import Counter
+from contextlib import nullcontext
+from dataclasses import replace
 
 import pytest
 
-from scaft import cells, netlist
+from scaft import access, cells, lef, netlist, template
+from scaft.cells import scaft_fa_xorxnor_1 as adder
+from scaft.draw import Cell, DrawError, router
+from scaft.rules import Rules
 from scaft.study.run import CORNERS, definition, simulate
 
 from conftest import CASES
@@ -137,3 +142,64 @@ def test_the_state_lines_are_read():
 def test_a_missing_or_garbled_state_line_fails(text, says):
     with pytest.raises(ValueError, match=says):
         read_states(text)
+
+
+# the drawn cell
+
+@pytest.fixture(scope="module")
+def drawn():
+    return cells.make(CELL)
+
+
+def shapes(cell, layer, net=None):
+    return [s for s in cell.rects if s.layer == layer and (net is None or s.net == net)]
+
+
+def test_draws_every_device_of_the_schematic_at_its_width(drawn, schematic):
+    assert len(drawn.gates) == 16
+    widths = {device.name: device.width_um for device in schematic.devices}
+    assert {gate.device: gate.width for gate in drawn.gates} == pytest.approx(widths)
+    assert drawn.width == pytest.approx(drawn.sites * 0.48)
+
+
+def test_every_pin_offers_via1_landings_on_two_vertical_tracks(drawn):
+    for net in ("A", "B", "CI", "S", "CO"):
+        points = access.access_points(drawn, net)
+        assert len({x for x, _ in points}) >= 2, f"{net} has access points {points}"
+
+
+def test_the_xor_and_xnor_nodes_are_labelled_on_metal1_by_their_schematic_names(drawn, schematic):
+    labels = {net: metal for net, metal, _, _ in drawn.labels}
+    nets = {net for device in schematic.devices for net in device.nets}
+    for net in ("x", "xn"):
+        assert labels[net] == "Metal1" and net in nets, net
+
+
+def test_metal2_only_on_vertical_tracks_and_within_the_cells_limit(drawn):
+    tracks = [drawn.row.vertical_track(k) for k in range(drawn.sites)]
+    for shape in shapes(drawn, "Metal2.drawing"):
+        assert any(abs((shape.x0 + shape.x1) / 2 - x) < 1e-6 for x in tracks), shape
+    assert len(drawn.routing["metal2_tracks"]) <= adder.METAL2_TRACKS
+
+
+def test_metal1_keeps_half_a_spacing_from_the_cell_sides(drawn):
+    margin = drawn.rules["M1.b"] / 2
+    for shape in shapes(drawn, "Metal1.drawing"):
+        if shape.net not in ("VDD", "VSS"):
+            assert shape.x0 >= margin - 1e-6 and shape.x1 <= drawn.width - margin + 1e-6, shape
+
+
+def test_the_lef_gives_metal2_as_an_obstruction_and_the_pins_in_metal1(drawn):
+    text = lef.macro_text(drawn)
+    pins, obstruction = text.split("  OBS\n")
+    assert "LAYER Metal2" not in pins and "LAYER Metal1" in pins
+    assert "LAYER Metal2" in obstruction
+
+
+def test_rounds_and_metal2_tracks_just_enough_and_one_short():
+    rules, placement = Rules(), adder.placement()
+    needed, used = cells.make(CELL).routing["rounds"], len(cells.make(CELL).routing["metal2_tracks"])
+    with pytest.raises(DrawError, match=f"after {needed - 1} rounds") if needed > 1 else nullcontext():
+        router.draw(Cell(CELL, adder.sites(rules, template.build(rules)), rules), replace(placement, rounds=needed - 1))
+    with pytest.raises(DrawError, match=f"Metal2 on {used} tracks, more than the {used - 1}"):
+        router.draw(Cell(CELL, adder.sites(rules, template.build(rules)), rules), replace(placement, metal2_tracks=used - 1))

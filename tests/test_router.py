@@ -12,7 +12,7 @@ from scaft.rules import TABLE, Rules
 
 from conftest import ROOT
 
-ROUTED = ["scaft_fa_cpl_1"]
+ROUTED = ["scaft_fa_cpl_1", "scaft_fa_xorxnor_1"]
 # the spacings that the router's placement and rows are built from
 SPACINGS = ["Act.b", "Gat.b", "Gat.b1", "Gat.d", "Cnt.b", "Cnt.e", "Cnt.f", "M1.b", "M1.e", "M2.b", "V1.b"]
 

@@ -7,7 +7,8 @@ from ..rules import Rules
 
 ROOT = Path(__file__).resolve().parent.parent.parent
 CELLS = ["scaft_inv_1", "scaft_tap_1", "scaft_fa_ccmos_1", "scaft_buf_1", "scaft_tiehi", "scaft_tielo",
-         "scaft_fill_1", "scaft_fill_2", "scaft_fill_4", "scaft_xor2_1", "scaft_xnor2_1", "scaft_fa_cpl_1"]
+         "scaft_fill_1", "scaft_fill_2", "scaft_fill_4", "scaft_xor2_1", "scaft_xnor2_1", "scaft_fa_cpl_1",
+         "scaft_fa_xorxnor_1"]
 
 
 def schematic_path(name):
