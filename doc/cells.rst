@@ -3,7 +3,7 @@ Cells
 
 Every cell is drawn by its own layout code in ``scaft/cells/NAME.py`` on the primitives of ``scaft/draw/``, from the schematic ``cells/NAME.spice``. The layout code places each schematic device by its instance name, and the build stops when a device is missing, extra, or differs in model, gate net, diffusion nets, width or length. All devices are ``sg13_hv_nmos`` or ``sg13_hv_pmos`` with L = 0.45 um, and ``make check-devices`` holds every schematic and every extracted netlist to that.
 
-Areas are those that signoff's ``lvs`` check reports as ``CELL.area_um2``. For the inverter, the tap and the adder they come from a whole run of ``signoff run signoff/scaft.toml`` (5.4432 um\ :sup:`2` for the inverter, 3.6288 um\ :sup:`2` for the tap and 48.989 um\ :sup:`2` for the adder). For the buffer, the ties and the fills they come from ``signoff run signoff/scaft.toml --only drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,rebuilt`` on all nine cells, which passed every item and gave the same figures for the first three. For XOR2 and XNOR2 (25.4016 um\ :sup:`2` each) they come from the same items run on all eleven cells, named under scaft_fa_ccmos_1, section Runs. The kit's areas are the SIZE of its macros in ``sg13g2_stdcell.lef``, whose site is also 0.48 x 3.78 um.
+Areas are those that signoff's ``lvs`` check reports as ``CELL.area_um2``. For the inverter, the tap and the adder they come from a whole run of ``signoff run signoff/scaft.toml`` (5.4432 um\ :sup:`2` for the inverter, 3.6288 um\ :sup:`2` for the tap and 48.989 um\ :sup:`2` for the adder). For the buffer, the ties and the fills they come from ``signoff run signoff/scaft.toml --only drc,abutment,lvs,pex,lef,original,logic,liberty,arcs,rebuilt`` on all nine cells, which passed every item and gave the same figures for the first three. For XOR2 and XNOR2 (25.4016 um\ :sup:`2` each) they come from the same items run on all eleven cells, named under scaft_fa_ccmos_1, section Runs. For the design 2 adder (48.989 um\ :sup:`2`) it comes from the run named under scaft_fa_xorxnor_1, section Runs. The kit's areas are the SIZE of its macros in ``sg13g2_stdcell.lef``, whose site is also 0.48 x 3.78 um.
 
 scaft_inv_1
 -----------
@@ -709,10 +709,13 @@ XPOC     sg13_hv_pmos  1.00    CO     co_n   VDD
 Sizing
 ~~~~~~
 
-The widths are the sizing sweep's pick (see Sizing sweep below). Every NMOS is 0.40 um wide. The
-router draws NMOS from 0.39 um, where the single contact on the NMOS contact row first fits, to
-0.41 um, where the gate contacts on the lowest wiring row meet Cnt.e against the diffusion. The
-restoring PMOS are 0.31 um, the least width at which their contact fits, narrow against the pass
+The widths are the sizing sweep's pick (see Sizing sweep below). Every NMOS is 0.40 um wide. When
+the adder was sized, the router drew NMOS only from 0.39 um, where the single contact on the NMOS
+contact row first fits at the foot of the band, to 0.41 um, where the gate contacts on the lowest
+wiring row meet Cnt.e against the diffusion. It now draws narrower NMOS too (see Routed cells
+below), but above 0.41 um the adder's gates lose the lowest row and its routing fails
+(``tests/test_fa_cpl_1.py``). The restoring PMOS are 0.31 um, the least width at which their
+contact fits at the foot of the band, narrow against the pass
 NMOS so that a rail is pulled down through its pass device against the pair. The input inverters
 and the rail buffers have 0.40 um PMOS. The output inverters, and the CI inverter that shares their
 strip, have 1.00 um PMOS. At 0.60 um, S did not settle within 1 % of VDD inside the characteriser's
@@ -786,13 +789,244 @@ at slow, against 186.0 s and 137.3 s for ``scaft_fa_ccmos_1``. The Liberty files
 capacitances at typ of 7.03 fF (A), 23.80 fF (B) and 15.75 fF (CI), and 6.92, 22.87 and 15.56 fF at
 slow. B drives both carry pass devices as data besides the XOR's, which makes it the heaviest input.
 
+scaft_fa_xorxnor_1
+------------------
+
+Circuit
+~~~~~~~
+
+``scaft_fa_xorxnor_1`` is design 2 of section 5.1 of "Performance Analysis of High Speed Hybrid
+CMOS Full Adder Circuits for Low Voltage VLSI Design" (Figure 19), 16 transistors. The text gives
+its parts. M1 to M3 form a 3T XOR and M4 to M6 a 3T XNOR, generated at the same time. The
+cross-coupled PMOS M7 and M8 sit between the XOR and XNOR outputs, to remove the threshold loss at
+low supply and the short-circuit power. Sum and carry come from transmission gates driven by the
+XOR and XNOR nodes, with no restoring buffer. The transcript of Figure 19 gives the device labels
+only as scattered text, without the wiring, so the circuit below is a reconstruction from the text.
+It keeps the paper's numbering, and each device is the schematic instance of its number (M1 is
+``XM1``). ::
+
+   x  = A xor B         M1, M2, M3    3T XOR
+   xn = !(A xor B)      M4, M5, M6    3T XNOR
+   M7, M8                             cross-coupled PMOS between x and xn
+   CO = x ? CI : A      M9 to M12     two transmission gates
+   S  = x ? !CI : CI    M13 to M16    a transmission gate and a pair gated by CI
+
+Section 3.5 of the paper describes the 3T XOR of the 9T adder as a CMOS inverter modified with a
+PMOS pass transistor, M1 to M3, whose output loses a threshold at A = 1, B = 0 across M3, a loss
+that a wider M3 reduces. The XOR here follows that description. M1 and M2 are an inverter of A
+whose PMOS source is B, so that x = B while A is low and x is pulled low by M2 while A is high.
+M3 is a PMOS gated by B that passes A, so that at A = 1, B = 0 it pulls x high against M2. The
+XNOR is the dual. M4 is an NMOS gated by A with its source on B, M5 a PMOS from VDD gated by A,
+and M6 an NMOS gated by B that passes A, which pulls xn low against M5 at A = 0, B = 1. M7 and M8
+each pull one node to VDD while the other is low.
+
+The transcript lists the output devices in two lines, M10, M11, M14 and M15 in one and M9, M12,
+M13 and M16 in the other, which are read as the PMOS and the NMOS halves of four pairs. The carry
+is a multiplexer of two transmission gates, M9 and M10 passing CI while x is high (A != B) and M11
+and M12 passing A while x is low (A = B, when the carry is A). The sum needs CI and its
+complement, and 16 devices leave none for an inverter of CI (see the design review, finding 10).
+M13 and M14 therefore pass CI while x is low, and M15 (a PMOS gated by CI, from x) and M16 (an
+NMOS gated by CI, from xn) form an inverter of CI that x and xn supply while x is high. While x is
+low, the same pair passes x or xn weakly in the direction that the transmission gate already
+drives.
+
+====  =========  ===========================
+port  direction  function
+====  =========  ===========================
+A     input      addend
+B     input      addend
+CI    input      carry in
+S     output     A xor B xor CI
+CO    output     AB + CI (A + B)
+VDD   supply     3.3 V
+VSS   supply     ground
+====  =========  ===========================
+
+The levels that the construction cannot restore are properties of the circuit:
+
+- At A = 1, B = 0, x is high only as far as M3 and M8 win against M2, and S = x at CI = 0.
+- At A = 0, B = 1, xn is low only as far as M6 wins against M5, and S = xn at CI = 1.
+- At A = B = 0, x is pulled low only through the PMOS M1 and M3 and stops about a PMOS threshold
+  above ground, with or without the cross-coupled pair. The pair restores only the XNOR high at
+  A = B = 1, which M4 and M6 pass a threshold short of VDD. S and CO stay full swing in these
+  states, because the transmission gates pass CI and A.
+- The states with A != B draw static current from VDD and from the input that M3 or M6 passes.
+
+Devices
+~~~~~~~
+
+Every device is a single finger (``ng=1``) with L = 0.45 um. NMOS bodies are on VSS and PMOS
+bodies on VDD. The widths are the sizing sweep's pick (see Sizing below).
+
+======  ============  ======  =====  =====  ======
+device  kind          W (um)  drain  gate   source
+======  ============  ======  =====  =====  ======
+XM1     sg13_hv_pmos  1.60    x      A      B
+XM2     sg13_hv_nmos  0.20    x      A      VSS
+XM3     sg13_hv_pmos  1.60    x      B      A
+XM4     sg13_hv_nmos  0.80    xn     A      B
+XM5     sg13_hv_pmos  0.40    xn     A      VDD
+XM6     sg13_hv_nmos  0.80    xn     B      A
+XM7     sg13_hv_pmos  1.60    xn     x      VDD
+XM8     sg13_hv_pmos  1.60    x      xn     VDD
+XM9     sg13_hv_nmos  0.30    CO     x      CI
+XM10    sg13_hv_pmos  0.80    CO     xn     CI
+XM11    sg13_hv_pmos  0.80    CO     x      A
+XM12    sg13_hv_nmos  0.30    CO     xn     A
+XM13    sg13_hv_nmos  0.30    S      xn     CI
+XM14    sg13_hv_pmos  0.80    S      x      CI
+XM15    sg13_hv_pmos  0.80    S      CI     x
+XM16    sg13_hv_nmos  0.30    S      CI     xn
+======  ============  ======  =====  =====  ======
+
+Sizing
+~~~~~~
+
+The widths are the pick of the sizing sweep (see Sizing sweep, scaft_fa_xorxnor_1, below). No
+point of its grid keeps full swing, and none meets the specification's swing row (at most 10 % of
+VDD) at both temperatures, so the pick is the least energy-delay product among the twelve points
+within 0.5 % of VDD of the least worst loss. Its worst loss is 9.71 % of VDD at -40 C and 10.14 %
+at 150 C in the study's levels bench, both at S for A = 1, B = 0, CI = 0, where S follows x and x
+is held high by XM3 and XM8 against XM2. Two runs of that bench on the schematic at the pick, one
+at each temperature, made by hand at commit 2ea5170 with ``scaft.study.run.run`` on the sweep's
+subject and sized netlist, gave the same two figures (9.7125 % and 10.1356 %) and named that
+state.
+
+The twelve points share XM2 at 0.20 um, XM1, XM3, XM7 and XM8 at 1.60 um and XM4 and XM6 at
+0.80 um, which set the two ratioed levels, and differ only in XM5 and the output gates, which move
+the product and not the loss. The least worst loss over the grid falls as XM2 narrows, from
+15.11 % at 0.40 um, the width at which the review simulated its reconstruction, to 12.00 % at
+0.30 um, 10.73 % at 0.25 um and 10.13 % at 0.20 um. The output gates come out at the narrowest
+widths of the grid (0.30 um NMOS, 0.80 um PMOS). The router draws XM2 at 0.20 um with a pad around
+each contact (see Routed cells below).
+
+Every device is drawn at the schematic's width, so the drawn cell is the sweep's pick. The study's
+bench drives the inputs through ``scaft_buf_1``, which feeds XM3 and XM6 in the ratioed states.
+With ideal sources, as below, the same worst level is 7.7 % to 8.2 % short of its rail.
+
+Every input state was simulated on the schematic by operating point with
+``tests/cases/fa_xorxnor/states.sp``, which ``tests/test_fa_xorxnor_1.py`` runs at the slow corner
+(cornerMOShv ``mos_ss``, 3.0 V) at -40 and 150 C and at the typical corner (``mos_tt``, 3.3 V) at
+25 C, with ideal input sources. The levels below were printed by the module's ``states`` helper
+at commit 2ea5170, called for each of its ``CORNERS_RUN`` with ``PYTHONPATH=.:tests`` by
+``.venv/bin/python``, and the test holds the same runs to the function and the swing row. The
+current is that of VDD alone.
+
+======  ========  ======  =====  ======  =====  ======  ========
+corner  temp (C)  A B CI  S (V)  CO (V)  x (V)  xn (V)  VDD (uA)
+======  ========  ======  =====  ======  =====  ======  ========
+slow    -40       0 0 0   0.000  0.000   0.604  3.000   0.00
+slow    -40       0 0 1   3.000  0.016   0.917  3.000   0.00
+slow    -40       0 1 0   3.000  0.000   3.000  0.125   74.21
+slow    -40       0 1 1   0.125  3.000   3.000  0.125   74.21
+slow    -40       1 0 0   2.766  0.000   2.766  0.000   59.48
+slow    -40       1 0 1   0.000  3.000   2.766  0.000   59.48
+slow    -40       1 1 0   0.000  3.000   0.000  3.000   0.00
+slow    -40       1 1 1   3.000  3.000   0.000  3.000   0.00
+slow    150       0 0 0   0.000  0.000   0.892  3.000   0.00
+slow    150       0 0 1   3.000  0.029   0.906  3.000   0.00
+slow    150       0 1 0   3.000  0.000   3.000  0.163   49.84
+slow    150       0 1 1   0.163  3.000   3.000  0.163   49.84
+slow    150       1 0 0   2.755  0.000   2.755  0.000   44.34
+slow    150       1 0 1   0.000  3.000   2.755  0.000   44.34
+slow    150       1 1 0   0.000  3.000   0.000  3.000   0.00
+slow    150       1 1 1   3.000  3.000   0.000  3.000   0.00
+typ     25        0 0 0   0.000  0.000   0.871  3.300   0.00
+typ     25        0 0 1   3.300  0.026   0.890  3.300   0.00
+typ     25        0 1 0   3.300  0.000   3.300  0.180   92.73
+typ     25        0 1 1   0.180  3.300   3.300  0.180   92.73
+typ     25        1 0 0   3.048  0.000   3.048  0.000   77.51
+typ     25        1 0 1   0.000  3.300   3.048  0.000   77.51
+typ     25        1 1 0   0.000  3.300   0.000  3.300   0.00
+typ     25        1 1 1   3.300  3.300   0.000  3.300   0.00
+======  ========  ======  =====  ======  =====  ======  ========
+
+S and CO are within 10 % of their rail in every state at all three corners, and within 1 % except
+where a ratioed node reaches them: S at A = 1, B = 0, CI = 0 (x, 2.755 V at slow 150 C, 8.2 %) and
+S at A = 0, B = 1, CI = 1 (xn, 0.163 V, 5.4 %). CO at A = B = 0, CI = 1 is 16 to 29 mV above
+ground, where the unrestored x leaves XM9 slightly on against XM12. x at A = B = 0 stays at 0.60 V
+(-40 C) to 0.89 V (150 C), a PMOS threshold above ground, and xn at A = B = 1 is at VDD through
+XM7. The four states with A != B draw 44 to 93 uA from VDD.
+
+Layout
+~~~~~~
+
+The cell is drawn by the shared router (see Routed cells below). It is 27 sites wide, 12.96 x
+3.78 um, or 48.99 um2, the same as the 28-transistor ``scaft_fa_ccmos_1``. The narrowest placement
+that the rules allow is 20 sites. The NMOS strips run from left to right, and each PMOS strip but
+the pair's sits over the NMOS gates named.
+
+===================================  ==========================  ===========================
+strip                                NMOS gates, left to right   PMOS over them
+===================================  ==========================  ===========================
+XOR pull-down, 0.20 um, padded       XM2                         XM5 (0.40 um)
+XNOR NMOS, 0.80 um                   XM4, XM6                    XM1, XM3 (1.60 um)
+carry and sum NMOS, 0.30 um          XM12, XM9, XM13, XM16       XM11, XM10, XM14, XM15
+                                                                 (0.80 um)
+cross-coupled pair, 1.60 um                                      XM7, XM8
+===================================  ==========================  ===========================
+
+The carry and sum strips carry A, CO, CI and S on the same tracks in both bands, and their first
+three columns hold gates of x and xn in opposite bands, whose poly is split between the bands. The
+PMOS of 1.60 um cover every row above them, so the gates of XM1 and XM3 are contacted between the
+bands on the columns that they share with XM4 and XM6, and those of the pair, which has no NMOS
+under it, on the rows between the bands.
+
+Each strip has one width, so the pick makes three NMOS and four PMOS strips, each with its own end
+contacts and gaps. That, and the pair that no NMOS gate can share, make the cell seven sites (35 %)
+wider than the narrowest placement.
+
+The router wires the 8 nets in 5 rounds. Metal2 runs on 9 of the 27 vertical tracks, against the 10
+that the layout code allows. It joins the NMOS and PMOS contacts of B, CO, CI and S, each on its own
+track, across the rows that the input and gate nets hold, and carries x on one track and xn on four
+to the gates of the output stage. The LEF declares all Metal2 as OBS. Every input and output pin is
+a pair of Metal1 nodes on the row at y = 1.68 um over two vertical tracks:
+
+===  =====================  ====================
+pin  vertical tracks (um)   horizontal track (um)
+===  =====================  ====================
+B    2.16 and 2.64          1.68
+A    4.56 and 5.04          1.68
+CO   6.48 and 6.96          1.68
+CI   7.44 and 7.92          1.68
+S    8.40 and 8.88          1.68
+===  =====================  ====================
+
+Labelled internal nets
+~~~~~~~~~~~~~~~~~~~~~~
+
+``x`` and ``xn`` carry Metal1 text labels in the top cell, under the schematic's net names, so that
+a bench probes them as ``v(x1.x)`` and ``v(x1.xn)``. The paper names no other internal node.
+
+Runs
+~~~~
+
+The sizing sweep ran at commit 8a2aab1 as ``SCAFT_JOBS=4 taskset -c 2-5 .venv/bin/python -m
+scaft.study.sweep scaft_fa_xorxnor_1``, one thread per ngspice run, on four pinned cores while other
+work used the rest of the machine. It took 49 min 43 s (2,983 s by its own count) for 384 points of
+four runs each. ngspice stopped with a time step too small in six levels runs, each at the
+internal node of A's input driver (``xdriver_a.n1``), and those points are listed under the table
+and left out of the pick. A first run, at commit c958403, had stopped at the first of these after
+15 minutes, before the sweep listed such points. The table in ``doc/sweep/scaft_fa_xorxnor_1.rst`` was then written again from the same run
+folders by ``--again`` at commit 9a516ce (158 s), because the first rendering misstated the band's
+rule in its text. The points file came out the same byte for byte, and so did the ranking.
+
+The views at the pick were built by ``make views`` (5 s) and checked by ``make check-devices`` (13
+cells, no fault) at commit 2ea5170, and the LEF that ``make lef`` wrote was committed as 4fbe310.
+There ``signoff run --only drc,lvs,abutment,lef,pex`` (signoff 1.6c), on a temporary copy of
+``signoff/scaft.toml`` that lists only this cell, with the tap as a cell entry of its own so that
+DRC has the row's tap, passed every item in 13 s, and ``--only original`` passed apart. lvs matched 16
+devices and 7 ports and gave an area of 48.989 um2, and pex 15.76 fF of wiring. Every other cell's
+GDS came out byte for byte as before the router was extended. The cell has no Liberty or Verilog
+view yet and is not characterised.
+
 Routed cells
 ------------
 
 Cells of more than a few devices are wired by one router, ``scaft/draw/router.py``. A cell's module
 gives its placement: the NMOS and PMOS diffusion strips in order, the nets and devices of each strip,
-the gate net of every device, the pins and the labelled internal nets. ``scaft_fa_cpl_1`` is the
-first cell drawn this way. ``scaft_fa_ccmos_1``, ``scaft_xor2_1`` and ``scaft_xnor2_1`` keep their
+the gate net of every device, the pins and the labelled internal nets. ``scaft_fa_cpl_1`` was the
+first cell drawn this way, and ``scaft_fa_xorxnor_1`` the second. ``scaft_fa_ccmos_1``, ``scaft_xor2_1`` and ``scaft_xnor2_1`` keep their
 hand wiring.
 
 Every diffusion contact and every gate lies on a vertical track (x = 0.24 + k x 0.48 um), so that
@@ -814,10 +1048,32 @@ which are drawn at the rules' own values. A PMOS strip may name a device and the
 which it should sit. It is placed there where the strips already placed leave room, and further
 right where they do not.
 
-The PMOS sit at the foot of their band (y = 1.91 um). The router wires on the levels below. Gate
-contacts take the rows between the bands for an NMOS gate and the rows above the PMOS for a PMOS
-gate, and a column whose two gates share a net takes either. A row is offered to a gate only where
-its contact and poly keep Cnt.e, Gat.d, Gat.b, Cnt.b and Cnt.f from every other shape.
+The PMOS sit at the foot of their band (y = 1.91 um) and the NMOS at the foot of theirs
+(y = 0.27 um), wherever the contact row fits on them from there. The router wires on the levels
+below. Gate contacts take the rows between the bands for an NMOS gate and the rows above the PMOS
+for a PMOS gate, and a column whose two gates share a net takes either. A row is offered to a gate
+only where its contact and poly keep Cnt.e, Gat.d, Gat.b, Cnt.b and Cnt.f from every other shape.
+
+Every width from Act.a (0.15 um) to the band is drawn, in one finger:
+
+=====================  ===========================================================================
+width (um)             drawn as
+=====================  ===========================================================================
+NMOS 0.15 to 0.30      channel raised so that its top encloses the contact row (y = 0.66 um), with a
+                       pad 0.30 um high around each contact, Gat.d from the gate beside it
+NMOS 0.30 to 0.39      raised so that its top encloses the contact row
+NMOS 0.39 to 0.41      at the foot of the band
+NMOS 0.41 to 0.80      at the foot of the band, and its gate gives up the lowest row (L0)
+PMOS 0.15 to 0.31      raised, and padded below 0.30 um, as for the NMOS
+PMOS 0.31 to 1.60      at the foot of the band, and its gate gives up the rows that its diffusion
+                       reaches
+=====================  ===========================================================================
+
+Which strips stand at the foot and which NMOS keep L0 is decided under the committed rule table, so
+that a raised Cnt.c or Cnt.e still stops the cell by name. A PMOS gate that finds no row above its
+diffusion is contacted between the bands: on any of the three rows where no NMOS shares its column,
+and on the highest (L2) where one of another gate net does, which then takes the lowest (L0), so that
+the row between keeps the two poly contacts Gat.b apart.
 
 =====  ===========  =======================================================
 level  height (um)  holds
@@ -850,9 +1106,11 @@ route is kept between runs.
 A cell that cannot be drawn stops the build with its name. The router stops with the nets left
 open after the placement's rounds (40 unless a cell gives more), with the count after the cell's
 limit on Metal2 tracks, and before routing when the fixed rows cannot keep M1.b, M1.e or M2.b,
-when a strip cannot enclose its contact by Cnt.c, or when an NMOS comes within Cnt.e of the lowest
-row. Where a rule raised above the committed table has taken a row from a gate and the routing then
-fails, the error names the rule and the gate.
+when a strip at the foot of its band cannot enclose its contact by Cnt.c, when an NMOS that keeps
+L0 comes within Cnt.e of it, when a strip is narrower than Act.a or wider than its band, or when
+the pads of a narrow strip come within Gat.d of its gates. Where a rule raised above the committed
+table has taken a row from a gate and the routing then fails, the error names the rule and the
+gate.
 
 ``tests/test_router.py`` draws each routed cell under the committed table, under the table of the
 spacing fault and with each spacing of the table above lowered by a tenth, and holds the digest of
@@ -863,20 +1121,22 @@ vertical tracks on which they carry Metal2. For a routed cell the narrowest plac
 band's strips at the contacted poly pitch of 0.83 um, Act.b apart, off the tracks. The hand-drawn
 cells are drawn at the rules' own values, so their diffusion spans their width less the side gaps.
 
-================  =====  =========  =============  ==========================================
-cell              sites  narrowest  Metal2 tracks  Metal2 carries
-================  =====  =========  =============  ==========================================
-scaft_inv_1       3      3          none
-scaft_buf_1       5      5          none
-scaft_tiehi       3      3          none
-scaft_tielo       3      3          none
-scaft_xor2_1      14     14         none
-scaft_xnor2_1     14     14         none
-scaft_fa_ccmos_1  27     27         2              the NMOS ends of ``s_n`` and ``co_n``
-scaft_fa_cpl_1    49     41         30 (of 34)     rails that cross each other, VDD contacts
-================  =====  =========  =============  ==========================================
+==================  =====  =========  =============  ==========================================
+cell                sites  narrowest  Metal2 tracks  Metal2 carries
+==================  =====  =========  =============  ==========================================
+scaft_inv_1         3      3          none
+scaft_buf_1         5      5          none
+scaft_tiehi         3      3          none
+scaft_tielo         3      3          none
+scaft_xor2_1        14     14         none
+scaft_xnor2_1       14     14         none
+scaft_fa_ccmos_1    27     27         2              the NMOS ends of ``s_n`` and ``co_n``
+scaft_fa_cpl_1      49     41         30 (of 34)     rails that cross each other, VDD contacts
+scaft_fa_xorxnor_1  27     20         9 (of 10)      B, CO, CI and S between the bands, x and xn
+==================  =====  =========  =============  ==========================================
 
-The CPL adder's placement on the tracks costs 8 sites (20 %) over the narrowest. Metal2 in a row
+The CPL adder's placement on the tracks costs 8 sites (20 %) over the narrowest, and the design 2
+adder's 7 sites (35 %), because each of its widths needs a strip of its own. Metal2 in a row
 cell is an obstruction to the block's router, which is why the router takes it only where Metal1
 has no way.
 
@@ -888,65 +1148,75 @@ horizontal track (y = k x 0.42 um) and the Metal1 of the kit's ``Via1_YX`` or ``
 (0.21 x 0.29 um, end caps along y or along x) lies wholly on the pin's shapes and keeps M1.b from
 the Metal1 of every other net. ``scaft/access.py`` finds these crossings in the drawn cell, and the
 table lists them for every signal pin. Every pin of the buffer, the ties and the adder, and every
-input of XOR2 and XNOR2, offers two vertical tracks. Every pin of the CPL adder lands on the row at
-y = 1.68 um only. The inverter's pins offer one. The adder's CI
+input of XOR2 and XNOR2, offers two vertical tracks. Every pin of the CPL adder and of the design 2
+adder lands on the row at y = 1.68 um only. The inverter's pins offer one. The adder's CI
 lands on one horizontal track only, because the A line lies M1.b above the CI line. The output of
 XOR2 and XNOR2 lands on the output row alone, on six vertical tracks.
 
-================  ====  ============  ==================================
-cell              pin   track x (um)  horizontal tracks y (um)
-================  ====  ============  ==================================
-scaft_inv_1       A     0.72          1.26, 1.68
-scaft_inv_1       Y     1.20          0.84, 1.26, 1.68, 2.10, 2.52, 2.94
-scaft_fa_ccmos_1  A     11.28         1.26, 1.68
-scaft_fa_ccmos_1  A     11.76         1.26, 1.68
-scaft_fa_ccmos_1  B     2.64          1.26, 1.68
-scaft_fa_ccmos_1  B     3.12          1.26, 1.68
-scaft_fa_ccmos_1  CI    5.52          0.84
-scaft_fa_ccmos_1  CI    6.00          0.84
-scaft_fa_ccmos_1  S     0.24          0.84, 1.26, 1.68, 2.10, 2.52, 2.94
-scaft_fa_ccmos_1  S     0.72          0.84
-scaft_fa_ccmos_1  CO    12.24         0.84
-scaft_fa_ccmos_1  CO    12.72         0.84, 1.26, 1.68, 2.10, 2.52, 2.94
-scaft_buf_1       A     0.72          1.26, 1.68, 2.10
-scaft_buf_1       A     1.20          1.68, 2.10
-scaft_buf_1       X     1.68          2.10, 2.52, 2.94
-scaft_buf_1       X     2.16          0.84, 1.26, 1.68, 2.10, 2.52, 2.94
-scaft_tiehi       L_HI  0.72          1.68, 2.10, 2.52, 2.94
-scaft_tiehi       L_HI  1.20          1.68, 2.10, 2.52, 2.94
-scaft_tielo       L_LO  0.72          0.84, 1.26, 1.68
-scaft_tielo       L_LO  1.20          0.84, 1.26, 1.68
-scaft_xor2_1      A     5.52          1.68, 2.10
-scaft_xor2_1      A     6.00          1.68, 2.10
-scaft_xor2_1      B     0.72          1.68, 2.10
-scaft_xor2_1      B     1.20          1.68, 2.10
-scaft_xor2_1      Y     2.16          0.84
-scaft_xor2_1      Y     2.64          0.84
-scaft_xor2_1      Y     3.12          0.84
-scaft_xor2_1      Y     3.60          0.84
-scaft_xor2_1      Y     4.08          0.84
-scaft_xor2_1      Y     4.56          0.84
-scaft_xnor2_1     A     0.72          1.68, 2.10
-scaft_xnor2_1     A     1.20          1.68, 2.10
-scaft_xnor2_1     B     5.52          1.68, 2.10
-scaft_xnor2_1     B     6.00          1.68, 2.10
-scaft_xnor2_1     Y     2.16          0.84
-scaft_xnor2_1     Y     2.64          0.84
-scaft_xnor2_1     Y     3.12          0.84
-scaft_xnor2_1     Y     3.60          0.84
-scaft_xnor2_1     Y     4.08          0.84
-scaft_xnor2_1     Y     4.56          0.84
-scaft_fa_cpl_1    A     1.20          1.68
-scaft_fa_cpl_1    A     1.68          1.68
-scaft_fa_cpl_1    B     4.56          1.68
-scaft_fa_cpl_1    B     5.04          1.68
-scaft_fa_cpl_1    CI    11.76         1.68
-scaft_fa_cpl_1    CI    12.24         1.68
-scaft_fa_cpl_1    S     21.84         1.68
-scaft_fa_cpl_1    S     22.32         1.68
-scaft_fa_cpl_1    CO    14.16         1.68
-scaft_fa_cpl_1    CO    14.64         1.68
-================  ====  ============  ==================================
+==================  ====  ============  ==================================
+cell                pin   track x (um)  horizontal tracks y (um)
+==================  ====  ============  ==================================
+scaft_inv_1         A     0.72          1.26, 1.68
+scaft_inv_1         Y     1.20          0.84, 1.26, 1.68, 2.10, 2.52, 2.94
+scaft_fa_ccmos_1    A     11.28         1.26, 1.68
+scaft_fa_ccmos_1    A     11.76         1.26, 1.68
+scaft_fa_ccmos_1    B     2.64          1.26, 1.68
+scaft_fa_ccmos_1    B     3.12          1.26, 1.68
+scaft_fa_ccmos_1    CI    5.52          0.84
+scaft_fa_ccmos_1    CI    6.00          0.84
+scaft_fa_ccmos_1    S     0.24          0.84, 1.26, 1.68, 2.10, 2.52, 2.94
+scaft_fa_ccmos_1    S     0.72          0.84
+scaft_fa_ccmos_1    CO    12.24         0.84
+scaft_fa_ccmos_1    CO    12.72         0.84, 1.26, 1.68, 2.10, 2.52, 2.94
+scaft_buf_1         A     0.72          1.26, 1.68, 2.10
+scaft_buf_1         A     1.20          1.68, 2.10
+scaft_buf_1         X     1.68          2.10, 2.52, 2.94
+scaft_buf_1         X     2.16          0.84, 1.26, 1.68, 2.10, 2.52, 2.94
+scaft_tiehi         L_HI  0.72          1.68, 2.10, 2.52, 2.94
+scaft_tiehi         L_HI  1.20          1.68, 2.10, 2.52, 2.94
+scaft_tielo         L_LO  0.72          0.84, 1.26, 1.68
+scaft_tielo         L_LO  1.20          0.84, 1.26, 1.68
+scaft_xor2_1        A     5.52          1.68, 2.10
+scaft_xor2_1        A     6.00          1.68, 2.10
+scaft_xor2_1        B     0.72          1.68, 2.10
+scaft_xor2_1        B     1.20          1.68, 2.10
+scaft_xor2_1        Y     2.16          0.84
+scaft_xor2_1        Y     2.64          0.84
+scaft_xor2_1        Y     3.12          0.84
+scaft_xor2_1        Y     3.60          0.84
+scaft_xor2_1        Y     4.08          0.84
+scaft_xor2_1        Y     4.56          0.84
+scaft_xnor2_1       A     0.72          1.68, 2.10
+scaft_xnor2_1       A     1.20          1.68, 2.10
+scaft_xnor2_1       B     5.52          1.68, 2.10
+scaft_xnor2_1       B     6.00          1.68, 2.10
+scaft_xnor2_1       Y     2.16          0.84
+scaft_xnor2_1       Y     2.64          0.84
+scaft_xnor2_1       Y     3.12          0.84
+scaft_xnor2_1       Y     3.60          0.84
+scaft_xnor2_1       Y     4.08          0.84
+scaft_xnor2_1       Y     4.56          0.84
+scaft_fa_cpl_1      A     1.20          1.68
+scaft_fa_cpl_1      A     1.68          1.68
+scaft_fa_cpl_1      B     4.56          1.68
+scaft_fa_cpl_1      B     5.04          1.68
+scaft_fa_cpl_1      CI    11.76         1.68
+scaft_fa_cpl_1      CI    12.24         1.68
+scaft_fa_cpl_1      S     21.84         1.68
+scaft_fa_cpl_1      S     22.32         1.68
+scaft_fa_cpl_1      CO    14.16         1.68
+scaft_fa_cpl_1      CO    14.64         1.68
+scaft_fa_xorxnor_1  A     4.56          1.68
+scaft_fa_xorxnor_1  A     5.04          1.68
+scaft_fa_xorxnor_1  B     2.16          1.68
+scaft_fa_xorxnor_1  B     2.64          1.68
+scaft_fa_xorxnor_1  CI    7.44          1.68
+scaft_fa_xorxnor_1  CI    7.92          1.68
+scaft_fa_xorxnor_1  S     8.40          1.68
+scaft_fa_xorxnor_1  S     8.88          1.68
+scaft_fa_xorxnor_1  CO    6.48          1.68
+scaft_fa_xorxnor_1  CO    6.96          1.68
+==================  ====  ============  ==================================
 
 Sizing sweep
 ------------
@@ -957,7 +1227,10 @@ has a table of device groups in ``scaft/study/sweep.py``, each group a set of sc
 that share one width, with its candidate widths and the width setting of the cell's layout code.
 The sweep runs every combination of the groups' widths that the template bands and the cell's
 layout code accept. A point that the layout code refuses to draw is left out before any run, so
-each cell's layout bound is the layout code's own.
+each cell's layout bound is the layout code's own. A plan may instead be held to the template
+bands alone (``drawn=False``), so that its grid is not cut down to what the router draws, and the
+router is then extended to draw the pick before the cell lands. ``scaft_fa_xorxnor_1`` is swept
+that way, from its schematic before its layout existed.
 
 Each point is measured by the study's levels and timing benches (see "Full-adder study", sections
 Benches and Figures), so drivers, loads, sequence, ``delay_ps`` and ``energy_fj`` are those of the
@@ -968,9 +1241,17 @@ committed widths when the inverter or the buffer is swept. A point keeps full sw
 specification's 10 %. A point whose timing run is void is dropped. The energy-delay product of a
 point is ``energy_fj`` times ``delay_ps`` at each temperature, and the greater of the two counts.
 The sweep picks the least, and of equal products the first in the table's order.
-``tests/test_sweep.py`` holds the pick to unequal values in both orders, to a swing just past the
-bound and to garbled figures, and holds the grid, the layout bound and the sized netlist. It runs
-no simulation.
+
+Where no point keeps full swing, the pick is the least product among the points whose worst loss
+meets the specification's swing row at both temperatures. The bound is read from the swing rows of
+``signoff/scaft.limits.toml`` (at most 10 % of VDD), and the sweep stops when those rows are missing,
+unreadable or disagree. Where no point meets the row either, the pick is the least product among the
+points within 0.5 % of VDD of the least worst loss, taken over the points with a measured delay. The
+generated table ranks the points under the rule that made the pick and gives each point's worst loss.
+``tests/test_sweep.py`` holds the pick to unequal values in both orders, to a swing just past each
+bound (full swing, the swing row and the band above the least loss), to void timing runs, to garbled
+figures and to a garbled or missing limits file, and holds the grid, the layout bound and the sized
+netlist. It runs no simulation.
 
 Each run writes every point to ``build/sweep/CELL/points.csv`` and the grid and the ten best points
 to ``doc/sweep/CELL.rst``, which this page includes. The last row of each table is the schematic as
@@ -979,16 +1260,17 @@ ngspice runs a point. The CPL adder's table comes from a second run after the ce
 shared router, with ``SCAFT_JOBS=4`` on four pinned cores (``taskset -c 2-5``) while other work
 used the rest of the machine. Its pick did not change.
 
-================  ======  =========
-cell              points  time (s)
-================  ======  =========
-scaft_inv_1       96      79
-scaft_buf_1       300     233
-scaft_fa_ccmos_1  30      575
-scaft_xor2_1      320     897
-scaft_xnor2_1     320     783
-scaft_fa_cpl_1    12      261
-================  ======  =========
+==================  ======  =========
+cell                points  time (s)
+==================  ======  =========
+scaft_inv_1         96      79
+scaft_buf_1         300     233
+scaft_fa_ccmos_1    30      575
+scaft_xor2_1        320     897
+scaft_xnor2_1       320     783
+scaft_fa_cpl_1      12      261
+scaft_fa_xorxnor_1  384     2983
+==================  ======  =========
 
 The first run of ``scaft_xnor2_1`` stopped at its 171st point, where two steps of a transient at a
 breakpoint printed at one time in ``levels_waves.txt`` and the figures refused the file. The study's
@@ -1054,9 +1336,25 @@ scaft_fa_cpl_1
 
 The run was made on the schematic at 0.40 um NMOS, 0.32 um restoring PMOS, 0.60 um inverter PMOS
 and 1.00 um output PMOS, the widths of the first drawing, which form the row marked schematic. The
-NMOS group has one width, because the layout code draws the NMOS only from 0.39 to 0.41 um. The
+NMOS group has one width, because the layout code then drew the NMOS only from 0.39 to 0.41 um. The
 output PMOS stops at 1.00 um, the layout's bound, and 0.80 um was tried because 0.60 um did not
 settle in the characteriser's window (see scaft_fa_cpl_1, Sizing). The pick, with 0.31 um
 restoring and 0.40 um inverter PMOS, lies 1.6 % below the first drawing's product, and the
 schematic and the layout code now hold it. The cell's Liberty, spec figures and study rows come
 from the pick.
+
+scaft_fa_xorxnor_1
+~~~~~~~~~~~~~~~~~~
+
+.. include:: sweep/scaft_fa_xorxnor_1.rst
+
+The run was made on the schematic with every NMOS at 0.40 um, the XOR and pair PMOS at 1.60 um,
+XM5 at 0.40 um and the output PMOS at 0.80 um, the row marked schematic, which is a grid point and
+misses the band. The grid is held to the template bands alone and was run before the cell was
+drawn, and the router was then extended to draw the pick (see Routed cells). The pick keeps the
+narrowest XM2, the widest XOR and pair PMOS and the wider XNOR NMOS of the grid, so XM2 stops at the
+grid's least width and the PMOS at the band. Six points failed in ngspice and are listed under the
+table, and the timing runs of twelve more were void, so none of those is ranked. The schematic and
+the layout code now hold the pick. Its worst loss at 150 C, measured by the sweep on the schematic,
+misses the specification's swing row by 0.14 % of VDD. The study's figures of the extracted cell
+at the four temperatures are not yet run.
