@@ -419,10 +419,10 @@ def gate_pins(cell, grid, placement, columns):
         for kinds, rows in groups:
             levels = tuple(level for level in rows if clear(cell, grid, column, kinds, level, cell.rules))
             if not levels and kinds == ("pmos",):
-                levels, rows = below(cell, grid, column, nets)
+                levels, rows = below(cell, grid, column)
             found[kinds] = (rows, levels)
         # a PMOS contacted between the bands keeps the row between its contact and the NMOS gate's free
-        if len(groups) == 2 and set(found[("pmos",)][1]) <= set(LOW_ROWS):
+        if len(groups) == 2 and found[("pmos",)][1] and set(found[("pmos",)][1]) <= set(LOW_ROWS):
             rows, levels = found[("nmos",)]
             found[("nmos",)] = (rows, tuple(level for level in levels if level == LOW_ROWS[0]))
         for kinds, (rows, levels) in found.items():
@@ -435,7 +435,7 @@ def gate_pins(cell, grid, placement, columns):
     return pins
 
 
-def below(cell, grid, column, nets):
+def below(cell, grid, column):
     """(levels, rows) between the bands for a PMOS gate too wide for any row above it: any of them where the
     column holds no NMOS, and only the highest, two rows over the NMOS gate's contact, where it does."""
     if "nmos" not in column.devices:

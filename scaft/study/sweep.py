@@ -268,10 +268,10 @@ def measure(plan, point, folder, again=False):
                 else:
                     values, _, _ = run(one, kind, bench, CORNER, temp, netlist=text)
             except RunError as error:
-                log = Path(folder) / f"{kind}_{temp:g}" / "run.log"
-                said = FAILED.search(log.read_text(errors="replace")) if log.is_file() else None
-                line = said.string[said.string.rfind("\n", 0, said.start()) + 1:].split("\n", 1)[0] if said else ""
-                raise PointFailed(f"{kind} at {temp:g} C: {line.strip() or error}") from None
+                log = bench / "run.log"
+                said = log.read_text(errors="replace") if log.is_file() else ""
+                line = next((line.strip() for line in said.splitlines() if FAILED.search(line)), "")
+                raise PointFailed(f"{kind} at {temp:g} C: {line or error}") from None
             except FigureError as error:
                 raise SweepError(str(error)) from None
             figures |= values
