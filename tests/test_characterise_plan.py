@@ -4,7 +4,9 @@ import pytest
 
 from scaft.cells.functions import Expression, FunctionError, logic
 from scaft.characterise import library, plan
-from scaft.characterise.spice import CharacteriseError
+from scaft.characterise.conditions import Grid
+from scaft.characterise.measure import Measured
+from scaft.characterise.spice import CharacteriseError, Transition
 
 ADDER = ("A", "B", "CI", "S", "CO", "VDD", "VSS")
 
@@ -145,3 +147,65 @@ def test_conditional_groups_refuse_corners_with_different_arcs():
     del slow.choices["B", "S", 0]
     with pytest.raises(CharacteriseError, match="arcs differ"):
         library.conditional_ways([typ, slow])
+
+
+XOR = ("A", "B", "Y", "VDD", "VSS")
+SMALL = Grid(slews=(0.1, 0.2), loads=(0.01, 0.02), screen=((0, 0), (1, 1)), middle=(0, 0))
+LOW, HIGH = (("B", 0),), (("B", 1),)
+
+
+def figures(delay, slew):
+    return Measured({"Y": delay}, {"Y": slew}, 0.01, 0.001)
+
+
+def xor_work(screened):
+    """XOR2's work with screens of A and B at both screening points; screened gives (delay, slew) pairs of
+    each of A's ways by (side, input edge), and B's ways all take (0.1, 0.1)."""
+    cell = logic("scaft_xor2_1", XOR)
+    work = library.CellWork(SimpleNamespace(name="typ", vdd=3.3), "scaft_xor2_1", None, XOR, cell, 1.0, None)
+    for pin in cell.inputs:
+        work.screens[pin], work.screen_transitions[pin] = {}, {}
+        for side in plan.side_states(cell, pin):
+            for way in (1, 0):
+                pairs = screened[side, way] if pin == "A" else [(0.1, 0.1)] * 2
+                moved = plan.moved(cell, pin, side, way)
+                work.screens[pin][side, way] = [figures(*pair) for pair in pairs]
+                work.screen_transitions[pin][side, way] = [Transition(pin, way, side, SMALL.slews[row], SMALL.loads[column], moved)
+                                                           for row, column in SMALL.screen]
+    return work
+
+
+def plain(delay, slew):
+    return {(LOW, 1): [(delay, slew)] * 2, (HIGH, 0): [(delay / 2, slew)] * 2,
+            (LOW, 0): [(delay, slew)] * 2, (HIGH, 1): [(delay / 2, slew)] * 2}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_way_of_the_greatest_slew_at_a_point_is_swept_in_either_order(order):
+    # A falling with B high is fast but gives the greatest slew at the second point
+    screened = plain(0.4, 0.3) | {(HIGH, 0): [(0.2, 0.3), (0.2, 0.5)]}
+    work = xor_work(dict(list(screened.items())[::order]))
+    needed = library.choose(work)
+    assert (HIGH, 0) in work.slewiest["A", "Y", 1] and (HIGH, 1) not in work.slewiest["A", "Y", 1]
+    assert needed["A", HIGH, 0] is False and work.choices["A", "Y", 1][0] == (LOW, 1)
+
+
+def test_every_way_sweeps_every_way():
+    work = xor_work(plain(0.4, 0.3))
+    every = {(pin, side, way) for pin in "AB" for side in plan.side_states(work.logic, pin) for way in (1, 0)}
+    assert set(library.choose(work, every_way=True)) == every != set(library.choose(work))
+
+
+def test_unconditional_tables_take_every_screened_way_at_the_screening_points():
+    work = xor_work(plain(0.4, 0.3) | {(HIGH, 0): [(0.2, 0.9), (0.2, 0.3)]})
+    needed = library.choose(work)
+    work.conditional = library.conditional_ways([work])
+    for pin, side, way in {**needed, **{("A", side, way): True for (_, output), ways in work.conditional.items()
+                                        for side, _, way in ways}}:
+        work.sweeps[pin, side, way] = [figures(0.4, 0.3)] * 4
+    # the sweep of A falling with B high gave less than its own screen at the first point
+    work.sweeps["A", HIGH, 0] = [figures(0.2, 0.3)] * 4
+    model = library.model(work, SMALL)
+    (default, *_) = [timing for timing in model.outputs["Y"].timing if timing.related == "A" and timing.side is None]
+    assert default.slew[1] == [[0.9, 0.3], [0.3, 0.3]]
+    assert default.delay[1] == [[0.4, 0.4], [0.4, 0.4]]

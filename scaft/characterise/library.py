@@ -34,6 +34,7 @@ class CellWork:
     screen_transitions: dict = field(default_factory=dict)
     choices: dict = field(default_factory=dict)
     sweeps: dict = field(default_factory=dict)
+    slewiest: dict = field(default_factory=dict)
     leakage: list = field(default_factory=list)
     nodes: dict = field(default_factory=dict)
     conditional: dict = field(default_factory=dict)
@@ -148,11 +149,12 @@ def read_screen(work, pin, deck, values):
     work.screen_transitions[pin] = transitions
 
 
-def choose(work):
+def choose(work, every_way=False):
     """The slowest and fastest way to each output edge, the ways that are slowest at any one screening
-    point, and the sweeps that they need.
+    point, the ways whose output slew is the greatest at any one, and the sweeps that they need.
 
-    Returns {(pin, side, edge): True where only a conditional arc needs the sweep}.
+    Returns {(pin, side, edge): True where only a conditional arc needs the sweep}. With every_way, every
+    way of every arc is swept.
     """
     needed = {}
     for pin in work.logic.inputs:
@@ -166,7 +168,9 @@ def choose(work):
                 slowest, fastest = plan.pick(delays)
                 also = tuple(key for key in plan.greatest_at_points(delays) if key != slowest)
                 work.choices[pin, output, edge] = (slowest, fastest, also)
-                for side, way in (slowest, *also):
+                slews = {way: tuple(found.slew[output] for found in work.screens[pin][way]) for way in ways}
+                work.slewiest[pin, output, edge] = plan.greatest_at_points(slews)
+                for side, way in (slowest, *also, *work.slewiest[pin, output, edge], *(ways if every_way else ())):
                     needed[pin, side, way] = False
             if len(sides) > 1:
                 for edge in (1, 0):
@@ -222,10 +226,17 @@ def model(work, grid):
             for edge in (1, 0):
                 slowest, fastest, also = work.choices[pin, output, edge]
                 swept = work.sweeps[(pin, *slowest)]
-                # Swept ways can cross between the screening points, so each entry takes the greatest.
-                tables = [work.sweeps[(pin, *way)] for way in dict.fromkeys([slowest, *also, fastest]) if (pin, *way) in work.sweeps]
+                # Swept ways can cross between the screening points, so each entry takes the greatest of every
+                # way swept, and at the screening points also of every way screened.
+                ways = plan.candidates(cell, pin, output, edge)
+                tables = [work.sweeps[(pin, *way)] for way in ways if (pin, *way) in work.sweeps]
                 default.delay[edge] = greatest([rows(table, lambda found: found.delay[output], grid) for table in tables])
                 default.slew[edge] = greatest([rows(table, lambda found: found.slew[output], grid) for table in tables])
+                for way in ways:
+                    for transition, found in zip(work.screen_transitions[pin][way], work.screens[pin][way]):
+                        row, column = grid.slews.index(transition.slew), grid.loads.index(transition.load)
+                        default.delay[edge][row][column] = max(default.delay[edge][row][column], found.delay[output])
+                        default.slew[edge][row][column] = max(default.slew[edge][row][column], found.slew[output])
                 power.energy[edge] = rows(swept, lambda found: found.share(), grid)
             item.timing.append(default)
             item.power.append(power)
@@ -242,8 +253,9 @@ def model(work, grid):
     return entry
 
 
-def characterise(corners, names, extracted, lef, build, jobs, grid=GRID, say=print):
-    """{corner name: [CellModel]} and the runs made, spread over a pool of workers."""
+def characterise(corners, names, extracted, lef, build, jobs, grid=GRID, say=print, every_way=False):
+    """{corner name: [CellModel]} and the runs made, spread over a pool of workers. With every_way, every way of
+    every arc is swept, which only a check of the tables asks for."""
     works = [prepare(corner, name, extracted, lef, build) for corner in corners for name in names]
     for corner in corners:
         folder = Path(build) / corner.name
@@ -269,7 +281,7 @@ def characterise(corners, names, extracted, lef, build, jobs, grid=GRID, say=pri
                 return
             # a corner at which the cell missed an arc is left out of its library, so it chooses nothing
             siblings = [other for other in siblings if not other.misses]
-            needs = [choose(other) for other in siblings]
+            needs = [choose(other, every_way) for other in siblings]
             ways = conditional_ways(siblings)
             for other, needed in zip(siblings, needs):
                 other.conditional = ways
