@@ -100,11 +100,28 @@ The slowest way to each output edge is swept over the full grid and becomes the 
 unconditional timing group, with the ``timing_sense`` that the function gives over all side
 states (``non_unate`` for ``A`` to ``S``). This is the arc that static timing uses for setup and
 the one that signoff's ``arcs`` check compares with ngspice. A way that is not the slowest by
-score but has the greatest delay at one of the three screening points is swept as well. Each
-delay and slew entry of the unconditional group is the greatest over every swept way of that
-output edge (the fastest included), because ways that score alike can cross between the
-screening points. The fastest way from ``CI`` to a falling ``CO`` is up to 1.0 % slower than the
-slowest one at the heavier loads.
+score but has the greatest delay at one of the three screening points is swept as well, and so
+is every way whose output slew is the greatest at one of them, because the ways with the greatest
+slew are often not the slowest. Each delay and slew entry of the unconditional group is the
+greatest over every swept way of that output edge (the fastest included), because ways that score
+alike can cross between the screening points. At the three screening points each entry is also at
+least the figure of every screened way, so that there the unconditional tables hold the greatest
+delay and slew over all side states. The fastest way from ``CI`` to a falling ``CO`` is up to 1.0 %
+slower than the slowest one at the heavier loads.
+
+A run with ``--every-way`` sweeps every way of every arc and is written only with ``--out``. It
+checks the tables. The library of commit 00ad374 (``python -m scaft.characterise --out DIR``) fell
+short of the one with ``--every-way`` by at most 0.037 % in a slew (typ, ``A`` to a falling ``S``
+of the CPL adder at 0.35 ns and 0.1 pF) and 0.021 % at slow, and by at most 0.152 % in a delay
+(slow, ``B`` to a falling ``S`` of the CPL adder at 0.7 ns and 0.001 pF). Before these sweeps, the
+same comparison found slews up to 11.4 % (typ) and 18.3 % (slow) short.
+
+The sweeps for the greatest slew cost 13 sweeps more over the library (181 runs and 6,526
+transients against 168 and 5,928). Run back to back on two pinned cores with ``SCAFT_JOBS=2``
+from the same extraction, the library at both corners took 267.6 s of wall time with the code
+of 5f9b5f6 and 308.0 s with that of 00ad374 (sweep run time 483.9 s and 559.1 s), 15 % more.
+Most of the new sweeps are ways that the conditional groups swept before, which now count
+for the unconditional tables too (12 sweeps are for conditional groups alone, against 38).
 
 An unconditional arc that keeps only the slowest side state hides the fast paths from hold
 checks. Every arc with more than one side state therefore also gets the fastest way to each
@@ -325,8 +342,8 @@ against C VDD2 / 2 of 0.545 pJ.
 
 The adder slew deck is ``tests/cases/characterise/fa_a_rise_b1_ci1.sp``, run on
 ``build/extracted/`` (the test runs ``make extract`` first where that netlist is missing) and
-compared with the committed typical Liberty. Its test is a listed miss (see `Known limits`_). It
-reports the shortfall and does not fail the unit stage, and ``make unit`` prints it.
+compared with the committed typical Liberty. Its point (0.35 ns and 0.025 pF) is a screening
+point, where the unconditional table holds the greatest slew of every side state.
 
 signoff's ``arcs`` check judges an unconditional arc that has conditional groups beside it only
 against the span of all its side states, so it would pass an unconditional table as fast as the
@@ -421,18 +438,11 @@ Other ways to save time were measured and dropped:
 Known limits
 ------------
 
-- The unconditional arc is swept only in the ways that are the slowest by score or at one of the
-  three screening points, and in the fastest way. A way that is slower than all of them only
-  between the screening points is not found, and the table falls short of the worst case there.
-  In a run that swept all 24 ways of the adder at both corners (with ``chgtol=3e-15`` for every
-  load), the unconditional delays fell short of the slowest way by at most 0.21 %.
-- The unconditional slew tables take the greatest slew of the same swept ways, and the ways with
-  the greatest slew are often others. In the run that swept every way, the unconditional slews
-  fell short of the greatest slew by up to 11.4 % at typical (``B`` to a rising ``S`` at 0.35 ns
-  and 0.001 pF) and 18.3 % at slow (``B`` to a falling ``S`` at 0.7 ns and 0.001 pF), by more than
-  1 % at 77 and 159 of the 588 grid points of the output edges. The adder slew test in `Checks`_
-  finds ``A`` to a rising ``S`` 2.4 % short at 0.35 ns and 0.025 pF and is a listed miss. Sweeping
-  every way of the adder would mend it at 48 sweeps in place of 40.
+- The unconditional arc is swept only in the ways that are the greatest in delay or slew by
+  score or at one of the three screening points, in the fastest way and in the ways of the
+  conditional groups. A way that is greater than all of them only between the screening points is
+  not found, and the table falls short of the worst case there. The ``--every-way`` comparison
+  above bounds that at 0.037 % for slews and 0.152 % for delays in the present library.
 - Internal energy comes from the slowest side state. For the adder, a change that also moves
   ``CO`` costs several times the energy of one that moves only ``S``, so the tables are not an
   average over side states.

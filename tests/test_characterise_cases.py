@@ -108,10 +108,7 @@ def test_adder_s_slew_with_b_and_ci_high_against_the_unconditional_table(extract
     assert found["co_low"] > 0.9 * VDD, "CO must stay high while A rises with B and CI high"
     slew = found["s_slew"] * 1e9
     table = unconditional(TYPICAL, "scaft_fa_ccmos_1", "S", "A", "rise_transition", 0.35, 0.025)
-    shortfall = short_by(table, slew)
-    if shortfall > MARGIN:
-        pytest.xfail(f"known miss: A to S rise_transition at 0.35 ns, 0.025 pF holds {table:.4f} ns, {shortfall:.1%} "
-                     f"short of {slew:.4f} ns with B and CI high")
+    assert short_by(table, slew) <= MARGIN, f"A to S rise_transition at 0.35 ns, 0.025 pF holds {table:.4f} ns against {slew:.4f} ns"
 
 
 def max_capacitance(path, cell, pin):
