@@ -57,7 +57,9 @@ load's column over every transition table of the output (every arc, both edges a
 slew). The bound is interpolated linearly in load between the two columns on either side of
 2.5 ns, and both corners' Liberty files carry the value from the slow tables. A cell that the slow
 library leaves out (see `Transitions`_) takes the bound from its own corner's tables, and the build
-says so. An output whose slew is past 2.5 ns already at the least load stops the build.
+says so. An output whose slowest slew is 2.5 ns or more already at the least load (a pass-gate
+output follows its input's slew at any load) gets the least load of the grid, 0.001 pF, the
+smallest bound that the table can state, and the build names it.
 
 =================  ======  ====================  =====================================
 cell               pin     max_capacitance (pF)  slowest slew at slow into 0.2 pF (ns)
@@ -66,16 +68,21 @@ scaft_inv_1        Y       0.2                   2.39
 scaft_buf_1        X       0.2                   2.30
 scaft_tiehi        L_HI    0.2                   no arc
 scaft_tielo        L_LO    0.2                   no arc
-scaft_xor2_1       Y       0.104962              4.47
-scaft_xnor2_1      Y       0.104438              4.46
-scaft_fa_ccmos_1   S       0.187391              2.66
+scaft_xor2_1       Y       0.105053              4.47
+scaft_xnor2_1      Y       0.104401              4.46
+scaft_fa_ccmos_1   S       0.186823              2.67
 scaft_fa_ccmos_1   CO      0.187371              2.66
-scaft_fa_cpl_1     S       0.137362              3.63
+scaft_fa_cpl_1     S       0.137331              3.63
 scaft_fa_cpl_1     CO      0.137214              3.62
+scaft_fa_xorxnor_1 S       0.001                 7.71 (2.52 into 0.001 pF)
+scaft_fa_xorxnor_1 CO      0.001                 5.30 (2.52 into 0.001 pF)
 =================  ======  ====================  =====================================
 
-The values are those of the committed slow Liberty, made by the ``make lib`` run of commit
-c355457 (``SCAFT_JOBS=2`` on two pinned cores, 275 s of wall time, no cell left out). The hand run of
+The values are those of the committed slow Liberty, made by the ``make lib`` run of the commit
+that added the design 2 adder's views (``SCAFT_JOBS=4`` on four pinned cores, 182 s of wall time,
+231 runs and 8,602 transients, no cell left out). The design 2 adder's S and CO pass their input's
+edge through transmission gates, so at an input slew of 2.5 ns their slew is past 2.5 ns at every
+load, and their bound is the least load. The hand run of
 the Checks table reproduces the bound of ``scaft_xor2_1``.
 
 
@@ -171,15 +178,18 @@ Transitions
 Each transition starts from the DC operating point of its first input vector. The switching
 input begins its ramp 0.05 ns into the run, the side inputs stay at their rails, and every
 output carries the same load capacitor, as in signoff's own comparison. The run lasts
-``0.05 + ramp + 2 ns + 100 ns/pF * load``. Delay and slew are taken at the last crossing of each
+``0.05 + ramp + 2 ns + 150 ns/pF * load``. Delay and slew are taken at the last crossing of each
 threshold. At one step before the end the characteriser reads the level of every output that
 moved, the current of every source, and the charge that each source gave since the ramp began.
 
-The window grows by 100 ns for each pF of load. With 60 ns/pF, XOR2 and XNOR2 at the slow corner
-into 0.2 pF were still rising by 30 to 38 mV (1.0 to 1.3 % of VDD) over the last fifth of their
-window, at 2.985 to 2.991 V, so they did not count as settled. With 80 or 100 ns/pF both gates
-settle, and their characterisation at slow took 16.6 and 16.1 s of wall time on two workers, so
-the longer window costs no measurable time.
+The window grows by 150 ns for each pF of load, so that an output which settles is seen to do so
+under the test below. With 60 ns/pF, XOR2 and XNOR2 at the slow corner into 0.2 pF were still
+rising by 30 to 38 mV (1.0 to 1.3 % of VDD) over the last fifth of their window, at 2.985 to
+2.991 V. With 80 or 100 ns/pF both gates settle, and their characterisation at slow took 16.6
+and 16.1 s of wall time on two workers, so the longer window costs no measurable time. With
+100 ns/pF the design 2 adder's S, rising after ``A`` falls with ``B`` low and ``CI`` high at
+2.5 ns and 0.2 pF, still moved by 45 mV over the last fifth of its 26 ns window at slow (ending
+at 2.991 V). With 150 ns/pF every transition of the library settles.
 
 An output is settled when it moves by less than 1 % of VDD over the last fifth of the window, from
 ``end - (end - 0.05 ns) / 5`` to the end, measured as the difference of its greatest and least

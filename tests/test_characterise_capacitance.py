@@ -23,9 +23,19 @@ def test_the_first_load_that_reaches_the_limit_sets_the_bound():
     assert load_bound([0.1, 2.5, 3.0, 2.0, 2.0, 2.0, 2.0], LOADS, LIMIT) == pytest.approx(0.005)
 
 
-def test_a_slew_past_the_limit_at_the_least_load_or_a_short_row_fails():
-    with pytest.raises(CharacteriseError, match="at the least load"):
-        load_bound([2.5, 3.0, 3.1, 3.2, 3.3, 3.4, 3.5], LOADS, LIMIT)
+def test_a_slew_at_the_limit_at_the_least_load_gives_the_least_load_and_is_named():
+    assert load_bound([2.5, 3.0, 3.1, 3.2, 3.3, 3.4, 3.5], LOADS, LIMIT) == 0.001
+    assert load_bound([2.499, 2.6, 3.1, 3.2, 3.3, 3.4, 3.5], LOADS, LIMIT) == pytest.approx(0.001 + 0.004 * 0.001 / 0.101)
+    cell = liberty.CellModel("scaft_inv_1", 1.0)
+    cell.outputs["Y"] = output_with([[2.535] * len(LOADS)] * len(GRID.slews))
+    said = []
+    bound_loads({"slow": [cell]}, GRID, said.append)
+    assert cell.outputs["Y"].max_capacitance == 0.001
+    assert said == ["note: max_capacitance of scaft_inv_1 Y at slow is the least load of the grid, 0.001 pF, where its "
+                    "slowest slew is already 2.535 ns"]
+
+
+def test_a_short_row_fails():
     with pytest.raises(CharacteriseError, match="6 slews against 7 loads"):
         load_bound([0.1] * 6, LOADS, LIMIT)
 

@@ -13,7 +13,7 @@ from scaft.characterise.spice import CharacteriseError, Deck, Transition
 ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = CORNERS["typ"]
 VDD = TYPICAL.vdd
-# the window of a rising output at 0.1 ns and 1 fF: its last fifth begins at 1.83 ns and ends at 2.27 ns
+# the window of a rising output at 0.1 ns and 1 fF: its last fifth begins at 1.87 ns and ends at 2.32 ns
 EDGE = Transition("A", 0, (), 0.1, 0.001, (("Y", 1),))
 
 
@@ -40,7 +40,7 @@ def run(folder, points):
 
 
 def test_the_window_of_the_example():
-    assert EDGE.settling == pytest.approx(1.826, abs=0.001) and EDGE.end == pytest.approx(2.270, abs=0.001)
+    assert EDGE.settling == pytest.approx(1.865, abs=0.001) and EDGE.end == pytest.approx(2.319, abs=0.001)
 
 
 def test_an_output_that_moves_just_under_the_bound_is_settled(tmp_path):

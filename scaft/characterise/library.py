@@ -347,12 +347,15 @@ def slowest_slews(output):
 
 
 def load_bound(slews, loads, limit):
-    """The least of the greatest load and the load at which the slews reach the limit, interpolated in load."""
+    """The least of the greatest load and the load at which the slews reach the limit, interpolated in load.
+
+    Slews already at the limit at the least load give the least load, the smallest bound that the table can
+    state, and the caller names the output.
+    """
     if len(slews) != len(loads):
         raise CharacteriseError(f"{len(slews)} slews against {len(loads)} loads")
     if slews[0] >= limit:
-        raise CharacteriseError(f"the output slew is {slews[0]:.4g} ns at the least load of {loads[0]:g} pF, "
-                                f"past the greatest input slew of {limit:g} ns")
+        return loads[0]
     for column in range(1, len(loads)):
         if slews[column] >= limit:
             share = (limit - slews[column - 1]) / (slews[column] - slews[column - 1])
@@ -380,3 +383,6 @@ def bound_loads(models, grid, say):
                     output.max_capacitance = grid.loads[-1] if slews is None else load_bound(slews, grid.loads, grid.slews[-1])
                 except CharacteriseError as error:
                     raise CharacteriseError(f"{cell.name} {pin}: {error}") from None
+                if slews is not None and slews[0] >= grid.slews[-1]:
+                    say(f"note: max_capacitance of {cell.name} {pin} at {corner} is the least load of the grid, "
+                        f"{grid.loads[0]:g} pF, where its slowest slew is already {slews[0]:.4g} ns")

@@ -14,7 +14,7 @@ NODES = "nodes{at}.txt"
 LOG = "ngspice.log"
 DUT = "xdut"
 LEAD = 0.05
-SETTLE_NS, SETTLE_NS_PER_PF = 2.0, 100.0
+SETTLE_NS, SETTLE_NS_PER_PF = 2.0, 150.0
 # an output is settled when it moves by less than this share of VDD over the last fifth of its window
 SETTLED_SHARE, SETTLED_PART = 0.01, 0.2
 OPTIONS = "method=gear reltol=1e-4"

@@ -9,7 +9,8 @@ ROOT = cells.ROOT
 SUPPLIES = ("VDD", "VSS")
 
 # the library's cells in the study, by bench name
-STUDIED = {"fa_ccmos": "scaft_fa_ccmos_1", "fa_cpl": "scaft_fa_cpl_1", "xor2": "scaft_xor2_1", "xnor2": "scaft_xnor2_1"}
+STUDIED = {"fa_ccmos": "scaft_fa_ccmos_1", "fa_cpl": "scaft_fa_cpl_1", "fa_xorxnor": "scaft_fa_xorxnor_1", "xor2": "scaft_xor2_1",
+           "xnor2": "scaft_xnor2_1"}
 
 # the kit's cells measured beside them, with their functions in Liberty's notation
 KIT_FUNCTIONS = {

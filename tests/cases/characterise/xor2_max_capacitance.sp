@@ -3,7 +3,7 @@
 .include scaft_xor2_1.spice
 .temp 125
 .option method=gear reltol=1e-5
-.param cload=0.104962p
+.param cload=0.105053p
 x1 a b y vdd vss scaft_xor2_1
 vdd vdd 0 3.0
 vss vss 0 0
