@@ -1017,8 +1017,14 @@ There ``signoff run --only drc,lvs,abutment,lef,pex`` (signoff 1.6c), on a tempo
 ``signoff/scaft.toml`` that lists only this cell, with the tap as a cell entry of its own so that
 DRC has the row's tap, passed every item in 13 s, and ``--only original`` passed apart. lvs matched 16
 devices and 7 ports and gave an area of 48.989 um2, and pex 15.76 fF of wiring. Every other cell's
-GDS came out byte for byte as before the router was extended. The cell has no Liberty or Verilog
-view yet and is not characterised.
+GDS came out byte for byte as before the router was extended.
+
+The cell was characterised at both corners by ``make lib`` at commit f4f5b3e, with no transition
+left out, and its Liberty and Verilog model were committed there. Its S and CO pass their input's
+edge through transmission gates, so their ``max_capacitance`` is the least load of the grid (see
+the characterisation page). ``signoff run signoff/scaft.toml -j 4`` of the same commit passed drc,
+lvs, pex, lef, original, abutment, logic, liberty, arcs and rebuilt for every cell, this one
+included, and its levels and timing benches gave the figures of the study page.
 
 Routed cells
 ------------

@@ -19,7 +19,7 @@ First review of the plan
      - Design 2 without its cross-coupled PMOS still passes output swing and logic. The pair restores only the XNOR high at A = B = 1 (3.0 V with it, 2.15 V without, ss 125 C).
      - high
      - The XOR, XNOR and restoring nodes of every adder are labelled in the top cell, and design 2 gets a row on the XNOR high at A = B = 1.
-     - ``plan:fault:xorxnor_cross_pair`` and ``plan:cell:scaft_fa_xorxnor_1``
+     - the rows ``fa_xorxnor_xnor_high_m40`` to ``_150`` (``xn`` at A = B = 1, CI = 0, at least 2.97 V), met at 3.3 V (typ) and 3.0 V (slow) at every temperature, and the fault ``xorxnor_cross_pair``, which removes XM7 and XM8 and fails ``fa_xorxnor_xnor_high_m40`` at 2.41 V (slow) and 2.74 V (typ), both in ``signoff run signoff/scaft.toml -j 4`` of commit f4f5b3e; the levels bench prints ``x`` and ``xn`` in every state
    * - 2
      - A degraded level that drives an inverter leaves its output at full swing, and shows only as 4 to 5 uA of static current.
      - high
@@ -64,7 +64,7 @@ First review of the plan
      - Design 2 cannot have 16 devices and a static output inverter.
      - medium
      - Each adder keeps its published output stage.
-     - the device count in ``lvs`` once ``scaft_fa_xorxnor_1`` exists
+     - ``lvs`` of ``scaft_fa_xorxnor_1`` with its 16 devices and the published transmission-gate outputs, passed in ``signoff run signoff/scaft.toml -j 4`` of commit f4f5b3e
    * - 11
      - Every side state on the full grid costs about 40 CPU minutes, and ngspice runs two threads unless told otherwise.
      - high
@@ -94,7 +94,7 @@ A second review found five cases by reading the plan and the specification. Case
      - Design 2 at A = B = 0, CI = 1 passes 13.5 uA (typ, reconstructed, XOR at 0.90 V) from CI's driver through the carry gates into A's driver, and 30 to 44 uA with the XOR node forced to the plan's 1.1 to 1.24 V, while the cell's VDD carries picoamperes. Read on the cell's supply alone, ``static_na`` and ``pdp_fj`` leave out 26 to 37 % of the static power at typ. The case holds in part, because the ratioed XOR and XNOR states of the reconstruction also draw 71 to 87 uA from the cell's own VDD, so its 100 nA row fails either way.
      - high
      - ``static_na`` and ``pdp_fj`` are taken over the cell's supply and its input drivers' supplies, less the drivers' own current with the cell disconnected, as ``energy_fj`` is. The definitions are written in the study page.
-     - ``fa_ccmos_levels`` and ``fa_ccmos_timing`` for the C-CMOS adder, and the levels and timing benches of design 2 when it is drawn (``plan:cell:scaft_fa_xorxnor_1``)
+     - ``fa_ccmos_levels`` and ``fa_ccmos_timing`` for the C-CMOS adder, and ``fa_xorxnor_levels`` and ``fa_xorxnor_timing`` for design 2 in ``signoff run signoff/scaft.toml -j 4`` of commit f4f5b3e, where design 2 drew 32.1 to 66.2 uA over its supply and input drivers and its static rows stand in ``signoff/pending`` (``scaft:spec:fa_xorxnor_static_*``)
    * - 2
      - Eight reconstructed design 2 adders in a carry chain with A != B in every bit take 2332 ps (typ rise) from CI0 to CO7, 3.2 times eight single-stage delays and 2.8 times the table chain with slew propagation that STA would compute. CO7's slew (3.4 ns) lies beyond the 2.5 ns slew axis. The case holds.
      - high
@@ -134,7 +134,7 @@ The cases above led to six changes to the plan, listed in ``tests/cases/plan_rev
      - A buffered variant of design 2 restores S to full swing, but its first inverter sees the XOR low of 1.10 to 1.24 V at A = B = 0 and draws 11.6 to 49.3 uA (``degraded_in.sp``, ss, -40 to 150 C). The variant would pass logic and swing with microamperes of static current, and no locked row names it.
      - high
      - The buffered variant is dropped. Design 2 stays in the study with its published stage and is not released. ``chain_ratio`` is bounded (at most 1.2) by a goal for every released adder once the carry-chain bench exists.
-     - the study page, and ``plan:study:carry_chain``
+     - ``scaft_fa_xorxnor_1`` drawn with its published stage and no buffer, measured in ``signoff run signoff/scaft.toml -j 4`` of commit f4f5b3e with its misses in ``signoff/pending``, the study page, and for ``chain_ratio`` ``plan:study:carry_chain``
    * - R2
      - Fastest-state sweeps add about 56 full sweeps a corner, so the first release's CI grows from 56 to 61 to 66 minutes on 2 cores. A release after step 11 with three corners and five adders needs 80 to 110 minutes.
      - high
@@ -244,22 +244,22 @@ The plan's review of its changes after the shared router (the sizing rule for a 
      - Design 2, A falling with B = 0 and CI = 1, ss 125 C. The XOR node is pulled low only through two PMOS and stops at 1.13 to 1.22 V, then leaks down for microseconds, so CO ends at 76.3 mV (0.02 ns, 1 fF, 2.10 ns window) and 61.4 mV (2.5 ns, 0.2 pF, 17.85 ns window) against 24.2 mV at the final operating point and a 30 mV settle bound. Because every Liberty file was written only after every run succeeded, one such arc stopped the Liberty of the whole library and CI.
      - high
      - An output is settled when it moves by less than 1 % of VDD over the last fifth of its window. An arc that runs but does not settle or cross the thresholds leaves only its own cell out of that corner's Liberty, named with the level reached, and signoff fails the cell's items unless the miss is listed. A deck that fails still stops the build.
-     - the characteriser's unit tests just inside and past the settle bound and of a cell left out of a corner (``tests/test_characterise_settle.py``), and for design 2's characterisation at both corners ``plan:cell:scaft_fa_xorxnor_1``
+     - the characteriser's unit tests just inside and past the settle bound and of a cell left out of a corner (``tests/test_characterise_settle.py``), and design 2's characterisation at both corners in the ``make lib`` of commit f4f5b3e, which left no cell out once the window grew to 150 ns/pF (at 100 ns/pF one transition of design 2's S at slow, 2.5 ns and 0.2 pF, still moved by 45 mV and left the cell out of the slow library)
    * - 22
      - The first wording sized a topology without full swing for the least worst swing loss alone. S at A = 1, B = 0, CI = 0 depends only on M2 against M3 and M8, so M5, M6 and the output gates give the same worst loss (2.7251 V at 0.40 or 0.80 um) and are set by grid order, while the S low at A = 0, B = 1, CI = 1 halves (0.246 to 0.122 V at 150 C). With M2 at 0.30 um the worst loss is 9.16 % and 9.82 %, inside the 10 % row, with cost ignored.
      - medium
      - Where no point keeps full swing, the sweep picks the least energy-delay product among the points that meet the specification's swing row at both temperatures, and only where none does, among the points within 0.5 % of VDD of the least loss.
-     - design 2's sweep table in ``doc/sweep/``, held open by ``plan:cell:scaft_fa_xorxnor_1`` and ``plan:study:sizing_sweep``
+     - design 2's sweep table in ``doc/sweep/scaft_fa_xorxnor_1.rst`` (384 points, none within the swing row at both temperatures, the pick among the 12 points within 0.5 % of VDD of the least loss, XM2 at 0.20 um with 9.71 % and 10.14 %)
    * - 23
      - The first wording let a pick that the router cannot place be written up instead of drawn. The least swing loss falls as M2 narrows, and the router draws NMOS only from 0.39 to 0.41 um. Drawn at 0.40 um, design 2 loses 11.86 % (-40 C) and 12.68 % (150 C) and misses its swing rows, against 9.16 % and 9.82 % at the pick, so the study would carry a miss made by the router.
      - medium
      - A pick that the router cannot place is drawn by extending the router before the cell lands.
-     - design 2's drawn widths against its sweep pick, and router tests at the new widths, held open by ``plan:cell:scaft_fa_xorxnor_1``
+     - design 2 drawn at its sweep pick (XM2 at 0.20 um, the output NMOS at 0.30 um, the XNOR NMOS at 0.80 um), which ``lvs`` matches to the schematic, and the router's tests at widths from Act.a to the band (``tests/test_router.py``)
    * - 24
      - Design 2's S rises only to 2.62 V at ss 125 C, so 80 % of VDD sits at 92 % of its own swing. Its 20 to 80 % slew into 0.2 pF is 5.87 ns, 2.3 times the tables' greatest input slew, and any cell that it drives at that load is timed by OpenSTA past its table, which ``arcs`` never compares.
      - low
      - Each output's ``max_capacitance`` is the least of the grid's greatest load and the load at which its slowest slew at slow reaches 2.5 ns.
-     - the bound's unit tests (``tests/test_characterise_capacitance.py``) and the hand run of ``scaft_xor2_1`` at its bound of 0.104962 pF, whose slowest Y rise at slow lies within 5 % of 2.5 ns (``tests/test_characterise_cases.py``), and for the Liberty of design 2 ``plan:cell:scaft_fa_xorxnor_1``
+     - the bound's unit tests (``tests/test_characterise_capacitance.py``) and the hand run of ``scaft_xor2_1`` at its bound of 0.105053 pF, whose slowest Y rise at slow lies within 5 % of 2.5 ns (``tests/test_characterise_cases.py``), and the Liberty of design 2, whose S and CO pass their input's slew and get the least load, 0.001 pF
    * - 25
      - The tap paragraph gave 60 % utilisation "because taps cut each row into pieces of about 13.4 um", which holds for the replaced ``tapcell`` only. Under ``tapcell.tcl`` the block's runs are 62 sites (29.76 um), and the middle of such a run is 15.07 um from the tie's Activ, since 15 um is measured to the tap cell's edge. LU.a and LU.b (20 um) still hold.
      - low

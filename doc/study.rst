@@ -1,7 +1,7 @@
 Full-adder study
 ================
 
-The study measures every adder topology on its extracted netlist at the typ and slow corners and at -40, 25, 125 and 150 C, and picks the topology for the library's arithmetic. Each cell has a levels bench and a timing bench, and the kit's own cells run through the same benches as a reference. The C-CMOS adder ``scaft_fa_ccmos_1``, the CPL adder ``scaft_fa_cpl_1``, the library's XOR2 and XNOR2 (``scaft_xor2_1``, ``scaft_xnor2_1``) and the kit's full adder, XOR2 and XNOR2 are measured. The CPL adder's benches (``fa_cpl``) also print the levels of its eight labelled rails (``x``, ``xn``, ``xb``, ``xnb``, ``s_p``, ``s_n``, ``co_p`` and ``co_n``) in every input state. The other adders are not built yet, and their rows stand in ``signoff/pending``.
+The study measures every adder topology on its extracted netlist at the typ and slow corners and at -40, 25, 125 and 150 C, and picks the topology for the library's arithmetic. Each cell has a levels bench and a timing bench, and the kit's own cells run through the same benches as a reference. The C-CMOS adder ``scaft_fa_ccmos_1``, the CPL adder ``scaft_fa_cpl_1``, design 2 ``scaft_fa_xorxnor_1``, the library's XOR2 and XNOR2 (``scaft_xor2_1``, ``scaft_xnor2_1``) and the kit's full adder, XOR2 and XNOR2 are measured. The CPL adder's benches (``fa_cpl``) also print the levels of its eight labelled rails (``x``, ``xn``, ``xb``, ``xnb``, ``s_p``, ``s_n``, ``co_p`` and ``co_n``) in every input state, and design 2's (``fa_xorxnor``) those of its XOR and XNOR nodes (``x`` and ``xn``). The TG/pseudo-nMOS and majority adders are not built yet, and their rows stand in ``signoff/pending``.
 
 Benches
 -------
@@ -89,6 +89,32 @@ The timing post also writes ``timing_transitions.csv`` in the run's folder, with
 A timing run is void when a switching input pin does not cross VDD/2 within its step, when an output that must switch does not cross it in the right sense before the end of the 5 ns energy window, or when an output ends a step on the wrong side of VDD/2. The post then prints ``delay_ps``, ``energy_fj``, ``pdp_fj`` and ``power_uw`` as ``failed`` with the first reason, and signoff counts each of them as a figure with no value. The levels bench is a separate run, so its figures still stand. Input the post cannot trust stops it with an error and no figure. This covers a missing ``run.log``, waveform file or ``cells.spice``, a ``cells.spice`` that defines no netlist of one of the bench's cells, a garbled or unfinished line, a state or setting printed twice or not at all, a sequence other than the generator's, columns other than the subject's, a transient that ends before the sequence, and a supply other than the corner's.
 
 At -40 and 25 C the adder's ``static_na`` is 0.02 to 0.6 pA, 2e-7 to 6e-6 of the 100 nA bar, which signoff takes for a figure printed without its prefix. The levels benches therefore list it in ``as_printed``, and its unit is held by the hand check below.
+
+Design 2's XNOR row
+-------------------
+
+In design 2 (``scaft_fa_xorxnor_1``) the XNOR's own NMOS pass devices leave the XNOR node a
+threshold below VDD at A = B = 1, and only the cross-coupled PMOS (XM7 and XM8) pulls it to the
+rail. The output gates do not need that level for their function, so output swing and signoff's
+``logic`` check pass with the pair removed. The rows ``fa_xorxnor_xnor_high_m40`` to
+``fa_xorxnor_xnor_high_150`` therefore bound the labelled node ``xn`` at A = B = 1 and CI = 0 by
+operating point (the levels bench's figure ``xn_at_110``), one row per temperature, at least
+2.97 V at both corners.
+
+The bound lies between the levels with and without the pair. On the schematic at the sweep's
+widths with ideal sources (ngspice by hand, deck not kept), the node stood at the rail with the pair
+(3.3 V at typ, 3.0 V at slow) and without it at 2.71 to 2.85 V at typ and 2.38 to 2.92 V at slow
+from -40 to 150 C. With CI = 1 the sum gates lift it to 2.83 to 3.0 V at slow without the pair, so
+the rows take CI = 0. 2.97 V is 99 % of the slow corner's supply, the share that the sizing sweep
+counts as full swing, and lies 50 mV above the highest level found without the pair. On the
+extracted netlist the node stood at 3.3 V at typ and 3.0 V at slow at every temperature
+(``signoff run signoff/scaft.toml -j 4`` of commit f4f5b3e).
+
+The fault ``xorxnor_cross_pair`` (``tests/faults/xorxnor_cross_pair.patch``) removes XM7 and XM8
+from the schematic and the layout code. signoff builds the faulted copy with ``make gds`` (the
+router then draws the cell in 21 sites in place of 27), extracts it and runs the row
+``fa_xorxnor_xnor_high_m40`` alone. In the run of f4f5b3e the row failed at 2.41 V at slow and
+2.74 V at typ.
 
 Stretch rows and the kit's corners
 ----------------------------------
@@ -215,6 +241,21 @@ Results
 The CPL adder was measured in the whole ``signoff run signoff/scaft.toml`` of ``.ci/run`` on a fresh clone of commit 2dc1287 (signoff 1.6c, the run of 11:15 UTC that the table names), on the netlist that ``signoff extract`` wrote for its 49-site layout from the shared router at the sizing sweep's widths. Every locked swing and static row of the CPL adder was met at both corners. It lost at most 4.1e-5 % of its swing and drew at most 1.60 nA (typ, 150 C). Its worst delay was 1305 ps at typ and 1667 ps at slow (both at 150 C), its energy 466 to 601 fJ a transition and its PDP 50 to 80 fJ, on 88.91 um\ :sup:`2`. Against the C-CMOS adder in the same run it takes 1.6 to 1.7 times the delay, 1.5 times the energy and 2.4 to 2.5 times the PDP, on 1.8 times the area. Its earlier 45-site layout, measured in the same way on a fresh clone of commit 8ac8b2e, took 1270 ps and 1616 ps at 150 C, so the wider layout on the tracks costs about 3 % of delay at the cell's own pins.
 
 The sweep's pick, 0.40 um inverter PMOS where the first drawing had 0.60 um, lies 1.6 % below the first drawing's energy-delay product on the schematic, but on the extracted netlist it is slower. An earlier spec run of the first drawing (signoff 1.6c, 06:23 UTC, not committed) gave 1164 ps at typ and 1488 ps at slow at 150 C with the same energy within 0.3 %, so the pick costs about 9 % of delay once the cell's wiring is extracted. The sweep runs on schematics and does not see that wiring. The pick stands, because the sizing rule of the library takes the sweep's least product.
+
+Design 2 was measured in ``signoff run signoff/scaft.toml -j 4`` of commit f4f5b3e (signoff 1.6c)
+on the netlist that ``signoff extract`` wrote for its 27-site layout at the sizing sweep's widths.
+It met its swing rows only at -40 C. It lost 9.53 % (typ) and 9.71 % (slow) of VDD at -40 C, and
+10.06 %, 11.14 % and 11.37 % at typ (9.79 %, 10.05 % and 10.14 % at slow) at 25, 125 and 150 C,
+always at S with A = 1, B = 0 and CI = 0, where the ratioed XOR node stands at 2.97 to 2.99 V (typ)
+and 2.70 to 2.71 V (slow) and the transmission gates pass it on. Its mean static current over the
+states was 46.2 to 66.2 uA at typ and 32.1 to 45.2 uA at slow, 320 to 660 times the 100 nA row,
+because the ratioed XOR and XNOR states conduct from VDD and through the input drivers by
+construction. These seven misses stand in ``signoff/pending``. Its worst delay was 817 to 1146 ps
+at typ and 1077 to 1491 ps at slow, its energy 271 to 345 fJ a transition and its PDP 177 to
+215 fJ, on 48.99 um\ :sup:`2`. Against the C-CMOS adder in the same run it takes 1.4 to 1.6 times
+the delay at every point, less energy a transition (271 to 345 fJ against 302 to 397 fJ), and 5.9
+to 10.1 times the PDP, because its static current flows through the whole step. Its XOR node at A = B = 0 stood at 0.78 to 0.91 V (typ) and 0.60 to 0.89 V
+(slow), 20 to 30 % of VDD, which the output gates do not restore either.
 
 In that run every locked swing and static row of the C-CMOS adder, XOR2 and XNOR2 was met at both corners, and ``signoff/pending`` holds none of them. The adder, now at the sizing sweep's widths of 0.50/1.37 um, lost at most 3.5e-5 % of its swing and drew at most 1.03 nA (typ, 150 C). Its worst delay was 1004 ps (slow, 150 C), its energy 302 to 397 fJ a transition and its PDP 20 to 32 fJ. The kit's adder at its own 1.20 V and 1.08 V took at most 442 ps, 31 to 41 fJ and 1.1 to 1.4 fJ, on 45.36 um\ :sup:`2` against the adder's 48.99 um\ :sup:`2`, and drew up to 38 nA at 150 C. XOR2 lost at most 0.0036 % of its swing and drew at most 0.62 nA. Its worst delay was 542 ps, its energy 157 to 203 fJ and its PDP 5.8 to 9.0 fJ on 25.40 um\ :sup:`2`, against at most 207 ps, 12 to 16 fJ, 0.20 to 0.26 fJ and up to 12.3 nA for the kit's ``sg13g2_xor2_1`` at its own supplies on 14.52 um\ :sup:`2`. XNOR2 lost at most 0.0036 % and drew at most 0.66 nA, with a worst delay of 598 ps, 165 to 213 fJ and a PDP of 6.9 to 10.5 fJ, against at most 179 ps, 12 to 16 fJ, 0.17 to 0.23 fJ and up to 12.8 nA for ``sg13g2_xnor2_1``. The adder's static current at slow 25 C, 0.036 nA, comes almost wholly from one state (A = B = CI = 1), where the operating point after gmin stepping reads 222 pA from the cell against about 0.1 pA in the other states and at the other temperatures, so that figure is a residue of the solver and not a leakage. Figures at 150 C lie beyond the temperature at which the kit's slow corner is specified, so they are model extrapolation.
 
