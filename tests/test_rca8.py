@@ -42,9 +42,6 @@ def test_every_pair_of_operands_adds(tmp_path):
 def test_every_row_cell_with_a_function_has_an_instance():
     used = set(block.instance_masters(NETLIST).values())
     missing = sorted(name for name, outputs in FUNCTIONS.items() if outputs and name not in used)
-    # the design 2 adder joined the library before its chain in rca8, which comes with its study benches
-    if missing == ["scaft_fa_xorxnor_1"]:
-        pytest.xfail("listed miss: scaft_fa_xorxnor_1 has no chain in rca8 yet")
     assert missing == []
 
 
@@ -57,8 +54,14 @@ def test_every_row_cell_with_a_function_has_an_instance():
     ("CPL chain cut in the low bits", ".CI(cpl_carry[1])", ".CI(cpl_carry[0])"),
     ("CPL chain cut in the high bits", ".CI(cpl_carry[6])", ".CI(cpl_carry[0])"),
     ("CPL carry-in tied high", "scaft_tielo cpl_carry_in (.L_LO(cpl_carry[0]))", "scaft_tiehi cpl_carry_in (.L_HI(cpl_carry[0]))"),
+    ("design 2 chain cut in the low bits", ".CI(xorxnor_carry[1])", ".CI(xorxnor_carry[0])"),
+    ("design 2 chain cut in the high bits", ".CI(xorxnor_carry[6])", ".CI(xorxnor_carry[0])"),
+    ("design 2 carry-in tied high", "scaft_tielo xorxnor_carry_in (.L_LO(xorxnor_carry[0]))",
+     "scaft_tiehi xorxnor_carry_in (.L_HI(xorxnor_carry[0]))"),
     ("XOR2 compare made an XNOR2", "scaft_xor2_1 compare2", "scaft_xnor2_1 compare2"),
     ("XNOR2 compare made an XOR2", "scaft_xnor2_1 compare_carry", "scaft_xor2_1 compare_carry"),
+    ("design 2 XOR2 compare made an XNOR2", "scaft_xor2_1 xorxnor_compare2", "scaft_xnor2_1 xorxnor_compare2"),
+    ("design 2 XNOR2 compare made an XOR2", "scaft_xnor2_1 xorxnor_compare_carry", "scaft_xor2_1 xorxnor_compare_carry"),
     pytest.param("difference OR made an AND", "scaft_tiehi or_tie2 (.L_HI(or_high[2]))",
                  "scaft_tielo or_tie2 (.L_LO(or_high[2]))", marks=pytest.mark.xfail(strict=False, reason=QUIET)),
     pytest.param("agreement AND made an OR", "scaft_tielo and_tie4 (.L_LO(and_low[4]))",
@@ -67,14 +70,17 @@ def test_every_row_cell_with_a_function_has_an_instance():
      "scaft_buf_1 mismatch_driver (.A(equal), .X(mismatch))"),
 ])
 def test_the_bench_catches_a_planted_fault(tmp_path, fault, old, new):
-    assert old in NETLIST, fault
+    assert NETLIST.count(old) == 1, fault
     counts, text = simulate(NETLIST.replace(old, new), tmp_path)
     assert counts is not None and counts[0] + counts[1] == PAIRS and counts[1] > 0, text
 
 
-def test_a_wrong_bit_in_the_cpl_chain_raises_mismatch_alone(tmp_path):
+@pytest.mark.parametrize("chain", ["cpl", "xorxnor"])
+def test_a_wrong_bit_in_a_compared_chain_raises_mismatch_alone(tmp_path, chain):
     # the sum, cout and fits ports come from the C-CMOS chain, so only mismatch can show the fault
-    counts, text = simulate(NETLIST.replace(".CI(cpl_carry[4])", ".CI(cpl_carry[0])"), tmp_path)
+    old = f".CI({chain}_carry[4])"
+    assert NETLIST.count(old) == 1
+    counts, text = simulate(NETLIST.replace(old, f".CI({chain}_carry[0])"), tmp_path)
     assert counts is not None and counts[1] > 0, text
     wrong = re.findall(r"^wrong: .*sum=(\d+) cout=(\d) fits=(\d) mismatch=(\S+), want sum=(\d+) cout=(\d) fits=(\d)", text, re.M)
     assert wrong and all(found[:3] == found[4:] and found[3] == "1" for found in wrong), text
@@ -89,7 +95,10 @@ def test_instances_are_read_with_their_cells():
     masters = block.instance_masters(NETLIST)
     assert masters["bit0"] == "scaft_fa_ccmos_1" and masters["carry_in"] == "scaft_tielo"
     assert masters["fits_driver"] == "scaft_inv_1" and masters["cpl_bit7"] == "scaft_fa_cpl_1"
-    assert masters["compare0"] == "scaft_xor2_1" and masters["compare_carry"] == "scaft_xnor2_1" and len(masters) == 57
+    assert masters["compare0"] == "scaft_xor2_1" and masters["compare_carry"] == "scaft_xnor2_1"
+    assert masters["xorxnor_bit0"] == masters["xorxnor_bit7"] == "scaft_fa_xorxnor_1"
+    assert masters["xorxnor_compare3"] == "scaft_xor2_1" and masters["xorxnor_compare4"] == "scaft_xnor2_1"
+    assert len(masters) == 94
 
 
 @pytest.mark.parametrize("text", ["", "module m (a); input a; endmodule", "garbled ((( text"])

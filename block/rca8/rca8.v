@@ -21,8 +21,22 @@ module rca8 (a, b, sum, cout, fits, mismatch);
   wire high_same;
   wire low_differ;
   wire low_same;
+  wire cpl_equal;
+  wire [8:0] xorxnor_carry;
+  wire [7:0] xorxnor_s;
+  wire [3:0] xorxnor_differ;
+  wire [8:4] xorxnor_same;
+  wire [2:0] xorxnor_or_high;
+  wire [4:0] xorxnor_and_low;
+  wire [1:0] xorxnor_differ_or;
+  wire [2:0] xorxnor_same_and;
+  wire xorxnor_high_same;
+  wire xorxnor_low_differ;
+  wire xorxnor_low_same;
+  wire xorxnor_equal;
+  wire both_low;
   wire equal;
-  wire [8:0] unused;
+  wire [17:0] unused;
 
   // carry-in
   scaft_tielo carry_in (.L_LO(carry[0]));
@@ -52,6 +66,17 @@ module rca8 (a, b, sum, cout, fits, mismatch);
   scaft_fa_cpl_1 cpl_bit5 (.A(a[5]), .B(b[5]), .CI(cpl_carry[5]), .S(cpl_s[5]), .CO(cpl_carry[6]));
   scaft_fa_cpl_1 cpl_bit6 (.A(a[6]), .B(b[6]), .CI(cpl_carry[6]), .S(cpl_s[6]), .CO(cpl_carry[7]));
   scaft_fa_cpl_1 cpl_bit7 (.A(a[7]), .B(b[7]), .CI(cpl_carry[7]), .S(cpl_s[7]), .CO(cpl_carry[8]));
+
+  // design 2 ripple chain on the same operands
+  scaft_tielo xorxnor_carry_in (.L_LO(xorxnor_carry[0]));
+  scaft_fa_xorxnor_1 xorxnor_bit0 (.A(a[0]), .B(b[0]), .CI(xorxnor_carry[0]), .S(xorxnor_s[0]), .CO(xorxnor_carry[1]));
+  scaft_fa_xorxnor_1 xorxnor_bit1 (.A(a[1]), .B(b[1]), .CI(xorxnor_carry[1]), .S(xorxnor_s[1]), .CO(xorxnor_carry[2]));
+  scaft_fa_xorxnor_1 xorxnor_bit2 (.A(a[2]), .B(b[2]), .CI(xorxnor_carry[2]), .S(xorxnor_s[2]), .CO(xorxnor_carry[3]));
+  scaft_fa_xorxnor_1 xorxnor_bit3 (.A(a[3]), .B(b[3]), .CI(xorxnor_carry[3]), .S(xorxnor_s[3]), .CO(xorxnor_carry[4]));
+  scaft_fa_xorxnor_1 xorxnor_bit4 (.A(a[4]), .B(b[4]), .CI(xorxnor_carry[4]), .S(xorxnor_s[4]), .CO(xorxnor_carry[5]));
+  scaft_fa_xorxnor_1 xorxnor_bit5 (.A(a[5]), .B(b[5]), .CI(xorxnor_carry[5]), .S(xorxnor_s[5]), .CO(xorxnor_carry[6]));
+  scaft_fa_xorxnor_1 xorxnor_bit6 (.A(a[6]), .B(b[6]), .CI(xorxnor_carry[6]), .S(xorxnor_s[6]), .CO(xorxnor_carry[7]));
+  scaft_fa_xorxnor_1 xorxnor_bit7 (.A(a[7]), .B(b[7]), .CI(xorxnor_carry[7]), .S(xorxnor_s[7]), .CO(xorxnor_carry[8]));
 
   // The low sum bits are compared by XOR2, high where they differ, and the high bits and the carries out by
   // XNOR2, high where they agree. The differences are ORed by adders with CI high, MAJ(x, y, 1) = x | y, and
@@ -85,7 +110,49 @@ module rca8 (a, b, sum, cout, fits, mismatch);
   scaft_fa_ccmos_1 high_and1 (.A(same[6]), .B(same[7]), .CI(and_low[1]), .S(unused[5]), .CO(same_and[1]));
   scaft_fa_ccmos_1 high_and2 (.A(same_and[0]), .B(same_and[1]), .CI(and_low[2]), .S(unused[6]), .CO(same_and[2]));
   scaft_fa_ccmos_1 high_and3 (.A(same_and[2]), .B(same[8]), .CI(and_low[3]), .S(unused[7]), .CO(high_same));
-  scaft_fa_ccmos_1 equal_and (.A(high_same), .B(low_same), .CI(and_low[4]), .S(unused[8]), .CO(equal));
+  scaft_fa_ccmos_1 equal_and (.A(high_same), .B(low_same), .CI(and_low[4]), .S(unused[8]), .CO(cpl_equal));
+
+  // the design 2 chain against the C-CMOS chain, compared alike
+  scaft_xor2_1 xorxnor_compare0 (.A(s[0]), .B(xorxnor_s[0]), .Y(xorxnor_differ[0]));
+  scaft_xor2_1 xorxnor_compare1 (.A(s[1]), .B(xorxnor_s[1]), .Y(xorxnor_differ[1]));
+  scaft_xor2_1 xorxnor_compare2 (.A(s[2]), .B(xorxnor_s[2]), .Y(xorxnor_differ[2]));
+  scaft_xor2_1 xorxnor_compare3 (.A(s[3]), .B(xorxnor_s[3]), .Y(xorxnor_differ[3]));
+  scaft_xnor2_1 xorxnor_compare4 (.A(s[4]), .B(xorxnor_s[4]), .Y(xorxnor_same[4]));
+  scaft_xnor2_1 xorxnor_compare5 (.A(s[5]), .B(xorxnor_s[5]), .Y(xorxnor_same[5]));
+  scaft_xnor2_1 xorxnor_compare6 (.A(s[6]), .B(xorxnor_s[6]), .Y(xorxnor_same[6]));
+  scaft_xnor2_1 xorxnor_compare7 (.A(s[7]), .B(xorxnor_s[7]), .Y(xorxnor_same[7]));
+  scaft_xnor2_1 xorxnor_compare_carry (.A(carry[8]), .B(xorxnor_carry[8]), .Y(xorxnor_same[8]));
+
+  scaft_tiehi xorxnor_or_tie0 (.L_HI(xorxnor_or_high[0]));
+  scaft_tiehi xorxnor_or_tie1 (.L_HI(xorxnor_or_high[1]));
+  scaft_tiehi xorxnor_or_tie2 (.L_HI(xorxnor_or_high[2]));
+  scaft_fa_ccmos_1 xorxnor_low_or0 (.A(xorxnor_differ[0]), .B(xorxnor_differ[1]), .CI(xorxnor_or_high[0]),
+    .S(unused[9]), .CO(xorxnor_differ_or[0]));
+  scaft_fa_ccmos_1 xorxnor_low_or1 (.A(xorxnor_differ[2]), .B(xorxnor_differ[3]), .CI(xorxnor_or_high[1]),
+    .S(unused[10]), .CO(xorxnor_differ_or[1]));
+  scaft_fa_ccmos_1 xorxnor_low_or2 (.A(xorxnor_differ_or[0]), .B(xorxnor_differ_or[1]), .CI(xorxnor_or_high[2]),
+    .S(unused[11]), .CO(xorxnor_low_differ));
+  scaft_inv_1 xorxnor_low_invert (.A(xorxnor_low_differ), .Y(xorxnor_low_same));
+
+  scaft_tielo xorxnor_and_tie0 (.L_LO(xorxnor_and_low[0]));
+  scaft_tielo xorxnor_and_tie1 (.L_LO(xorxnor_and_low[1]));
+  scaft_tielo xorxnor_and_tie2 (.L_LO(xorxnor_and_low[2]));
+  scaft_tielo xorxnor_and_tie3 (.L_LO(xorxnor_and_low[3]));
+  scaft_tielo xorxnor_and_tie4 (.L_LO(xorxnor_and_low[4]));
+  scaft_fa_ccmos_1 xorxnor_high_and0 (.A(xorxnor_same[4]), .B(xorxnor_same[5]), .CI(xorxnor_and_low[0]),
+    .S(unused[12]), .CO(xorxnor_same_and[0]));
+  scaft_fa_ccmos_1 xorxnor_high_and1 (.A(xorxnor_same[6]), .B(xorxnor_same[7]), .CI(xorxnor_and_low[1]),
+    .S(unused[13]), .CO(xorxnor_same_and[1]));
+  scaft_fa_ccmos_1 xorxnor_high_and2 (.A(xorxnor_same_and[0]), .B(xorxnor_same_and[1]), .CI(xorxnor_and_low[2]),
+    .S(unused[14]), .CO(xorxnor_same_and[2]));
+  scaft_fa_ccmos_1 xorxnor_high_and3 (.A(xorxnor_same_and[2]), .B(xorxnor_same[8]), .CI(xorxnor_and_low[3]),
+    .S(unused[15]), .CO(xorxnor_high_same));
+  scaft_fa_ccmos_1 xorxnor_equal_and (.A(xorxnor_high_same), .B(xorxnor_low_same), .CI(xorxnor_and_low[4]),
+    .S(unused[16]), .CO(xorxnor_equal));
+
+  // both chains agree with the C-CMOS chain
+  scaft_tielo both_tie (.L_LO(both_low));
+  scaft_fa_ccmos_1 both_and (.A(cpl_equal), .B(xorxnor_equal), .CI(both_low), .S(unused[17]), .CO(equal));
 
   // output drivers
   scaft_buf_1 sum_driver0 (.A(s[0]), .X(sum[0]));
