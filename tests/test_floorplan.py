@@ -106,6 +106,51 @@ def test_the_widest_cell_stands_in_the_first_and_last_rows(tapped):
     assert floorplan.widest_row_cell(ROOT / "lef") == SIZES["scaft_fa_cpl_1"][1]
 
 
+# the power grid's Via1 cuts against the vertical tracks
+
+GRID = "\n".join(f"source {ROOT / 'block' / 'platform' / name}" for name in ("make_tracks.tcl", "pdn.tcl")) + "\npdngen"
+
+
+def via1_cuts(def_text):
+    """The x of every Via1 cut that the power grid placed, in database units."""
+    arrays = {}
+    for name, body in re.findall(r"^\s*-\s+(\S+)\s+\+\s+VIARULE\s+\S+(.*?);", def_text, re.M | re.S):
+        if "Via1 " not in body:
+            continue
+        if "ORIGIN" in body or "OFFSET" in body or "PATTERN" in body:
+            raise AssertionError(f"via {name} is shifted or patterned, which this reading does not handle")
+        size = int(re.search(r"CUTSIZE\s+(\d+)", body)[1])
+        space = int(re.search(r"CUTSPACING\s+(\d+)", body)[1])
+        columns = int(m[1]) if (m := re.search(r"ROWCOL\s+\d+\s+(\d+)", body)) else 1
+        arrays[name] = [(index - (columns - 1) / 2) * (size + space) for index in range(columns)]
+    assert arrays, "the DEF defines no Via1 array"
+    placed = re.findall(r"\(\s*(-?\d+)\s+-?\d+\s*\)\s+(\S+)", def_text)
+    cuts = [int(x) + offset for x, name in placed if name in arrays for offset in arrays[name]]
+    assert cuts, "the DEF places no Via1 array"
+    return cuts
+
+
+def test_every_via1_cut_of_the_power_grid_lies_on_a_vertical_track(tmp_path):
+    done, text = tap(tmp_path, DESIGN["DIE_AREA"], DESIGN["CORE_AREA"], NETLIST, GRID)
+    assert done.returncode == 0 and text, done.stdout + done.stderr
+    cuts = via1_cuts(text)
+    assert all((x - 240) % 480 == 0 for x in cuts), sorted(set(cuts))
+
+
+def test_a_strap_off_the_vertical_tracks_stops_the_power_grid(tmp_path):
+    # a core of 128 sites puts its quarter on a site edge, half a site off the tracks
+    done, text = tap(tmp_path, f"0 0 {9.60 + 128 * SITE:.2f} {7.56 + 3 * ROW:.2f}",
+                     f"4.80 3.78 {4.80 + 128 * SITE:.2f} {3.78 + 3 * ROW:.2f}", after=GRID)
+    assert done.returncode != 0 and "does not lie on a vertical track" in done.stdout + done.stderr
+
+
+def test_via1_cuts_are_read_from_their_array():
+    text = ("VIAS 1 ;\n    - via1_x + VIARULE via1Array + CUTSIZE 190 190  + LAYERS Metal1 Via1 Metal2  "
+            "+ CUTSPACING 770 770  + ROWCOL 1 3  ;\nEND VIAS\n"
+            "      NEW Metal1 0 + SHAPE STRIPE ( 51600 7560 ) via1_x\n")
+    assert via1_cuts(text) == [50640, 51600, 52560]
+
+
 # tapcell.tcl on rows just inside and just past its limits
 
 WIDEST_SITES = round(floorplan.widest_row_cell(ROOT / "lef") / SITE)
