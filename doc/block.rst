@@ -1,9 +1,10 @@
 Test block rca8
 ===============
 
-``rca8`` holds two 8-bit ripple-carry adders built from the library's own cells, one of
-``scaft_fa_ccmos_1`` and one of ``scaft_fa_cpl_1``, fed by the same operands. The two sums are compared bit
-by bit, and a ``mismatch`` output is asserted when they differ. The block is placed and routed by
+``rca8`` holds three 8-bit ripple-carry adders built from the library's own cells, one of
+``scaft_fa_ccmos_1``, one of ``scaft_fa_cpl_1`` and one of the design 2 adder ``scaft_fa_xorxnor_1``, fed
+by the same operands. The CPL and design 2 sums are each compared bit by bit with the C-CMOS sum, and a
+``mismatch`` output is asserted when either differs. The block is placed and routed by
 OpenROAD-flow-scripts on the project's ``scaft_hv`` platform. It exists to show that every row cell with a
 function can be placed, routed, filled and signed off in a block, and to time the carry chains with routed
 parasitics.
@@ -15,8 +16,9 @@ The C-CMOS chain adds the two 8-bit operands with the carry-in held low and driv
 ``fits``. ``fits`` is high when the 8-bit sum is right whether the operands are read as unsigned numbers or
 as two's complement. An unsigned overflow sets the carry out of bit 7, and a two's complement overflow makes
 the carries into and out of bit 7 differ, so ``fits`` is the complement of the OR of those two carries. The
-CPL chain adds the same operands, and ``mismatch`` is high when any of its eight sum bits or its carry out
-differs from the C-CMOS chain's.
+CPL chain and the design 2 chain add the same operands, each with its own carry-in held low, and
+``mismatch`` is high when any of the eight sum bits or the carry out of either chain differs from the C-CMOS
+chain's.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +40,8 @@ differs from the C-CMOS chain's.
      - ``!(carry[7] | carry[8])``, high when the sum overflows neither as unsigned nor as two's complement
    * - ``mismatch``
      - output
-     - high when the two chains disagree on a sum bit or on the carry out
+     - high when the CPL or the design 2 chain disagrees with the C-CMOS chain on a sum bit or on the
+       carry out
 
 The block has no clock and no register. Its supplies are ``VDD`` (3.3 V) and ``VSS``.
 
@@ -49,12 +52,14 @@ Netlist
 onto a library without AND, NAND, OR or NOR cells. Every row cell that has a function has at least one
 instance with a purpose. The flow adds taps, endcaps and fill.
 
-Sum bits 0 to 3 of the two chains are compared by XOR2, whose output is high where they differ, and sum bits
-4 to 7 and the carries out by XNOR2, whose output is high where they agree. Until the library has NAND2 and
-NOR2, the differences are ORed by full adders with the carry-in tied high (MAJ(x, y, 1) = x | y) and the
-agreements ANDed by full adders with the carry-in tied low (MAJ(x, y, 0) = x & y). The OR of the
-differences is inverted and ANDed with the agreements into ``equal``, and ``mismatch`` is its complement.
-Each tied carry-in has its own tie cell.
+The CPL and the design 2 chains are each compared with the C-CMOS chain in the same way. Sum bits 0 to 3
+are compared by XOR2, whose output is high where they differ, and sum bits 4 to 7 and the carries out by
+XNOR2, whose output is high where they agree. Until the library has NAND2 and NOR2, the differences are ORed
+by full adders with the carry-in tied high (MAJ(x, y, 1) = x | y) and the agreements ANDed by full adders
+with the carry-in tied low (MAJ(x, y, 0) = x & y), all of them ``scaft_fa_ccmos_1``. For each compared chain
+the OR of the differences is inverted and ANDed with the agreements (``cpl_equal`` and ``xorxnor_equal``).
+``both_and`` ANDs the two into ``equal``, and ``mismatch`` is its complement. Each tied carry-in has its own
+tie cell. The instances of the design 2 chain and of its comparison carry the prefix ``xorxnor_``.
 
 .. list-table::
    :header-rows: 1
@@ -63,32 +68,39 @@ Each tied carry-in has its own tie cell.
      - instances
      - use
    * - ``scaft_fa_ccmos_1``
-     - 17
+     - 26
      - ``bit0`` to ``bit7``, the C-CMOS ripple chain; ``overflow_or``, an OR of ``carry[7]`` and
-       ``carry[8]``; ``low_or0`` to ``low_or2``, the OR of the low bits' differences; ``high_and0`` to
-       ``high_and3`` and ``equal_and``, the AND of the agreements
+       ``carry[8]``; ``low_or0`` to ``low_or2`` and ``xorxnor_low_or0`` to ``xorxnor_low_or2``, the ORs of
+       the low bits' differences; ``high_and0`` to ``high_and3``, ``equal_and``, ``xorxnor_high_and0`` to
+       ``xorxnor_high_and3`` and ``xorxnor_equal_and``, the ANDs of the agreements; ``both_and``, the AND of
+       the two comparisons
    * - ``scaft_fa_cpl_1``
      - 8
      - ``cpl_bit0`` to ``cpl_bit7``, the CPL ripple chain
+   * - ``scaft_fa_xorxnor_1``
+     - 8
+     - ``xorxnor_bit0`` to ``xorxnor_bit7``, the design 2 ripple chain
    * - ``scaft_xor2_1``
-     - 4
-     - ``compare0`` to ``compare3``, sum bits 0 to 3
+     - 8
+     - ``compare0`` to ``compare3`` and ``xorxnor_compare0`` to ``xorxnor_compare3``, sum bits 0 to 3
    * - ``scaft_xnor2_1``
-     - 5
-     - ``compare4`` to ``compare7``, sum bits 4 to 7, and ``compare_carry``, the carries out
+     - 10
+     - ``compare4`` to ``compare7`` and ``xorxnor_compare4`` to ``xorxnor_compare7``, sum bits 4 to 7, and
+       ``compare_carry`` and ``xorxnor_compare_carry``, the carries out
    * - ``scaft_tielo``
-     - 7
-     - ``carry_in`` and ``cpl_carry_in``, the chains' carry-ins; ``and_tie0`` to ``and_tie4``, the carry-ins
-       of the ANDs
+     - 14
+     - ``carry_in``, ``cpl_carry_in`` and ``xorxnor_carry_in``, the chains' carry-ins; ``and_tie0`` to
+       ``and_tie4``, ``xorxnor_and_tie0`` to ``xorxnor_and_tie4`` and ``both_tie``, the carry-ins of the ANDs
    * - ``scaft_tiehi``
-     - 4
-     - ``overflow_high`` and ``or_tie0`` to ``or_tie2``, the carry-ins of the ORs
+     - 7
+     - ``overflow_high``, ``or_tie0`` to ``or_tie2`` and ``xorxnor_or_tie0`` to ``xorxnor_or_tie2``, the
+       carry-ins of the ORs
    * - ``scaft_buf_1``
      - 9
      - drivers of ``sum[7:0]`` and ``cout``
    * - ``scaft_inv_1``
-     - 3
-     - ``low_invert``, and the drivers of ``fits`` and ``mismatch``
+     - 4
+     - ``low_invert`` and ``xorxnor_low_invert``, and the drivers of ``fits`` and ``mismatch``
 
 The sum outputs of the adders that serve as OR and AND gates are left open.
 
@@ -98,11 +110,14 @@ with 0. It runs on the committed Verilog models of ``verilog/`` with their ``spe
 Verilog with ``-gspecify``). ``tests/test_rca8.py`` runs it and expects 65,536 passes and no failure. It
 also plants faults in copies of the netlist, each of which the bench must fail: in the C-CMOS chain a cut
 carry chain, the carry-in tied high, the overflow OR made an AND, the flag driven by a buffer and one sum
-output left open, in the CPL chain a cut carry chain in the low bits and in the high bits and the carry-in
-tied high, and in the comparison an XOR2 made an XNOR2, an XNOR2 made an XOR2 and the ``mismatch`` driver
-made a buffer. A wrong carry into ``cpl_bit4`` must show in ``mismatch`` alone. Because both chains agree on
-every pair, a comparison that flags less than it should (an OR of differences made an AND, an AND of
-agreements made an OR) is never seen by the bench. Those two cases are listed misses (non-strict xfail).
+output left open, in the CPL chain and in the design 2 chain a cut carry chain in the low bits and in the
+high bits and the carry-in tied high, in each comparison an XOR2 made an XNOR2 and an XNOR2 made an XOR2,
+and the ``mismatch`` driver made a buffer. A wrong carry into ``cpl_bit4`` or into ``xorxnor_bit4`` must
+show in ``mismatch`` alone. Because every chain agrees with the C-CMOS chain on every pair, a comparison
+that flags less than it should (an OR of differences made an AND, an AND of agreements made an OR) is never
+seen by the bench. Two such cases in the CPL comparison are listed misses (non-strict xfail). The same
+blindness holds for the ORs and ANDs of the design 2 comparison and for ``both_and``, which have no planted
+case.
 
 The SDC (``block/rca8/rca8.sdc``) times every path from an input to an output against a virtual
 clock ``vclk`` of 20 ns with no input or output delay. Inputs are driven by ``scaft_buf_1`` and
@@ -131,10 +146,10 @@ tap and endcap, and ``scaft_fill_1``, ``_2`` and ``_4`` as ``FILL_CELLS``. No de
      - value
      - reason
    * - die
-     - 72.00 x 68.04 um
+     - 72.00 x 98.28 um
      -
    * - core
-     - origin (4.80, 3.78) um, 62.40 x 60.48 um (130 sites, 16 rows), 3,774.0 um\ :sup:`2`
+     - origin (4.80, 3.78) um, 62.40 x 90.72 um (130 sites, 24 rows), 5,660.9 um\ :sup:`2`
      - the origin is a whole number of sites and rows, so that the die's tracks and the cells' agree;
        in the routing probe of "Scaft architecture" (section Block) another origin made the floorplan
        snap the core (IFP-0028) and lose a row
@@ -150,6 +165,11 @@ tap and endcap, and ``scaft_fill_1``, ``_2`` and ``_4`` as ``FILL_CELLS``. No de
        wide, at a pitch equal to the core width (62.40 um) and an offset of a quarter of it (15.60 um);
        the straps are the block's supply pins
      - the kit's TopMetal1 pitch of 75.6 um does not fit this core (PDN-0185)
+   * - grid vias
+     - cut pitch 0.96 um (two tracks) from the follow-pins to TopMetal1, with both straps centred on
+       vertical tracks (x = 20.40 and 51.60 um); ``pdn.tcl`` stops if a strap is off the tracks
+     - every Via1 cut of the grid lies on a track, so it coincides with a cell's own Via1 on the rail
+       or keeps V1.b from it
    * - taps
      - the project's ``tapcell.tcl`` with ``scaft_tap_1`` as tap and endcap, at sites 0, 64 and 128 of
        every row
@@ -158,8 +178,8 @@ tap and endcap, and ``scaft_fill_1``, ``_2`` and ``_4`` as ``FILL_CELLS``. No de
      - ``cpl_bit0`` fixed at site 2 of the first row and ``cpl_bit7`` at site 2 of the last
      - the widest cell must be shown to fit between the taps of the first and last rows
    * - utilisation
-     - 51.2 % of the core for the netlist, 55.8 % with taps and endcaps
-     - at most 60 %
+     - 53.9 % of the core for the netlist, 58.5 % with taps and endcaps
+     - at most 60 %, which 23 rows would exceed (60.9 %)
 
 The floorplan numbers are written once, in ``block/rca8/config.mk`` (``DIE_AREA``, ``CORE_AREA``,
 ``SCAFT_EDGE_CELL``, ``SCAFT_EDGE_INSTANCES``) and ``block/platform/config.mk`` (``SCAFT_TAP_DISTANCE``,
@@ -200,7 +220,9 @@ a CPL adder in the first and last rows. It also runs ``tapcell.tcl`` on rows jus
 limit (a single run one site longer than the widest cell and one as long as it, a single run of 62 sites
 and a row one site longer, which needs a third tap and so cannot be tapped with runs longer than the CPL
 adder) and plants faults in written DEFs (a short run, a point 15.12 um from a tap, a missing endcap, a tap off the grid,
-overlapping taps, an edge row without the CPL adder, a garbled or missing DEF).
+overlapping taps, an edge row without the CPL adder, a garbled or missing DEF). It builds the power grid on
+the block's core and requires every Via1 cut of the grid to lie on a vertical track, and on a core of 128
+sites, whose straps fall half a site off the tracks, it requires ``pdn.tcl`` to stop.
 
 Flow
 ----
@@ -213,7 +235,8 @@ supplies, and the power grid cannot add pins to a ``dont_touch`` supply net (ODB
 CTS and after global routing is skipped, global placement is not timing driven, and the detailed
 router's seed is fixed (``OR_SEED = 7``). The flow runs on two cores (``NUM_CORES = 2``).
 ``block/rca8/edge_rows.tcl`` runs right after the taps are placed (``POST_TAPCELL_TCL``) and fixes
-``cpl_bit0`` and ``cpl_bit7`` beside the left endcaps of the first and last rows.
+``cpl_bit0`` and ``cpl_bit7`` beside the left endcaps of the first and last rows. The design 2 adder
+(27 sites) is narrower than the CPL adder (49 sites), so none of its instances is fixed.
 
 ``make block`` compares the flow's final netlist with the source, instance by instance and pin by
 pin, and stops on any difference, so the bench's result holds for the routed block's connections. The
@@ -241,8 +264,19 @@ chain of inverters with its own parasitics.
 Results
 -------
 
-The figures below come from one ``make block`` (``NUM_CORES=2``) in the working tree of the commit that
-drew the CPL adder with the shared router (49 sites), on a machine that other work shared.
+On commit edaea38, ``make block NUM_CORES=2`` (run on two cores of a machine that other work shared)
+stops in global routing. The detailed router's pin access finds no access point for ``xorxnor_bit0/CO``
+(DRT-0073). The LEF of ``scaft_fa_xorxnor_1`` declares every Metal2 shape as OBS, and both vertical
+tracks on which CO offers a Via1 landing (x = 6.48 and 6.96 um) carry Metal2 inside the cell, CO's own
+strap on the first and another net's on the second. No Via1 can therefore reach CO, although the cells
+page counts two landings, because ``scaft/access.py`` checks the Metal1 side of a landing only. Until the
+design 2 LEF gives the router a way onto CO, ``make block`` fails and leaves no routed block.
+
+The figures below come from a trial run on the same commit with a copy of the views in which the design 2
+LEF alone differs. It declares CO's Metal2 strap (x = 6.38 to 6.58 um, y = 0.365 to 2.215 um) in
+``PIN CO`` instead of ``OBS``. The command was ``python -m scaft.block --cores 2 --views COPY --out OUT
+--assembled PLATFORM`` on two cores, and it passed the flow, the tap and edge-row checks and timing at
+both corners. The floorplan figures do not depend on the routing.
 
 .. list-table::
    :header-rows: 1
@@ -250,17 +284,17 @@ drew the CPL adder with the shared router (49 sites), on a machine that other wo
    * - figure
      - value
    * - core area
-     - 3,774.0 um\ :sup:`2` (62.40 x 60.48 um), die 4,898.9 um\ :sup:`2`
+     - 5,660.9 um\ :sup:`2` (62.40 x 90.72 um), die 7,076.2 um\ :sup:`2`
    * - utilisation
-     - 51.2 % for the netlist (1,930.8 um\ :sup:`2`), 55.8 % with taps and endcaps (2,105 um\ :sup:`2`)
+     - 53.9 % for the netlist (3,051.8 um\ :sup:`2`), 58.5 % with taps and endcaps (3,313.1 um\ :sup:`2`)
    * - instances
-     - 57 of the netlist, 48 taps and endcaps, 270 fill cells (34 ``scaft_fill_1``, 29 ``_2``, 207 ``_4``)
+     - 94 of the netlist, 72 taps and endcaps, 379 fill cells (50 ``scaft_fill_1``, 36 ``_2``, 293 ``_4``)
    * - taps
-     - sites 0, 64 and 128 of all 16 rows, free runs of 62 sites, farthest point 14.88 um from a tap
+     - sites 0, 64 and 128 of all 24 rows, free runs of 62 sites, farthest point 14.88 um from a tap
    * - edge rows
      - ``cpl_bit0`` in the first row and ``cpl_bit7`` in the last
    * - wirelength
-     - 1,325 um after detailed routing (Metal2 613 um, Metal3 700 um, Metal4 12 um)
+     - 2,238 um after detailed routing (Metal2 1,117 um, Metal3 986 um, Metal4 133 um)
    * - detailed routing
      - 0 violations
    * - antennas
@@ -268,8 +302,8 @@ drew the CPL adder with the shared router (49 sites), on a machine that other wo
 
 OpenSTA reads the final netlist, the SDC and the parasitics that OpenRCX extracts with the kit's
 rules, once with each corner's Liberty. The same parasitics serve both corners. The worst path at
-both corners runs from ``b[0]`` through the CPL carry chain, the XNOR2 of sum bit 7 and the AND of the
-agreements to ``mismatch``:
+both corners runs from ``b[0]`` through the CPL carry chain, the XNOR2 of sum bit 7, the AND of the
+agreements and ``both_and`` to ``mismatch``:
 
 .. list-table::
    :header-rows: 1
@@ -279,28 +313,65 @@ agreements to ``mismatch``:
      - arrival
      - slack against 20 ns
    * - typ (3.30 V, 25 C)
-     - ``b[0]`` rising, ``cpl_bit0/CO`` to ``cpl_bit6/CO``, ``cpl_bit7/S``, ``compare7``, ``high_and1``
-       to ``high_and3``, ``equal_and``, ``mismatch`` rising
-     - 6.647 ns
-     - 13.353 ns
+     - ``b[0]`` falling, ``cpl_bit0/CO`` to ``cpl_bit6/CO``, ``cpl_bit7/S``, ``compare7``, ``high_and1``
+       to ``high_and3``, ``equal_and``, ``both_and``, ``mismatch`` rising
+     - 7.326 ns
+     - 12.674 ns
    * - slow (3.00 V, 125 C)
      - the same
-     - 10.335 ns
-     - 9.665 ns
+     - 11.346 ns
+     - 8.654 ns
 
-A CPL carry stage takes 0.47 to 0.48 ns at typ and 0.74 to 0.75 ns at slow. The first stage takes 0.91 ns at
-typ and 1.44 ns at slow from ``b[0]``. With the adder's earlier 45-site layout the same stages took 0.43 to
-0.44 ns and 0.67 to 0.69 ns, so the wider layout slows the chain by about 9 %.
+A CPL carry stage takes 0.48 to 0.50 ns at typ and 0.75 to 0.79 ns at slow. The first stage takes 0.95 ns
+at typ and 1.51 ns at slow from ``b[0]``.
+
+The worst path through the design 2 chain was reported from the same trial by OpenSTA, with the first
+five lines of ``sta_typ.tcl`` and ``sta_slow.tcl`` in the flow's work folder (Liberty, netlist, SDC and
+parasitics) followed by ``report_checks -through xorxnor_bit6/CO -format full -fields {slew cap}
+-digits 3``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - path through the design 2 chain
+     - arrival
+     - carry stage
+   * - typ (3.30 V, 25 C)
+     - ``a[0]`` falling, ``xorxnor_bit0/CO`` to ``xorxnor_bit6/CO``, ``xorxnor_bit7/S``,
+       ``xorxnor_compare7``, ``xorxnor_high_and1`` to ``xorxnor_high_and3``, ``xorxnor_equal_and``,
+       ``both_and``, ``mismatch`` rising
+     - 4.930 ns
+     - 0.12 to 0.14 ns
+   * - slow (3.00 V, 125 C)
+     - the same with ``a[0]`` and the carries rising
+     - 7.708 ns
+     - 0.22 to 0.27 ns
+
+The first stage takes 0.68 ns at typ and 0.77 ns at slow from ``a[0]``. The carry's slew grows along the
+chain, from 0.34 to 0.44 ns at typ and from 0.73 to 1.29 ns at slow between ``xorxnor_bit0/CO`` and
+``xorxnor_bit6/CO``.
+
+OpenSTA times the design 2 chain from its Liberty, which understates a chain of unrestored stages. A
+design 2 stage passes its carry in through a transmission gate with no restoring stage, so each carry
+node is loaded through the gates by every node after it, while each Liberty table holds one stage into a
+lumped load. In the second review of the plan (design review page, case 2), a reconstruction of design 2 in an
+8-bit carry chain took 3.2 times eight single-stage delays and 2.8 times what STA computes from its
+tables. The design 2 figures above are therefore no bound on the chain's delay until the carry-chain
+figures exist (``plan:study:carry_chain`` in ``signoff/pending``).
 
 Sign-off
 --------
 
 ``[routed]`` in ``signoff/scaft.toml`` names ``build/block/rca8.odb`` and ``build/block/rca8.gds``.
-In the run of ``signoff run signoff/scaft.toml --only routed`` that followed the ``make block`` run
-above, all 14 items passed in 13 s. Every row cell, ``scaft_xor2_1``, ``scaft_xnor2_1`` and
-``scaft_fa_cpl_1`` included, was found in the block as now drawn, the kit's KLayout decks found no
-violation (LU.a and LU.b among the rules run), and LVS matched 904 devices. ``make test`` runs ``make
-block`` before ``signoff``. No whole ``make test`` has been run on this block.
+After the failed ``make block`` on commit edaea38, ``signoff run signoff/scaft.toml --only routed``
+fails its one item, because ``build/block/rca8.odb`` does not exist. With the database and GDS of the
+trial run above copied into ``build/block/``, the same command passed all 15 items in 14 s. Every row
+cell, ``scaft_fa_xorxnor_1`` included, was found in the block as now drawn, the kit's KLayout decks found
+no violation (LU.a and LU.b among the rules run), and LVS matched 1,414 devices. An earlier trial on the
+same views, with the grid's default Via1 pitch of 0.41 um, failed V1.a at two points where a grid cut
+overlapped the rail via of a ``scaft_fa_cpl_1`` under the VSS strap, which led to the grid vias above.
+``make test`` runs ``make block`` before ``signoff``. No whole ``make test`` has been run on this block.
 
 Not covered
 -----------
@@ -312,5 +383,7 @@ Not covered
 - The flow's own ``make drc`` and ``make lvs`` are not used. Sign-off runs the kit's decks.
 - The tap distance is measured from a point of the row to the nearer edge of a tap's cell box, not to the
   tie diffusion inside it. The kit's LU.a and LU.b (20 um) are checked by the routed DRC.
-- The bench cannot see a comparison that flags less than it should, because both chains agree on every
-  pair of operands.
+- The bench cannot see a comparison that flags less than it should, because every chain agrees with the
+  C-CMOS chain on every pair of operands.
+- The design 2 chain is timed from its Liberty, stage by stage, which understates an unrestored chain
+  (see Results).
