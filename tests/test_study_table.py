@@ -1,4 +1,5 @@
 import json
+import math
 
 import pytest
 
@@ -16,6 +17,12 @@ VALUES = [
     "kit_fa_delay_typ,typ temp=25 vdd=1.2,267.5,ps,layout",
     "kit_fa_area,typ temp=25 vdd=1.2,45.36,um2,layout",
 ]
+
+
+@pytest.fixture
+def no_pages(monkeypatch):
+    # drawing takes about a second a page, so the tests of the table alone leave it out
+    monkeypatch.setattr(table, "plot", lambda *arguments: [])
 
 
 def write(folder, values=VALUES, items=()):
@@ -38,16 +45,16 @@ def test_the_table_holds_each_point_and_marks_a_miss(tmp_path):
     assert "     - 611.7\n" in text and "     - 267.5\n" in text
     assert "kit adder of 2 sg13g2_xor2_1, 1 sg13g2_a22oi_1, 1 sg13g2_inv_1" in text
     assert "The rows fa_ccmos_swing_m40 of scaft_fa_ccmos_1 gave no value in this run, and count as misses." in text
-    assert (tmp_path / "plots" / "fa_ccmos.png").stat().st_size > 0 and (tmp_path / "plots" / "kit_fa.png").is_file()
+    assert (tmp_path / "plots" / "adders_typ.png").stat().st_size > 0 and (tmp_path / "plots" / "others_slow.png").is_file()
 
 
 @pytest.mark.parametrize("value, miss", [(100.0, False), (100.001, True)])
-def test_a_figure_just_past_its_limit_is_a_miss(tmp_path, value, miss):
+def test_a_figure_just_past_its_limit_is_a_miss(tmp_path, no_pages, value, miss):
     assert table.main(write(tmp_path, [f"fa_ccmos_static_25,typ temp=25,{value},nA,layout"])) == 0
     assert ("(miss)" in (tmp_path / "table.rst").read_text()) == miss
 
 
-def test_the_area_of_one_point_serves_every_point_of_its_cell(tmp_path):
+def test_the_area_of_one_point_serves_every_point_of_its_cell(tmp_path, no_pages):
     assert table.main(write(tmp_path)) == 0
     text = (tmp_path / "table.rst").read_text()
     assert text.count("     - 48.99\n") == 2 and "not measured" in text
@@ -71,7 +78,7 @@ def test_garbled_or_missing_values_write_no_table(tmp_path, capsys, values, word
     assert not (tmp_path / "table.rst").exists()
 
 
-def test_the_header_names_the_run_and_no_folder_outside_the_repository(tmp_path):
+def test_the_header_names_the_run_and_no_folder_outside_the_repository(tmp_path, no_pages):
     assert table.main([*write(tmp_path), "--commit", "2dc1287"]) == 0
     text = (tmp_path / "table.rst").read_text()
     head = text.split(".. list-table::")[0]
@@ -115,4 +122,203 @@ def test_a_missing_or_garbled_report_writes_no_table(tmp_path, capsys):
     (tmp_path / "report.json").write_text(json.dumps({"checks": {"spec": {}}}))
     assert table.main(arguments) == 1
     assert "no values" in capsys.readouterr().err
+    assert not (tmp_path / "table.rst").exists()
+
+
+def test_a_garbled_list_of_spec_items_writes_no_table(tmp_path, capsys):
+    arguments = write(tmp_path)
+    for spec in ({"items": {"fa_ccmos_swing_25": "pass"}}, {"items": [{"name": "fa_ccmos_swing_25"}]}, {"items": ["pass"]}, []):
+        (tmp_path / "report.json").write_text(json.dumps({"checks": {"spec": spec}}))
+        assert table.main(arguments) == 1
+        assert "the spec check's items are garbled" in capsys.readouterr().err
+    assert not (tmp_path / "table.rst").exists() and not (tmp_path / "plots").exists()
+
+
+def test_a_failing_row_with_values_is_not_listed_as_giving_none(tmp_path, no_pages):
+    items = [{"name": "fa_ccmos_static_150", "status": "fail", "text": "140.5 nA (at most 100)"}]
+    assert table.main(write(tmp_path, items=items)) == 0
+    assert "fa_ccmos_static_150" not in (tmp_path / "table.rst").read_text().split("(miss)")[-1].split("Standing")[0]
+    assert "gave no value" not in (tmp_path / "table.rst").read_text()
+
+
+# a configuration of the study's own shape, so that the pages and the standing do not follow the project's rows
+LIBRARY = ("fa_ccmos", "fa_cpl", "fa_xorxnor")
+KIT = {"typ": 1.2, "slow": 1.08}
+LIMITS = {"swing_loss_pct": 10, "static_na": 100}
+FIGURES = {"swing_loss_pct": ("levels", 1e-5), "static_na": ("levels", 0.5), "delay_ps": ("timing", 600.0),
+           "energy_fj": ("timing", 300.0), "pdp_fj": ("timing", 25.0), "chain_ps": ("chain", 5000.0)}
+TEMPS = (-40, 25, 125, 150)
+
+
+def spec_row(name, figure, limit=None, corners=None, vdd=None, temps=TEMPS):
+    lines = ["[[spec]]", f'name = "{name}"', f'figure = "{figure}"']
+    lines += [f"max = {limit}"] if limit is not None else ["stretch = true"]
+    lines += [f'corners = ["{corners}"]'] if corners else []
+    at = ", ".join(f"{temp}" for temp in temps)
+    lines += [f"at = {{vdd = {vdd}, temp = [{at}]}}" if vdd else f"at = {{temp = [{at}]}}", ""]
+    return lines
+
+
+def study_config(folder):
+    lines = ['name = "scaft"', "", "[[corner]]", 'name = "typ"', "vdd = 3.3", "", "[[corner]]", 'name = "slow"', "vdd = 3.0", ""]
+    for name in LIBRARY:
+        for quantity, (kind, _) in FIGURES.items():
+            if quantity in LIMITS:
+                for temp in TEMPS:
+                    lines += spec_row(f"{name}_{quantity}_{temp}", f"{name}_{kind}.{quantity}", LIMITS[quantity], temps=[temp])
+            else:
+                lines += spec_row(f"{name}_{quantity}", f"{name}_{kind}.{quantity}")
+    for corner, vdd in KIT.items():
+        for quantity, (kind, _) in FIGURES.items():
+            lines += spec_row(f"kit_fa_{quantity}_{corner}", f"kit_fa_{kind}.{quantity}", corners=corner, vdd=vdd)
+    lines += spec_row("fa_tgpseudo_swing_loss_pct_25", "fa_tgpseudo_levels.swing_loss_pct", 10, temps=[25])
+    (folder / "study.toml").write_text("\n".join(lines))
+    return folder / "study.toml"
+
+
+def study_values(change=None, leave=()):
+    """Every figure of every adder at both corners and four temperatures, each subject's own value scaled by its place."""
+    change = change or {}
+    lines = []
+    for corner in KIT:
+        for temp in TEMPS:
+            for index, name in enumerate([*LIBRARY, "kit_fa"]):
+                for quantity, (kind, base) in FIGURES.items():
+                    if (name, quantity, corner, temp) in leave or (name, quantity) in leave:
+                        continue
+                    value = change.get((name, quantity, corner, temp), change.get((name, quantity), base * (1 + index)))
+                    if name == "kit_fa":
+                        row, where = f"kit_fa_{quantity}_{corner}", f"{corner} temp={temp} vdd={KIT[corner]}"
+                    else:
+                        row = f"{name}_{quantity}_{temp}" if quantity in LIMITS else f"{name}_{quantity}"
+                        where = f"{corner} temp={temp}"
+                    lines.append(f"{row},{where},{value},u,layout")
+    return lines
+
+
+def study_run(folder, values, failed=(), absent=(), passed=()):
+    """The arguments of a run on the study configuration, with a report whose limited rows pass unless their values
+    miss, the rows in failed fail, the rows in passed pass and the rows in absent are left out."""
+    config = study_config(folder)
+    rows, _ = table.configuration(config)
+    past = {line.split(",")[0] for line in values if table.missed(rows[line.split(",")[0]], float(line.split(",")[2]))}
+    items = [{"name": name, "status": "fail" if (name in past or name in failed) and name not in passed else "pass", "text": ""}
+             for name, row in rows.items() if table.limited(row) and name not in absent]
+    arguments = write(folder, values, items)
+    arguments[arguments.index("--config") + 1] = str(config)
+    return [*arguments, "--commit", "2dc1287"]
+
+
+def pages(folder, corner):
+    rows, corners = table.configuration(folder / "study.toml")
+    found, _ = table.collect(folder / "values.csv", rows, corners)
+    figure = table.page(found, rows, table.adders(), corner, table.PANELS, "Full adders", "run")
+    return figure, {axis.get_title(): axis for axis in figure.axes if axis.get_visible()}
+
+
+def test_a_page_for_each_corner_holds_every_adder(tmp_path):
+    assert table.main(study_run(tmp_path, study_values())) == 0
+    for corner in ("typ", "slow"):
+        assert (tmp_path / "plots" / f"adders_{corner}.png").stat().st_size > 10000
+        assert (tmp_path / "plots" / f"others_{corner}.png").is_file()
+    assert {"fa_ccmos", "fa_cpl", "fa_xorxnor", "kit_fa"} <= set(table.adders())
+    figure, axes = pages(tmp_path, "slow")
+    assert len(axes) == 6
+    for axis in axes.values():
+        lines = {line.get_gid(): line for line in axis.lines if line.get_gid()}
+        assert set(lines) == set(table.adders())
+        assert all(list(line.get_xdata()) == list(TEMPS) for line in lines.values())
+        assert not axis.texts or all("no value" not in text.get_text() for text in axis.texts)
+    words = [text.get_text() for text in figure.legends[0].get_texts()]
+    assert words == [table.legend(name, {KIT["slow"] if name == "kit_fa" else 3.0}) for name in table.adders()]
+    assert "kit_fa, the kit's adder at its own 1.08 V" in words and "fa_cpl (scaft_fa_cpl_1), 3.00 V" in words
+    assert list(axes["PDP (fJ)"].lines[1].get_ydata()) == [50.0] * 4
+
+
+def test_a_missing_figure_is_named_and_not_drawn_as_zero(tmp_path):
+    leave = {(name, "chain_ps") for name in [*LIBRARY, "kit_fa"]} | {("fa_cpl", "pdp_fj", "slow", 150)}
+    assert table.main(study_run(tmp_path, study_values(leave=leave))) == 0
+    figure, axes = pages(tmp_path, "slow")
+    chain = axes["8-bit carry chain, CI0 to CO7 (ps)"]
+    assert not chain.lines
+    assert [text.get_text() for text in chain.texts] == ["no value of\nfa_ccmos\nfa_cpl\nfa_xorxnor\nkit_fa"]
+    pdp = axes["PDP (fJ)"]
+    line = next(line for line in pdp.lines if line.get_gid() == "fa_cpl")
+    assert list(line.get_xdata()) == list(TEMPS) and list(line.get_ydata())[:3] == [50.0] * 3
+    assert math.isnan(line.get_ydata()[3])
+    assert [text.get_text() for text in pdp.texts] == ["no value: fa_cpl at 150 C"]
+    typ = pages(tmp_path, "typ")[1]["PDP (fJ)"]
+    assert len(next(line for line in typ.lines if line.get_gid() == "fa_cpl").get_xdata()) == 4 and not typ.texts
+    text = (tmp_path / "table.rst").read_text()
+    # chain and area at every point of the four adders, and one PDP
+    assert "     - chain (ps)" in text and text.count("     - not measured") == 4 * 8 * 2 + 1
+    assert "scaft_fa_cpl_1 has no PDP at slow 150 C, so it is not ranked." in text
+
+
+@pytest.mark.parametrize("ccmos, cpl, first", [(20.0, 50.0, "scaft_fa_ccmos_1"), (50.0, 20.0, "scaft_fa_cpl_1")])
+def test_the_standing_picks_the_least_greatest_pdp(tmp_path, capsys, no_pages, ccmos, cpl, first):
+    change = {("fa_ccmos", "pdp_fj"): ccmos, ("fa_cpl", "pdp_fj"): cpl, ("fa_xorxnor", "pdp_fj"): 1.0,
+              ("fa_xorxnor", "swing_loss_pct", "typ", 25): 10.5}
+    change[("fa_ccmos", "pdp_fj", "slow", 150)] = ccmos + 1
+    change[("fa_cpl", "pdp_fj", "typ", -40)] = cpl + 1
+    assert table.main(study_run(tmp_path, study_values(change))) == 0
+    text = (tmp_path / "table.rst").read_text()
+    sentence = f"Of these, {first} has the least PDP, each taken as its greatest over both corners and -40, 25, 125 and 150 C."
+    assert sentence in text and sentence in capsys.readouterr().out
+    assert "The adders that meet every row with a limit are scaft_fa_ccmos_1 and scaft_fa_cpl_1." in text
+    assert f"   * - scaft_fa_ccmos_1\n     - 8\n     - none\n     - {ccmos + 1:g}\n" in text
+    assert "   * - scaft_fa_xorxnor_1\n     - 8\n     - fa_xorxnor_swing_loss_pct_25\n     - 1\n" in text
+    assert "The rows of fa_tgpseudo name no cell that the study measures" in text
+    assert "The kit's adder is measured as a reference and is not a candidate." in text
+
+
+def test_the_standing_goes_by_the_greatest_pdp_and_not_the_mean(tmp_path, no_pages):
+    change = {("fa_ccmos", "pdp_fj"): 20.0, ("fa_ccmos", "pdp_fj", "typ", 150): 60.0, ("fa_cpl", "pdp_fj"): 50.0}
+    assert table.main(study_run(tmp_path, study_values(change))) == 0
+    text = (tmp_path / "table.rst").read_text()
+    assert "Of these, scaft_fa_cpl_1 has the least PDP" in text and "     - 60\n" in text
+
+
+def test_equal_greatest_pdps_share_the_standing(tmp_path, no_pages):
+    change = {("fa_ccmos", "pdp_fj"): 30.0, ("fa_cpl", "pdp_fj"): 30.0}
+    assert table.main(study_run(tmp_path, study_values(change))) == 0
+    assert "Of these, scaft_fa_ccmos_1 and scaft_fa_cpl_1 share the least PDP" in (tmp_path / "table.rst").read_text()
+
+
+@pytest.mark.parametrize("value, stands", [(100.0, True), (100.001, False)])
+def test_an_adder_with_one_missed_row_does_not_stand(tmp_path, no_pages, value, stands):
+    values = study_values({("fa_ccmos", "static_na", "slow", 150): value, ("fa_xorxnor", "static_na", "typ", -40): 100.5})
+    assert table.main(study_run(tmp_path, values)) == 0
+    text = (tmp_path / "table.rst").read_text()
+    first = "scaft_fa_ccmos_1" if stands else "scaft_fa_cpl_1"
+    assert f"Of these, {first} has the least PDP" in text
+    assert ("The adders that meet every row with a limit are scaft_fa_ccmos_1 and scaft_fa_cpl_1." in text) == stands
+    assert ("   * - scaft_fa_ccmos_1\n     - 8\n     - fa_ccmos_static_na_150\n" in text) != stands
+
+
+@pytest.mark.parametrize("failed, absent", [({"fa_ccmos_swing_loss_pct_-40"}, ()), ((), {"fa_ccmos_swing_loss_pct_25"})])
+def test_a_row_that_the_report_fails_or_leaves_out_is_missed(tmp_path, no_pages, failed, absent):
+    values = study_values({("fa_xorxnor", "swing_loss_pct", "slow", 25): 10.5})
+    assert table.main(study_run(tmp_path, values, failed, absent)) == 0
+    text = (tmp_path / "table.rst").read_text()
+    assert "The adder that meets every row with a limit is scaft_fa_cpl_1. Of these, scaft_fa_cpl_1 has" in text
+    assert f"   * - scaft_fa_ccmos_1\n     - 8\n     - {next(iter(failed or absent))}\n" in text
+
+
+def test_a_value_past_its_limit_is_missed_where_the_report_passes_its_row(tmp_path, no_pages):
+    values = study_values({("fa_ccmos", "swing_loss_pct", "typ", 125): 10.01})
+    assert table.main(study_run(tmp_path, values, passed={"fa_ccmos_swing_loss_pct_125"})) == 0
+    assert "   * - scaft_fa_ccmos_1\n     - 8\n     - fa_ccmos_swing_loss_pct_125\n" in (tmp_path / "table.rst").read_text()
+
+
+def test_no_adder_meeting_every_row_is_said_so(tmp_path, no_pages):
+    change = {(name, "swing_loss_pct", "slow", 125): 12.0 for name in LIBRARY}
+    assert table.main(study_run(tmp_path, study_values(change))) == 0
+    assert "No library adder meets every row with a limit in this run, so none stands." in (tmp_path / "table.rst").read_text()
+
+
+def test_a_figure_of_an_unknown_corner_in_the_study_configuration_fails(tmp_path, capsys):
+    values = [line.replace("slow temp=150", "fast temp=150") for line in study_values()]
+    assert table.main(study_run(tmp_path, values)) == 1
+    assert "names no corner" in capsys.readouterr().err
     assert not (tmp_path / "table.rst").exists()

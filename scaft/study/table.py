@@ -7,10 +7,13 @@ import re
 import subprocess
 import sys
 import tomllib
+import textwrap
+from dataclasses import dataclass
 from datetime import datetime, timezone
+from functools import cache
 from pathlib import Path
 
-from .subjects import ROOT, SubjectError, names, subject
+from .subjects import ROOT, STUDIED, SubjectError, names, subject
 
 REPORT = Path("build/signoff/scaft/report.json")
 VALUES = Path("build/signoff/scaft/spec/values.csv")
@@ -19,8 +22,17 @@ TABLE = Path("doc/study_table.rst")
 PLOTS = Path("build/study")
 COLUMNS = (("swing_loss_pct", "swing loss (%)"), ("static_na", "static (nA)"), ("delay_ps", "delay (ps)"),
            ("energy_fj", "energy (fJ)"), ("pdp_fj", "PDP (fJ)"), ("area_um2", "area (um2)"))
-PLOTTED = (("swing_loss_pct", "swing loss (%)"), ("delay_ps", "delay (ps)"), ("energy_fj", "energy (fJ)"))
+CHAIN = ("chain_ps", "chain (ps)")
+KINDS = ("levels", "timing", "chain")
 ADDER = ("S", "CO")
+TEMPERATURES = (-40.0, 25.0, 125.0, 150.0)
+
+# one panel a figure, with a log scale where the topologies lie decades apart
+PANELS = (("swing_loss_pct", "swing loss (%)", True), ("static_na", "static current (nA)", True),
+          ("delay_ps", "delay (ps)", False), ("energy_fj", "energy (fJ)", True), ("pdp_fj", "PDP (fJ)", True),
+          ("chain_ps", "8-bit carry chain, CI0 to CO7 (ps)", False))
+GROUPS = (("adders", "Full adders", PANELS), ("others", "Other cells", PANELS[:5]))
+MARKERS = "os^Dv<>ph"
 
 
 class TableError(Exception):
@@ -39,7 +51,7 @@ def read_toml(path):
 def configuration(path):
     """The [[spec]] rows by name and the corners' supplies, from the configuration and the file it includes."""
     top = read_toml(path)
-    parts = [top] + [read_toml(path.parent.parent / top["include"])] * ("include" in top)
+    parts = [top] + ([read_toml(path.parent.parent / top["include"])] if "include" in top else [])
     rows = {row["name"]: row for part in parts for row in part.get("spec", [])}
     corners = {corner["name"]: corner["vdd"] for part in parts for corner in part.get("corner", []) if "vdd" in corner}
     return rows, corners
@@ -83,8 +95,13 @@ def read_report(path):
         report = json.loads(path.read_text())
     except ValueError as error:
         raise TableError(f"{path}: not JSON ({error})") from None
-    if not isinstance(report, dict) or "spec" not in report.get("checks", {}):
+    if not isinstance(report, dict) or not isinstance(report.get("checks"), dict) or "spec" not in report["checks"]:
         raise TableError(f"{path}: the run did not check spec")
+    spec = report["checks"]["spec"]
+    items = spec.get("items", []) if isinstance(spec, dict) else None
+    if not isinstance(items, list) or not all(isinstance(item, dict) and isinstance(item.get("name"), str)
+                                              and isinstance(item.get("status"), str) for item in items):
+        raise TableError(f"{path}: the spec check's items are garbled")
     return report
 
 
@@ -109,11 +126,19 @@ def missed(row, value):
     return row.get("min") is not None and value < row["min"] or row.get("max") is not None and value > row["max"]
 
 
+def owner(row):
+    """The study subject whose bench a row's figure names, 'fa_ccmos' for 'fa_ccmos_levels.swing_loss_pct'."""
+    bench, _, quantity = row.get("figure", "").rpartition(".")
+    name, _, kind = bench.rpartition("_")
+    return name, kind, quantity
+
+
 def collect(values_path, rows, corners):
-    """{subject: {(corner, vdd, temp): {quantity: (value, missed)}}} from signoff's values.csv."""
+    """{subject: {(corner, vdd, temp): {quantity: (value, missed)}}} and {row: [missed]} from signoff's values.csv."""
     if not values_path.is_file():
         raise TableError(f"{values_path}: no values; did the run check spec?")
     table = {}
+    misses = {}
     with open(values_path, newline="") as stream:
         lines = list(csv.DictReader(stream))
     for number, line in enumerate(lines, 2):
@@ -123,9 +148,8 @@ def collect(values_path, rows, corners):
         if line["row"] not in rows:
             raise TableError(f"{where}: the row {line['row']} is not in the configuration")
         row = rows[line["row"]]
-        bench, _, quantity = row["figure"].rpartition(".")
-        name, _, kind = bench.rpartition("_")
-        if name not in names() or kind not in ("levels", "timing"):
+        name, kind, quantity = owner(row)
+        if name not in names() or kind not in KINDS:
             continue
         try:
             value = float(line["value"])
@@ -137,25 +161,35 @@ def collect(values_path, rows, corners):
         if quantity in point and point[quantity][0] != value:
             raise TableError(f"{where}: {quantity} of {name} at {line['where']} is given twice")
         point[quantity] = (value, missed(row, value) or point.get(quantity, (0, False))[1])
+        misses.setdefault(line["row"], []).append(missed(row, value))
     # the area comes from the LEF, so one row of it serves every point of its subject
     for points in table.values():
         areas = {point["area_um2"] for point in points.values() if "area_um2" in point}
         if len(areas) == 1:
             for point in points.values():
                 point.setdefault("area_um2", next(iter(areas)))
-    return table
+    return table, misses
 
 
-def unmeasured(report, rows):
+def unmeasured(report, rows, misses):
     """Rows of the study's subjects that failed with no value, as {subject: [row names]}."""
     found = {}
     for item in report["checks"]["spec"].get("items", []):
         row = rows.get(item.get("name"))
-        if row and item.get("status") == "fail" and "figure" in row:
-            name = row["figure"].rpartition(".")[0].rpartition("_")[0]
+        if row and item.get("status") == "fail" and "figure" in row and item["name"] not in misses:
+            name = owner(row)[0]
             if name in names():
                 found.setdefault(name, []).append(item["name"])
     return found
+
+
+@cache
+def study_subject(name):
+    return subject(name)
+
+
+def adders():
+    return [name for name in names() if study_subject(name).outputs == ADDER]
 
 
 def cell(point, quantity):
@@ -166,56 +200,238 @@ def cell(point, quantity):
 
 
 def label(name):
-    one = subject(name)
+    one = study_subject(name)
     if not one.parts:
         return one.cell
     counts = {cell: one.area_cells.count(cell) for cell in one.area_cells}
     return "kit adder of " + ", ".join(f"{count} {cell}" for cell, count in counts.items())
 
 
-def rst(table, run, absent):
+@dataclass
+class Standing:
+    name: str
+    rows: list
+    missed: list
+    gaps: list
+    pdp: float | None
+
+    @property
+    def meets(self):
+        return bool(self.rows) and not self.missed
+
+    @property
+    def ranked(self):
+        return self.meets and not self.gaps
+
+
+def limited(row):
+    return not row.get("stretch") and (row.get("min") is not None or row.get("max") is not None)
+
+
+def standing(table, misses, rows, report, corners):
+    """Each library adder's rows with a limit, those it misses, and its greatest PDP over the corners and temperatures.
+
+    A row is met only where signoff passed it and none of its values lies past its limit, so a row that gave no value,
+    or that the report does not hold, counts as missed.
+    """
+    status = {item["name"]: item["status"] for item in report["checks"]["spec"].get("items", [])}
+    found = []
+    for name in adders():
+        if name not in STUDIED:
+            continue
+        own = [row for row in rows if limited(rows[row]) and owner(rows[row])[0] == name]
+        lost = [row for row in own if status.get(row) != "pass" or any(misses.get(row, []))]
+        pdp = {(corner, temp): point["pdp_fj"][0] for (corner, _, temp), point in table.get(name, {}).items()
+               if "pdp_fj" in point}
+        gaps = [(corner, temp) for corner in corners for temp in TEMPERATURES if (corner, temp) not in pdp]
+        worst = max(pdp.get((corner, temp)) for corner in corners for temp in TEMPERATURES) if not gaps else None
+        found.append(Standing(name, own, lost, gaps, worst))
+    return found
+
+
+def unbuilt(rows):
+    """Topologies with rows of their own in the configuration and no subject in the study."""
+    found = {}
+    for row in rows:
+        name = owner(rows[row])[0]
+        if limited(rows[row]) and name and name not in names():
+            found.setdefault(name, []).append(row)
+    return found
+
+
+def least(found):
+    ranked = [one for one in found if one.ranked]
+    if not ranked:
+        return []
+    smallest = min(one.pdp for one in ranked)
+    return [one for one in ranked if one.pdp == smallest]
+
+
+def temperatures(words):
+    if len(words) == 1:
+        return f"{words[0]:g} C"
+    return ", ".join(f"{temp:g}" for temp in words[:-1]) + f" and {words[-1]:g} C"
+
+
+def listed(words):
+    words = list(words)
+    return ", ".join(words[:-1]) + " and " * (len(words) > 1) + words[-1]
+
+
+def summary(found, others):
+    """The standing in a few sentences, as the table and make study give it."""
+    best = least(found)
+    meeting = [one for one in found if one.meets]
+    points = f"both corners and {temperatures(TEMPERATURES)}"
+    if not meeting:
+        text = "No library adder meets every row with a limit in this run, so none stands."
+    else:
+        text = (f"{'The adders that meet' if len(meeting) > 1 else 'The adder that meets'} every row with a limit "
+                f"{'are' if len(meeting) > 1 else 'is'} {listed(label(one.name) for one in meeting)}. "
+                + (f"Of these, {listed(label(one.name) for one in best)} {'has' if len(best) == 1 else 'share'} the"
+                   f" least PDP, each taken as its greatest over {points}."
+                   if best else f"None of them has a PDP at {points}, so none stands."))
+    for one in found:
+        if one.meets and one.gaps:
+            text += (f" {label(one.name)} has no PDP at "
+                     f"{', '.join(f'{corner} {temp:g} C' for corner, temp in one.gaps)}, so it is not ranked.")
+        if not one.rows:
+            text += f" {label(one.name)} has no row with a limit, so it cannot stand."
+    if others:
+        text += (f" The rows of {listed(others)} name no cell that the study measures, so those topologies have"
+                 f" no figures and do not stand.")
+    return text + " The kit's adder is measured as a reference and is not a candidate."
+
+
+def standing_rst(found, others):
+    lines = [".. list-table:: Standing of the library's adders", "   :header-rows: 1", "",
+             "   * - cell", "     - rows with a limit", "     - missed", "     - greatest PDP (fJ)"]
+    for one in found:
+        lines += [f"   * - {label(one.name)}", f"     - {len(one.rows)}", f"     - {', '.join(one.missed) or 'none'}",
+                  f"     - {'no value at ' + str(len(one.gaps)) + ' points' if one.gaps else f'{one.pdp:.4g}'}"]
+    return lines + ["", summary(found, others), ""]
+
+
+def rst(table, run, absent, found, others):
     lines = header(run)
-    adders = [name for name in names() if name in table and subject(name).outputs == ADDER]
-    others = [name for name in names() if name in table and name not in adders]
-    for title, chosen in (("Full adders", adders), ("Other cells", others)):
+    full = [name for name in adders() if name in table]
+    rest = [name for name in names() if name in table and name not in full]
+    for title, chosen, columns in (("Full adders", full, (*COLUMNS, CHAIN)), ("Other cells", rest, COLUMNS)):
         if not chosen:
             continue
         lines += [f".. list-table:: {title}", "   :header-rows: 1", "",
-                  "   * - cell", "     - corner", "     - VDD (V)", "     - T (C)", *(f"     - {words}" for _, words in COLUMNS)]
+                  "   * - cell", "     - corner", "     - VDD (V)", "     - T (C)", *(f"     - {words}" for _, words in columns)]
         for name in chosen:
             for (corner, vdd, temp), point in sorted(table[name].items(), key=lambda item: (item[0][0] != "typ", item[0][2])):
                 lines += [f"   * - {label(name)}", f"     - {corner}", f"     - {vdd:.2f}", f"     - {temp:g}",
-                          *(f"     - {cell(point, quantity)}" for quantity, _ in COLUMNS)]
+                          *(f"     - {cell(point, quantity)}" for quantity, _ in columns)]
         lines.append("")
     for name, failed in absent.items():
         lines.append(f"The rows {', '.join(failed)} of {label(name)} gave no value in this run, and count as misses.")
+    lines += [""] * bool(absent) + standing_rst(found, others)
     return "\n".join(lines).rstrip("\n") + "\n"
 
 
-def plot(table, folder):
+def legend(name, supplies):
+    at = " and ".join(f"{vdd:.2f} V" for vdd in sorted(supplies)) or "no value at this corner"
+    if name in STUDIED:
+        return f"{name} ({label(name)}), {at}"
+    one = study_subject(name)
+    return f"{name}, the kit's {'adder' if one.parts else one.cell} at its own {at}"
+
+
+def limits(rows, chosen, quantity, corner):
+    """The limits of the rows on one figure of the chosen subjects at one corner."""
+    found = set()
+    for row in rows.values():
+        name, _, figure = owner(row)
+        if name in chosen and figure == quantity and limited(row) and corner in row.get("corners", [corner]):
+            found |= {row[key] for key in ("min", "max") if row.get(key) is not None}
+    return sorted(found)
+
+
+def page(table, rows, chosen, corner, panels, title, run):
+    """One page of panels, one figure each against temperature, with a line for each chosen subject at one corner."""
     import matplotlib
     matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+    from matplotlib.lines import Line2D
+    from matplotlib.ticker import LogFormatter
+
+    class Plain(LogFormatter):
+        # the ticks that LogFormatter labels, written as plain numbers
+        def __call__(self, value, position=None):
+            return f"{value:g}" if super().__call__(value, position) else ""
+
+    figure, axes = pyplot.subplots(2, 3, figsize=(16, 9.5), layout="constrained")
+    supplies = {name: {vdd for c, vdd, _ in table.get(name, {}) if c == corner} for name in chosen}
+    style = {name: dict(color=f"C{index}", linestyle="-" if name in STUDIED else "--", marker=MARKERS[index % len(MARKERS)])
+             for index, name in enumerate(chosen)}
+    for axis, (quantity, words, log) in zip(axes.flat, panels):
+        absent = []
+        drawn = []
+        for name in chosen:
+            line = sorted((temp, point[quantity][0]) for (c, _, temp), point in table.get(name, {}).items()
+                          if c == corner and quantity in point)
+            have = {temp for temp, _ in line}
+            gaps = [temp for temp in TEMPERATURES if temp not in have]
+            if not line:
+                absent.append(name)
+            elif gaps:
+                absent.append(f"{name} at {temperatures(gaps)}")
+            if line:
+                # a gap is drawn as a break in the line, never as a value
+                line = sorted(line + [(temp, math.nan) for temp in gaps])
+                axis.plot(*zip(*line), **style[name], gid=name)
+                drawn += [value for _, value in line if not math.isnan(value)]
+        for limit in limits(rows, chosen, quantity, corner):
+            axis.axhline(limit, color="0.4", linestyle=":", linewidth=1)
+            axis.annotate(f"limit of the library's rows, {limit:g}", (1, limit), xycoords=("axes fraction", "data"),
+                          ha="right", va="bottom", fontsize=7, color="0.3")
+        if log and drawn:
+            # a value at or below zero has no place on a log scale, so the panel turns symmetric
+            if min(drawn) > 0:
+                axis.set_yscale("log")
+                if max(drawn) < 1e3 * min(drawn):
+                    for ticks in (axis.yaxis.set_major_formatter, axis.yaxis.set_minor_formatter):
+                        ticks(Plain(labelOnlyBase=False, minor_thresholds=(2, 0.5)))
+            else:
+                axis.set_yscale("symlog", linthresh=min((abs(value) for value in drawn if value), default=1.0))
+        axis.set_title(words, fontsize=10)
+        axis.set_xlabel("temperature (C)")
+        axis.set_ylabel(words)
+        axis.set_xticks(TEMPERATURES)
+        axis.grid(True, alpha=0.3)
+        if not drawn:
+            axis.set_yticks([])
+            axis.text(0.5, 0.5, "no value of\n" + "\n".join(absent), transform=axis.transAxes, ha="center",
+                      va="center", fontsize=10, color="firebrick")
+        elif absent:
+            axis.text(0.02, 0.97, "no value: " + "; ".join(absent), transform=axis.transAxes, va="top", fontsize=8,
+                      color="firebrick", wrap=True, bbox=dict(facecolor="white", edgecolor="firebrick", alpha=0.9))
+    for axis in axes.flat[len(panels):]:
+        axis.set_visible(False)
+    handles = [Line2D([], [], **style[name], label=legend(name, supplies[name])) for name in chosen]
+    figure.legend(handles=handles, loc="outside lower center", ncol=2, fontsize=8)
+    figure.suptitle(f"{title} at the {corner} corner\n" + "\n".join(textwrap.wrap(f"Figures from the {run}.", 170)),
+                    fontsize=9)
+    return figure
+
+
+def plot(table, rows, corners, run, folder):
     import matplotlib.pyplot as pyplot
 
     folder.mkdir(parents=True, exist_ok=True)
     written = []
-    for name, points in table.items():
-        figure, axes = pyplot.subplots(1, len(PLOTTED), figsize=(4 * len(PLOTTED), 3.2), constrained_layout=True)
-        for axis, (quantity, words) in zip(axes, PLOTTED):
-            for corner, vdd in sorted({(corner, vdd) for corner, vdd, _ in points}):
-                line = sorted((temp, point[quantity][0]) for (c, v, temp), point in points.items() if (c, v) == (corner, vdd) and quantity in point)
-                if line:
-                    axis.plot(*zip(*line), marker="o", label=f"{corner} {vdd:.2f} V")
-            axis.set_xlabel("temperature (C)")
-            axis.set_ylabel(words)
-            axis.grid(True, alpha=0.3)
-            if axis.lines:
-                axis.legend(fontsize=8)
-        figure.suptitle(label(name), fontsize=10)
-        path = folder / f"{name}.png"
-        figure.savefig(path, dpi=110)
-        pyplot.close(figure)
-        written.append(path)
+    full = adders()
+    for group, title, panels in GROUPS:
+        chosen = full if group == "adders" else [name for name in names() if name not in full]
+        for corner in corners:
+            figure = page(table, rows, chosen, corner, panels, title, run)
+            path = folder / f"{group}_{corner}.png"
+            figure.savefig(path, dpi=100)
+            pyplot.close(figure)
+            written.append(path)
     return written
 
 
@@ -231,17 +447,20 @@ def main(argv=None):
     try:
         report = read_report(args.report)
         rows, corners = configuration(args.config)
-        table = collect(args.values, rows, corners)
+        table, misses = collect(args.values, rows, corners)
         if not table:
             raise TableError(f"{args.values} holds no figure of the study's benches")
         run = describe(report, args.report, commit_of() if args.commit is None else args.commit)
-        text = rst(table, run, unmeasured(report, rows))
-        written = plot(table, args.plots)
+        found = standing(table, misses, rows, report, corners)
+        others = unbuilt(rows)
+        text = rst(table, run, unmeasured(report, rows, misses), found, others)
+        written = plot(table, rows, corners, run, args.plots)
     except (TableError, SubjectError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     args.table.write_text(text)
     print(f"wrote {args.table} and {', '.join(map(str, written))}")
+    print(summary(found, others))
     return 0
 
 
