@@ -234,9 +234,13 @@ Each bench runs at 8 points (two corners and four temperatures), about 320 s of 
 Results
 -------
 
-``make study`` writes the table below from signoff's report of the last run (``build/signoff/scaft/report.json`` and ``spec/values.csv`` beside it), and draws swing, delay and energy against temperature for each cell into ``build/study/NAME.png``. A figure outside its row's limit is marked as a miss, and a row that gave no value is listed under the table. The kit's rows give its supply in the VDD column. The table's first lines name the run by signoff's version, the date of its report, the commit, the checks run, the verdict and a digest of the inputs, and name no file. signoff's report holds no commit, so the commit is the one checked out when ``make study`` runs, unless ``--commit`` names the commit of the run that wrote the report.
+``make study`` writes the table below from signoff's report of the last run (``build/signoff/scaft/report.json`` and ``spec/values.csv`` beside it), and draws its figures into ``build/study``. Each page holds one corner, with one panel for each of swing loss, static current, delay, energy, PDP and ``chain_ps`` against temperature. Every adder of the study's list of subjects has a line in each panel, and so has the kit's adder at its own supply (``adders_typ.png`` and ``adders_slow.png``). XOR2, XNOR2 and the kit's XOR2 and XNOR2 have pages of the same kind without the chain (``others_typ.png`` and ``others_slow.png``). Swing loss, static current, energy and PDP are drawn on a log scale, because the topologies lie decades apart, and the limits of the locked rows are drawn as dotted lines. A figure that the report does not hold at a point is named in its panel and leaves a break in its line, so it is never drawn as zero. In the table a figure outside its row's limit is marked as a miss, and a row that failed with no value is listed under the table. The kit's rows give its supply in the VDD column. The table's first lines name the run by signoff's version, the date of its report, the commit, the checks run, the verdict and a digest of the inputs, and name no file. signoff's report holds no commit, so the commit is the one checked out when ``make study`` runs, unless ``--commit`` names the commit of the run that wrote the report.
 
 .. include:: study_table.rst
+
+The table ends with the standing of the library's adders, which ``make study`` also prints. An adder meets a row when signoff passed the row and none of its values lies past the row's limit, so a row that gave no value, or that the report does not hold, counts as missed. The locked swing and static rows and the design's own rows (design 2's XNOR rows) count, and stretch rows, which have no limit, do not. Among the adders that meet every row, the one with the least PDP stands first. Each adder's PDP is taken as the greatest over both corners and the four temperatures, and an adder with no PDP at one of those eight points is not ranked. The kit's adder is a reference and not a candidate.
+
+In the ``signoff run signoff/scaft.toml -j 4`` of commit f4f5b3e (signoff 1.6c, verdict FAIL only because the routed block was stale), ``python -m scaft.study.table --commit f4f5b3e`` on a copy of its report gave the following standing. The C-CMOS and CPL adders met all eight of their rows at both corners, and the C-CMOS adder has the least PDP, 32.2 fJ at its greatest (typ, 150 C) against 79.9 fJ for the CPL adder (slow, 150 C). Design 2 met its four XNOR rows and its swing row at -40 C, and missed seven of its twelve rows, its swing rows at 25, 125 and 150 C and its static rows at every temperature. Its greatest PDP was 214.8 fJ. The TG/pseudo-nMOS and majority adders are not built, so their rows gave no value and they do not stand. This standing is not yet the study's pick, because two topologies are missing and no carry chain has been measured.
 
 The CPL adder was measured in the whole ``signoff run signoff/scaft.toml`` of ``.ci/run`` on a fresh clone of commit 2dc1287 (signoff 1.6c, the run of 11:15 UTC that the table names), on the netlist that ``signoff extract`` wrote for its 49-site layout from the shared router at the sizing sweep's widths. Every locked swing and static row of the CPL adder was met at both corners. It lost at most 4.1e-5 % of its swing and drew at most 1.60 nA (typ, 150 C). Its worst delay was 1305 ps at typ and 1667 ps at slow (both at 150 C), its energy 466 to 601 fJ a transition and its PDP 50 to 80 fJ, on 88.91 um\ :sup:`2`. Against the C-CMOS adder in the same run it takes 1.6 to 1.7 times the delay, 1.5 times the energy and 2.4 to 2.5 times the PDP, on 1.8 times the area. Its earlier 45-site layout, measured in the same way on a fresh clone of commit 8ac8b2e, took 1270 ps and 1616 ps at 150 C, so the wider layout on the tracks costs about 3 % of delay at the cell's own pins.
 
