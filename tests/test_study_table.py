@@ -137,8 +137,8 @@ def test_a_garbled_list_of_spec_items_writes_no_table(tmp_path, capsys):
 def test_a_failing_row_with_values_is_not_listed_as_giving_none(tmp_path, no_pages):
     items = [{"name": "fa_ccmos_static_150", "status": "fail", "text": "140.5 nA (at most 100)"}]
     assert table.main(write(tmp_path, items=items)) == 0
-    assert "fa_ccmos_static_150" not in (tmp_path / "table.rst").read_text().split("(miss)")[-1].split("Standing")[0]
-    assert "gave no value" not in (tmp_path / "table.rst").read_text()
+    text = (tmp_path / "table.rst").read_text()
+    assert "     - 140.5 (miss)" in text and "gave no value" not in text
 
 
 # a configuration of the study's own shape, so that the pages and the standing do not follow the project's rows
