@@ -264,19 +264,13 @@ chain of inverters with its own parasitics.
 Results
 -------
 
-On commit edaea38, ``make block NUM_CORES=2`` (run on two cores of a machine that other work shared)
-stops in global routing. The detailed router's pin access finds no access point for ``xorxnor_bit0/CO``
-(DRT-0073). The LEF of ``scaft_fa_xorxnor_1`` declares every Metal2 shape as OBS, and both vertical
-tracks on which CO offers a Via1 landing (x = 6.48 and 6.96 um) carry Metal2 inside the cell, CO's own
-strap on the first and another net's on the second. No Via1 can therefore reach CO, although the cells
-page counts two landings, because ``scaft/access.py`` checks the Metal1 side of a landing only. Until the
-design 2 LEF gives the router a way onto CO, ``make block`` fails and leaves no routed block.
-
-The figures below come from a trial run on the same commit with a copy of the views in which the design 2
-LEF alone differs. It declares CO's Metal2 strap (x = 6.38 to 6.58 um, y = 0.365 to 2.215 um) in
-``PIN CO`` instead of ``OBS``. The command was ``python -m scaft.block --cores 2 --views COPY --out OUT
---assembled PLATFORM`` on two cores, and it passed the flow, the tap and edge-row checks and timing at
-both corners. The floorplan figures do not depend on the routing.
+``make block NUM_CORES=4`` on the commit that gave each pin's own Metal2 to its pin in the LEF
+(run on four pinned cores of a machine that other work shared) passed the flow, the tap and edge-row
+checks and timing at both corners in about 2 minutes. Before that commit it stopped in global routing,
+because the detailed router's pin access found no access point for ``xorxnor_bit0/CO`` (DRT-0073). The
+LEF of ``scaft_fa_xorxnor_1`` then declared every Metal2 shape as OBS, and both vertical tracks on which
+CO offers a Via1 landing carried Metal2 inside the cell, CO's own strap on one and another net's on the
+other. The cells page describes the change to the LEF and to the router.
 
 .. list-table::
    :header-rows: 1
@@ -288,15 +282,15 @@ both corners. The floorplan figures do not depend on the routing.
    * - utilisation
      - 53.9 % for the netlist (3,051.8 um\ :sup:`2`), 58.5 % with taps and endcaps (3,313.1 um\ :sup:`2`)
    * - instances
-     - 94 of the netlist, 72 taps and endcaps, 379 fill cells (50 ``scaft_fill_1``, 36 ``_2``, 293 ``_4``)
+     - 94 of the netlist, 72 taps and endcaps, 381 fill cells (46 ``scaft_fill_1``, 46 ``_2``, 289 ``_4``)
    * - taps
      - sites 0, 64 and 128 of all 24 rows, free runs of 62 sites, farthest point 14.88 um from a tap
    * - edge rows
      - ``cpl_bit0`` in the first row and ``cpl_bit7`` in the last
    * - wirelength
-     - 2,238 um after detailed routing (Metal2 1,117 um, Metal3 986 um, Metal4 133 um)
+     - 2,216 um after detailed routing (Metal2 1,185 um, Metal3 967 um, Metal4 63 um)
    * - detailed routing
-     - 0 violations
+     - 0 violations (12 after the first pass)
    * - antennas
      - 0 net and 0 pin violations
 
@@ -315,17 +309,17 @@ agreements and ``both_and`` to ``mismatch``:
    * - typ (3.30 V, 25 C)
      - ``b[0]`` falling, ``cpl_bit0/CO`` to ``cpl_bit6/CO``, ``cpl_bit7/S``, ``compare7``, ``high_and1``
        to ``high_and3``, ``equal_and``, ``both_and``, ``mismatch`` rising
-     - 7.326 ns
-     - 12.674 ns
+     - 7.227 ns
+     - 12.773 ns
    * - slow (3.00 V, 125 C)
      - the same
-     - 11.346 ns
-     - 8.654 ns
+     - 11.180 ns
+     - 8.820 ns
 
-A CPL carry stage takes 0.48 to 0.50 ns at typ and 0.75 to 0.79 ns at slow. The first stage takes 0.95 ns
-at typ and 1.51 ns at slow from ``b[0]``.
+A CPL carry stage takes 0.46 to 0.48 ns at typ and 0.72 to 0.75 ns at slow. The first stage takes 0.97 ns
+at typ and 1.55 ns at slow from ``b[0]``.
 
-The worst path through the design 2 chain was reported from the same trial by OpenSTA, with the first
+The worst path through the design 2 chain was reported from the same run by OpenSTA, with the first
 five lines of ``sta_typ.tcl`` and ``sta_slow.tcl`` in the flow's work folder (Liberty, netlist, SDC and
 parasitics) followed by ``report_checks -through xorxnor_bit6/CO -format full -fields {slew cap}
 -digits 3``:
@@ -341,15 +335,15 @@ parasitics) followed by ``report_checks -through xorxnor_bit6/CO -format full -f
      - ``a[0]`` falling, ``xorxnor_bit0/CO`` to ``xorxnor_bit6/CO``, ``xorxnor_bit7/S``,
        ``xorxnor_compare7``, ``xorxnor_high_and1`` to ``xorxnor_high_and3``, ``xorxnor_equal_and``,
        ``both_and``, ``mismatch`` rising
-     - 4.930 ns
+     - 4.963 ns
      - 0.12 to 0.14 ns
    * - slow (3.00 V, 125 C)
      - the same with ``a[0]`` and the carries rising
-     - 7.708 ns
-     - 0.22 to 0.27 ns
+     - 7.750 ns
+     - 0.22 to 0.26 ns
 
-The first stage takes 0.68 ns at typ and 0.77 ns at slow from ``a[0]``. The carry's slew grows along the
-chain, from 0.34 to 0.44 ns at typ and from 0.73 to 1.29 ns at slow between ``xorxnor_bit0/CO`` and
+The first stage takes 0.70 ns at typ and 0.80 ns at slow from ``a[0]``. The carry's slew grows along the
+chain, from 0.35 to 0.45 ns at typ and from 0.74 to 1.29 ns at slow between ``xorxnor_bit0/CO`` and
 ``xorxnor_bit6/CO``.
 
 OpenSTA times the design 2 chain from its Liberty, which understates a chain of unrestored stages. A
@@ -364,14 +358,12 @@ Sign-off
 --------
 
 ``[routed]`` in ``signoff/scaft.toml`` names ``build/block/rca8.odb`` and ``build/block/rca8.gds``.
-After the failed ``make block`` on commit edaea38, ``signoff run signoff/scaft.toml --only routed``
-fails its one item, because ``build/block/rca8.odb`` does not exist. With the database and GDS of the
-trial run above copied into ``build/block/``, the same command passed all 15 items in 14 s. Every row
-cell, ``scaft_fa_xorxnor_1`` included, was found in the block as now drawn, the kit's KLayout decks found
-no violation (LU.a and LU.b among the rules run), and LVS matched 1,414 devices. An earlier trial on the
-same views, with the grid's default Via1 pitch of 0.41 um, failed V1.a at two points where a grid cut
-overlapped the rail via of a ``scaft_fa_cpl_1`` under the VSS strap, which led to the grid vias above.
-``make test`` runs ``make block`` before ``signoff``. No whole ``make test`` has been run on this block.
+After the ``make block`` above, ``signoff run signoff/scaft.toml --only routed`` passed all 15 items
+in 11 s. Every row cell, ``scaft_fa_xorxnor_1`` included, was found in the block as now drawn, and the
+kit's KLayout decks found no violation (LU.a and LU.b among the rules run). A trial on a copy of the views
+with the grid's default Via1 pitch of 0.41 um failed V1.a at two points where a grid cut overlapped the
+rail via of a ``scaft_fa_cpl_1`` under the VSS strap, which led to the grid vias above.
+``make test`` runs ``make block`` before ``signoff``.
 
 Not covered
 -----------

@@ -72,15 +72,15 @@ scaft_xor2_1       Y       0.105053              4.47
 scaft_xnor2_1      Y       0.104401              4.46
 scaft_fa_ccmos_1   S       0.186823              2.67
 scaft_fa_ccmos_1   CO      0.187371              2.66
-scaft_fa_cpl_1     S       0.137331              3.63
-scaft_fa_cpl_1     CO      0.137214              3.62
-scaft_fa_xorxnor_1 S       0.001                 7.71 (2.52 into 0.001 pF)
+scaft_fa_cpl_1     S       0.137318              3.63
+scaft_fa_cpl_1     CO      0.137204              3.62
+scaft_fa_xorxnor_1 S       0.001                 7.76 (2.54 into 0.001 pF)
 scaft_fa_xorxnor_1 CO      0.001                 5.30 (2.52 into 0.001 pF)
 =================  ======  ====================  =====================================
 
 The values are those of the committed slow Liberty, made by the ``make lib`` run of the commit
-that added the design 2 adder's views (``SCAFT_JOBS=4`` on four pinned cores, 182 s of wall time,
-231 runs and 8,602 transients, no cell left out). The design 2 adder's S and CO pass their input's
+that gave each pin's own Metal2 to its pin (``SCAFT_JOBS=4`` on four pinned cores while other work
+shared the machine, 258 s of wall time, 234 runs and 8,740 transients, no cell left out). The design 2 adder's S and CO pass their input's
 edge through transmission gates, so at an input slew of 2.5 ns their slew is past 2.5 ns at every
 load, and their bound is the least load. The hand run of
 the Checks table reproduces the bound of ``scaft_xor2_1``.

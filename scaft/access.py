@@ -16,9 +16,15 @@ def landings(rules):
     return ((side, end), (end, side))
 
 
+def metal2_pad(rules):
+    """Half sizes (x, y) of the Metal2 that the block's router puts on a Via1, with its end caps along y."""
+    return rules["V1.a"] / 2 + rules["M2.c"], rules["V1.a"] / 2 + rules["M2.c1"]
+
+
 def access_points(cell, net):
     """Track crossings (x, y) where a Via1 with its Metal1 enclosure lies wholly inside the net's pin shapes
-    and its Metal1, and keeps M1.b from the Metal1 of every other net."""
+    and its Metal1, keeps M1.b from the Metal1 of every other net, and whose Metal2 pad keeps M2.b from the
+    cell's Metal2 of every other net (an obstruction in the LEF)."""
     if not net:
         raise AccessError(f"{cell.name}: a pin needs a net name")
     if any(shape.layer == "Metal1.pin" and not shape.net for shape in cell.rects):
@@ -28,7 +34,9 @@ def access_points(cell, net):
         raise AccessError(f"{cell.name}: {net} has no Metal1 pin shape")
     metal = [box(shape) for shape in cell.rects if shape.layer == "Metal1.drawing" and shape.net == net]
     others = [box(shape) for shape in cell.rects if shape.layer == "Metal1.drawing" and shape.net != net]
-    space = cell.rules["M1.b"]
+    blocked = [box(shape) for shape in cell.rects if shape.layer == "Metal2.drawing" and shape.net != net]
+    space, space2 = cell.rules["M1.b"], cell.rules["M2.b"]
+    half2_x, half2_y = metal2_pad(cell.rules)
     row = cell.row
     points = []
     for x in (row.vertical_track(k) for k in range(cell.sites)):
@@ -36,7 +44,9 @@ def access_points(cell, net):
             for half_x, half_y in landings(cell.rules):
                 pad = box_of(x - half_x, y - half_y, x + half_x, y + half_y)
                 if covered(pad, pins) and covered(pad, metal) and all(distance(pad, other) >= space - SLACK for other in others):
-                    points.append((x, y))
+                    pad2 = box_of(x - half2_x, y - half2_y, x + half2_x, y + half2_y)
+                    if all(distance(pad2, other) >= space2 - SLACK for other in blocked):
+                        points.append((x, y))
                     break
     return points
 

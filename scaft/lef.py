@@ -43,13 +43,14 @@ def macro_text(cell):
             lines.append("    SHAPE ABUTMENT ;")
         lines.append("    PORT")
         for metal, by_net in shapes.items():
-            # Metal2 inside a row cell is an obstruction to the block's router, whatever its net
-            if by_net.get(port) and metal == "Metal1":
+            # A signal pin's own Metal2 is part of the pin, because it may pass over the pin's Via1 landings.
+            # Every other Metal2 is an obstruction to the block's router, the supplies' included.
+            if by_net.get(port) and (metal == "Metal1" or port not in SUPPLIES):
                 lines.append(f"      LAYER {metal} ;")
                 lines += [f"        RECT {s.x0:g} {s.y0:g} {s.x1:g} {s.y1:g} ;" for s in merged(by_net[port])]
         lines += ["    END", f"  END {port}"]
     obstruction = [(metal, s) for metal, by_net in shapes.items() for net, rects in by_net.items()
-                   if net not in ports or metal != "Metal1" for s in merged(rects)]
+                   if net not in ports or (metal != "Metal1" and net in SUPPLIES) for s in merged(rects)]
     if obstruction:
         lines.append("  OBS")
         for metal in METALS.values():

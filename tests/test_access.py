@@ -92,6 +92,26 @@ def test_clearance_to_another_net_across_a_corner(gap, count):
     assert len(access.access_points(probe([pin], [other]), "A")) == count
 
 
+HALF2_X, HALF2_Y = access.metal2_pad(RULES)
+
+
+@pytest.mark.parametrize("gap, count", [(RULES["M2.b"] - 0.005, 0), (RULES["M2.b"], 1)])
+def test_clearance_to_another_nets_metal2_above_the_landing(gap, count):
+    # the block's Via1 pad on Metal2 must keep M2.b from the cell's Metal2, an obstruction in the LEF
+    cell = probe([around(TRACK_X, TRACK_Y, SIDE, END)])
+    top = TRACK_Y + HALF2_Y + gap
+    cell.metal2("B", TRACK_X - 0.1, top, TRACK_X + 0.1, top + 1.0)
+    assert len(access.access_points(cell, "A")) == count
+
+
+def test_the_pins_own_metal2_over_the_landing_leaves_it_open():
+    cell = probe([around(TRACK_X, TRACK_Y, SIDE, END)])
+    cell.metal2("A", TRACK_X - 0.1, TRACK_Y - 1.0, TRACK_X + 0.1, TRACK_Y + 1.0)
+    assert access.access_points(cell, "A") == [(TRACK_X, TRACK_Y)]
+    cell.metal2("B", TRACK_X - 0.1, TRACK_Y - 1.0, TRACK_X + 0.1, TRACK_Y + 1.0)
+    assert access.access_points(cell, "A") == []
+
+
 def test_a_landing_across_two_pin_shapes_counts():
     lower = (TRACK_X - SIDE, TRACK_Y - END, TRACK_X + SIDE, TRACK_Y)
     upper = (TRACK_X - SIDE, TRACK_Y, TRACK_X + SIDE, TRACK_Y + END)

@@ -3,7 +3,7 @@ from collections import Counter
 
 import pytest
 
-from scaft import access, cells, lef, netlist
+from scaft import access, cells, netlist
 from scaft.cells import scaft_fa_cpl_1 as adder
 from scaft.draw import DrawError
 from scaft.study.run import CORNERS, definition, simulate
@@ -147,8 +147,3 @@ def test_widths_from_act_a_to_the_gate_rows_and_the_band(monkeypatch, setting, w
             cells.draw(CELL)
 
 
-def test_the_lef_gives_metal2_as_an_obstruction_and_the_pins_in_metal1(drawn):
-    text = lef.macro_text(drawn)
-    pins, obstruction = text.split("  OBS\n")
-    assert "LAYER Metal2" not in pins and "LAYER Metal1" in pins
-    assert "LAYER Metal2" in obstruction

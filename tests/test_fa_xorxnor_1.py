@@ -6,7 +6,7 @@ from dataclasses import replace
 
 import pytest
 
-from scaft import access, cells, lef, netlist, template
+from scaft import access, cells, netlist, template
 from scaft.cells import scaft_fa_xorxnor_1 as adder
 from scaft.draw import Cell, DrawError, router
 from scaft.rules import Rules
@@ -188,12 +188,6 @@ def test_metal1_keeps_half_a_spacing_from_the_cell_sides(drawn):
         if shape.net not in ("VDD", "VSS"):
             assert shape.x0 >= margin - 1e-6 and shape.x1 <= drawn.width - margin + 1e-6, shape
 
-
-def test_the_lef_gives_metal2_as_an_obstruction_and_the_pins_in_metal1(drawn):
-    text = lef.macro_text(drawn)
-    pins, obstruction = text.split("  OBS\n")
-    assert "LAYER Metal2" not in pins and "LAYER Metal1" in pins
-    assert "LAYER Metal2" in obstruction
 
 
 def test_rounds_and_metal2_tracks_just_enough_and_one_short():

@@ -12,12 +12,12 @@ module scaft_fa_cpl_1 (A, B, CI, S, CO);
   assign CO = (((A & B) | (A & CI)) | (B & CI));
 
   specify
-    (A => S) = (1063, 1079);
-    (B => S) = (1000, 945);
-    (CI => S) = (647, 623);
-    (A => CO) = (951, 1026);
-    (B => CO) = (938, 992);
-    (CI => CO) = (596, 575);
+    (A => S) = (1087, 1107);
+    (B => S) = (1013, 962);
+    (CI => S) = (645, 621);
+    (A => CO) = (977, 1042);
+    (B => CO) = (956, 1012);
+    (CI => CO) = (583, 566);
   endspecify
 endmodule
 `endcelldefine

@@ -12,12 +12,12 @@ module scaft_fa_xorxnor_1 (A, B, CI, S, CO);
   assign CO = (((A & B) | (A & CI)) | (B & CI));
 
   specify
-    (A => S) = (849, 648);
-    (B => S) = (743, 635);
-    (CI => S) = (566, 483);
-    (A => CO) = (629, 998);
-    (B => CO) = (541, 853);
-    (CI => CO) = (262, 265);
+    (A => S) = (867, 658);
+    (B => S) = (753, 641);
+    (CI => S) = (567, 483);
+    (A => CO) = (647, 1014);
+    (B => CO) = (562, 866);
+    (CI => CO) = (261, 265);
   endspecify
 endmodule
 `endcelldefine

@@ -630,6 +630,8 @@ def connect(cell, grid, net, users, history, pressure, metal2_cost):
         tree.add(start)
         chosen[first.index] = (start, options[start], first.kind)
         used.update(options[start])
+        if first.kind == "access":
+            used.update(landing_slots(options[start]))
         remaining = list(targets[1:])
     while remaining:
         merged, owner = {}, {}
@@ -646,6 +648,7 @@ def connect(cell, grid, net, users, history, pressure, metal2_cost):
         used.update(h for h in options[end] if h[1] != "R")
         if pin.kind == "access":
             wires.append(("metal1", *options[end]))
+            used.update(landing_slots(options[end]))
         for a, b in zip(path, path[1:]):
             used.update(node for node in (a, b) if node[1] in ROWS)
             if a[1] == b[1] or abs(LEVELS.index(a[1]) - LEVELS.index(b[1])) == 1:
@@ -670,6 +673,13 @@ def connect(cell, grid, net, users, history, pressure, metal2_cost):
             used.add(min(sides, key=lambda side: (cost(side), side)))
             touched.add(node)
     return chosen, wires, used
+
+
+def landing_slots(held):
+    """The Metal2 slots at the pin row on a pin's two tracks, where the block drops its Via1. No other net's
+    Metal2 may pass there; the pin's own Metal2 is part of its pin in the LEF."""
+    at = 2 * LEVELS.index(PIN_ROW)
+    return {("metal2", k, n) for k, _ in held for n in (at - 1, at, at + 1)}
 
 
 def moves(grid, net, node, options):
