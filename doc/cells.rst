@@ -750,14 +750,15 @@ its first gate over an NMOS gate of the network whose rails it holds (XPRX1 over
 XNC2, XPRS1 over XNS1). The columns of a restoring pair therefore hold two gates of different nets,
 and their poly is split between the bands.
 
-The router wires the 22 nets in 27 rounds. Metal2 runs on 28 of the 49 vertical tracks, against the
+The router wires the 22 nets in 18 rounds. Metal2 runs on 26 of the 49 vertical tracks, against the
 34 that the layout code allows. The rails of the XOR, carry and sum networks cross each other more
 often than the seven Metal1 rows can hold, so Metal2 carries them past the contact columns. By the
 spans of their pins alone, up to six nets cross one vertical track.
 
 The LEF gives the Metal2 of B, CI and CO as part of their pins and every other net's Metal2, that of
 VDD too, as OBS. Every input and output pin is a pair of Metal1 nodes on the row at y = 1.68 um, a
-horizontal track, over two vertical tracks, and no other net's Metal2 passes over them. The access points that
+horizontal track, over two vertical tracks, where no other net's Metal2 passes and no Via1 stands
+one level above or below. The access points that
 ``tests/test_access.py`` counts are:
 
 ===  =====================  ====================
@@ -766,7 +767,7 @@ pin  vertical tracks (um)   horizontal track (um)
 A    1.20 and 1.68          1.68
 B    4.56 and 5.04          1.68
 CI   9.36 and 9.84          1.68
-CO   14.16 and 14.64        1.68
+CO   13.20 and 13.68        1.68
 S    21.84 and 22.32        1.68
 ===  =====================  ====================
 
@@ -976,21 +977,22 @@ Each strip has one width, so the pick makes three NMOS and four PMOS strips, eac
 contacts and gaps. That, and the pair that no NMOS gate can share, make the cell seven sites (35 %)
 wider than the narrowest placement.
 
-The router wires the 8 nets in 9 rounds. Metal2 runs on 10 of the 27 vertical tracks, against the 10
-that the layout code allows. It joins the NMOS and PMOS contacts of B, CO, CI and S, each on its own
+The router wires the 8 nets in 42 of the 60 rounds that the layout code allows. Metal2 runs on 12
+of the 27 vertical tracks, against the 12 that the layout code allows. It joins the NMOS and PMOS contacts of B, CO, CI and S, each on its own
 track, across the rows that the input and gate nets hold, and carries x on one track and xn on four
 to the gates of the output stage. The LEF gives the Metal2 of A, B, CI, CO and S as part of their
-pins and that of x and xn as OBS. Every input and output pin is a pair of Metal1 nodes on the row
-at y = 1.68 um over two vertical tracks, and no other net's Metal2 passes over them:
+pins and that of x, xn and VDD as OBS. Every input and output pin is a pair of Metal1 nodes on the
+row at y = 1.68 um over two vertical tracks, where no other net's Metal2 passes and no Via1 stands
+one level above or below:
 
 ===  =====================  ====================
 pin  vertical tracks (um)   horizontal track (um)
 ===  =====================  ====================
-B    2.16 and 2.64          1.68
-A    4.56 and 5.04          1.68
-CO   6.48 and 6.96          1.68
+A    0.24 and 0.72          1.68
+B    3.60 and 4.08          1.68
+CO   5.52 and 6.00          1.68
 CI   7.44 and 7.92          1.68
-S    8.40 and 8.88          1.68
+S    8.88 and 9.36          1.68
 ===  =====================  ====================
 
 Labelled internal nets
@@ -1138,8 +1140,8 @@ scaft_tielo         3      3          none
 scaft_xor2_1        14     14         none
 scaft_xnor2_1       14     14         none
 scaft_fa_ccmos_1    27     27         2              the NMOS ends of ``s_n`` and ``co_n``
-scaft_fa_cpl_1      49     41         28 (of 34)     rails that cross each other, VDD contacts
-scaft_fa_xorxnor_1  27     20         10 (of 10)     A, B, CO, CI and S between the bands, x, xn
+scaft_fa_cpl_1      49     41         26 (of 34)     rails that cross each other, VDD contacts
+scaft_fa_xorxnor_1  27     20         12 (of 12)     A, B, CO, CI and S between the bands, x, xn
 ==================  =====  =========  =============  ==========================================
 
 The CPL adder's placement on the tracks costs 8 sites (20 %) over the narrowest, and the design 2
@@ -1148,11 +1150,16 @@ cell is an obstruction to the block's router, which is why the router takes it o
 has no way.
 
 A signal pin's own Metal2 is part of the pin in the LEF, and every other Metal2, the supplies'
-included, is OBS. The router keeps every other net's Metal2 off the two vertical tracks of each pin
-at the pin row, so that the block can drop Via1 on both. Before that rule, design 2's CO had Metal2
+included, is OBS, and so is every Via1 cut. The router keeps every other net's Metal2 off the two
+vertical tracks of each pin at the pin row, and the pin's own Via1 off the levels one above and one
+below the pin row on those tracks (0.39 um, where a cut would come 0.20 um from the block's, under
+V1.b), so that the block can drop Via1 on both. Before that rule, design 2's CO had Metal2
 over both of its landings (its own on one track and another net's on the other, all OBS), and the
 block's detailed router stopped with no access point for CO (``DRT-0073``). The CPL adder's B and
-CI and design 2's A each had one of their two landings under another net's Metal2.
+CI and design 2's A each had one of their two landings under another net's Metal2. Before the rule
+on Via1, one landing of every design 2 pin and of the CPL adder's CO lay 0.20 um (cut to cut) from a
+Via1 of the pin's own Metal2, which the kit's DRC flags as V1.b once a Via1 is dropped there (design
+review, the review of the changes after design 2).
 
 Pin access
 ----------
@@ -1160,8 +1167,9 @@ Pin access
 A router can drop Via1 on a pin wherever a vertical track (x = 0.24 + k x 0.48 um) crosses a
 horizontal track (y = k x 0.42 um) and the Metal1 of the kit's ``Via1_YX`` or ``Via1_XX``
 (0.21 x 0.29 um, end caps along y or along x) lies wholly on the pin's shapes and keeps M1.b from
-the Metal1 of every other net, and where the Metal2 that the block puts on the Via1 keeps M2.b from
-the cell's Metal2 of every other net. ``scaft/access.py`` finds these crossings in the drawn cell, and the
+the Metal1 of every other net, where the Metal2 that the block puts on the Via1 keeps M2.b from
+the cell's Metal2 of every other net, and where the cut keeps V1.b from every Via1 of the cell that
+it does not coincide with. ``scaft/access.py`` finds these crossings in the drawn cell, and the
 table lists them for every signal pin. Every pin of the buffer, the ties and the adder, and every
 input of XOR2 and XNOR2, offers two vertical tracks. Every pin of the CPL adder and of the design 2
 adder lands on the row at y = 1.68 um only. The inverter's pins offer one. The adder's CI

@@ -23,8 +23,9 @@ def metal2_pad(rules):
 
 def access_points(cell, net):
     """Track crossings (x, y) where a Via1 with its Metal1 enclosure lies wholly inside the net's pin shapes
-    and its Metal1, keeps M1.b from the Metal1 of every other net, and whose Metal2 pad keeps M2.b from the
-    cell's Metal2 of every other net (an obstruction in the LEF)."""
+    and its Metal1, keeps M1.b from the Metal1 of every other net, whose Metal2 pad keeps M2.b from the
+    cell's Metal2 of every other net (an obstruction in the LEF), and whose cut keeps V1.b from every Via1 of
+    the cell that it does not coincide with."""
     if not net:
         raise AccessError(f"{cell.name}: a pin needs a net name")
     if any(shape.layer == "Metal1.pin" and not shape.net for shape in cell.rects):
@@ -35,6 +36,8 @@ def access_points(cell, net):
     metal = [box(shape) for shape in cell.rects if shape.layer == "Metal1.drawing" and shape.net == net]
     others = [box(shape) for shape in cell.rects if shape.layer == "Metal1.drawing" and shape.net != net]
     blocked = [box(shape) for shape in cell.rects if shape.layer == "Metal2.drawing" and shape.net != net]
+    cuts = [box(shape) for shape in cell.rects if shape.layer == "Via1.drawing"]
+    half_cut, cut_space = cell.rules["V1.a"] / 2, cell.rules["V1.b"]
     space, space2 = cell.rules["M1.b"], cell.rules["M2.b"]
     half2_x, half2_y = metal2_pad(cell.rules)
     row = cell.row
@@ -45,7 +48,10 @@ def access_points(cell, net):
                 pad = box_of(x - half_x, y - half_y, x + half_x, y + half_y)
                 if covered(pad, pins) and covered(pad, metal) and all(distance(pad, other) >= space - SLACK for other in others):
                     pad2 = box_of(x - half2_x, y - half2_y, x + half2_x, y + half2_y)
-                    if all(distance(pad2, other) >= space2 - SLACK for other in blocked):
+                    cut = box_of(x - half_cut, y - half_cut, x + half_cut, y + half_cut)
+                    # a cut of the cell's own on the landing is the same via; any other keeps V1.b
+                    if all(distance(pad2, other) >= space2 - SLACK for other in blocked) and \
+                            all(other == cut or distance(cut, other) >= cut_space - SLACK for other in cuts):
                         points.append((x, y))
                     break
     return points

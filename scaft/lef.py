@@ -51,13 +51,18 @@ def macro_text(cell):
         lines += ["    END", f"  END {port}"]
     obstruction = [(metal, s) for metal, by_net in shapes.items() for net, rects in by_net.items()
                    if net not in ports or (metal != "Metal1" and net in SUPPLIES) for s in merged(rects)]
-    if obstruction:
+    # every Via1 cut is an obstruction too, so that the block's router keeps V1.b from it when it lands on a pin
+    cuts = merged(shape for shape in cell.rects if shape.layer == "Via1.drawing")
+    if obstruction or cuts:
         lines.append("  OBS")
         for metal in METALS.values():
             rects = [s for m, s in obstruction if m == metal]
             if rects:
                 lines.append(f"    LAYER {metal} ;")
                 lines += [f"      RECT {s.x0:g} {s.y0:g} {s.x1:g} {s.y1:g} ;" for s in rects]
+        if cuts:
+            lines.append("    LAYER Via1 ;")
+            lines += [f"      RECT {s.x0:g} {s.y0:g} {s.x1:g} {s.y1:g} ;" for s in cuts]
         lines.append("  END")
     lines.append(f"END {cell.name}")
     return "\n".join(lines) + "\n"

@@ -112,6 +112,20 @@ def test_the_pins_own_metal2_over_the_landing_leaves_it_open():
     assert access.access_points(cell, "A") == []
 
 
+@pytest.mark.parametrize("step, count", [(RULES["V1.a"] + RULES["V1.b"] - 0.005, 0), (RULES["V1.a"] + RULES["V1.b"], 1)])
+def test_clearance_to_a_via1_of_the_pins_own_net(step, count):
+    # the block's cut on the landing keeps V1.b from every cut of the cell's that it does not coincide with
+    cell = probe([around(TRACK_X, TRACK_Y, SIDE, END + step)])
+    cell.via1("A", TRACK_X, TRACK_Y + step)
+    assert (TRACK_X, TRACK_Y) in access.access_points(cell, "A") if count else (TRACK_X, TRACK_Y) not in access.access_points(cell, "A")
+
+
+def test_a_via1_of_the_cell_on_the_landing_itself_is_the_same_cut():
+    cell = probe([around(TRACK_X, TRACK_Y, SIDE, END)])
+    cell.via1("A", TRACK_X, TRACK_Y)
+    assert access.access_points(cell, "A") == [(TRACK_X, TRACK_Y)]
+
+
 def test_a_landing_across_two_pin_shapes_counts():
     lower = (TRACK_X - SIDE, TRACK_Y - END, TRACK_X + SIDE, TRACK_Y)
     upper = (TRACK_X - SIDE, TRACK_Y, TRACK_X + SIDE, TRACK_Y + END)

@@ -23,16 +23,46 @@ def test_the_first_load_that_reaches_the_limit_sets_the_bound():
     assert load_bound([0.1, 2.5, 3.0, 2.0, 2.0, 2.0, 2.0], LOADS, LIMIT) == pytest.approx(0.005)
 
 
-def test_a_slew_at_the_limit_at_the_least_load_gives_the_least_load_and_is_named():
+def test_a_slew_at_the_limit_at_the_least_load_gives_the_least_load():
     assert load_bound([2.5, 3.0, 3.1, 3.2, 3.3, 3.4, 3.5], LOADS, LIMIT) == 0.001
     assert load_bound([2.499, 2.6, 3.1, 3.2, 3.3, 3.4, 3.5], LOADS, LIMIT) == pytest.approx(0.001 + 0.004 * 0.001 / 0.101)
+
+
+def passing(first):
+    """A transmission-gate output's rows: the row of the greatest input slew starts at first ns at the least load."""
+    table = [[0.2, 0.3, 0.5, 0.8, 1.4, 2.0, 3.0] for _ in GRID.slews]
+    table[-1] = [first, first + 0.1, first + 0.3, first + 0.6, first + 1.0, first + 2.0, first + 4.0]
+    return table
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rows_already_past_the_limit_at_the_least_load_are_left_out_and_named(order):
+    cell = liberty.CellModel("scaft_inv_1", 1.0)
+    cell.outputs["Y"] = output_with(*[passing(2.535), rows(2.2)][::order])
+    said = []
+    bound_loads({"slow": [cell]}, GRID, said.append)
+    # the other rows reach 2.5 ns at 0.15 pF (2.0 at 0.1, 3.0 at 0.2), the row that starts at 2.535 ns is left out
+    assert cell.outputs["Y"].max_capacitance == pytest.approx(0.15)
+    assert said == ["note: max_capacitance of scaft_inv_1 Y at slow leaves out 1 table rows whose slew is 2.5 ns or "
+                    "more already at the least load"]
+
+
+def test_a_row_just_under_the_limit_at_the_least_load_is_kept():
+    cell = liberty.CellModel("scaft_inv_1", 1.0)
+    cell.outputs["Y"] = output_with(passing(2.499))
+    bound_loads({"slow": [cell]}, GRID, [].append)
+    assert cell.outputs["Y"].max_capacitance == pytest.approx(0.001 + 0.004 * 0.001 / 0.1)
+
+
+def test_every_row_past_the_limit_gives_the_least_load_and_is_named():
     cell = liberty.CellModel("scaft_inv_1", 1.0)
     cell.outputs["Y"] = output_with([[2.535] * len(LOADS)] * len(GRID.slews))
+    cell.outputs["Y"].timing[0].slew[0] = cell.outputs["Y"].timing[0].slew[1]
     said = []
     bound_loads({"slow": [cell]}, GRID, said.append)
     assert cell.outputs["Y"].max_capacitance == 0.001
-    assert said == ["note: max_capacitance of scaft_inv_1 Y at slow is the least load of the grid, 0.001 pF, where its "
-                    "slowest slew is already 2.535 ns"]
+    assert said[-1] == ("note: max_capacitance of scaft_inv_1 Y at slow is the least load of the grid, 0.001 pF, where its "
+                        "slowest slew is already 2.535 ns")
 
 
 def test_a_short_row_fails():
@@ -56,8 +86,8 @@ def rows(last):
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_the_slowest_slews_take_the_greatest_table_in_either_order(order):
-    slews = slowest_slews(output_with(*[rows(2.2), rows(3.0)][::order]))
-    assert slews[-1] == 3.0 and slews[0] == 0.1
+    slews, passed = slowest_slews(output_with(*[rows(2.2), rows(3.0)][::order]), LIMIT)
+    assert slews[-1] == 3.0 and slews[0] == 0.1 and passed == 0
 
 
 def test_every_corner_takes_the_bound_of_the_slow_tables():

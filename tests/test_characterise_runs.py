@@ -197,7 +197,7 @@ def test_a_sweep_runs_only_the_points_that_screening_left(tmp_path):
     work = inverter_work(tmp_path)
     deck = library.sweep_deck(work, "A", (), 1, GRID)
     points = {(t.slew, t.load) for t in deck.transitions}
-    assert len(deck.transitions) == 46 and not points & library.screened_points(GRID)
+    assert len(deck.transitions) == 44 and not points & library.screened_points(GRID)
     assert points | library.screened_points(GRID) == set(GRID.points())
 
 
@@ -209,7 +209,7 @@ def test_a_full_sweep_takes_every_point_in_grid_order(tmp_path):
     measured = [("sweep", t.slew, t.load) for t in deck.transitions]
     merged = library.full_sweep(work, "A", (), 1, GRID, deck, measured)
     assert [(slew, load) for _, slew, load in merged] == GRID.points()
-    assert [kind for kind, *_ in merged].count("screen") == 3
+    assert [kind for kind, *_ in merged].count("screen") == 5
     assert merged[0] == ("screen", 0.02, 0.001) and merged[1] == ("sweep", 0.02, 0.005)
 
 
@@ -217,10 +217,10 @@ def test_a_full_sweep_with_a_point_missing_stops_the_build(tmp_path):
     work = inverter_work(tmp_path)
     screened(work, GRID, points=1)
     deck = library.sweep_deck(work, "A", (), 1, GRID)
-    with pytest.raises(CharacteriseError, match="no transition at 2 grid points"):
+    with pytest.raises(CharacteriseError, match="no transition at 4 grid points"):
         library.full_sweep(work, "A", (), 1, GRID, deck, [("sweep",)] * len(deck.transitions))
     screened(work, GRID)
-    with pytest.raises(CharacteriseError, match="no transition at 46 grid points"):
+    with pytest.raises(CharacteriseError, match="no transition at 44 grid points"):
         library.full_sweep(work, "A", (), 1, GRID)
 
 

@@ -47,3 +47,12 @@ def test_the_supplies_metal2_is_never_a_pin(monkeypatch):
     found = lef_metal2(cell)
     assert "VDD" not in found and "VSS" not in found
     assert any(shape.layer == "Metal2.drawing" and shape.net == "VDD" for shape in cell.rects), "the CPL adder routes VDD in Metal2"
+
+
+@pytest.mark.parametrize("name", ROUTED)
+def test_every_via1_of_the_cell_is_an_obstruction(name):
+    cell = cells.draw(name)
+    text = lef.macro_text(cell)
+    obstruction = text.split("  OBS\n")[1]
+    given = set(line.strip().rstrip(" ;") for line in obstruction.split("LAYER Via1 ;")[1].splitlines() if "RECT" in line)
+    assert given == {rect(shape) for shape in cell.rects if shape.layer == "Via1.drawing"}

@@ -12,12 +12,12 @@ module scaft_fa_cpl_1 (A, B, CI, S, CO);
   assign CO = (((A & B) | (A & CI)) | (B & CI));
 
   specify
-    (A => S) = (1087, 1107);
-    (B => S) = (1013, 962);
-    (CI => S) = (645, 621);
-    (A => CO) = (977, 1042);
-    (B => CO) = (956, 1012);
-    (CI => CO) = (583, 566);
+    (A => S) = (1051, 1044);
+    (B => S) = (1002, 926);
+    (CI => S) = (638, 595);
+    (A => CO) = (961, 1027);
+    (B => CO) = (944, 991);
+    (CI => CO) = (576, 564);
   endspecify
 endmodule
 `endcelldefine

@@ -12,12 +12,12 @@ module scaft_fa_xorxnor_1 (A, B, CI, S, CO);
   assign CO = (((A & B) | (A & CI)) | (B & CI));
 
   specify
-    (A => S) = (867, 658);
-    (B => S) = (753, 641);
-    (CI => S) = (567, 483);
-    (A => CO) = (647, 1014);
-    (B => CO) = (562, 866);
-    (CI => CO) = (261, 265);
+    (A => S) = (903, 676);
+    (B => S) = (771, 656);
+    (CI => S) = (568, 484);
+    (A => CO) = (669, 1055);
+    (B => CO) = (594, 895);
+    (CI => CO) = (262, 266);
   endspecify
 endmodule
 `endcelldefine

@@ -8,8 +8,9 @@ XNOR_NMOS = 0.8
 PAIR_PMOS = 1.6
 OUTPUT_NMOS = 0.3
 OUTPUT_PMOS = 0.8
-# the vertical tracks that may carry Metal2
-METAL2_TRACKS = 10
+# the vertical tracks that may carry Metal2, and the rounds of negotiated routing
+ROUNDS = 60
+METAL2_TRACKS = 12
 
 GATES = {
     "XM1": "A", "XM2": "A", "XM3": "B", "XM4": "A", "XM5": "A", "XM6": "B", "XM7": "x", "XM8": "xn",
@@ -33,7 +34,7 @@ def placement():
         Strip("pmos", ("xn", "XM7", "VDD", "XM8", "x"), PAIR_PMOS),
     )
     return Placement("scaft_fa_xorxnor_1", nmos, pmos, GATES, inputs=("A", "B", "CI"), outputs=("S", "CO"),
-                     probed=PROBED, metal2_tracks=METAL2_TRACKS)
+                     probed=PROBED, metal2_tracks=METAL2_TRACKS, rounds=ROUNDS)
 
 
 def sites(rules, row):

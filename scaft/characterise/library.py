@@ -338,12 +338,19 @@ def characterise(corners, names, extracted, lef, build, jobs, grid=GRID, say=pri
     return models, runs, wall, works
 
 
-def slowest_slews(output):
-    """The greatest output slew (ns) at each load of the grid, over every arc, edge and input slew of an output."""
-    tables = [table for timing in output.timing for table in timing.slew.values()]
-    if not tables:
-        return None
-    return [max(row[column] for table in tables for row in table) for column in range(len(tables[0][0]))]
+def slowest_slews(output, limit):
+    """The greatest output slew (ns) at each load of the grid over every arc, edge and input slew of an output,
+    and the count of table rows left out.
+
+    A row whose slew is at the limit already at the least load passes its input's slew through, as a
+    transmission-gate output does, and no load bounds it, so it is left out and left to max_transition.
+    Where every row is such a row, all are kept.
+    """
+    rows = [row for timing in output.timing for table in timing.slew.values() for row in table]
+    if not rows:
+        return None, 0
+    kept = [row for row in rows if row[0] < limit] or rows
+    return [max(row[column] for row in kept) for column in range(len(rows[0]))], len(rows) - len(kept)
 
 
 def load_bound(slews, loads, limit):
@@ -378,7 +385,10 @@ def bound_loads(models, grid, say):
                 say(f"note: max_capacitance of {cell.name} at {corner} comes from its {corner} tables, because the slow "
                     f"library does not hold it")
             for pin, output in cell.outputs.items():
-                slews = slowest_slews(source.outputs[pin])
+                slews, passed = slowest_slews(source.outputs[pin], grid.slews[-1])
+                if passed:
+                    say(f"note: max_capacitance of {cell.name} {pin} at {corner} leaves out {passed} table rows whose slew "
+                        f"is {grid.slews[-1]:g} ns or more already at the least load")
                 try:
                     output.max_capacitance = grid.loads[-1] if slews is None else load_bound(slews, grid.loads, grid.slews[-1])
                 except CharacteriseError as error:

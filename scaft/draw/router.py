@@ -621,6 +621,9 @@ def connect(cell, grid, net, users, history, pressure, metal2_cost):
         targets.append((pin, options))
     targets.sort(key=lambda target: (len(target[1]) > 1, target[0].track, target[0].index))
     chosen, wires, used, tree = {}, [], set(), set()
+    # the net's own Via1 may not stand one level from the pin row on a landing track, or it would come within
+    # V1.b of the block's Via1 there
+    ends, landed = set(), set()
     if name == "VDD":
         tree.update((k, "R") for k in range(len(grid.tracks)))
         remaining = list(targets)
@@ -632,18 +635,28 @@ def connect(cell, grid, net, users, history, pressure, metal2_cost):
         used.update(options[start])
         if first.kind == "access":
             used.update(landing_slots(options[start]))
+            landed.update(k for k, _ in options[start])
         remaining = list(targets[1:])
     while remaining:
         merged, owner = {}, {}
         for n, (pin, options) in enumerate(remaining):
             for node, held in options.items():
-                if node not in merged:
+                if node not in merged and not (pin.kind == "access" and near_landing(ends, (k for k, _ in held))):
                     merged[node], owner[node] = held, n
-        path = search(grid, name, tree, merged, cost, jump)
-        if path is None:
-            return None
-        end = path[-1]
+        banned = frozenset(near_nodes(landed))
+        while True:
+            path = search(grid, name, tree, merged, cost, jump, banned) if merged else None
+            if path is None:
+                return None
+            end = path[-1]
+            tracks = landed | ({k for k, _ in merged[end]} if remaining[owner[end]][0].kind == "access" else set())
+            if not near_landing(ends | via_ends(path), tracks):
+                break
+            del merged[end]
         pin, options = remaining.pop(owner[end])
+        ends.update(via_ends(path))
+        if pin.kind == "access":
+            landed.update(k for k, _ in options[end])
         chosen[pin.index] = (end, options[end], pin.kind)
         used.update(h for h in options[end] if h[1] != "R")
         if pin.kind == "access":
@@ -675,6 +688,22 @@ def connect(cell, grid, net, users, history, pressure, metal2_cost):
     return chosen, wires, used
 
 
+def via_ends(path):
+    """(track, level) of each Via1 that the path's Metal2 jumps put down."""
+    return {node for a, b in zip(path, path[1:]) if abs(LEVELS.index(a[1]) - LEVELS.index(b[1])) > 1 for node in (a, b)}
+
+
+def near_nodes(tracks):
+    """The nodes one level above and below the pin row on the tracks."""
+    at = LEVELS.index(PIN_ROW)
+    return {(k, level) for k in tracks for level in (LEVELS[at - 1], LEVELS[at + 1])}
+
+
+def near_landing(ends, tracks):
+    """True where a Via1 stands one level above or below the pin row on one of the tracks."""
+    return bool(near_nodes(tracks) & set(ends))
+
+
 def landing_slots(held):
     """The Metal2 slots at the pin row on a pin's two tracks, where the block drops its Via1. No other net's
     Metal2 may pass there; the pin's own Metal2 is part of its pin in the LEF."""
@@ -682,9 +711,9 @@ def landing_slots(held):
     return {("metal2", k, n) for k, _ in held for n in (at - 1, at, at + 1)}
 
 
-def moves(grid, net, node, options):
+def moves(grid, net, node, options, banned=frozenset()):
     """(next node, its cost kind): "node" for a Metal1 node, "end" for a pin's contact or the rail, or the
-    levels of a Metal2 jump."""
+    levels of a Metal2 jump. No Metal2 jump starts or ends on a banned node."""
     k, level = node
     index = LEVELS.index(level)
     if level in ROWS:
@@ -703,6 +732,8 @@ def moves(grid, net, node, options):
         if abs(n - index) < 2:
             continue
         target = (k, other)
+        if node in banned or target in banned:
+            continue
         if other in ("N", "R"):
             if target not in options:
                 continue
@@ -711,7 +742,7 @@ def moves(grid, net, node, options):
         yield target, (level, other) if n > index else (other, level)
 
 
-def search(grid, net, tree, options, cost, jump):
+def search(grid, net, tree, options, cost, jump, banned=frozenset()):
     """A* from the tree to the nearest option, with the track distance to the options as the estimate."""
     ends = sorted({node[0] for node in options})
 
@@ -735,7 +766,7 @@ def search(grid, net, tree, options, cost, jump):
             return path[::-1]
         if node[1] in ("N", "R") and node not in tree:
             continue
-        for other, kind in moves(grid, net, node, options):
+        for other, kind in moves(grid, net, node, options, banned):
             if kind is None:
                 step = cost(other)
             elif kind == ():
