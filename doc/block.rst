@@ -264,13 +264,12 @@ chain of inverters with its own parasitics.
 Results
 -------
 
-``make block NUM_CORES=4`` on the commit that gave each pin's own Metal2 to its pin in the LEF
-(run on four pinned cores of a machine that other work shared) passed the flow, the tap and edge-row
-checks and timing at both corners in about 2 minutes. Before that commit it stopped in global routing,
+``make block NUM_CORES=2`` on commit 8fab151 (run on two pinned cores of a machine that other work
+shared) passed the flow, the tap and edge-row checks and timing at both corners in about 2 minutes. Before that commit it stopped in global routing,
 because the detailed router's pin access found no access point for ``xorxnor_bit0/CO`` (DRT-0073). The
 LEF of ``scaft_fa_xorxnor_1`` then declared every Metal2 shape as OBS, and both vertical tracks on which
 CO offers a Via1 landing carried Metal2 inside the cell, CO's own strap on one and another net's on the
-other. The cells page describes the change to the LEF and to the router.
+other. The cells page describes the changes to the LEF and to the router that mended it.
 
 .. list-table::
    :header-rows: 1
@@ -282,15 +281,15 @@ other. The cells page describes the change to the LEF and to the router.
    * - utilisation
      - 53.9 % for the netlist (3,051.8 um\ :sup:`2`), 58.5 % with taps and endcaps (3,313.1 um\ :sup:`2`)
    * - instances
-     - 94 of the netlist, 72 taps and endcaps, 381 fill cells (46 ``scaft_fill_1``, 46 ``_2``, 289 ``_4``)
+     - 94 of the netlist, 72 taps and endcaps, 374 fill cells (34 ``scaft_fill_1``, 50 ``_2``, 290 ``_4``)
    * - taps
      - sites 0, 64 and 128 of all 24 rows, free runs of 62 sites, farthest point 14.88 um from a tap
    * - edge rows
      - ``cpl_bit0`` in the first row and ``cpl_bit7`` in the last
    * - wirelength
-     - 2,216 um after detailed routing (Metal2 1,185 um, Metal3 967 um, Metal4 63 um)
+     - 2,238 um after detailed routing (Metal2 1,225 um, Metal3 1,003 um, Metal4 9 um)
    * - detailed routing
-     - 0 violations (12 after the first pass)
+     - 0 violations (6 after the first pass)
    * - antennas
      - 0 net and 0 pin violations
 
@@ -309,15 +308,15 @@ agreements and ``both_and`` to ``mismatch``:
    * - typ (3.30 V, 25 C)
      - ``b[0]`` falling, ``cpl_bit0/CO`` to ``cpl_bit6/CO``, ``cpl_bit7/S``, ``compare7``, ``high_and1``
        to ``high_and3``, ``equal_and``, ``both_and``, ``mismatch`` rising
-     - 7.227 ns
-     - 12.773 ns
+     - 6.985 ns
+     - 13.015 ns
    * - slow (3.00 V, 125 C)
      - the same
-     - 11.180 ns
-     - 8.820 ns
+     - 10.826 ns
+     - 9.174 ns
 
-A CPL carry stage takes 0.46 to 0.48 ns at typ and 0.72 to 0.75 ns at slow. The first stage takes 0.97 ns
-at typ and 1.55 ns at slow from ``b[0]``.
+A CPL carry stage takes 0.43 to 0.44 ns at typ and 0.68 to 0.70 ns at slow. The first stage takes 0.92 ns
+at typ and 1.47 ns at slow from ``b[0]``.
 
 The worst path through the design 2 chain was reported from the same run by OpenSTA, with the first
 five lines of ``sta_typ.tcl`` and ``sta_slow.tcl`` in the flow's work folder (Liberty, netlist, SDC and
@@ -335,15 +334,15 @@ parasitics) followed by ``report_checks -through xorxnor_bit6/CO -format full -f
      - ``a[0]`` falling, ``xorxnor_bit0/CO`` to ``xorxnor_bit6/CO``, ``xorxnor_bit7/S``,
        ``xorxnor_compare7``, ``xorxnor_high_and1`` to ``xorxnor_high_and3``, ``xorxnor_equal_and``,
        ``both_and``, ``mismatch`` rising
-     - 4.963 ns
-     - 0.12 to 0.14 ns
+     - 5.173 ns
+     - 0.14 to 0.17 ns
    * - slow (3.00 V, 125 C)
      - the same with ``a[0]`` and the carries rising
-     - 7.750 ns
-     - 0.22 to 0.26 ns
+     - 8.166 ns
+     - 0.26 to 0.30 ns
 
-The first stage takes 0.70 ns at typ and 0.80 ns at slow from ``a[0]``. The carry's slew grows along the
-chain, from 0.35 to 0.45 ns at typ and from 0.74 to 1.29 ns at slow between ``xorxnor_bit0/CO`` and
+The first stage takes 0.71 ns at typ and 0.82 ns at slow from ``a[0]``. The carry's slew grows along the
+chain, from 0.36 to 0.49 ns at typ and from 0.75 to 1.40 ns at slow between ``xorxnor_bit0/CO`` and
 ``xorxnor_bit6/CO``.
 
 OpenSTA times the design 2 chain from its Liberty, which understates a chain of unrestored stages. A
@@ -359,7 +358,7 @@ Sign-off
 
 ``[routed]`` in ``signoff/scaft.toml`` names ``build/block/rca8.odb`` and ``build/block/rca8.gds``.
 After the ``make block`` above, ``signoff run signoff/scaft.toml --only routed`` passed all 15 items
-in 11 s. Every row cell, ``scaft_fa_xorxnor_1`` included, was found in the block as now drawn, and the
+in 14 s. Every row cell, ``scaft_fa_xorxnor_1`` included, was found in the block as now drawn, and the
 kit's KLayout decks found no violation (LU.a and LU.b among the rules run). A trial on a copy of the views
 with the grid's default Via1 pitch of 0.41 um failed V1.a at two points where a grid cut overlapped the
 rail via of a ``scaft_fa_cpl_1`` under the VSS strap, which led to the grid vias above.
@@ -379,3 +378,7 @@ Not covered
   C-CMOS chain on every pair of operands.
 - The design 2 chain is timed from its Liberty, stage by stage, which understates an unrestored chain
   (see Results).
+- ``make block`` reads neither the max-capacitance nor the max-slew count of the routed block. A check
+  by hand with OpenSTA (``report_check_types -max_capacitance -max_slew``) on the block of commit
+  8fab151 at slow found no violation, the closest being ``xorxnor_bit1/CO`` at 0.00 pF of slack against
+  its bound of 0.0134 pF.

@@ -1024,8 +1024,9 @@ GDS came out byte for byte as before the router was extended.
 
 The cell was characterised at both corners by ``make lib`` at commit f4f5b3e, with no transition
 left out, and its Liberty and Verilog model were committed there. Its S and CO pass their input's
-edge through transmission gates, so their ``max_capacitance`` is the least load of the grid (see
-the characterisation page). ``signoff run signoff/scaft.toml -j 4`` of the same commit passed drc,
+edge through transmission gates, so at the greatest input slews their slew is past 2.5 ns at any
+load. Their ``max_capacitance`` (0.0281 pF for S and 0.0134 pF for CO, from the Liberty of commit
+8fab151) is taken from the other rows of their tables (see the characterisation page). ``signoff run signoff/scaft.toml -j 4`` of the same commit passed drc,
 lvs, pex, lef, original, abutment, logic, liberty, arcs and rebuilt for every cell, this one
 included, and its levels and timing benches gave the figures of the study page.
 

@@ -53,13 +53,20 @@ is the product of its LEF ``SIZE`` from ``build/lef/``.
 Each output's ``max_capacitance`` is the lesser of the grid's greatest load (0.2 pF) and the load
 at which the output's slowest slew at the slow corner reaches 2.5 ns, so that no cell that it
 drives is timed past its own table. The slowest slew at each load is the greatest entry of that
-load's column over every transition table of the output (every arc, both edges and every input
-slew). The bound is interpolated linearly in load between the two columns on either side of
-2.5 ns, and both corners' Liberty files carry the value from the slow tables. A cell that the slow
-library leaves out (see `Transitions`_) takes the bound from its own corner's tables, and the build
-says so. An output whose slowest slew is 2.5 ns or more already at the least load (a pass-gate
-output follows its input's slew at any load) gets the least load of the grid, 0.001 pF, the
-smallest bound that the table can state, and the build names it.
+load's column over the rows of every transition table of the output (every arc, both edges and
+every input slew) whose slew at the least load is below 2.5 ns. A row that is at 2.5 ns or more
+already at the least load passes its input's slew through, as a transmission-gate output does at
+an input slew of 2.5 ns, and no load bounds it, so it is left to the inputs' ``max_transition``
+and the build names the output and the rows left out. The bound is interpolated linearly in load
+between the two columns on either side of 2.5 ns, and both corners' Liberty files carry the value
+from the slow tables. A cell that the slow library leaves out (see `Transitions`_) takes the bound
+from its own corner's tables, and the build says so. An output whose every row is past 2.5 ns at
+the least load gets the least load of the grid, 0.001 pF, and the build names it.
+
+The first form of the rule took every row. It gave design 2's S and CO 0.001 pF, and OpenROAD's
+resizer then stops on any netlist with such a driver (``RSZ-0169``, max cap unreasonably small,
+below the least buffer input of 0.004 pF), and the test block counted 16 max-capacitance violations
+that nothing reported (design review, the review of the changes after design 2).
 
 =================  ======  ====================  =====================================
 cell               pin     max_capacitance (pF)  slowest slew at slow into 0.2 pF (ns)
@@ -72,17 +79,16 @@ scaft_xor2_1       Y       0.105053              4.47
 scaft_xnor2_1      Y       0.104401              4.46
 scaft_fa_ccmos_1   S       0.186823              2.67
 scaft_fa_ccmos_1   CO      0.187371              2.66
-scaft_fa_cpl_1     S       0.137318              3.63
-scaft_fa_cpl_1     CO      0.137204              3.62
-scaft_fa_xorxnor_1 S       0.001                 7.76 (2.54 into 0.001 pF)
-scaft_fa_xorxnor_1 CO      0.001                 5.30 (2.52 into 0.001 pF)
+scaft_fa_cpl_1     S       0.137271              3.63
+scaft_fa_cpl_1     CO      0.136952              3.62
+scaft_fa_xorxnor_1 S       0.0280506             7.89
+scaft_fa_xorxnor_1 CO      0.0133993             5.20
 =================  ======  ====================  =====================================
 
-The values are those of the committed slow Liberty, made by the ``make lib`` run of the commit
-that gave each pin's own Metal2 to its pin (``SCAFT_JOBS=4`` on four pinned cores while other work
-shared the machine, 258 s of wall time, 234 runs and 8,740 transients, no cell left out). The design 2 adder's S and CO pass their input's
-edge through transmission gates, so at an input slew of 2.5 ns their slew is past 2.5 ns at every
-load, and their bound is the least load. The hand run of
+The values are those of the committed slow Liberty, made by the ``make lib`` run of commit 8fab151
+(``SCAFT_JOBS=2`` on two pinned cores while other work shared the machine, 407 s of wall time, 235
+runs and 8,796 transients, no cell left out). The bounds of design 2's S and CO leave out 4 and 2
+rows of their tables, whose slew is 2.5 ns or more at the least load. The hand run of
 the Checks table reproduces the bound of ``scaft_xor2_1``.
 
 
@@ -95,23 +101,24 @@ and the other gives the falling output. For the adder, ``A`` moves ``S`` in all 
 of ``B`` and ``CI`` (rising with ``A`` where ``B`` equals ``CI``, falling with it otherwise), and
 moves ``CO`` only where ``B`` differs from ``CI``.
 
-Every side state and both edges of each input are first screened at three grid points, the
-least, the middle and the greatest slew and load (indices 0, 3 and 6 of both axes). One ngspice
-run screens one input and measures every output that each edge moves. For each output edge the
-characteriser scores every way of making it, a side state with an input edge, by the sum over
-the three points of its delay divided by the largest delay at that point, so that each point
-counts alike. The way with the greatest score is the slowest and the one with the least is the
+Every side state and both edges of each input are first screened at five grid points: the
+least, the middle and the greatest slew and load (indices 0, 3 and 6 of both axes), and the two
+other corners of the grid, the greatest slew into the least load and the least slew into the
+greatest load. One ngspice run screens one input and measures every output that each edge moves.
+For each output edge the characteriser scores every way of making it, a side state with an input
+edge, by the sum over the five points of its delay divided by the largest delay at that point, so
+that each point counts alike. The way with the greatest score is the slowest and the one with the least is the
 fastest. Where two ways score alike, the first in counting order of the side inputs is taken.
 
 The slowest way to each output edge is swept over the full grid and becomes the arc's
 unconditional timing group, with the ``timing_sense`` that the function gives over all side
 states (``non_unate`` for ``A`` to ``S``). This is the arc that static timing uses for setup and
 the one that signoff's ``arcs`` check compares with ngspice. A way that is not the slowest by
-score but has the greatest delay at one of the three screening points is swept as well, and so
+score but has the greatest delay at one of the screening points is swept as well, and so
 is every way whose output slew is the greatest at one of them, because the ways with the greatest
 slew are often not the slowest. Each delay and slew entry of the unconditional group is the
 greatest over every swept way of that output edge (the fastest included), because ways that score
-alike can cross between the screening points. At the three screening points each entry is also at
+alike can cross between the screening points. At the screening points each entry is also at
 least the figure of every screened way, so that there the unconditional tables hold the greatest
 delay and slew over all side states. The fastest way from ``CI`` to a falling ``CO`` is up to 1.0 %
 slower than the slowest one at the heavier loads.
@@ -129,6 +136,16 @@ from the same extraction, the library at both corners took 267.6 s of wall time 
 of 5f9b5f6 and 308.0 s with that of 00ad374 (sweep run time 483.9 s and 559.1 s), 15 % more.
 Most of the new sweeps are ways that the conditional groups swept before, which now count
 for the unconditional tables too (12 sweeps are for conditional groups alone, against 38).
+
+The two corners off the diagonal were added when design 2 was built. Screened on the diagonal
+alone, its slow Liberty fell short of the ``--every-way`` run by up to 24 % in a delay (``B`` to a
+falling ``S`` at 2.5 ns and 0.001 pF, 0.956 ns against 1.254 ns for ``B`` falling with ``A`` and
+``CI`` high, a way whose screened delays were neither the greatest by score nor at any diagonal
+point) and 22 % in a slew (``CI`` to a rising ``S``), and a hand deck of each way agreed with the
+``--every-way`` figure. With five points, the library of commit 8fab151 (``make lib``, 235 runs and
+8,796 transients against 234 and 8,740 with three) fell short of ``--every-way`` for the five
+adders and gates (212 runs, 207 s on four workers) by nothing at typ and by at most 0.062 % at
+slow (a slew of the CPL adder's S).
 
 An unconditional arc that keeps only the slowest side state hides the fast paths from hold
 checks. Every arc with more than one side state therefore also gets the fastest way to each
@@ -149,12 +166,13 @@ groups did not change.
 
 One ngspice run sweeps one input edge in one side state and measures every output that the edge
 moves, so the sweep of ``A`` falling with ``B`` high and ``CI`` low gives the tables of both ``S``
-and ``CO``. The sweep runs the 46 grid points that the screening left, and its three screening
+and ``CO``. The sweep runs the 44 grid points that the screening left, and its five screening
 points are taken from the screening run, which ran the same transitions with the same settings. A
 sweep that serves several arcs is run once.
 
 The screening of ``A`` at typical (from the ``make`` run described under `Run time`_) shows how
-far the two kinds of group lie apart. The delays in ns at the three screening points are:
+far the two kinds of group lie apart. The delays in ns at the three diagonal screening points
+(from a run before the off-diagonal points were added) are:
 
 =================  =========  ========  ======  ======  ========
 output edge        side       A edge    least   middle  greatest
@@ -449,10 +467,11 @@ Known limits
 ------------
 
 - The unconditional arc is swept only in the ways that are the greatest in delay or slew by
-  score or at one of the three screening points, in the fastest way and in the ways of the
+  score or at one of the five screening points, in the fastest way and in the ways of the
   conditional groups. A way that is greater than all of them only between the screening points is
   not found, and the table falls short of the worst case there. The ``--every-way`` comparison
-  above bounds that at 0.037 % for slews and 0.152 % for delays in the present library.
+  above bounds that at 0.062 % in the present library. It is a run by hand, not a test, because it
+  doubles the adders' characterisation.
 - Internal energy comes from the slowest side state. For the adder, a change that also moves
   ``CO`` costs several times the energy of one that moves only ``S``, so the tables are not an
   average over side states.

@@ -259,9 +259,40 @@ The plan's review of its changes after the shared router (the sizing rule for a 
      - Design 2's S rises only to 2.62 V at ss 125 C, so 80 % of VDD sits at 92 % of its own swing. Its 20 to 80 % slew into 0.2 pF is 5.87 ns, 2.3 times the tables' greatest input slew, and any cell that it drives at that load is timed by OpenSTA past its table, which ``arcs`` never compares.
      - low
      - Each output's ``max_capacitance`` is the least of the grid's greatest load and the load at which its slowest slew at slow reaches 2.5 ns.
-     - the bound's unit tests (``tests/test_characterise_capacitance.py``) and the hand run of ``scaft_xor2_1`` at its bound of 0.105053 pF, whose slowest Y rise at slow lies within 5 % of 2.5 ns (``tests/test_characterise_cases.py``), and the Liberty of design 2, whose S and CO pass their input's slew and get the least load, 0.001 pF
+     - the bound's unit tests (``tests/test_characterise_capacitance.py``) and the hand run of ``scaft_xor2_1`` at its bound of 0.105053 pF, whose slowest Y rise at slow lies within 5 % of 2.5 ns (``tests/test_characterise_cases.py``), and the Liberty of design 2, whose S and CO pass their input's slew at the greatest input slews, so that their bound comes from the other rows (0.0281 and 0.0134 pF, see the last review below)
    * - 25
      - The tap paragraph gave 60 % utilisation "because taps cut each row into pieces of about 13.4 um", which holds for the replaced ``tapcell`` only. Under ``tapcell.tcl`` the block's runs are 62 sites (29.76 um), and the middle of such a run is 15.07 um from the tie's Activ, since 15 um is measured to the tap cell's edge. LU.a and LU.b (20 um) still hold.
      - low
      - The plan gives the 60 % as the probe's figure and measures the 15 um to the tap cell's edge.
      - ``tests/test_floorplan.py``, which holds every point of the block's rows within 15 um of a tap cell's edge and fails a point 15.12 um away, the block page's "Not covered" list, which says that the distance is measured to the cell box and not to the tie, and the routed DRC of the block, which runs LU.a and LU.b
+
+Review of the changes after design 2
+------------------------------------
+
+Three changes made while design 2 was built (a signal pin's own Metal2 in its LEF pin with the router keeping other nets off the pin's landings, the settle test with its longer window, and the rule for ``max_capacitance``) were given with the requirements and the plan to one fresh reviewer. It read the plan, the router, the LEF writer, the access count, the characteriser and the committed Liberty, and ran ngspice, OpenSTA, OpenROAD's resizer and the kit's KLayout DRC on copies. It reported three findings, and found the landing slots' Metal2 spacing, the grid's rail vias, the LVS of pins with Metal2 and the settle test sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - ``max_capacitance`` of 0.001 pF on design 2's S and CO, because a 2.5 ns input slew passes through the transmission gates at every load. OpenROAD's ``repair_design`` on two chained design 2 adders stops with ``RSZ-0169`` (max cap unreasonably small, least buffer input 0.004 pF), and the test block's finish report counted 16 max-capacitance violations that ``make block`` does not read.
+     - high
+     - The bound is taken from the table rows whose slew at the least load is below 2.5 ns, and the build names the rows left out, which are left to the inputs' ``max_transition``. Design 2's S and CO now have 0.0281 and 0.0134 pF.
+     - ``tests/test_characterise_capacitance.py`` (rows past the limit left out in either order, a row just under the limit kept, every row past gives the least load), and OpenSTA's ``report_check_types -max_capacitance -max_slew`` on the routed block of commit 8fab151 at slow, by hand, which found no violation (the closest, ``xorxnor_bit1/CO``, at 0.00 pF of slack). ``make block`` still reads neither count (see the closing list of the block page).
+   * - D2
+     - Design 2's slow Liberty missed its slowest side states. ``B`` to a falling ``S`` at 2.5 ns and 0.001 pF was 0.956 ns in the table against 1.254 ns for ``B`` falling with ``A`` and ``CI`` high (a hand deck gave 1.255 ns), and ``CI`` to a rising ``S`` slew was 22 % short, because neither way was the greatest at any of the three diagonal screening points. signoff's ``arcs`` compares only the way the table took.
+     - high
+     - Every side state is also screened at the two off-diagonal corners of the grid (2.5 ns into 0.001 pF, 0.02 ns into 0.2 pF).
+     - the ``--every-way`` run of the adders and gates against the library of commit 8fab151, which fell short by nothing at typ and at most 0.062 % at slow (characterisation page); a run by hand, not a test
+   * - D3
+     - One of the two counted landings of every design 2 pin and of the CPL adder's CO lay 0.20 um, cut to cut, from a Via1 of the pin's own Metal2 one router level away (V1.b is 0.22 um). The kit's DRC flagged V1.b when a Via1 was dropped there, while the access count and its test passed, because the LEF carried no Via1.
+     - medium
+     - The router keeps a net's own Via1 off the levels one above and one below the pin row on its landing tracks, the LEF gives every Via1 cut as an obstruction, and the access count takes a landing only at V1.b or more from every cut of the cell that it does not coincide with. Design 2 now routes in 42 rounds on 12 Metal2 tracks.
+     - ``tests/test_access.py`` (a same-net cut just under and at V1.a + V1.b, a cut on the landing itself, every pin of the routed adders on two tracks), ``tests/test_lef_metal2.py`` (every Via1 in the OBS), and the routed block of commit 8fab151, whose DRC in signoff's ``routed`` check is clean
+
