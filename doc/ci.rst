@@ -9,34 +9,45 @@ minutes stay in hand.
 Measured stages
 ---------------
 
-The run behind the figures below is ``.ci/run`` on a fresh clone of commit 2dc1287, pinned to
-two cores (``taskset -c 0,1``) with an empty HOME. During it a single-core test run, a profiled
-test run and a four-core sizing sweep used other cores of the machine. It held twelve cells
-(``scaft_inv_1``, ``scaft_buf_1``, ``scaft_tiehi``, ``scaft_tielo``, the tap, three fills,
-``scaft_xor2_1``, ``scaft_xnor2_1``, ``scaft_fa_ccmos_1`` and ``scaft_fa_cpl_1``, the last drawn by
-the shared router), the routed block ``rca8`` with both adder chains and the comparison, and the
-study benches of both adders, both gates and the kit row. ``make test`` took 1,312 s and the whole
-``.ci/run`` 22 min 20 s. ``signoff run`` ended ``SIGNOFF OPEN``.
+The run behind the figures below is ``.ci/run`` on a fresh clone of commit 4226016, pinned to
+two cores (``taskset -c 0,1``) with an empty HOME, on the machine of this session. During it a
+four-core carry-chain run and a two-core characterisation used other cores of the machine. It held
+thirteen cells (``scaft_inv_1``, ``scaft_buf_1``, ``scaft_tiehi``, ``scaft_tielo``, the tap, three
+fills, ``scaft_xor2_1``, ``scaft_xnor2_1``, ``scaft_fa_ccmos_1``, ``scaft_fa_cpl_1`` and
+``scaft_fa_xorxnor_1``, the last two drawn by the shared router), the routed block ``rca8`` with
+three adder chains and the comparison, the study benches of the three adders, both gates and the
+kit row, and seven faults. ``make test`` took 1,227 s and the whole ``.ci/run`` 20 min 51 s.
+``signoff run`` ended ``SIGNOFF OPEN``.
 
 ==============  =======  ====================================================================
 stage           time     what it holds
 ==============  =======  ====================================================================
-install         28 s     Debian packages and the virtual environment
-unit            167 s    642 unit tests, 3 expected failures
-views           6 s      GDS and LEF of twelve cells, extraction
-check-devices   7 s
-lib             385 s    characterisation at typ and slow
+install         24 s     Debian packages and the virtual environment
+unit            194 s    814 unit tests, 2 expected failures
+views           7 s      GDS and LEF of thirteen cells, extraction
+check-devices   6 s
+lib             356 s    characterisation at typ and slow, 234 runs and 8,740 transients
 verilog         0 s
-block           68 s     ``make block``: the flow, the netlist, tap and edge-row checks,
+block           64 s     ``make block``: the flow, the netlist, tap and edge-row checks,
                          OpenSTA twice
-signoff         679 s    every check; ``spec`` 590 s and ``faults`` 88 s of it
+signoff         600 s    every check; ``spec`` 524 s, ``arcs`` 166 s, ``logic`` 94 s and
+                         ``faults`` 76 s of it
 ==============  =======  ====================================================================
 
 Checks of ``signoff run`` share the two cores, so their own times overlap and do not add up. The
-faults' own times were 33 s for ``rule_spacing_drc`` (its build now draws every cell and the kit's
-DRC catches the lowered Cnt.f), 23 s for ``nonswitching_output``, 9 s for
-``lv_device_both_views``, 8 s for ``tgo_off_adder_device``, 4 s for ``slowest_only_arcs`` and 1 s
-for ``rule_spacing_table``.
+faults' own times were 23 s for ``rule_spacing_drc``, 21 s for ``nonswitching_output``, 10 s for
+``xorxnor_cross_pair``, 7 s for ``lv_device_both_views``, 7 s for ``tgo_off_adder_device``, 5 s
+for ``slowest_only_arcs`` and 1 s for ``rule_spacing_table``.
+
+The ngspice run time of the characterisation in that run, one core per run, was 121.5 s (typ)
+and 115.6 s (slow) for ``scaft_fa_ccmos_1``, 141.4 s and 139.9 s for ``scaft_fa_cpl_1``, 55.0 s and
+47.0 s for ``scaft_fa_xorxnor_1``, 15 to 20 s for XOR2 and XNOR2 and about 1.5 s for the inverter
+and the buffer. The code of that commit screens at three points; the two off-diagonal points
+added after it cost 56 transients more over the library (``make lib`` of 8fab151).
+
+The earlier run of 2dc1287, on the machine of the projection below, took 22 min 20 s with twelve
+cells: install 28 s, unit 167 s, views 6 s, check-devices 7 s, lib 385 s, block 68 s and signoff
+679 s (``spec`` 590 s).
 
 Router
 ------
@@ -172,12 +183,53 @@ made on it, and the machine of the latest measurement.
        114.3 s). The load average rose from 0.02 to 3.4 during the runs, from ngspice runs of
        other work on other cores.
      - none
+   * - ``.ci/run`` of 4226016, 2026-12-20 17:00 UTC, the same later machine
+     - 121.5 s
+     - ngspice run time in the characteriser's log of that run, two workers on two pinned cores,
+       with the characteriser of that commit (the greatest-slew sweeps, 28 runs for the adder at
+       typ against 25 before)
+     - 54 minutes, below
 
 The slowest reference time on record is 196 s, from the run of cac8e8e. The projection of the
 complete plan above was made with a reference time of 186 s, so on the slowest machine on
 record it comes to 4,284 s times 196 / 186, which is 4,514 s or 75 minutes. ``plan:ci:budget``
 stays in ``signoff/pending`` with that figure. The same projection on the later machine is
 4,284 s times 126 / 186, about 48 minutes, still over the budget.
+
+Projection from the run of 4226016
+----------------------------------
+
+The same plan projected from the measured run of 4226016 on the later machine, with each adder
+still to come costed as the mean of the three measured ones:
+
+=================  ========  ==============================================================
+stage              time      basis
+=================  ========  ==============================================================
+install            24 s      as measured
+unit               330 s     194 s measured, about 45 s for each of the two adders still to
+                             come, and the carry-chain tests (about 80 s of one core)
+views and devices  20 s      13 s measured for thirteen cells, scaled to twenty
+lib                1,221 s   per corner five adders at 103 s of run time each (C-CMOS 119 s,
+                             CPL 141 s, design 2 51 s measured), XOR2 and XNOR2 (33 s), six
+                             inverter-like cells (9 s) and the flip-flop (255 s, the estimate
+                             above times 121.5 / 186); 814 s a corner, three corners, two
+                             workers
+verilog            1 s
+block              200 s     64 s measured with three chains; five chains, the compressor and
+                             the registered block
+signoff spec       1,021 s   524 s measured for three adders, the gates and the kit row, about
+                             130 s for each further adder, and the carry chains of five adders
+                             (284 s of one core measured for three)
+signoff, the rest  400 s     as above
+total              54 min    3,217 s
+=================  ========  ==============================================================
+
+Scaled to the slowest reference time on record, the two stages that ngspice dominates (``lib``
+and ``spec``, 2,242 s) grow by 196 / 121.5 to 3,617 s, and the projection to 4,592 s or
+77 minutes. Scaling every stage by the same ratio would give 87 minutes. Both lie over the
+45-minute budget and the 60-minute limit, and ``plan:ci:budget`` stays in ``signoff/pending``.
+The reference times of the two machines were taken with characterisers of different cost, so the
+ratio is itself uncertain by the 10 % or so that the greatest-slew sweeps added.
 
 A reference time from one run is no bound on its machine. The two reference runs on the later
 machine differ by 9 %. Two later ``.ci/run`` of 39af4b2 and 748a234 on the machine of 2dc1287 have no reference

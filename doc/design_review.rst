@@ -113,7 +113,7 @@ A second review found five cases by reading the plan and the specification. Case
    * - 5
      - The first release was budgeted at 56 of 60 minutes on 2 cores. The fast corner, two more adders, the compressor, drives and the flip-flop add sweeps, benches and checks beyond that. ``.ci/run`` on a fresh clone limited to two cores took 6 min 10 s with the three cells of step 1 (install 16 s, unit tests 13 s, views 5 s, characterisation 230 s, signoff 105 s). The adder alone takes 40 of the 44 sweeps, so three adders with XOR2 and XNOR2 come to about 13 minutes of characterisation, and five adders at three corners to about 33 minutes before any bench or routed check. The case holds.
      - medium
-     - The characteriser costs 0.38 of the step-2 code's Newton iterations for the adder, with every table within 0.85 % of before. Faults build and test only what they need. A projection of the complete plan from measured per-cell costs came to 36 minutes on two cores at first. The present projection comes to 71 minutes from the fresh-clone ``.ci/run`` of 2dc1287, and to 75 minutes scaled to the slowest reference characterisation on record, so the case is open.
+     - The characteriser costs 0.38 of the step-2 code's Newton iterations for the adder, with every table within 0.85 % of before. Faults build and test only what they need. A projection of the complete plan from measured per-cell costs came to 36 minutes on two cores at first. The present projection comes to 54 minutes from the fresh-clone ``.ci/run`` of 4226016, and to 77 minutes scaled to the slowest reference characterisation on record (87 minutes if every stage is scaled), so the case is open.
      - the side-by-side run on the characterisation page, the ``.ci/run`` and projection of ``doc/ci.rst``, and ``plan:ci:budget``, open
 
 Changes to the plan
@@ -174,7 +174,7 @@ The plan's own review of its changes after step 2 gave three findings (13 to 15 
      - From the measured figures, five adders at half cost and three corners, the small cells, signoff's other checks, faults, the block and the timing benches come to 49 minutes before the flip-flop's constraint tables, against a 45-minute budget.
      - high
      - Half cost is the bar for characterisation and a quarter the aim. The projection counts three corners, the flip-flop and every bench.
-     - the projection of ``doc/ci.rst`` (71 minutes from the fresh-clone ``.ci/run`` of 2dc1287, 75 minutes scaled to the slowest reference characterisation on record), which keeps ``plan:ci:budget`` open, and the side-by-side characterisation run on the characterisation page
+     - the projection of ``doc/ci.rst`` (54 minutes from the fresh-clone ``.ci/run`` of 4226016, 77 minutes scaled to the slowest reference characterisation on record), which keeps ``plan:ci:budget`` open, and the side-by-side characterisation run on the characterisation page
    * - 14
      - ``tapcell`` places taps every 30 sites in the first and last rows, so only 28 sites lie free between them, and a 42-site CPL adder fails detailed placement there.
      - medium
@@ -204,7 +204,7 @@ The plan's review of its changes after step 6 (one router for every cell, the fl
      - The 45-minute budget was set on the faster of two machines. The same ``.ci/run`` took 22 min 17 s on an idle earlier machine and 17 min 21 s on another, and the project's projections differed by 1.5 times (77 and 51 minutes), so a projection that fits on one machine can pass 60 minutes on a slower one. Without a route cache, every build that drew the CPL adder paid for its routing again (136 s in the unit stage of the run of cac8e8e).
      - high
      - Each projection names the time of one reference characterisation (``scaft_fa_ccmos_1`` at typ, one ngspice run at a time) on the machine that made it, and is scaled to the slowest such time on record. The shared router draws the CPL adder in under a second and keeps nothing, and the projection counts its runs in the unit stage and in the faults' builds.
-     - the reference times and the scaled projection of ``doc/ci.rst`` (75 minutes, the 71 minutes of the fresh-clone ``.ci/run`` of 2dc1287 scaled by 196 s over 186 s), which keep ``plan:ci:budget`` open, and the router's benchmark on the same page (``make gds`` from a clean ``build/`` on one pinned core, 87.4 s with the adder's own router and 0.95 s with the shared one)
+     - the reference times and the scaled projections of ``doc/ci.rst`` (77 minutes, the 54 minutes of the fresh-clone ``.ci/run`` of 4226016 with its ngspice stages scaled by 196 s over 121.5 s, and 75 minutes from the run of 2dc1287), which keep ``plan:ci:budget`` open, and the router's benchmark on the same page (``make gds`` from a clean ``build/`` on one pinned core, 87.4 s with the adder's own router and 0.95 s with the shared one)
    * - 17
      - OpenSTA reads a two-axis pulse-width table only along its constrained axis, with the related slew at 0, so a clock with 2.5 ns edges needs 4.14 ns by the table but 2.14 ns is taken, and a 3.0 ns pulse is reported as met. signoff's ``arcs`` runs one entry of each constraint table, never the 2.5 ns row or column.
      - medium
