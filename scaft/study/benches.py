@@ -206,7 +206,10 @@ def chain(subject, schedule=ChainSchedule()):
               f"vin_ci in_ci 0 dc 0 pwl(0 0 {number(high)}n 0 {number(high + ramp)}n {{vdd}} {number(low)}n {{vdd}} "
               f"{number(low + ramp)}n 0)", "", "* driver, chain and loads"]
     lines += [instance(one.name, one.cell, one.nets) for one in chain_instances(subject)]
-    lines += ["", "* tighter than the defaults, as in the timing bench", ".option method=gear reltol=1e-4 trtol=1", "",
+    levels = " ".join(["v(ci0)=0", *(f"v(co{bit})=0 v(s{bit})={{vdd}}" for bit in range(STAGES))])
+    lines += ["", "* ngspice finds no operating point of eight C-CMOS adders at -40 C from its own start, so the carries",
+              "* start low and the sums high, as they settle with CI0 low", f".nodeset {levels}",
+              "", "* tighter than the defaults, as in the timing bench", ".option method=gear reltol=1e-4 trtol=1", "",
               ".control", "set num_threads=1", "let supply = @vcell[dc]", 'echo "chain supply $&supply"',
               f"tran 200p {number(schedule.end_ns)}n", "set wr_singlescale", "set wr_vecnames", WAVE_DIGITS,
               f"wrdata chain_waves.txt {' '.join(chain_columns())}", f'echo "chain sequence {schedule.words()}"',
