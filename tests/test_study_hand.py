@@ -6,8 +6,10 @@ import pytest
 
 from scaft import cells
 from scaft.cells.functions import Expression, Logic
-from scaft.study import figures
-from scaft.study.benches import Schedule
+from scaft.characterise import liberty
+from scaft.characterise.conditions import CORNERS as LIBERTY_CORNERS
+from scaft.study import benches, chain, figures
+from scaft.study.benches import STAGES, Schedule
 from scaft.study.run import CORNERS, definition, run, simulate
 from scaft.study.subjects import Subject, library_subject, subject
 
@@ -20,6 +22,8 @@ ENERGY_BY_HAND = 0.10
 ENERGY = 0.03
 DELAY = 0.02
 PDP_BY_HAND = 0.10
+CHAIN = 0.03
+STA_BY_HAND = 0.005
 # a slow edge into 1 pF needs a longer step and window than the library's benches
 SLOW = Schedule(first_ns=40, step_ns=40, window_ns=30, settled_ns=2)
 
@@ -28,7 +32,7 @@ def agree(figure, reference, bound):
     return abs(figure - reference) <= bound * abs(reference)
 
 
-@pytest.mark.parametrize("bound", [STATIC, SWING, STATIC_BY_HAND, ENERGY_BY_HAND, ENERGY, DELAY, PDP_BY_HAND])
+@pytest.mark.parametrize("bound", [STATIC, SWING, STATIC_BY_HAND, ENERGY_BY_HAND, ENERGY, DELAY, PDP_BY_HAND, CHAIN, STA_BY_HAND])
 def test_each_bound_takes_a_figure_at_it_and_refuses_one_just_past_it(bound):
     assert agree(100 * (1 + bound) - 1e-9, 100, bound) and agree(100 * (1 - bound) + 1e-9, 100, bound)
     assert not agree(100 * (1 + bound) * 1.001, 100, bound) and not agree(100 * (1 - bound) * 0.999, 100, bound)
@@ -158,3 +162,100 @@ def test_area_against_the_lef_size_by_hand(tmp_path):
     (tmp_path / "wider.lef").write_text(lef.replace("SIZE 12.96 BY 3.78", "SIZE 12.965 BY 3.78"))
     wider = figures.area(replace(subject("fa_ccmos"), lefs=(tmp_path / "wider.lef",)))
     assert wider != pytest.approx(27 * 0.48 * 3.78, abs=1e-9)
+
+
+# carry chain
+
+@pytest.fixture(scope="module")
+def chain_stage_by_stage(tmp_path_factory):
+    """The C-CMOS adder's chain bench at typ 25 C, and the same chain built stage by stage, on the schematics.
+
+    Each stage after the first is driven by an ideal ramp whose 20 to 80 % time is the CO slew that the stage before
+    it gave in its own deck, so no figure of the chain run enters the second simulation.
+    """
+    one = subject("fa_ccmos")
+    folder = tmp_path_factory.mktemp("chain")
+    simulate(folder / "chain", benches.chain(one), netlist(one), "typ", 25)
+    measured = chain.measure(one, folder / "chain", 25, VDD)
+    delays, slews = {"rise": [], "fall": []}, {}
+    for bit in range(STAGES):
+        name = "first" if bit == 0 else "last" if bit == STAGES - 1 else "stage"
+        deck = (CASES / f"chain_{name}.sp").read_text()
+        if bit:
+            deck = re.sub(r"^\.param rise_ps=\S+ fall_ps=\S+", f".param rise_ps={slews['rise']:.6g} fall_ps={slews['fall']:.6g}",
+                          deck, count=1, flags=re.M)
+            deck = deck.replace("a_high=1", f"a_high={1 - bit % 2}")
+        log = simulate(folder / f"stage{bit}", deck, netlist(one), "typ", 25)
+        found = values(log, r"stage_(?:rise|fall)|slew_(?:rise|fall)")
+        assert len(found) == 4, f"stage {bit}: {found}"
+        for edge in ("rise", "fall"):
+            delays[edge].append(found[f"stage_{edge}"])
+            slews[edge] = found[f"slew_{edge}"] * 1e12
+    return measured, delays
+
+
+
+def test_chain_against_the_same_chain_stage_by_stage(chain_stage_by_stage):
+    measured, delays = chain_stage_by_stage
+    summed = {edge: sum(delays[edge]) for edge in ("rise", "fall")}
+    for edge, total in summed.items():
+        assert agree(measured.delay[edge], total, CHAIN)
+    assert agree(chain.figures(measured)["chain_ps"] * 1e-12, max(summed.values()), CHAIN)
+    # a swapped edge or a factor of 2 would not pass
+    assert not agree(measured.delay["rise"], summed["fall"], CHAIN)
+    assert not agree(measured.delay["fall"], summed["rise"], CHAIN)
+    assert not agree(2 * measured.delay["rise"], summed["rise"], CHAIN)
+
+
+def lookup(group, slew, load):
+    """A Liberty table at (slew, load), linear between its points and past its ends, as OpenSTA reads it."""
+    rows, columns, values = liberty.axis(group, "index_1"), liberty.axis(group, "index_2"), liberty.values(group)
+
+    def span(axis, x):
+        k = min(max(sum(1 for point in axis if point <= x) - 1, 0), len(axis) - 2)
+        return k, (x - axis[k]) / (axis[k + 1] - axis[k])
+
+    (i, u), (j, v) = span(rows, slew), span(columns, load)
+    return ((1 - u) * (1 - v) * values[i][j] + u * (1 - v) * values[i + 1][j] + (1 - u) * v * values[i][j + 1]
+            + u * v * values[i + 1][j + 1])
+
+
+def by_hand(path, one, edge, ramp_ns):
+    """Each carry's arrival after CI0, and CO7's slew, in seconds, from the Liberty's tables: each stage's load from the
+    pins that it drives, its input slew from the stage before, and the greatest delay and slew over the CI arcs of
+    that edge."""
+    library = liberty.read(path)
+    models = {cell.name: cell for cell in library.all("cell")}
+
+    def capacitance(cell, pin):
+        group = next(group for group in models[cell].all("pin") if group.name == pin)
+        return float(group.attributes[f"{edge}_capacitance"])
+
+    def stage(cell, output, related, slew, load):
+        pin = next(group for group in models[cell].all("pin") if group.name == output)
+        arcs = [timing for timing in pin.all("timing") if timing.attributes["related_pin"] == related and timing.all(f"cell_{edge}")]
+        return (max(lookup(arc.all(f"cell_{edge}")[0], slew, load) for arc in arcs),
+                max(lookup(arc.all(f"{edge}_transition")[0], slew, load) for arc in arcs))
+
+    _, slew = stage(one.driver, "X", "A", 0.6 * ramp_ns, capacitance(one.cell, "CI"))
+    arrivals = [0.0]
+    for bit in range(STAGES):
+        load = capacitance(one.cell, "CI") if bit < STAGES - 1 else benches.FANOUT * capacitance(one.load, "A")
+        delay, slew = stage(one.cell, "CO", "CI", slew, load)
+        arrivals.append(arrivals[-1] + delay)
+    return [arrival * 1e-9 for arrival in arrivals[1:]], slew * 1e-9
+
+
+@pytest.mark.parametrize("corner", ["typ", "slow"])
+@pytest.mark.parametrize("name", benches.CHAINS)
+def test_opensta_chain_against_a_walk_of_the_liberty_tables(tmp_path, name, corner):
+    one = subject(name)
+    path = cells.ROOT / "lib" / f"{LIBERTY_CORNERS[corner].stem}.lib"
+    timed = chain.sta(one, path, tmp_path, Schedule().ramp_ps)
+    hand = {edge: by_hand(path, one, edge, Schedule().ramp_ps / 1000) for edge in ("rise", "fall")}
+    for edge, (arrivals, slew) in hand.items():
+        assert all(agree(found, wanted, STA_BY_HAND) for found, wanted in zip(timed.arrivals[edge], arrivals, strict=True))
+        assert agree(timed.slew[edge], slew, STA_BY_HAND)
+    # a swapped edge or a factor of 2 would not pass at some carry
+    assert not all(agree(found, wanted, STA_BY_HAND) for found, wanted in zip(timed.arrivals["rise"], hand["fall"][0]))
+    assert not agree(2 * timed.delay["rise"], hand["rise"][0][-1], STA_BY_HAND)

@@ -170,6 +170,10 @@ def script(one, library, slew_ns):
     lines = ["set_cmd_units -time ns -capacitance pF", f"read_liberty {library}", "read_verilog chain.v",
              f"link_design {one.name}_chain", f"set_input_transition {slew_ns:.6g} [get_ports in_ci]",
              "set_input_delay 0 [get_ports in_ci]"]
+    # OpenSTA takes each pin's slew as the greatest over every arc into it, arrival or not; the operands are held,
+    # so their arcs are cut, or they would lend CO the slew of an A or B edge that the bench never makes
+    adders = " ".join(f"x{bit}" for bit in range(STAGES))
+    lines += [f"set_disable_timing -from {pin} -to CO [get_cells {{{adders}}}]" for pin in ("A", "B")]
     for edge in EDGES:
         lines.append(f"report_checks -unconstrained -path_delay max -{edge}_from [get_ports in_ci] -{edge}_to [get_ports {LAST}] "
                      f"-format json -fields {{input_pin slew}} > chain_sta_{edge}.json")
