@@ -209,7 +209,8 @@ def chain(subject, schedule=ChainSchedule()):
     levels = " ".join(["v(ci0)=0", *(f"v(co{bit})=0 v(s{bit})={{vdd}}" for bit in range(STAGES))])
     lines += ["", "* ngspice finds no operating point of eight C-CMOS adders at -40 C from its own start, so the carries",
               "* start low and the sums high, as they settle with CI0 low", f".nodeset {levels}",
-              "", "* tighter than the defaults, as in the timing bench", ".option method=gear reltol=1e-4 trtol=1", "",
+              "", "* tolerances as in the timing bench, and KLU, because the default solver took 17 times as long to factor",
+              "* the matrix at -40 C for the same figures", ".option method=gear reltol=1e-4 trtol=1 klu", "",
               ".control", "set num_threads=1", "let supply = @vcell[dc]", 'echo "chain supply $&supply"',
               f"tran 200p {number(schedule.end_ns)}n", "set wr_singlescale", "set wr_vecnames", WAVE_DIGITS,
               f"wrdata chain_waves.txt {' '.join(chain_columns())}", f'echo "chain sequence {schedule.words()}"',
