@@ -78,9 +78,9 @@ Figures
    * - ``area_um2``
      - timing
      - the sum of the LEF SIZE of the cell's macros (``lef/NAME.lef``, or the kit's ``sg13g2_stdcell.lef``), not a simulation
-   * - ``chain_ratio``
+   * - ``chain_ps``, ``chain_ratio``
      - carry chain
-     - CI0-to-CO7 delay of an extracted 8-bit carry chain in ngspice, over the same delay from OpenSTA on the adder's Liberty (not built yet)
+     - CI0-to-CO7 delay of an extracted 8-bit carry chain in ngspice, and that delay over the same path's from OpenSTA on the adder's Liberty (see "Carry chains")
 
 Static current, energy and power are taken over the input drivers as well as the cell's own supply, because a pass-input adder draws its static current through its inputs. A reconstruction of design 2 at A = B = 0, CI = 1 draws 13.5 uA from CI's driver and picoamperes from its own VDD (``tests/cases/review2``, case 1).
 
@@ -115,6 +115,283 @@ from the schematic and the layout code. signoff builds the faulted copy with ``m
 router then draws the cell in 21 sites in place of 27), extracts it and runs the row
 ``fa_xorxnor_xnor_high_m40`` alone. In the run of f4f5b3e the row failed at 2.41 V at slow and
 2.74 V at typ.
+
+Carry chains
+------------
+
+Each adder has a carry-chain bench, ``benches/NAME_chain.sp``, which ``python -m scaft.study.benches`` writes from the adder's ports and commits beside the other decks. ``tests/test_study_benches.py`` holds it to the generator. Eight extracted adders form a ripple, each CO driving the next CI. CI0 comes from the generator's 50 ps ideal ramp through ``scaft_buf_1``, and every S and CO7 drive four ``scaft_inv_1`` inputs, as in the load bench. The operands are held by ideal sources, as the characteriser holds side inputs, with A = 1 and B = 0 in even bits and A = 0 and B = 1 in odd bits. With A and B unequal in every bit each CO follows CI0 and each S is its complement. The alternation puts both of the adder's propagate states into the path, which in design 2 are its ratioed XOR and XNOR states.
+
+CI0 rises at 5 ns and falls at 45 ns, and the transient runs to 85 ns with the timing bench's settings (Gear, ``reltol=1e-4``, ``trtol=1``, 200 ps step). The deck sets the carries low and the sums high by ``.nodeset``, because ngspice found no operating point of eight C-CMOS adders at -40 C from its own start. The deck writes CI0, every CO and every S with ``wrdata``.
+
+``python -m scaft.study.chain NAME`` is the post. It measures from CI0 at the first adder's CI pin (the driver's output) at 50 % to the last 50 % crossing of CO7 in the same sense within the 40 ns step, for each edge. Where the run's corner, temperature and supply are those of a Liberty file of the library (typ at 3.3 V and 25 C, slow at 3.0 V and 125 C), it also times the same chain in OpenSTA and prints the ratio.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - definition
+   * - ``chain_rise_ps``, ``chain_fall_ps``
+     - CI0 to CO7 for CI0 rising and falling, in ngspice
+   * - ``chain_ps``
+     - the greater of the two
+   * - ``chain_rise_slew_ps``, ``chain_fall_slew_ps``
+     - CO7's 20 to 80 % slew in ngspice
+   * - ``chain_sta_rise_ps``, ``chain_sta_fall_ps``, ``chain_sta_ps``
+     - OpenSTA's arrival at CO7 less its arrival at the first CI, by edge, and the greater of the two
+   * - ``chain_sta_rise_slew_ps``, ``chain_sta_fall_slew_ps``
+     - OpenSTA's slew at CO7
+   * - ``chain_ratio``
+     - ``chain_ps`` over ``chain_sta_ps``
+   * - ``chain_ratio_rise``, ``chain_ratio_fall``
+     - each edge in ngspice over the same edge in OpenSTA
+
+The post also writes ``chain_stages.csv`` in the run's folder, with the arrival and slew of every carry in ngspice and in OpenSTA. A chain run is void when CI0 does not cross VDD/2 in its step, when a carry does not cross VDD/2 after CI0 in CI0's sense, or when a carry or a sum ends a step on the wrong side of VDD/2. The post then prints the chain's figures and the ratios as ``failed`` with the first reason. Input that the post cannot trust stops it with an error and no figure, as for the other benches.
+
+Timing the chain
+~~~~~~~~~~~~~~~~
+
+The post writes a Verilog netlist of the deck's chain (the driver, the eight adders and the 36 loads, with the loads' outputs open) and an OpenSTA script. The script reads the committed Liberty of the run's corner (``lib/scaft_hv_typ_3p30V_25C.lib`` at typ, ``lib/scaft_hv_slow_3p00V_125C.lib`` at slow), sets the driver's input slew to 30 ps (the ramp's 20 to 80 % time, from the Liberty's slew thresholds) and reports the worst path of each edge from the driver's input to CO7 in JSON. No wire parasitics are read. The extracted cells' own parasitics are inside the Liberty, and the bench has no wires between cells either, so both sides see pin capacitance alone.
+
+The A and B arcs into CO are disabled with ``set_disable_timing``. OpenSTA takes each pin's slew as the greatest over every arc into it, whether or not that arc carries an arrival, so the held operands would otherwise give every carry the slew of an A or B edge with no input slew, which the bench never makes. In the CPL chain at typ that raised the carries' rise slew from 207.2 to 217.5 ps and lowered ``chain_ratio`` from 1.037 to 1.031. ``set_case_analysis`` on A and B is not used. Where a conditional group's ``when`` holds, OpenSTA then disables the unconditional CI-to-CO arc, and the library's conditional groups carry only the fastest edge of their state, so OpenSTA found no path at all through a two-bit C-CMOS chain held that way. Without case analysis OpenSTA takes the slowest of the unconditional and conditional arcs of each edge, as it does for a chain in a block.
+
+The ratio is taken only at those two points. There the post compares the Liberty's ``nom_temperature`` and ``nom_voltage`` with the run's temperature and supply and stops with an error if they differ, so a typ chain cannot be divided by a slow arrival. At the other six points it runs no OpenSTA, prints no ``chain_ratio`` and says so in a note. A missing Liberty file, a missing ``sta``, any warning or error in OpenSTA's log, a path that misses a carry, or a report that is not exactly one path also stops the post with no figure. OpenSTA's JSON report gives four significant digits, which is 1 ps or less on these chains.
+
+Rows and goals
+~~~~~~~~~~~~~~
+
+``signoff/scaft.toml`` has three stretch rows for each adder: ``NAME_chain`` (``chain_ps`` at both corners and the four temperatures), ``NAME_chain_ratio_typ`` (typ, 25 C) and ``NAME_chain_ratio_slow`` (slow, 125 C). The goals bound ``chain_ratio`` at 1.2 for the C-CMOS and CPL adders at each corner. Design 2's two ratios have goals with no bound, which record them and fail if no run printed them.
+
+A trial configuration of design 2's chain alone (not committed), run with ``signoff run --only spec,goals`` of signoff 1.6c, showed how signoff reads these.
+
+- A goal names a row's figure as ``spec.ROW``. A bench figure such as ``fa_ccmos_chain.chain_ratio`` is refused, with the list of the run's ``spec.ROW`` figures.
+- A row of several points gives a goal one figure. That is its greatest value under ``max``, its least under ``min``, and with no limit the value of its first point (``spec.fa_xorxnor_chain`` read 2774.8, typ at -40 C, where the row ran from 2774.8 to 5745.6 ps). A goal on a row over both corners would therefore see one corner only, so each ratio row holds one corner and has its own goal.
+- A row over points where the post prints no ratio (both corners at 25 and 125 C) was reported as not measured, with 2 of 4 runs giving no value. As a stretch row it gated nothing, and a goal on it failed with "this run measured no figure".
+- A post that exits with an error leaves a stretch row not applicable rather than failed. Only a goal then fails the run. This is why design 2's ratios have goals as well.
+
+Measured chains
+~~~~~~~~~~~~~~~
+
+The figures below come from ``signoff sim signoff/scaft.toml fa_ccmos_chain fa_cpl_chain fa_xorxnor_chain -j 4 --out /tmp/chainsim`` of commit 6fb211d (signoff 1.6c, started 16:42 UTC, 96 s on four cores), on the netlists that ``signoff extract`` wrote.
+
+.. list-table:: ``chain_ps`` (ps)
+   :header-rows: 1
+
+   * - adder
+     - corner
+     - -40 C
+     - 25 C
+     - 125 C
+     - 150 C
+   * - ``scaft_fa_ccmos_1``
+     - typ
+     - 2532.0
+     - 2892.8
+     - 3528.2
+     - 3699.4
+   * - ``scaft_fa_ccmos_1``
+     - slow
+     - 3227.3
+     - 3673.9
+     - 4440.0
+     - 4642.9
+   * - ``scaft_fa_cpl_1``
+     - typ
+     - 3396.6
+     - 3915.9
+     - 4833.3
+     - 5080.1
+   * - ``scaft_fa_cpl_1``
+     - slow
+     - 4306.2
+     - 4951.2
+     - 6064.2
+     - 6358.5
+   * - ``scaft_fa_xorxnor_1``
+     - typ
+     - 2774.8
+     - 3303.5
+     - 4130.2
+     - 4333.4
+   * - ``scaft_fa_xorxnor_1``
+     - slow
+     - 3847.7
+     - 4516.0
+     - 5511.9
+     - 5745.6
+
+The C-CMOS chain is slower on its falling edge and the CPL and design 2 chains on their rising edge, at every point. At slow the chains take 4.2 to 4.9 % longer at 150 C than at 125 C (1.046 for C-CMOS, 1.049 for CPL, 1.042 for design 2), and the slowest chain at slow 150 C is the CPL adder's, 6358.5 ps.
+
+.. list-table:: ``chain_ratio`` at the Liberty's own points
+   :header-rows: 1
+
+   * - adder
+     - point
+     - ngspice rise / fall (ps)
+     - OpenSTA rise / fall (ps)
+     - ``chain_ratio``
+     - rise / fall ratio
+     - goal
+   * - ``scaft_fa_ccmos_1``
+     - typ 25 C
+     - 2686.2 / 2892.8
+     - 2715.8 / 2896.8
+     - 0.999
+     - 0.989 / 0.999
+     - at most 1.2, met
+   * - ``scaft_fa_ccmos_1``
+     - slow 125 C
+     - 4111.2 / 4440.0
+     - 4149.0 / 4434.8
+     - 1.001
+     - 0.991 / 1.001
+     - at most 1.2, met
+   * - ``scaft_fa_cpl_1``
+     - typ 25 C
+     - 3915.9 / 3701.2
+     - 3777.2 / 3689.1
+     - 1.037
+     - 1.037 / 1.003
+     - at most 1.2, met
+   * - ``scaft_fa_cpl_1``
+     - slow 125 C
+     - 6064.2 / 5833.2
+     - 5820.4 / 5824.6
+     - 1.041
+     - 1.042 / 1.001
+     - at most 1.2, met
+   * - ``scaft_fa_xorxnor_1``
+     - typ 25 C
+     - 3303.5 / 2627.2
+     - 934.6 / 908.6
+     - 3.535
+     - 3.535 / 2.892
+     - recorded
+   * - ``scaft_fa_xorxnor_1``
+     - slow 125 C
+     - 5511.9 / 4391.4
+     - 1626.2 / 1516.2
+     - 3.389
+     - 3.389 / 2.896
+     - recorded
+
+STA on the Liberty of the two restoring adders times their chains within 4.2 %. The CPL adder's rising chain is the one it understates, by 3.7 % (typ) and 4.2 % (slow). STA's slews fall short of ngspice's by up to 12 % for the C-CMOS carries and by 11 to 28 % for the CPL carries (CPL fall at typ, 221 against 307 ps). The cause of the short slews was not looked into, and they cost the restoring chains little delay. STA understates design 2's chain 3.4 to 3.5 times on the rising edge and 2.9 times on the falling edge, so its Liberty cannot time a ripple of it.
+
+Design 2 against the second review
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The second review's case 2 ran a schematic reconstruction of design 2 in an 8-bit chain against its own one-adder ramp tables chained in Python. The extracted adder at the sweep's widths, against OpenSTA on its Liberty, gives a larger ratio at both corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - case 2, typ rise
+     - this bench, typ rise
+     - case 2, slow rise
+     - this bench, slow rise
+   * - chain, CI0 to CO7
+     - 2332 ps
+     - 3303.5 ps
+     - 3953 ps
+     - 5511.9 ps
+   * - table chain (case 2) or OpenSTA
+     - 825 ps
+     - 934.6 ps
+     - 1608 ps
+     - 1626.2 ps
+   * - ratio
+     - 2.83
+     - 3.53
+     - 2.46
+     - 3.39
+   * - CO7 slew, chain
+     - 3426 ps
+     - 4693 ps
+     - 5397 ps
+     - 7504 ps
+   * - CO7 slew, table chain or OpenSTA
+     - 842 ps
+     - 612 ps
+     - 1252 ps
+     - 1001 ps
+
+On the falling edge the ratios are 2.62 and 2.52 in case 2 against 2.89 and 2.90 here. Per bit, the extracted chain at typ (rise) adds 172, 333, 531, 445, 497, 404, 497 and 424 ps, and OpenSTA 78, 94, 99, 104, 108, 111, 112 and 230 ps (the last into the four loads). In case 2 the increments shrank along the chain (361 to 146 ps). Here they stay between 400 and 530 ps from the third bit on, while each carry's slew in ngspice grows to 4.7 ns (typ) and 7.5 ns (slow), past the Liberty's 2.5 ns slew axis. OpenSTA's carry slews stay at 0.15 to 0.61 ns (typ) and 0.25 to 1.0 ns (slow).
+
+Checks of the chain figures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/test_study_hand.py`` compares both sides with an independent computation, and ``tests/test_study_chain.py`` tests the post on synthetic runs (the greater edge in either order, void runs just past each limit, every missing or garbled input, and the refusal of the other corner's Liberty). The values below were printed by the tests' cases, run by hand with the same code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - against
+     - bound
+     - values
+   * - ``chain_rise_ps``, ``chain_fall_ps``, ``chain_ps``
+     - the C-CMOS adder's chain on schematics at typ 25 C against the same chain built stage by stage (``tests/cases/study/chain_first.sp``, ``chain_stage.sp`` and ``chain_last.sp``). Each stage is loaded by the two stages after it (the last by four inverters) and driven by an ideal ramp whose 20 to 80 % time is the CO slew of the stage before it in its own deck, the first through the driver. The stages' 50 % delays are summed, from runs at a 5 ps step with trapezoidal integration.
+     - 3 %
+     - rise 2510.8 ps against 2459.6 ps, fall 2708.0 ps against 2668.8 ps
+   * - ``chain_sta_*``
+     - every carry's arrival and CO7's slew against a walk of the Liberty's tables in Python (bilinear and extrapolated past the axes, each stage's load from its pins' rise or fall capacitance, the greatest delay and slew over the CI arcs of the edge), for the three adders at both corners
+     - 0.5 %
+     - every carry's arrival and CO7's slew within 0.1 % (0.027 to 0.098 % at worst)
+
+A swapped edge would fail the first check, because the chain's rising edge lies 6.3 % below the falling edge stage by stage, and its falling edge 10.1 % above the rising one. In the second check every adder has a carry whose rising and falling arrivals differ by more than the bound. A factor of 2 would fail both. The second check also failed before the A and B arcs were cut, by up to 2 % in design 2, because the hand walk takes the CI arcs alone.
+
+Cost of the chains
+~~~~~~~~~~~~~~~~~~
+
+One run of each chain bench outside signoff, on the decks of commit ef953a7, which are those of 6fb211d (ngspice on the extracted netlists, then the post, each run pinned to one core with four at once on cores 2 to 5), took these times in seconds. The post took under 1 s, OpenSTA included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - corner
+     - -40 C
+     - 25 C
+     - 125 C
+     - 150 C
+   * - ``fa_ccmos_chain``
+     - typ
+     - 40.2
+     - 11.5
+     - 11.9
+     - 13.1
+   * - ``fa_ccmos_chain``
+     - slow
+     - 35.9
+     - 13.3
+     - 9.8
+     - 10.6
+   * - ``fa_cpl_chain``
+     - typ
+     - 31.8
+     - 12.0
+     - 13.7
+     - 12.6
+   * - ``fa_cpl_chain``
+     - slow
+     - 37.0
+     - 10.8
+     - 10.6
+     - 11.6
+   * - ``fa_xorxnor_chain``
+     - typ
+     - 6.3
+     - 5.4
+     - 3.8
+     - 4.0
+   * - ``fa_xorxnor_chain``
+     - slow
+     - 5.6
+     - 3.8
+     - 4.5
+     - 4.7
+
+The three benches come to 325 s of one core at the 24 points, of which the C-CMOS and CPL adders at -40 C take 145 s. The unit tests of the chain add about 60 s of one core (``tests/test_study_chain.py`` about 20 s, the stage-by-stage check about 36 s, the OpenSTA walk about 3 s).
 
 Stretch rows and the kit's corners
 ----------------------------------
