@@ -99,7 +99,7 @@ A second review found five cases by reading the plan and the specification. Case
      - Eight reconstructed design 2 adders in a carry chain with A != B in every bit take 2332 ps (typ rise) from CI0 to CO7, 3.2 times eight single-stage delays and 2.8 times the table chain with slew propagation that STA would compute. CO7's slew (3.4 ns) lies beyond the 2.5 ns slew axis. The case holds.
      - high
      - The study keeps each adder's published output stage, and adds an extracted 8-bit carry chain of each adder in ngspice against OpenSTA on its Liberty. An adder whose outputs are not restored by a stage of its own is released only with output buffers, as a separate cell, and the rca8 block states that its design 2 chain is timed optimistically until then.
-     - the carry-chain benches ``fa_ccmos_chain``, ``fa_cpl_chain`` and ``fa_xorxnor_chain`` in ``signoff sim signoff/scaft.toml fa_ccmos_chain fa_cpl_chain fa_xorxnor_chain -j 4`` of commit 6fb211d (study page, section "Carry chains"). The extracted design 2 chain took 3303.5 ps (typ, rise) against 934.6 ps from OpenSTA on its Liberty, 3.53 times, and 3.39 times at slow, with CO7's slew at 4.7 ns (typ) and 7.5 ns (slow). The C-CMOS and CPL chains came within 0.999 to 1.041 of OpenSTA. The chain's figure is held by ``tests/test_study_hand.py`` against the same chain stage by stage, and OpenSTA's against a walk of the Liberty tables.
+     - the carry-chain benches ``fa_ccmos_chain``, ``fa_cpl_chain`` and ``fa_xorxnor_chain`` in ``signoff sim signoff/scaft.toml fa_ccmos_chain fa_cpl_chain fa_xorxnor_chain -j 4`` of commit 00916aa (study page, section "Carry chains"). The extracted design 2 chain took 3303.5 ps (typ, rise) against 934.6 ps from OpenSTA on its Liberty, 3.53 times, and 3.39 times at slow, with CO7's slew at 4.7 ns (typ) and 7.5 ns (slow). The C-CMOS and CPL chains came within 0.999 to 1.041 of OpenSTA. The chain's figure is held by ``tests/test_study_hand.py`` against the same chain stage by stage, and OpenSTA's against a walk of the Liberty tables.
    * - 3
      - The reconstructed pseudo-nMOS carry stage draws 41.1 uA with its output low at typ 25 C, and its output is low in four states of eight, so the mean is 20.6 uA (14.3 to 25.7 uA from -40 to 150 C) against the locked 100 nA. Its static rows can never pass, and design 2's fail as well (case 1). The plan keeps such misses in ``signoff/pending`` and cuts no release while that list holds a row, so no release can ever be cut. Rows of steps not yet built also block any release cut before the last step. The case holds.
      - high
@@ -134,7 +134,7 @@ The cases above led to six changes to the plan, listed in ``tests/cases/plan_rev
      - A buffered variant of design 2 restores S to full swing, but its first inverter sees the XOR low of 1.10 to 1.24 V at A = B = 0 and draws 11.6 to 49.3 uA (``degraded_in.sp``, ss, -40 to 150 C). The variant would pass logic and swing with microamperes of static current, and no locked row names it.
      - high
      - The buffered variant is dropped. Design 2 stays in the study with its published stage and is not released. ``chain_ratio`` is bounded (at most 1.2) by a goal for every released adder once the carry-chain bench exists.
-     - ``scaft_fa_xorxnor_1`` drawn with its published stage and no buffer, measured in ``signoff run signoff/scaft.toml -j 4`` of commit f4f5b3e with its misses in ``signoff/pending``, and the study page. For ``chain_ratio``, the goals of at most 1.2 on ``spec.fa_ccmos_chain_ratio_typ``, ``spec.fa_ccmos_chain_ratio_slow``, ``spec.fa_cpl_chain_ratio_typ`` and ``spec.fa_cpl_chain_ratio_slow``, met at 0.999, 1.001, 1.037 and 1.041 in the ``signoff sim`` of the chain benches of commit 6fb211d, and design 2's 3.53 (typ) and 3.39 (slow), recorded by goals with no bound (study page, section "Carry chains")
+     - ``scaft_fa_xorxnor_1`` drawn with its published stage and no buffer, measured in ``signoff run signoff/scaft.toml -j 4`` of commit f4f5b3e with its misses in ``signoff/pending``, and the study page. For ``chain_ratio``, the goals of at most 1.2 on ``spec.fa_ccmos_chain_ratio_typ``, ``spec.fa_ccmos_chain_ratio_slow``, ``spec.fa_cpl_chain_ratio_typ`` and ``spec.fa_cpl_chain_ratio_slow``, met at 0.999, 1.001, 1.037 and 1.041 in the ``signoff sim`` of the chain benches of commit 00916aa and passed by the ``goals`` check of ``signoff run signoff/scaft.toml --only spec,goals -j 4`` of commit b583156, and design 2's 3.53 (typ) and 3.39 (slow), recorded by goals with no bound (study page, section "Carry chains")
    * - R2
      - Fastest-state sweeps add about 56 full sweeps a corner, so the first release's CI grows from 56 to 61 to 66 minutes on 2 cores. A release after step 11 with three corners and five adders needs 80 to 110 minutes.
      - high

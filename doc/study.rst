@@ -121,7 +121,7 @@ Carry chains
 
 Each adder has a carry-chain bench, ``benches/NAME_chain.sp``, which ``python -m scaft.study.benches`` writes from the adder's ports and commits beside the other decks. ``tests/test_study_benches.py`` holds it to the generator. Eight extracted adders form a ripple, each CO driving the next CI. CI0 comes from the generator's 50 ps ideal ramp through ``scaft_buf_1``, and every S and CO7 drive four ``scaft_inv_1`` inputs, as in the load bench. The operands are held by ideal sources, as the characteriser holds side inputs, with A = 1 and B = 0 in even bits and A = 0 and B = 1 in odd bits. With A and B unequal in every bit each CO follows CI0 and each S is its complement. The alternation puts both of the adder's propagate states into the path, which in design 2 are its ratioed XOR and XNOR states.
 
-CI0 rises at 5 ns and falls at 45 ns, and the transient runs to 85 ns with the timing bench's settings (Gear, ``reltol=1e-4``, ``trtol=1``, 200 ps step). The deck sets the carries low and the sums high by ``.nodeset``, because ngspice found no operating point of eight C-CMOS adders at -40 C from its own start. The deck writes CI0, every CO and every S with ``wrdata``.
+CI0 rises at 5 ns and falls at 45 ns, and the transient runs to 85 ns with the timing bench's settings (Gear, ``reltol=1e-4``, ``trtol=1``, 200 ps step). The deck takes KLU as ngspice's solver, because the default one spent 29.5 s factoring the matrix of eight C-CMOS adders at -40 C against 1.8 s at 25 C (one run each), and KLU gave the same figures within 0.02 ps. The deck sets the carries low and the sums high by ``.nodeset``, because ngspice found no operating point of eight C-CMOS adders at -40 C from its own start. The deck writes CI0, every CO and every S with ``wrdata``.
 
 ``python -m scaft.study.chain NAME`` is the post. It measures from CI0 at the first adder's CI pin (the driver's output) at 50 % to the last 50 % crossing of CO7 in the same sense within the 40 ns step, for each edge. Where the run's corner, temperature and supply are those of a Liberty file of the library (typ at 3.3 V and 25 C, slow at 3.0 V and 125 C), it also times the same chain in OpenSTA and prints the ratio.
 
@@ -152,9 +152,9 @@ Timing the chain
 
 The post writes a Verilog netlist of the deck's chain (the driver, the eight adders and the 36 loads, with the loads' outputs open) and an OpenSTA script. The script reads the committed Liberty of the run's corner (``lib/scaft_hv_typ_3p30V_25C.lib`` at typ, ``lib/scaft_hv_slow_3p00V_125C.lib`` at slow), sets the driver's input slew to 30 ps (the ramp's 20 to 80 % time, from the Liberty's slew thresholds) and reports the worst path of each edge from the driver's input to CO7 in JSON. No wire parasitics are read. The extracted cells' own parasitics are inside the Liberty, and the bench has no wires between cells either, so both sides see pin capacitance alone.
 
-The A and B arcs into CO are disabled with ``set_disable_timing``. OpenSTA takes each pin's slew as the greatest over every arc into it, whether or not that arc carries an arrival, so the held operands would otherwise give every carry the slew of an A or B edge with no input slew, which the bench never makes. In the CPL chain at typ that raised the carries' rise slew from 207.2 to 217.5 ps and lowered ``chain_ratio`` from 1.037 to 1.031. ``set_case_analysis`` on A and B is not used. Where a conditional group's ``when`` holds, OpenSTA then disables the unconditional CI-to-CO arc, and the library's conditional groups carry only the fastest edge of their state, so OpenSTA found no path at all through a two-bit C-CMOS chain held that way. Without case analysis OpenSTA takes the slowest of the unconditional and conditional arcs of each edge, as it does for a chain in a block.
+The A and B arcs into CO are disabled with ``set_disable_timing``. OpenSTA takes each pin's slew as the greatest over every arc into it, whether or not that arc carries an arrival, so the held operands would otherwise give every carry the slew of an A or B edge with no input slew, which the bench never makes. In the CPL chain at typ that raised the carries' rise slew from 207.2 to 217.5 ps and lowered ``chain_ratio`` from 1.037 to 1.031. ``set_case_analysis`` on A and B is not used. Where a conditional group's ``when`` holds, OpenSTA then disables the unconditional CI-to-CO arc, and the library's conditional groups carry only the fastest edge of their state, so OpenSTA found no path at all through a two-bit C-CMOS chain held that way (a trial outside the bench, not kept). Without case analysis OpenSTA takes the slowest of the unconditional and conditional arcs of each edge, as it does for a chain in a block.
 
-The ratio is taken only at those two points. There the post compares the Liberty's ``nom_temperature`` and ``nom_voltage`` with the run's temperature and supply and stops with an error if they differ, so a typ chain cannot be divided by a slow arrival. At the other six points it runs no OpenSTA, prints no ``chain_ratio`` and says so in a note. A missing Liberty file, a missing ``sta``, any warning or error in OpenSTA's log, a path that misses a carry, or a report that is not exactly one path also stops the post with no figure. OpenSTA's JSON report gives four significant digits, which is 1 ps or less on these chains.
+The ratio is taken only at typ 25 C and slow 125 C. There the post compares the Liberty's ``nom_temperature`` and ``nom_voltage`` with the run's temperature and supply and stops with an error if they differ, so a typ chain cannot be divided by a slow arrival. At the other six points it runs no OpenSTA, prints no ``chain_ratio`` and says so in a note. A missing Liberty file, a missing ``sta``, any warning or error in OpenSTA's log, a path that misses a carry, or a report that is not exactly one path also stops the post with no figure. OpenSTA's JSON report gives four significant digits, which is 1 ps or less on these chains.
 
 Rows and goals
 ~~~~~~~~~~~~~~
@@ -163,15 +163,17 @@ Rows and goals
 
 A trial configuration of design 2's chain alone (not committed), run with ``signoff run --only spec,goals`` of signoff 1.6c, showed how signoff reads these.
 
-- A goal names a row's figure as ``spec.ROW``. A bench figure such as ``fa_ccmos_chain.chain_ratio`` is refused, with the list of the run's ``spec.ROW`` figures.
+- A goal names a row's figure as ``spec.ROW``. A goal on the bench figure ``fa_xorxnor_chain.chain_ratio`` failed with "this run measured no figure" and the list of the run's figures, which held only ``spec.ROW`` names.
 - A row of several points gives a goal one figure. That is its greatest value under ``max``, its least under ``min``, and with no limit the value of its first point (``spec.fa_xorxnor_chain`` read 2774.8, typ at -40 C, where the row ran from 2774.8 to 5745.6 ps). A goal on a row over both corners would therefore see one corner only, so each ratio row holds one corner and has its own goal.
 - A row over points where the post prints no ratio (both corners at 25 and 125 C) was reported as not measured, with 2 of 4 runs giving no value. As a stretch row it gated nothing, and a goal on it failed with "this run measured no figure".
 - A post that exits with an error leaves a stretch row not applicable rather than failed. Only a goal then fails the run. This is why design 2's ratios have goals as well.
 
+In ``signoff run signoff/scaft.toml --only spec,goals -j 4 -v`` of commit b583156 (signoff 1.6c, started 16:57 UTC, 250 s on four cores) the ``goals`` check passed its four items, with the ratios of the table below, and recorded design 2's two. The ``spec`` check stood open on the rows that ``signoff/pending`` lists.
+
 Measured chains
 ~~~~~~~~~~~~~~~
 
-The figures below come from ``signoff sim signoff/scaft.toml fa_ccmos_chain fa_cpl_chain fa_xorxnor_chain -j 4 --out /tmp/chainsim`` of commit 6fb211d (signoff 1.6c, started 16:42 UTC, 96 s on four cores), on the netlists that ``signoff extract`` wrote.
+The figures below come from ``signoff sim signoff/scaft.toml fa_ccmos_chain fa_cpl_chain fa_xorxnor_chain -j 4 --out /tmp/chainsim`` of commit 00916aa (signoff 1.6c, started 16:53 UTC, 78 s on four cores), on the netlists that ``signoff extract`` wrote.
 
 .. list-table:: ``chain_ps`` (ps)
    :header-rows: 1
@@ -184,7 +186,7 @@ The figures below come from ``signoff sim signoff/scaft.toml fa_ccmos_chain fa_c
      - 150 C
    * - ``scaft_fa_ccmos_1``
      - typ
-     - 2532.0
+     - 2531.9
      - 2892.8
      - 3528.2
      - 3699.4
@@ -274,7 +276,7 @@ The C-CMOS chain is slower on its falling edge and the CPL and design 2 chains o
      - 3.389 / 2.896
      - recorded
 
-STA on the Liberty of the two restoring adders times their chains within 4.2 %. The CPL adder's rising chain is the one it understates, by 3.7 % (typ) and 4.2 % (slow). STA's slews fall short of ngspice's by up to 12 % for the C-CMOS carries and by 11 to 28 % for the CPL carries (CPL fall at typ, 221 against 307 ps). The cause of the short slews was not looked into, and they cost the restoring chains little delay. STA understates design 2's chain 3.4 to 3.5 times on the rising edge and 2.9 times on the falling edge, so its Liberty cannot time a ripple of it.
+STA on the Liberty of the two restoring adders times their chains within 4.2 %. The CPL adder's rising chain is the one it understates, by 3.7 % (typ) and 4.2 % (slow). STA's slews fall short of ngspice's by up to 12 % for the C-CMOS carries and by 11 to 28 % for the CPL carries (CPL fall at typ, 221 against 307 ps). The cause of the short slews was not looked into. The delays still agree within 4.2 %. STA understates design 2's chain 3.4 to 3.5 times on the rising edge and 2.9 times on the falling edge, so its Liberty cannot time a ripple of it.
 
 Design 2 against the second review
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -315,7 +317,7 @@ The second review's case 2 ran a schematic reconstruction of design 2 in an 8-bi
      - 1252 ps
      - 1001 ps
 
-On the falling edge the ratios are 2.62 and 2.52 in case 2 against 2.89 and 2.90 here. Per bit, the extracted chain at typ (rise) adds 172, 333, 531, 445, 497, 404, 497 and 424 ps, and OpenSTA 78, 94, 99, 104, 108, 111, 112 and 230 ps (the last into the four loads). In case 2 the increments shrank along the chain (361 to 146 ps). Here they stay between 400 and 530 ps from the third bit on, while each carry's slew in ngspice grows to 4.7 ns (typ) and 7.5 ns (slow), past the Liberty's 2.5 ns slew axis. OpenSTA's carry slews stay at 0.15 to 0.61 ns (typ) and 0.25 to 1.0 ns (slow).
+On the falling edge the ratios are 2.62 and 2.52 in case 2 against 2.89 and 2.90 here. Per bit, the extracted chain at typ (rise) adds 172, 333, 531, 445, 497, 404, 497 and 424 ps, and OpenSTA 78, 94, 99, 104, 108, 111, 112 and 230 ps (the last into the four loads). In case 2 the increments shrank along the chain (361 to 146 ps). Here they stay between 400 and 530 ps from the third bit on, while each carry's slew in ngspice grows to 4.7 ns (typ) and 7.5 ns (slow), past the Liberty's 2.5 ns slew axis. OpenSTA's carry slews stay at 0.14 to 0.61 ns (typ) and 0.22 to 1.0 ns (slow).
 
 Checks of the chain figures
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -338,12 +340,12 @@ Checks of the chain figures
      - 0.5 %
      - every carry's arrival and CO7's slew within 0.1 % (0.027 to 0.098 % at worst)
 
-A swapped edge would fail the first check, because the chain's rising edge lies 6.3 % below the falling edge stage by stage, and its falling edge 10.1 % above the rising one. In the second check every adder has a carry whose rising and falling arrivals differ by more than the bound. A factor of 2 would fail both. The second check also failed before the A and B arcs were cut, by up to 2 % in design 2, because the hand walk takes the CI arcs alone.
+A swapped edge would fail the first check, because the chain's rising edge lies 5.9 % below the falling edge stage by stage, and its falling edge 10.1 % above the rising one. In the second check every adder has a carry whose rising and falling arrivals differ by more than the bound. A factor of 2 would fail both. The second check also failed before the A and B arcs were cut, by up to 2 % in design 2, because the hand walk takes the CI arcs alone.
 
 Cost of the chains
 ~~~~~~~~~~~~~~~~~~
 
-One run of each chain bench outside signoff, on the decks of commit ef953a7, which are those of 6fb211d (ngspice on the extracted netlists, then the post, each run pinned to one core with four at once on cores 2 to 5), took these times in seconds. The post took under 1 s, OpenSTA included.
+One run of each chain bench outside signoff, on the decks of commit 00916aa (ngspice on the extracted netlists, then the post, each run pinned to one core with four at once on cores 2 to 5), took these times in seconds. The post's own work took under 1 s, OpenSTA included, apart from starting Python.
 
 .. list-table::
    :header-rows: 1
@@ -356,42 +358,42 @@ One run of each chain bench outside signoff, on the decks of commit ef953a7, whi
      - 150 C
    * - ``fa_ccmos_chain``
      - typ
-     - 40.2
-     - 11.5
+     - 15.1
+     - 12.4
      - 11.9
-     - 13.1
+     - 12.0
    * - ``fa_ccmos_chain``
      - slow
-     - 35.9
-     - 13.3
-     - 9.8
-     - 10.6
-   * - ``fa_cpl_chain``
-     - typ
-     - 31.8
-     - 12.0
-     - 13.7
+     - 14.1
+     - 16.6
+     - 14.2
      - 12.6
    * - ``fa_cpl_chain``
+     - typ
+     - 16.5
+     - 15.9
+     - 15.9
+     - 12.8
+   * - ``fa_cpl_chain``
      - slow
-     - 37.0
-     - 10.8
-     - 10.6
-     - 11.6
+     - 16.7
+     - 16.6
+     - 15.4
+     - 14.5
    * - ``fa_xorxnor_chain``
      - typ
-     - 6.3
-     - 5.4
-     - 3.8
-     - 4.0
+     - 6.5
+     - 6.4
+     - 6.4
+     - 6.2
    * - ``fa_xorxnor_chain``
      - slow
-     - 5.6
-     - 3.8
-     - 4.5
-     - 4.7
+     - 6.5
+     - 6.8
+     - 6.3
+     - 5.7
 
-The three benches come to 325 s of one core at the 24 points, of which the C-CMOS and CPL adders at -40 C take 145 s. The unit tests of the chain add about 60 s of one core (``tests/test_study_chain.py`` about 20 s, the stage-by-stage check about 36 s, the OpenSTA walk about 3 s).
+The three benches come to 284 s of one core at the 24 points. The machine was shared with other work, and repeated runs of one point differed by about 1 s. With ngspice's default solver the C-CMOS and CPL chains took 32 to 40 s each at -40 C, and the three benches 325 s. The unit tests of the chain add about 80 s of one core (``tests/test_study_chain.py`` about 20 s, the stage-by-stage check about 55 s, the OpenSTA walk about 3 s, one run each with pytest).
 
 Stretch rows and the kit's corners
 ----------------------------------

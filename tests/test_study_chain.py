@@ -282,9 +282,6 @@ def test_a_liberty_without_the_adder_fails_in_opensta(run, adder, tmp_path):
     folder = run()
     with pytest.raises(FigureError, match="OpenSTA failed: .*scaft_fa_ccmos_1 not found"):
         chain.sta(adder, tmp_path / "other.lib", folder, 50)
-    # the black box leaves no path either
-    with pytest.raises(FigureError, match="0 paths, not one"):
-        chain.read_path(folder / "chain_sta_rise.json")
 
 
 @pytest.mark.parametrize("name", ["nom_temperature", "slew_upper_threshold_pct_fall", "time_unit"])

@@ -207,7 +207,7 @@ def chain(subject, schedule=ChainSchedule()):
               f"{number(low + ramp)}n 0)", "", "* driver, chain and loads"]
     lines += [instance(one.name, one.cell, one.nets) for one in chain_instances(subject)]
     levels = " ".join(["v(ci0)=0", *(f"v(co{bit})=0 v(s{bit})={{vdd}}" for bit in range(STAGES))])
-    lines += ["", "* ngspice finds no operating point of eight C-CMOS adders at -40 C from its own start, so the carries",
+    lines += ["", "* ngspice found no operating point of eight C-CMOS adders at -40 C from its own start, so the carries",
               "* start low and the sums high, as they settle with CI0 low", f".nodeset {levels}",
               "", "* tolerances as in the timing bench, and KLU, because the default solver took 17 times as long to factor",
               "* the matrix at -40 C for the same figures", ".option method=gear reltol=1e-4 trtol=1 klu", "",
