@@ -350,8 +350,10 @@ design 2 stage passes its carry in through a transmission gate with no restoring
 node is loaded through the gates by every node after it, while each Liberty table holds one stage into a
 lumped load. In the second review of the plan (design review page, case 2), a reconstruction of design 2 in an
 8-bit carry chain took 3.2 times eight single-stage delays and 2.8 times what STA computes from its
-tables. The design 2 figures above are therefore no bound on the chain's delay until the carry-chain
-figures exist (``plan:study:carry_chain`` in ``signoff/pending``).
+tables. The study's chain bench measures the same on the extracted cells: eight design 2 adders take
+3.53 (typ 25 C) and 3.39 (slow 125 C) times OpenSTA's CI0-to-CO7 arrival on their Liberty, against
+1.00 for the C-CMOS adder and 1.04 for the CPL adder (study page, Carry chains). The design 2 figures
+above are therefore no bound on that chain's delay.
 
 Sign-off
 --------

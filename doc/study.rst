@@ -548,6 +548,6 @@ In that run every locked swing and static row of the C-CMOS adder, XOR2 and XNOR
 Release
 -------
 
-The winner is the topology with the least ``pdp_fj`` among those that meet every row of the specification. Every released adder must also have ``chain_ratio`` of at most 1.2, bounded by a goal. A topology whose outputs are driven through transmission gates with no restoring stage of its own (design 2) stays in the study with its published stage and is not released, because STA on its Liberty understates a chain of such adders by a factor of 2.5 to 3.2 (``tests/cases/review2``, case 2). A buffered variant is not a way out, because its first inverter draws 11.6 to 49.3 uA from the degraded XOR level (``tests/cases/plan_review``, finding R1).
+The winner is the topology with the least ``pdp_fj`` among those that meet every row of the specification. Every released adder must also have ``chain_ratio`` of at most 1.2, bounded by a goal. A topology whose outputs are driven through transmission gates with no restoring stage of its own (design 2) stays in the study with its published stage and is not released, because STA on its Liberty understates a chain of such adders, by a factor of 3.53 at typ 25 C and 3.39 at slow 125 C in the chain bench (see Carry chains), as a reconstruction had shown before (``tests/cases/review2``, case 2). A buffered variant is not a way out, because its first inverter draws 11.6 to 49.3 uA from the degraded XOR level (``tests/cases/plan_review``, finding R1).
 
 The release is cut after the last build step, once ``signoff/pending`` is empty. The locked 100 nA static rows of the TG/pseudo-nMOS adder and of design 2 cannot be met, so no release is possible until the specification's owner settles those rows.
