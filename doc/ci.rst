@@ -9,37 +9,48 @@ minutes stay in hand.
 Measured stages
 ---------------
 
-The run behind the figures below is ``.ci/run`` on a fresh clone of commit 4226016, pinned to
-two cores (``taskset -c 0,1``) with an empty HOME, on the machine of this session. During it a
-four-core carry-chain run and a two-core characterisation used other cores of the machine. It held
-thirteen cells (``scaft_inv_1``, ``scaft_buf_1``, ``scaft_tiehi``, ``scaft_tielo``, the tap, three
-fills, ``scaft_xor2_1``, ``scaft_xnor2_1``, ``scaft_fa_ccmos_1``, ``scaft_fa_cpl_1`` and
-``scaft_fa_xorxnor_1``, the last two drawn by the shared router), the routed block ``rca8`` with
-three adder chains and the comparison, the study benches of the three adders, both gates and the
-kit row, and seven faults. ``make test`` took 1,227 s and the whole ``.ci/run`` 20 min 51 s.
-``signoff run`` ended ``SIGNOFF OPEN``.
+The run behind the figures below is ``.ci/run`` on a fresh clone of commit 48ec0c9, pinned to
+two cores (``taskset -c 0,1``) with an empty HOME, on the machine of this session while little
+else ran. It held thirteen cells (``scaft_inv_1``, ``scaft_buf_1``, ``scaft_tiehi``,
+``scaft_tielo``, the tap, three fills, ``scaft_xor2_1``, ``scaft_xnor2_1``, ``scaft_fa_ccmos_1``,
+``scaft_fa_cpl_1`` and ``scaft_fa_xorxnor_1``, the last two drawn by the shared router), the routed
+block ``rca8`` with three adder chains and the comparison, the study benches of the three adders,
+both gates and the kit row, the carry-chain benches of the three adders, and seven faults.
+``make test`` took 1,587 s and the whole ``.ci/run`` 26 min 52 s. ``signoff run`` ended
+``SIGNOFF OPEN``.
 
 ==============  =======  ====================================================================
 stage           time     what it holds
 ==============  =======  ====================================================================
 install         24 s     Debian packages and the virtual environment
-unit            194 s    814 unit tests, 2 expected failures
-views           7 s      GDS and LEF of thirteen cells, extraction
-check-devices   6 s
-lib             356 s    characterisation at typ and slow, 234 runs and 8,740 transients
+unit            315 s    897 unit tests, 2 expected failures
+views           9 s      GDS and LEF of thirteen cells, extraction
+check-devices   5 s
+lib             433 s    characterisation at typ and slow, 235 runs and 8,796 transients
 verilog         0 s
-block           64 s     ``make block``: the flow, the netlist, tap and edge-row checks,
+block           74 s     ``make block``: the flow, the netlist, tap and edge-row checks,
                          OpenSTA twice
-signoff         600 s    every check; ``spec`` 524 s, ``arcs`` 166 s, ``logic`` 94 s and
-                         ``faults`` 76 s of it
+signoff         751 s    every check; ``spec`` 665 s, ``arcs`` 186 s, ``logic`` 101 s and
+                         ``faults`` 86 s of it
 ==============  =======  ====================================================================
 
 Checks of ``signoff run`` share the two cores, so their own times overlap and do not add up. The
-faults' own times were 23 s for ``rule_spacing_drc``, 21 s for ``nonswitching_output``, 10 s for
-``xorxnor_cross_pair``, 7 s for ``lv_device_both_views``, 7 s for ``tgo_off_adder_device``, 5 s
-for ``slowest_only_arcs`` and 1 s for ``rule_spacing_table``.
+faults' own times were 27 s for ``rule_spacing_drc``, 21 s for ``nonswitching_output``, 13 s for
+``xorxnor_cross_pair``, 10 s for ``lv_device_both_views``, 9 s for ``tgo_off_adder_device``, 4 s
+for ``slowest_only_arcs`` and 2 s for ``rule_spacing_table``. The unit stage grew by 121 s over the
+run of 4226016 below, of which the chain tests and the stage-by-stage check are about 80 s of one
+core, and ``spec`` by 141 s with the chain benches.
 
-The ngspice run time of the characterisation in that run, one core per run, was 121.5 s (typ)
+The ngspice run time of the characterisation in that run, one core per run, was 144.3 s (typ)
+and 154.3 s (slow) for ``scaft_fa_ccmos_1``, 181.8 s and 149.9 s for ``scaft_fa_cpl_1``, 67.3 s and
+49.8 s for ``scaft_fa_xorxnor_1`` and 20 to 23 s for XOR2 and XNOR2.
+
+The run of 4226016 the same afternoon, before the chain benches, took 20 min 51 s: install 24 s,
+unit 194 s, views 7 s, check-devices 6 s, lib 356 s, block 64 s and signoff 600 s (``spec``
+524 s, ``faults`` 76 s), with ``make test`` at 1,227 s, while a four-core carry-chain run and a
+two-core characterisation used other cores of the machine.
+
+In the run of 4226016 the ngspice run time of the characterisation, one core per run, was 121.5 s (typ)
 and 115.6 s (slow) for ``scaft_fa_ccmos_1``, 141.4 s and 139.9 s for ``scaft_fa_cpl_1``, 55.0 s and
 47.0 s for ``scaft_fa_xorxnor_1``, 15 to 20 s for XOR2 and XNOR2 and about 1.5 s for the inverter
 and the buffer. The code of that commit screens at three points; the two off-diagonal points
@@ -189,8 +200,13 @@ made on it, and the machine of the latest measurement.
        with the characteriser of that commit (the greatest-slew sweeps, 28 runs for the adder at
        typ against 25 before)
      - 54 minutes, below
+   * - ``.ci/run`` of 48ec0c9, 2026-12-20 17:49 UTC, the same later machine
+     - 144.3 s
+     - as for 4226016, with the same characteriser and the two off-diagonal screening points
+     - none
 
-The slowest reference time on record is 196 s, from the run of cac8e8e. The projection of the
+The slowest reference time on record is 196 s, from the run of cac8e8e. The two runs of the same
+afternoon on this machine differ by 19 % in their reference time. The projection of the
 complete plan above was made with a reference time of 186 s, so on the slowest machine on
 record it comes to 4,284 s times 196 / 186, which is 4,514 s or 75 minutes. ``plan:ci:budget``
 stays in ``signoff/pending`` with that figure. The same projection on the later machine is

@@ -214,7 +214,7 @@ The plan's review of its changes after step 6 (one router for every cell, the fl
      - The registered block times a design 2 carry chain with STA. A chain of eight HV transmission gates with one inverter load on each node (ss, 3.0 V, 125 C) takes 2.49 ns with a 3.96 ns final slew in ngspice, against 1.22 ns stage by stage as STA computes it. A period with less than about 1.3 ns of STA slack on that path fails in silicon.
      - medium
      - The clock period is at least the slowest chain's ``chain_ps`` at slow 150 C plus clock-to-Q and setup, and the block page gives that bound beside the STA slack.
-     - ``chain_ps`` of every adder at both corners and four temperatures from the chain benches (study page, Carry chains; the slowest at slow 150 C is the CPL adder's, 6.36 ns), and ``plan:block:rca8_registered`` for the period bound and the slack
+     - ``chain_ps`` of every adder at both corners and four temperatures from the chain benches (study page, Carry chains; the slowest at slow 150 C in the run of 48ec0c9 is design 2's, 5.76 ns), and ``plan:block:rca8_registered`` for the period bound and the slack
    * - 19
      - The slow Liberty is at 125 C, but 150 C is the hot point. An HV inverter into four loads at ss 3.0 V rises in 351 ps at 125 C and 366 ps at 150 C (+4.2 %), and falls in 280 and 295 ps (+5.4 %). A path with under 5 % setup slack at slow passes and fails at 150 C.
      - medium

@@ -278,6 +278,16 @@ The C-CMOS chain is slower on its falling edge and the CPL and design 2 chains o
 
 STA on the Liberty of the two restoring adders times their chains within 4.2 %. The CPL adder's rising chain is the one it understates, by 3.7 % (typ) and 4.2 % (slow). STA's slews fall short of ngspice's by up to 12 % for the C-CMOS carries and by 11 to 28 % for the CPL carries (CPL fall at typ, 221 against 307 ps). The cause of the short slews was not looked into. The delays still agree within 4.2 %. STA understates design 2's chain 3.4 to 3.5 times on the rising edge and 2.9 times on the falling edge, so its Liberty cannot time a ripple of it.
 
+The figures above were measured before the CPL and design 2 adders were rerouted to keep their
+pins' landings clear of other nets' Metal2 and of their own Via1 (cells page, Pin access). In the
+fresh-clone ``.ci/run`` of commit 48ec0c9, the run that the study table names, the C-CMOS chains gave
+the same figures, the design 2 chains 2782.5 to 4346.9 ps at typ and 3856.1 to 5762.2 ps at slow
+(within 0.3 % of the table), and the CPL chains 3030.0 to 4544.5 ps at typ and 3815.4 to 5654.8 ps at
+slow, 11 % less than above. ``chain_ratio`` was 0.999 (typ) and 1.001 (slow) for the C-CMOS adder,
+1.048 and 1.034 for the CPL adder, and 3.50 and 3.35 for design 2, and the ``goals`` check passed
+its four items. The slowest chain at slow 150 C is then design 2's, 5762.2 ps, before the CPL
+adder's, 5654.8 ps.
+
 Design 2 against the second review
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -519,14 +529,14 @@ Results
 
 The table ends with the standing of the library's adders, which ``make study`` also prints. An adder meets a row when signoff passed the row and none of its values lies past the row's limit, so a row that gave no value, or that the report does not hold, counts as missed. The locked swing and static rows and the design's own rows (design 2's XNOR rows) count, and stretch rows, which have no limit, do not. Among the adders that meet every row, the one with the least PDP stands first. Each adder's PDP is taken as the greatest over both corners and the four temperatures, and an adder with no PDP at one of those eight points is not ranked. The kit's adder is a reference and not a candidate.
 
-In the run that the table names, the C-CMOS and CPL adders met all eight of their rows at both corners, and the C-CMOS adder has the least PDP, 32.2 fJ at its greatest (typ, 150 C) against 82.8 fJ for the CPL adder (slow, 150 C). Design 2 met its four XNOR rows and its swing row at -40 C, and missed seven of its twelve rows, its swing rows at 25, 125 and 150 C and its static rows at every temperature. Its greatest PDP was 222.0 fJ. The TG/pseudo-nMOS and majority adders are not built, so their rows gave no value and they do not stand. This standing is not yet the study's pick, because two topologies are missing and the carry-chain ratios are not yet bounded in a run that the table names.
+In the run that the table names, the C-CMOS and CPL adders met all eight of their rows at both corners and their chain-ratio goals, and the C-CMOS adder has the least PDP, 32.2 fJ at its greatest (typ, 150 C) against 76.7 fJ for the CPL adder (slow, 150 C). Design 2 met its four XNOR rows and its swing row at -40 C, and missed seven of its twelve rows, its swing rows at 25, 125 and 150 C and its static rows at every temperature. Its greatest PDP was 238.0 fJ. The TG/pseudo-nMOS and majority adders are not built, so their rows gave no value and they do not stand. This standing is not yet the study's pick, because two topologies are missing.
 
-The CPL adder was measured in the same run, on the netlist that ``signoff extract`` wrote for its 49-site layout from the shared router at the sizing sweep's widths. Every locked swing and static row of the CPL adder was met at both corners. It lost at most 4.1e-5 % of its swing and drew at most 1.60 nA (typ, 150 C). Its worst delay was 1321 ps at typ and 1687 ps at slow (both at 150 C), its energy 477 to 616 fJ a transition and its PDP 51 to 83 fJ, on 88.91 um\ :sup:`2`. Against the C-CMOS adder in the same run it takes 1.6 to 1.7 times the delay, 1.6 times the energy and 2.5 to 2.6 times the PDP, on 1.8 times the area. In the run of 2dc1287, before the router kept other nets' Metal2 off the pin landings, it took 1305 ps and 1667 ps at 150 C. Its earlier 45-site layout, measured in the same way on a fresh clone of commit 8ac8b2e, took 1270 ps and 1616 ps at 150 C, so the layout on the tracks costs 4 % of delay at the cell's own pins.
+The CPL adder was measured in the same run, on the netlist that ``signoff extract`` wrote for its 49-site layout from the shared router at the sizing sweep's widths. Every locked swing and static row of the CPL adder was met at both corners. It lost at most 4.1e-5 % of its swing and drew at most 1.60 nA (typ, 150 C). Its worst delay was 1292 ps at typ and 1646 ps at slow (both at 150 C), its energy 453 to 586 fJ a transition and its PDP 48 to 77 fJ, on 88.91 um\ :sup:`2`. Against the C-CMOS adder in the same run it takes 1.6 times the delay, 1.5 times the energy and 2.3 to 2.4 times the PDP, on 1.8 times the area. In the run of 2dc1287, before the router kept the pins' landings clear, it took 1305 ps and 1667 ps at 150 C. Its earlier 45-site layout, measured in the same way on a fresh clone of commit 8ac8b2e, took 1270 ps and 1616 ps at 150 C, so the layout on the tracks costs 4 % of delay at the cell's own pins.
 
 The sweep's pick, 0.40 um inverter PMOS where the first drawing had 0.60 um, lies 1.6 % below the first drawing's energy-delay product on the schematic, but on the extracted netlist it is slower. An earlier spec run of the first drawing (signoff 1.6c, 06:23 UTC, not committed) gave 1164 ps at typ and 1488 ps at slow at 150 C with the same energy within 0.3 %, so the pick costs about 9 % of delay once the cell's wiring is extracted. The sweep runs on schematics and does not see that wiring. The pick stands, because the sizing rule of the library takes the sweep's least product.
 
 Design 2 was measured in the whole ``signoff run signoff/scaft.toml`` of ``.ci/run`` on a fresh
-clone of commit 4226016 (signoff 1.6c, the run of 17:00 UTC that the table names), on the netlist
+clone of commit 48ec0c9 (signoff 1.6c, the run of 17:49 UTC that the table names), on the netlist
 that ``signoff extract`` wrote for its 27-site layout at the sizing sweep's widths. It met its swing
 rows only at -40 C. It lost 9.53 % (typ) and 9.71 % (slow) of VDD at -40 C, and 10.06 %, 11.14 %
 and 11.37 % at typ (9.79 %, 10.05 % and 10.14 % at slow) at 25, 125 and 150 C, always at S with
@@ -534,14 +544,14 @@ A = 1, B = 0 and CI = 0, where the ratioed XOR node stands at 2.97 to 2.99 V (ty
 2.71 V (slow) and the transmission gates pass it on. Its mean static current over the states was
 46.2 to 66.2 uA at typ and 32.1 to 45.2 uA at slow, 320 to 660 times the 100 nA row, because the
 ratioed XOR and XNOR states conduct from VDD and through the input drivers by construction. These
-seven misses stand in ``signoff/pending``. Its worst delay was 836 to 1178 ps at typ and 1102 to
-1528 ps at slow, its energy 280 to 356 fJ a transition and its PDP 182 to 222 fJ, on
-48.99 um\ :sup:`2`. Against the C-CMOS adder in the same run it takes 1.45 to 1.63 times the delay
-at every point, 0.90 to 0.93 times the energy a transition, and 6.1 to 10.4 times the PDP, because
+seven misses stand in ``signoff/pending``. Its worst delay was 884 to 1249 ps at typ and 1164 to
+1622 ps at slow, its energy 296 to 376 fJ a transition and its PDP 195 to 238 fJ, on
+48.99 um\ :sup:`2`. Against the C-CMOS adder in the same run it takes 1.54 to 1.73 times the delay
+at every point, 0.95 to 0.98 times the energy a transition, and 6.6 to 11.1 times the PDP, because
 its static current flows through the whole step. Its XOR node at A = B = 0 stood at 0.78 to
 0.91 V (typ) and 0.60 to 0.89 V (slow), 20 to 30 % of VDD, which the output gates do not restore
-either. The figures of the run of f4f5b3e, before the router kept other nets' Metal2 off the pin
-landings, differed by at most 3.4 % in delay, energy and PDP, and not in swing or static current.
+either. The figures of the runs of f4f5b3e and 4226016, before the router kept the pins' landings
+clear, were up to 8 % lower in delay, energy and PDP, and the same in swing and static current.
 
 In that run every locked swing and static row of the C-CMOS adder, XOR2 and XNOR2 was met at both corners, and ``signoff/pending`` holds none of them. The adder, now at the sizing sweep's widths of 0.50/1.37 um, lost at most 3.5e-5 % of its swing and drew at most 1.03 nA (typ, 150 C). Its worst delay was 1004 ps (slow, 150 C), its energy 302 to 397 fJ a transition and its PDP 20 to 32 fJ. The kit's adder at its own 1.20 V and 1.08 V took at most 442 ps, 31 to 41 fJ and 1.1 to 1.4 fJ, on 45.36 um\ :sup:`2` against the adder's 48.99 um\ :sup:`2`, and drew up to 38 nA at 150 C. XOR2 lost at most 0.0036 % of its swing and drew at most 0.62 nA. Its worst delay was 542 ps, its energy 157 to 203 fJ and its PDP 5.8 to 9.0 fJ on 25.40 um\ :sup:`2`, against at most 207 ps, 12 to 16 fJ, 0.20 to 0.26 fJ and up to 12.3 nA for the kit's ``sg13g2_xor2_1`` at its own supplies on 14.52 um\ :sup:`2`. XNOR2 lost at most 0.0036 % and drew at most 0.66 nA, with a worst delay of 598 ps, 165 to 213 fJ and a PDP of 6.9 to 10.5 fJ, against at most 179 ps, 12 to 16 fJ, 0.17 to 0.23 fJ and up to 12.8 nA for ``sg13g2_xnor2_1``. The adder's static current at slow 25 C, 0.036 nA, comes almost wholly from one state (A = B = CI = 1), where the operating point after gmin stepping reads 222 pA from the cell against about 0.1 pA in the other states and at the other temperatures, so that figure is a residue of the solver and not a leakage. Figures at 150 C lie beyond the temperature at which the kit's slow corner is specified, so they are model extrapolation.
 
