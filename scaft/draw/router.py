@@ -655,13 +655,12 @@ def connect(cell, grid, net, users, history, pressure, metal2_cost):
             del merged[end]
         pin, options = remaining.pop(owner[end])
         ends.update(via_ends(path))
-        if pin.kind == "access":
-            landed.update(k for k, _ in options[end])
         chosen[pin.index] = (end, options[end], pin.kind)
         used.update(h for h in options[end] if h[1] != "R")
         if pin.kind == "access":
             wires.append(("metal1", *options[end]))
             used.update(landing_slots(options[end]))
+            landed.update(k for k, _ in options[end])
         for a, b in zip(path, path[1:]):
             used.update(node for node in (a, b) if node[1] in ROWS)
             if a[1] == b[1] or abs(LEVELS.index(a[1]) - LEVELS.index(b[1])) == 1:
