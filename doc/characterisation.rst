@@ -105,74 +105,42 @@ Every side state and both edges of each input are first screened at five grid po
 least, the middle and the greatest slew and load (indices 0, 3 and 6 of both axes), and the two
 other corners of the grid, the greatest slew into the least load and the least slew into the
 greatest load. One ngspice run screens one input and measures every output that each edge moves.
-For each output edge the characteriser scores every way of making it, a side state with an input
-edge, by the sum over the five points of its delay divided by the largest delay at that point, so
-that each point counts alike. The way with the greatest score is the slowest and the one with the least is the
-fastest. Where two ways score alike, the first in counting order of the side inputs is taken.
+Then every way of making each output edge, a side state with an input edge, is swept over the
+full grid. The sweep runs the 44 grid points that the screening left, and its five screening
+points are taken from the screening run, which ran the same transitions with the same settings.
+One sweep measures every output that its input edge moves, so the sweep of ``A`` falling with
+``B`` high and ``CI`` low gives the tables of both ``S`` and ``CO``. An adder therefore takes 24
+sweeps at each corner (three inputs, four side states, two edges), XOR2 and XNOR2 take 8, and the
+inverter and the buffer take 2.
 
-The slowest way to each output edge is swept over the full grid and becomes the arc's
-unconditional timing group, with the ``timing_sense`` that the function gives over all side
-states (``non_unate`` for ``A`` to ``S``). This is the arc that static timing uses for setup and
-the one that signoff's ``arcs`` check compares with ngspice. A way that is not the slowest by
-score but has the greatest delay at one of the screening points is swept as well, and so
-is every way whose output slew is the greatest at one of them, because the ways with the greatest
-slew are often not the slowest. Each delay and slew entry of the unconditional group is the
-greatest over every swept way of that output edge (the fastest included), because ways that score
-alike can cross between the screening points. At the screening points each entry is also at
-least the figure of every screened way, so that there the unconditional tables hold the greatest
-delay and slew over all side states. The fastest way from ``CI`` to a falling ``CO`` is up to 1.0 %
-slower than the slowest one at the heavier loads.
+Each arc has one unconditional timing group, with the ``timing_sense`` that the function gives
+over all side states (``non_unate`` for ``A`` to ``S``). Each of its delay and slew entries is the
+greatest over every side state of that output edge, so the group holds the worst case at every
+grid point even where two side states cross between points. This is the group that static timing
+uses for setup and the one that signoff's ``arcs`` check compares with ngspice.
 
-A run with ``--every-way`` sweeps every way of every arc and is written only with ``--out``. It
-checks the tables. The library of commit 00ad374 (``python -m scaft.characterise --out DIR``) fell
-short of the one with ``--every-way`` by at most 0.037 % in a slew (typ, ``A`` to a falling ``S``
-of the CPL adder at 0.35 ns and 0.1 pF) and 0.021 % at slow, and by at most 0.152 % in a delay
-(slow, ``B`` to a falling ``S`` of the CPL adder at 0.7 ns and 0.001 pF). Before these sweeps, the
-same comparison found slews up to 11.4 % (typ) and 18.3 % (slow) short.
+An arc with more than one side state also has a conditional timing group for every side state in
+which the input moves the output: four for ``A`` to ``S`` of an adder, two for ``A`` to ``CO``,
+and two for each XOR2 and XNOR2 arc. The group carries ``when`` and ``sdf_cond`` with the full side
+state (``!B&!CI`` and ``B == 1'b0 && CI == 1'b0``), the ``timing_sense`` of that state alone, and
+both output edges, each from the sweep of that state. The inverter has one side state and no
+conditional group.
 
-The sweeps for the greatest slew cost 13 sweeps more over the library (181 runs and 6,526
-transients against 168 and 5,928). Run back to back on two pinned cores with ``SCAFT_JOBS=2``
-from the same extraction, the library at both corners took 267.6 s of wall time with the code
-of 5f9b5f6 and 308.0 s with that of 00ad374 (sweep run time 483.9 s and 559.1 s), 15 % more.
-Most of the new sweeps are ways that the conditional groups swept before, which now count
-for the unconditional tables too (12 sweeps are for conditional groups alone, against 38).
+OpenSTA uses the groups in two ways. With no constant on the cell's inputs, every group is
+enabled, so the latest arrival comes from the unconditional group and the earliest, which hold
+checks use, from the fastest side state of each edge. Once constants make the ``when`` of a
+group true (a side input on ``scaft_tiehi`` or ``scaft_tielo``, or ``set_case_analysis``),
+OpenSTA disables the unconditional group of that arc and times both edges from the group of that
+state.
 
-The two corners off the diagonal were added when design 2 was built. Screened on the diagonal
-alone, its slow Liberty fell short of the ``--every-way`` run by up to 24 % in a delay (``B`` to a
-falling ``S`` at 2.5 ns and 0.001 pF, 0.956 ns against 1.254 ns for ``B`` falling with ``A`` and
-``CI`` high, a way whose screened delays were neither the greatest by score nor at any diagonal
-point) and 22 % in a slew (``CI`` to a rising ``S``), and a hand deck of each way agreed with the
-``--every-way`` figure. With five points, the library of commit 8fab151 (``make lib``, 235 runs and
-8,796 transients against 234 and 8,740 with three) fell short of ``--every-way`` for the five
-adders and gates (212 runs, 207 s on four workers) by nothing at typ and by at most 0.062 % at
-slow (a slew of the CPL adder's S).
+The screening gives the slowest and the fastest way to each output edge, scored by the sum over
+the five points of its delay divided by the largest delay at that point, so that each point
+counts alike. Where two ways score alike, the first in counting order of the side inputs is
+taken. The slowest way's sweep gives the arc's internal energy (see
+`Energy, capacitance and leakage`_), and ``build/characterise/summary.txt`` marks both ways.
 
-An unconditional arc that keeps only the slowest side state hides the fast paths from hold
-checks. Every arc with more than one side state therefore also gets the fastest way to each
-output edge, swept over the full grid, as a conditional timing group beside the unconditional
-one. The group carries ``when`` and ``sdf_cond`` with the full side state (``!B&!CI`` and
-``B == 1'b0 && CI == 1'b0``) and the ``timing_sense`` of that state alone. Each such group holds
-only the output edges for which its side state is the fastest, so an arc gets one group when one
-side state is the fastest for both edges and two groups otherwise. The inverter has one side
-state and gets no conditional group.
-
-The fastest side state can differ between corners. OpenSTA warns when the libraries of two corners
-hold different timing groups for one arc, so a cell's sweeps wait for its screening at every
-corner, and each corner writes a group for every side state that is the fastest at any corner,
-with the output edges for which it is. In the build of the CPL adder at its swept widths, ``B`` to
-``S`` was fastest in ``A&CI`` and ``!A&CI`` at typ and in ``A&CI`` and ``!A&!CI`` at slow, so
-both libraries hold all three groups for that arc. The other cells' corners agree and their
-groups did not change.
-
-One ngspice run sweeps one input edge in one side state and measures every output that the edge
-moves, so the sweep of ``A`` falling with ``B`` high and ``CI`` low gives the tables of both ``S``
-and ``CO``. The sweep runs the 44 grid points that the screening left, and its five screening
-points are taken from the screening run, which ran the same transitions with the same settings. A
-sweep that serves several arcs is run once.
-
-The screening of ``A`` at typical (from the ``make`` run described under `Run time`_) shows how
-far the two kinds of group lie apart. The delays in ns at the three diagonal screening points
-(from a run before the off-diagonal points were added) are:
+The screening of ``A`` at typical shows how far the side states lie apart. The delays in ns at
+the three diagonal screening points (from a run before the off-diagonal points were added) are:
 
 =================  =========  ========  ======  ======  ========
 output edge        side       A edge    least   middle  greatest
@@ -185,9 +153,8 @@ S fall             !B&!CI     fall      0.285   0.513   1.888
 =================  =========  ========  ======  ======  ========
 
 The last row is not the slowest way to a falling ``S`` by its score, but it is 4 % slower than
-the slowest way at the greatest point. It is therefore swept too, and the unconditional
-``cell_fall`` of ``A`` to ``S`` takes its delays wherever they are the greater. In the run of
-`Run time`_ ten output edges at the two corners had such a way, which cost four more sweeps.
+the slowest way at the greatest point, which is why each entry of the unconditional group is the
+greatest over all side states and not the table of one of them.
 
 
 Transitions
@@ -223,8 +190,7 @@ An arc whose output does not settle, or does not span the slew thresholds, is a 
 cell and is never filled with estimated values. The cell is left out of that corner's Liberty
 file, the build prints the arc, the corner and the level reached, and ``summary.txt`` lists every
 such transition. The other cells of the library are written as usual. signoff then fails the
-cell's items unless a row in ``signoff/pending`` lists the miss. A cell left out at one corner still
-chooses its conditional groups from the corners at which it is complete.
+cell's items unless a row in ``signoff/pending`` lists the miss.
 
 The leakage run finds the operating point of every input vector and writes the voltage of the
 outputs and of every net inside the cell. Each sweep gives ngspice the voltages of its first input
@@ -348,7 +314,7 @@ pin capacitance       gate area of the schematic times the oxide capacitance    
 internal energy       C VDD2 / 2 per transition of the inverter into 0.1 pF      10 %
 leakage               a separate ``.op`` of the inverter with ``A`` high         1 %
 adder minimum delay   a ``.meas`` deck of ``A`` raising ``S`` in the side state  3 %, and the unconditional
-                      of the conditional group                                   arc 20 % slower
+                      of the fastest of its four conditional groups              arc 20 % slower
 thresholds            a stand-in output with 2 % steps across 20, 50 and 80 %    3 ps
 adder slew            a ``.meas`` deck on the extracted adder, ``A`` raising     the table at most 1 %
                       ``S`` with ``B`` and ``CI`` high, at 0.35 ns and 0.025 pF  below it
@@ -378,6 +344,13 @@ against the span of all its side states, so it would pass an unconditional table
 fastest state. A unit test therefore holds every unconditional delay of the committed Liberty
 files at or above the delays of its conditional groups at every grid point.
 
+``tests/test_liberty_tied.py`` reads each committed Liberty file with OpenSTA. For every cell with
+two inputs or more it places one instance for each input and side state, with the input driven
+from a port through ``scaft_buf_1``, every side input on ``scaft_tiehi`` or ``scaft_tielo``, and
+each output on a port and four ``scaft_inv_1``. It requires a timing path for every input edge
+that moves an output, to the output edge that the function gives, 124 edges at each corner.
+Hand-made libraries whose groups lack one edge, in either order, show that the test finds it.
+
 ``signoff run signoff/scaft.toml --only logic,liberty,arcs,rebuilt`` (signoff 1.6c) passed on
 the nine cells at both corners after the ``make`` run described under `Run time`_: 25 logic
 items, 85 liberty items, 150 arcs items and 21 rebuilt items. Each conditional group was compared
@@ -389,19 +362,37 @@ for a slew, and the largest factor between a pin capacitance and signoff's was 1
 Run time
 --------
 
-The ``make`` run whose Liberty files commit 24f9fcc holds, with ``SCAFT_JOBS=2`` and pinned to
-two cores of a shared machine (``taskset -c 2,3``), characterised the nine cells at both corners
-in 97.5 s of wall time: 76 ngspice runs with 2,376 transients. The 48 sweeps took 173 s of run
-time, the ten screening runs 18 s and the 18 leakage runs 1.5 s. Seventeen of the sweeps (69 s of
-run time) serve only the conditional groups of the fastest side states. Each run's time and the screening table of every arc are
-written to ``build/characterise/summary.txt``. Runs with two and three workers gave identical
-files.
+The committed Liberty files come from ``python -m scaft.characterise`` on the code of the commit
+that gave every side state its conditional group, with ``SCAFT_JOBS=2`` and pinned to two cores
+(``taskset -c 6,7``) while short tests ran on other cores. It characterised the thirteen cells
+at both corners in 411.1 s of wall time: 240 ngspice runs with 9,016 transients. The 184 sweeps
+took 707.0 s of run time, the 30 screening runs 105.7 s and the 26 leakage runs 3.2 s. The
+ngspice run time of each cell, one core per run, was:
+
+====================  ==========  ==========  =======================
+cell                  typ         slow        runs at each corner
+====================  ==========  ==========  =======================
+scaft_fa_ccmos_1      142.7 s     142.5 s     28
+scaft_fa_cpl_1        180.3 s     142.4 s     28
+scaft_fa_xorxnor_1    66.5 s      59.3 s      28
+scaft_xor2_1          20.7 s      14.9 s      11
+scaft_xnor2_1         19.3 s      19.1 s      11
+scaft_inv_1           1.9 s       1.3 s       4
+scaft_buf_1           2.4 s       1.8 s       4
+====================  ==========  ==========  =======================
+
+The ties, the tap and the fills take one leakage run of 0.1 s each. Before every side state had
+its group, ``make lib`` of commit 8fab151 ran 235 runs with 8,796 transients in 407 s of wall
+time (``SCAFT_JOBS=2`` on two pinned cores while other work shared the machine), because the ways
+swept for the greatest delay and slew and for the fastest states already covered all but five of
+the 184 ways. Each run's time and the screening table of every arc are written to
+``build/characterise/summary.txt``. With the code of 24f9fcc, runs with two and three workers gave
+identical files.
 
 The characteriser was compared with the one it replaced (commit 50f8d3b) on the adder alone:
 ``python -m scaft.characterise scaft_fa_ccmos_1 --out DIR`` at both corners with
 ``SCAFT_JOBS=2``, both pinned to the same two cores and run one after the other on the same
-extracted netlist, in four pairs. The new side ran the characteriser of commit 24f9fcc, unchanged
-in the later commits. Other work shared the machine, so the times of one code differ from pair to
+extracted netlist, in four pairs. The new side ran the characteriser of commit 24f9fcc. Other work shared the machine, so the times of one code differ from pair to
 pair by up to a third:
 
 =====  ===========  ====================  ====================  =======
@@ -466,16 +457,11 @@ Other ways to save time were measured and dropped:
 Known limits
 ------------
 
-- The unconditional arc is swept only in the ways that are the greatest in delay or slew by
-  score or at one of the five screening points, in the fastest way and in the ways of the
-  conditional groups. A way that is greater than all of them only between the screening points is
-  not found, and the table falls short of the worst case there. The ``--every-way`` comparison
-  above bounds that at 0.062 % in the present library. It is a run by hand, not a test, because it
-  doubles the adders' characterisation.
 - Internal energy comes from the slowest side state. For the adder, a change that also moves
   ``CO`` costs several times the energy of one that moves only ``S``, so the tables are not an
   average over side states.
 - An input edge that moves no output is used for pin capacitance but has no ``internal_power``
   of its own. No cell of the first release has such an edge.
-- The conditional groups double the sweeps of the adder. Some add little for their cost, since
-  the fastest and slowest ways from ``A`` to ``CO`` differ by at most 6 % at the screening points.
+- Every way of every arc is swept, so the sweeps of a cell grow faster than its inputs: 24 at
+  each corner for a three-input adder, 64 for a cell of four inputs that each move an output in
+  every side state.

@@ -289,10 +289,27 @@ Three changes made while design 2 was built (a signal pin's own Metal2 in its LE
      - Design 2's slow Liberty missed its slowest side states. ``B`` to a falling ``S`` at 2.5 ns and 0.001 pF was 0.956 ns in the table against 1.254 ns for ``B`` falling with ``A`` and ``CI`` high (a hand deck gave 1.255 ns), and ``CI`` to a rising ``S`` slew was 22 % short, because neither way was the greatest at any of the three diagonal screening points. signoff's ``arcs`` compares only the way the table took.
      - high
      - Every side state is also screened at the two off-diagonal corners of the grid (2.5 ns into 0.001 pF, 0.02 ns into 0.2 pF).
-     - the ``--every-way`` run of the adders and gates against the library of commit 8fab151, which fell short by nothing at typ and at most 0.062 % at slow (characterisation page); a run by hand, not a test
+     - every way of every arc is now swept, and each unconditional entry is the greatest over all of them (``tests/test_characterise_plan.py``)
    * - D3
      - One of the two counted landings of every design 2 pin and of the CPL adder's CO lay 0.20 um, cut to cut, from a Via1 of the pin's own Metal2 one router level away (V1.b is 0.22 um). The kit's DRC flagged V1.b when a Via1 was dropped there, while the access count and its test passed, because the LEF carried no Via1.
      - medium
      - The router keeps a net's own Via1 off the levels one above and one below the pin row on its landing tracks, the LEF gives every Via1 cut as an obstruction, and the access count takes a landing only at V1.b or more from every cut of the cell that it does not coincide with. Design 2 now routes in 42 rounds on 12 Metal2 tracks.
      - ``tests/test_access.py`` (a same-net cut just under and at V1.a + V1.b, a cut on the landing itself, every pin of the routed adders on two tracks), ``tests/test_lef_metal2.py`` (every Via1 in the OBS), and the routed block of commit 8fab151, whose DRC in signoff's ``routed`` check is clean
 
+Findings from use
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - U1
+     - With side inputs on tie cells, OpenSTA found no path for 29 of 124 input edges, because each conditional group held only its fastest edges.
+     - high
+     - Every side state gets a group with both edges.
+     - ``tests/test_liberty_tied.py``

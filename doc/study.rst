@@ -152,7 +152,7 @@ Timing the chain
 
 The post writes a Verilog netlist of the deck's chain (the driver, the eight adders and the 36 loads, with the loads' outputs open) and an OpenSTA script. The script reads the committed Liberty of the run's corner (``lib/scaft_hv_typ_3p30V_25C.lib`` at typ, ``lib/scaft_hv_slow_3p00V_125C.lib`` at slow), sets the driver's input slew to 30 ps (the ramp's 20 to 80 % time, from the Liberty's slew thresholds) and reports the worst path of each edge from the driver's input to CO7 in JSON. No wire parasitics are read. The extracted cells' own parasitics are inside the Liberty, and the bench has no wires between cells either, so both sides see pin capacitance alone.
 
-The A and B arcs into CO are disabled with ``set_disable_timing``. OpenSTA takes each pin's slew as the greatest over every arc into it, whether or not that arc carries an arrival, so the held operands would otherwise give every carry the slew of an A or B edge with no input slew, which the bench never makes. In the CPL chain at typ that raised the carries' rise slew from 207.2 to 217.5 ps and lowered ``chain_ratio`` from 1.037 to 1.031. ``set_case_analysis`` on A and B is not used. Where a conditional group's ``when`` holds, OpenSTA then disables the unconditional CI-to-CO arc, and the library's conditional groups carry only the fastest edge of their state, so OpenSTA found no path at all through a two-bit C-CMOS chain held that way (a trial outside the bench, not kept). Without case analysis OpenSTA takes the slowest of the unconditional and conditional arcs of each edge, as it does for a chain in a block.
+The A and B arcs into CO are disabled with ``set_disable_timing``. OpenSTA takes each pin's slew as the greatest over every arc into it, whether or not that arc carries an arrival, so the held operands would otherwise give every carry the slew of an A or B edge with no input slew, which the bench never makes. In the CPL chain at typ that raised the carries' rise slew from 207.2 to 217.5 ps and lowered ``chain_ratio`` from 1.037 to 1.031. ``set_case_analysis`` on A and B is not used, so OpenSTA takes the slowest of the unconditional and conditional arcs of each edge, as it does for a chain in a block. With case analysis OpenSTA would disable the unconditional CI-to-CO arc wherever the held A and B make a conditional group's ``when`` true, and time each carry from the group of that state.
 
 The ratio is taken only at typ 25 C and slow 125 C. There the post compares the Liberty's ``nom_temperature`` and ``nom_voltage`` with the run's temperature and supply and stops with an error if they differ, so a typ chain cannot be divided by a slow arrival. At the other six points it runs no OpenSTA, prints no ``chain_ratio`` and says so in a note. A missing Liberty file, a missing ``sta``, any warning or error in OpenSTA's log, a path that misses a carry, or a report that is not exactly one path also stops the post with no figure. OpenSTA's JSON report gives four significant digits, which is 1 ps or less on these chains.
 

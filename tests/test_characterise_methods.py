@@ -129,10 +129,10 @@ def test_inverter_leakage_against_an_operating_point(inverter, tmp_path):
 
 def test_adder_fastest_side_state_against_one_transition(adder, tmp_path):
     s = {pin.name: pin for pin in adder.all("pin")}["S"]
-    conditional = [group for group in s.all("timing") if group.attributes["related_pin"] == "A" and group.all("cell_rise")
-                   and "when" in group.attributes]
-    assert len(conditional) == 1
-    arc = conditional[0]
+    conditional = [group for group in s.all("timing") if group.attributes["related_pin"] == "A" and "when" in group.attributes]
+    assert sorted(group.attributes["when"] for group in conditional) == ["!B&!CI", "!B&CI", "B&!CI", "B&CI"]
+    assert all(group.all("cell_rise") and group.all("cell_fall") for group in conditional)
+    arc = min(conditional, key=lambda group: entry(group, "cell_rise", 0, 0))
     levels = {name.lstrip("!"): 0 if name.startswith("!") else 1 for name in arc.attributes["when"].split("&")}
     assert arc.attributes["sdf_cond"] == " && ".join(f"{name} == 1'b{level}" for name, level in levels.items())
     rising = arc.attributes["timing_sense"] == "positive_unate"

@@ -6,7 +6,7 @@ from scaft.cells.functions import Expression, FunctionError, logic
 from scaft.characterise import library, plan
 from scaft.characterise.conditions import Grid
 from scaft.characterise.measure import Measured
-from scaft.characterise.spice import CharacteriseError, Transition
+from scaft.characterise.spice import Transition
 
 ADDER = ("A", "B", "CI", "S", "CO", "VDD", "VSS")
 
@@ -82,22 +82,6 @@ def test_unconditional_tables_take_the_greater_entry_in_either_order():
     assert greatest([fast, slow]) == [[0.5, 1.0], [1.2, 2.1]]
 
 
-def test_ways_slowest_at_any_point_in_either_order():
-    # the screen of A to a falling S at typ: the slowest by score loses the greatest point
-    delays = {"by score": (0.408, 0.620, 1.806), "at the greatest point": (0.282, 0.509, 1.884), "never": (0.200, 0.430, 1.747)}
-    assert plan.greatest_at_points(delays) == ("by score", "at the greatest point")
-    backwards = dict(reversed(list(delays.items())))
-    assert plan.greatest_at_points(backwards) == ("at the greatest point", "by score")
-    assert plan.pick(delays)[0] == plan.pick(backwards)[0] == "by score"
-
-
-def test_ways_slowest_at_any_point_refuse_nothing_and_uneven_screens():
-    with pytest.raises(ValueError):
-        plan.greatest_at_points({})
-    with pytest.raises(ValueError):
-        plan.greatest_at_points({"one": (0.1, 0.2, 0.3), "two": (0.1, 0.2)})
-
-
 @pytest.mark.parametrize("name, ports, level", [("scaft_tiehi", ("L_HI", "VDD", "VSS"), 1), ("scaft_tielo", ("L_LO", "VDD", "VSS"), 0)])
 def test_a_tie_has_no_input_and_one_state(name, ports, level):
     tie = logic(name, ports)
@@ -114,39 +98,6 @@ def test_a_tie_named_with_an_input_is_refused():
 def test_a_fill_has_no_logic():
     fill = logic("scaft_fill_1", ("VDD", "VSS"))
     assert fill.inputs == () and fill.outputs == {}
-
-
-def corner_work(corner, fastest_rise, fastest_fall):
-    """The choices of the adder's B-to-S arc at one corner, with the given fastest side states."""
-    adder = logic("scaft_fa_ccmos_1", ADDER)
-    work = library.CellWork(SimpleNamespace(name=corner), "scaft_fa_ccmos_1", None, ADDER, adder, 0.0, None)
-    slowest = ((("A", 0), ("CI", 0)), 1)
-    work.choices = {("B", "S", 1): (slowest, fastest_rise, ()), ("B", "S", 0): (slowest, fastest_fall, ())}
-    return work
-
-
-RISE_AC = ((("A", 1), ("CI", 1)), 1)
-FALL_NAC = ((("A", 0), ("CI", 1)), 1)
-FALL_NANC = ((("A", 0), ("CI", 0)), 0)
-
-
-def test_conditional_groups_are_the_union_over_corners_in_either_order():
-    typ, slow = corner_work("typ", RISE_AC, FALL_NAC), corner_work("slow", RISE_AC, FALL_NANC)
-    union = {(RISE_AC[0], 1, 1), (FALL_NAC[0], 0, 1), (FALL_NANC[0], 0, 0)}
-    assert set(library.conditional_ways([typ, slow])[("B", "S")]) == union
-    assert set(library.conditional_ways([slow, typ])[("B", "S")]) == union
-
-
-def test_conditional_groups_of_agreeing_corners_are_unchanged():
-    typ, slow = corner_work("typ", RISE_AC, FALL_NAC), corner_work("slow", RISE_AC, FALL_NAC)
-    assert library.conditional_ways([typ, slow]) == {("B", "S"): [(RISE_AC[0], 1, 1), (FALL_NAC[0], 0, 1)]}
-
-
-def test_conditional_groups_refuse_corners_with_different_arcs():
-    typ, slow = corner_work("typ", RISE_AC, FALL_NAC), corner_work("slow", RISE_AC, FALL_NAC)
-    del slow.choices["B", "S", 0]
-    with pytest.raises(CharacteriseError, match="arcs differ"):
-        library.conditional_ways([typ, slow])
 
 
 XOR = ("A", "B", "Y", "VDD", "VSS")
@@ -180,32 +131,40 @@ def plain(delay, slew):
             (LOW, 0): [(delay, slew)] * 2, (HIGH, 1): [(delay / 2, slew)] * 2}
 
 
-@pytest.mark.parametrize("order", [1, -1])
-def test_the_way_of_the_greatest_slew_at_a_point_is_swept_in_either_order(order):
-    # A falling with B high is fast but gives the greatest slew at the second point
-    screened = plain(0.4, 0.3) | {(HIGH, 0): [(0.2, 0.3), (0.2, 0.5)]}
-    work = xor_work(dict(list(screened.items())[::order]))
-    needed = library.choose(work)
-    assert (HIGH, 0) in work.slewiest["A", "Y", 1] and (HIGH, 1) not in work.slewiest["A", "Y", 1]
-    assert needed["A", HIGH, 0] is False and work.choices["A", "Y", 1][0] == (LOW, 1)
-
-
-def test_every_way_sweeps_every_way():
+def test_every_way_of_every_arc_is_swept():
     work = xor_work(plain(0.4, 0.3))
     every = {(pin, side, way) for pin in "AB" for side in plan.side_states(work.logic, pin) for way in (1, 0)}
-    assert set(library.choose(work, every_way=True)) == every != set(library.choose(work))
+    assert library.choose(work) == every
+    assert work.choices["A", "Y", 1] == ((LOW, 1), (HIGH, 0))
 
 
-def test_unconditional_tables_take_every_screened_way_at_the_screening_points():
-    work = xor_work(plain(0.4, 0.3) | {(HIGH, 0): [(0.2, 0.9), (0.2, 0.3)]})
-    needed = library.choose(work)
-    work.conditional = library.conditional_ways([work])
-    for pin, side, way in {**needed, **{("A", side, way): True for (_, output), ways in work.conditional.items()
-                                        for side, _, way in ways}}:
-        work.sweeps[pin, side, way] = [figures(0.4, 0.3)] * 4
-    # the sweep of A falling with B high gave less than its own screen at the first point
-    work.sweeps["A", HIGH, 0] = [figures(0.2, 0.3)] * 4
-    model = library.model(work, SMALL)
-    (default, *_) = [timing for timing in model.outputs["Y"].timing if timing.related == "A" and timing.side is None]
-    assert default.slew[1] == [[0.9, 0.3], [0.3, 0.3]]
-    assert default.delay[1] == [[0.4, 0.4], [0.4, 0.4]]
+def swept_model(delays):
+    """The model of XOR2 whose sweeps of A give each way its own delay, and slews a tenth of it."""
+    work = xor_work(plain(0.4, 0.3))
+    for pin, side, way in library.choose(work):
+        delay = delays[side, way] if pin == "A" else 0.1
+        work.sweeps[pin, side, way] = [Measured({"Y": delay}, {"Y": delay / 10}, delay * 100, 0.001)] * 4
+    return library.model(work, SMALL)
+
+
+@pytest.mark.parametrize("delays", [{(LOW, 1): 0.4, (HIGH, 0): 0.2, (LOW, 0): 0.3, (HIGH, 1): 0.5},
+                                    {(LOW, 1): 0.2, (HIGH, 0): 0.4, (LOW, 0): 0.5, (HIGH, 1): 0.3}])
+def test_each_side_state_has_both_edges_from_its_own_sweeps(delays):
+    arcs = [timing for timing in swept_model(delays).outputs["Y"].timing if timing.related == "A"]
+    assert [timing.side for timing in arcs] == [None, LOW, HIGH]
+    default, low, high = arcs
+    # B low: A rising raises Y; B high: A falling raises Y
+    assert low.sense == "positive_unate" and high.sense == "negative_unate"
+    for group, rise, fall in ((low, (LOW, 1), (LOW, 0)), (high, (HIGH, 0), (HIGH, 1))):
+        assert group.delay == {1: [[delays[rise]] * 2] * 2, 0: [[delays[fall]] * 2] * 2}
+        assert group.slew[1] == [[delays[rise] / 10] * 2] * 2
+    assert default.delay[1] == [[max(delays[LOW, 1], delays[HIGH, 0])] * 2] * 2
+    assert default.delay[0] == [[max(delays[LOW, 0], delays[HIGH, 1])] * 2] * 2
+    assert default.slew[0] == [[max(delays[LOW, 0], delays[HIGH, 1]) / 10] * 2] * 2
+
+
+def test_power_comes_from_the_slowest_way_by_screening():
+    # screened, A rising with B low is the slowest way to a rising Y; its sweep holds less energy than the other
+    model = swept_model({(LOW, 1): 0.2, (HIGH, 0): 0.4, (LOW, 0): 0.5, (HIGH, 1): 0.3})
+    (power,) = [power for power in model.outputs["Y"].power if power.related == "A"]
+    assert power.energy[1] == [[pytest.approx(20.0)] * 2] * 2

@@ -149,7 +149,7 @@ def test_an_unknown_cell_gets_its_own_message(capsys, tmp_path):
     assert not list(tmp_path.iterdir())
 
 
-@pytest.mark.parametrize("arguments", [["scaft_inv_1"], ["--corner", "typ"], ["--every-way"]])
+@pytest.mark.parametrize("arguments", [["scaft_inv_1"], ["--corner", "typ"]])
 def test_a_partial_library_needs_its_own_folder(capsys, arguments, monkeypatch, tmp_path):
     from scaft.characterise.__main__ import main
     monkeypatch.chdir(tmp_path)

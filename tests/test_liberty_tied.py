@@ -11,8 +11,6 @@ ROOT = Path(__file__).resolve().parent.parent
 COMMITTED = {corner: ROOT / "lib" / f"{CORNERS[corner].stem}.lib" for corner in CORNERS}
 CELLS = ("scaft_fa_ccmos_1", "scaft_fa_cpl_1", "scaft_fa_xorxnor_1", "scaft_xor2_1", "scaft_xnor2_1")
 EDGES_PER_CELL = {"scaft_fa_ccmos_1": 36, "scaft_fa_cpl_1": 36, "scaft_fa_xorxnor_1": 36, "scaft_xor2_1": 8, "scaft_xnor2_1": 8}
-MISS = ("listed miss plan:miss:liberty_tied_edges: each conditional group holds only the output edges for which its "
-        "side state is the fastest, so the edge that it lacks has no arc once its when holds")
 
 # a 2 x 2 grid keeps the hand-made libraries short
 SMALL = Grid(slews=(0.02, 2.5), loads=(0.001, 0.2), screen=((0, 0),), middle=(0, 0))
@@ -30,8 +28,7 @@ def test_every_multi_input_cell_is_checked(committed, corner):
     assert collections.Counter(one.cell for one in found) == EDGES_PER_CELL
 
 
-@pytest.mark.parametrize("corner,cell", [pytest.param(corner, cell, marks=pytest.mark.xfail(strict=False, reason=MISS))
-                                         for corner in COMMITTED for cell in CELLS])
+@pytest.mark.parametrize("corner,cell", [(corner, cell) for corner in COMMITTED for cell in CELLS])
 def test_every_edge_has_a_path_with_the_side_inputs_tied(committed, corner, cell):
     _, missing = committed[corner]
     assert [str(one) for one in missing if one.cell == cell] == []

@@ -18,16 +18,12 @@ def summary(works, runs, wall, workers):
         lines.append(f"{kind}: {len(chosen)} runs, {sum(run.seconds for run in chosen):.1f} s of run time")
     for work in works:
         lines += [f"left out: {miss}" for miss in work.misses]
-    extra = [run for run in runs if run.extra]
-    lines.append(f"sweeps for conditional arcs alone: {len(extra)} runs, {sum(run.seconds for run in extra):.1f} s of run time")
     for work in works:
-        for (pin, output, edge), (slowest, fastest, also) in sorted(work.choices.items(), key=lambda item: str(item[0])):
+        for (pin, output, edge), (slowest, fastest) in sorted(work.choices.items(), key=lambda item: str(item[0])):
             lines.append(f"{work.corner.name} {work.name} {pin}->{output} {plan.EDGES[edge]}:")
             for side, way in plan.candidates(work.logic, pin, output, edge):
                 delays = " ".join(f"{measured.delay[output]:.4f}" for measured in work.screens[pin][side, way])
-                mark = (" slowest" * ((side, way) == slowest) + " slowest at a point" * ((side, way) in also)
-                        + " fastest" * ((side, way) == fastest)
-                        + " greatest slew at a point" * ((side, way) in work.slewiest[pin, output, edge]))
+                mark = " slowest" * ((side, way) == slowest) + " fastest" * ((side, way) == fastest)
                 lines.append(f"  {plan.when(side) or '-':12} {pin} {plan.EDGES[way]:4} delays {delays} ns{mark}")
     return "\n".join(lines) + "\n"
 
@@ -40,8 +36,6 @@ def main(argv=None):
     parser.add_argument("--lef", default="build/lef")
     parser.add_argument("--build", default="build/characterise")
     parser.add_argument("--out", help="default: build/lib, for the whole library only")
-    parser.add_argument("--every-way", action="store_true",
-                        help="sweep every way of every arc, to check the tables; written with --out only")
     args = parser.parse_args(argv)
     corners = [CORNERS[name] for name in args.corner or CORNERS]
     if unknown := [name for name in args.cells if name not in CELLS]:
@@ -49,15 +43,14 @@ def main(argv=None):
         return 1
     # A library of some cells only must not take the place of the whole one that make verilog and publish read.
     if args.out is None:
-        if set(args.cells or CELLS) != set(CELLS) or args.corner or args.every_way:
-            print("error: a library of some cells or corners only, or of every way, is written with --out FOLDER, never "
-                  "to build/lib", file=sys.stderr)
+        if set(args.cells or CELLS) != set(CELLS) or args.corner:
+            print("error: a library of some cells or corners only is written with --out FOLDER, never to build/lib",
+                  file=sys.stderr)
             return 1
         args.out = "build/lib"
     try:
         workers = jobs()
-        models, runs, wall, works = characterise(corners, args.cells or CELLS, args.extracted, args.lef, args.build, workers,
-                                                 every_way=args.every_way)
+        models, runs, wall, works = characterise(corners, args.cells or CELLS, args.extracted, args.lef, args.build, workers)
     except (CharacteriseError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -18,7 +18,6 @@ class Run:
     deck: Deck
     kind: str
     seconds: float = 0.0
-    extra: bool = False
 
 
 @dataclass
@@ -34,10 +33,8 @@ class CellWork:
     screen_transitions: dict = field(default_factory=dict)
     choices: dict = field(default_factory=dict)
     sweeps: dict = field(default_factory=dict)
-    slewiest: dict = field(default_factory=dict)
     leakage: list = field(default_factory=list)
     nodes: dict = field(default_factory=dict)
-    conditional: dict = field(default_factory=dict)
     misses: list = field(default_factory=list)
     waiting: int = 0
 
@@ -149,54 +146,23 @@ def read_screen(work, pin, deck, values):
     work.screen_transitions[pin] = transitions
 
 
-def choose(work, every_way=False):
-    """The slowest and fastest way to each output edge, the ways that are slowest at any one screening
-    point, the ways whose output slew is the greatest at any one, and the sweeps that they need.
+def choose(work):
+    """Every way of every arc, each of which is swept, and the slowest and fastest way to each output edge by
+    its screening.
 
-    Returns {(pin, side, edge): True where only a conditional arc needs the sweep}. With every_way, every
-    way of every arc is swept.
+    Returns the sweeps as {(pin, side, input edge)}.
     """
-    needed = {}
+    needed = set()
     for pin in work.logic.inputs:
         for output in work.logic.outputs:
-            sides = plan.dependent(work.logic, pin, output)
-            if not sides:
+            if not plan.dependent(work.logic, pin, output):
                 continue
             for edge in (1, 0):
                 ways = plan.candidates(work.logic, pin, output, edge)
                 delays = {way: tuple(found.delay[output] for found in work.screens[pin][way]) for way in ways}
-                slowest, fastest = plan.pick(delays)
-                also = tuple(key for key in plan.greatest_at_points(delays) if key != slowest)
-                work.choices[pin, output, edge] = (slowest, fastest, also)
-                slews = {way: tuple(found.slew[output] for found in work.screens[pin][way]) for way in ways}
-                work.slewiest[pin, output, edge] = plan.greatest_at_points(slews)
-                for side, way in (slowest, *also, *work.slewiest[pin, output, edge], *(ways if every_way else ())):
-                    needed[pin, side, way] = False
-            if len(sides) > 1:
-                for edge in (1, 0):
-                    side, way = work.choices[pin, output, edge][1]
-                    needed.setdefault((pin, side, way), True)
+                work.choices[pin, output, edge] = plan.pick(delays)
+                needed |= {(pin, side, way) for side, way in ways}
     return needed
-
-
-def conditional_ways(works):
-    """The fastest way to each output edge at any corner, for the works of one cell at every corner.
-
-    Each corner writes a conditional group for every side state that is the fastest at one corner or more, so
-    that the corners' libraries hold the same groups and OpenSTA can read them together. Returns
-    {(pin, output): [(side, edge, way), ...]}, in the order of the corners and then of the edges.
-    """
-    keys = {key for work in works for key in work.choices}
-    ways = {}
-    for work in works:
-        if set(work.choices) != keys:
-            raise CharacteriseError(f"{work.name} at {work.corner.name}: its arcs differ from the other corners'")
-        for (pin, output, edge), (_, (side, way), _) in work.choices.items():
-            if len(plan.dependent(work.logic, pin, output)) > 1:
-                found = ways.setdefault((pin, output), [])
-                if (side, edge, way) not in found:
-                    found.append((side, edge, way))
-    return ways
 
 
 def rows(measured, take, grid):
@@ -224,38 +190,30 @@ def model(work, grid):
             default = liberty.Timing(pin, plan.sense(cell, pin, output))
             power = liberty.Power(pin)
             for edge in (1, 0):
-                slowest, fastest, also = work.choices[pin, output, edge]
-                swept = work.sweeps[(pin, *slowest)]
-                # Swept ways can cross between the screening points, so each entry takes the greatest of every
-                # way swept, and at the screening points also of every way screened.
-                ways = plan.candidates(cell, pin, output, edge)
-                tables = [work.sweeps[(pin, *way)] for way in ways if (pin, *way) in work.sweeps]
+                # the greatest of every side state, because the slowest by screening need not be the slowest everywhere
+                tables = [work.sweeps[(pin, *way)] for way in plan.candidates(cell, pin, output, edge)]
                 default.delay[edge] = greatest([rows(table, lambda found: found.delay[output], grid) for table in tables])
                 default.slew[edge] = greatest([rows(table, lambda found: found.slew[output], grid) for table in tables])
-                for way in ways:
-                    for transition, found in zip(work.screen_transitions[pin][way], work.screens[pin][way]):
-                        row, column = grid.slews.index(transition.slew), grid.loads.index(transition.load)
-                        default.delay[edge][row][column] = max(default.delay[edge][row][column], found.delay[output])
-                        default.slew[edge][row][column] = max(default.slew[edge][row][column], found.slew[output])
-                power.energy[edge] = rows(swept, lambda found: found.share(), grid)
+                slowest, _ = work.choices[pin, output, edge]
+                power.energy[edge] = rows(work.sweeps[(pin, *slowest)], lambda found: found.share(), grid)
             item.timing.append(default)
             item.power.append(power)
-            if len(plan.dependent(cell, pin, output)) > 1:
-                # the fastest way to each edge at any corner, for hold checks; one group for each side state
-                fastest = {}
-                for side, edge, way in work.conditional[pin, output]:
-                    timing = fastest.setdefault(side, liberty.Timing(pin, plan.sense(cell, pin, output, [side]), side))
-                    swept = work.sweeps[pin, side, way]
-                    timing.delay[edge] = rows(swept, lambda found: found.delay[output], grid)
-                    timing.slew[edge] = rows(swept, lambda found: found.slew[output], grid)
-                item.timing += fastest.values()
+            sides = plan.dependent(cell, pin, output)
+            if len(sides) > 1:
+                # OpenSTA drops the unconditional group once a when holds, so each state carries both of its edges
+                for side in sides:
+                    timing = liberty.Timing(pin, plan.sense(cell, pin, output, [side]), side)
+                    for edge in (1, 0):
+                        swept = work.sweeps[pin, side, plan.input_edge(cell, pin, output, side, edge)]
+                        timing.delay[edge] = rows(swept, lambda found: found.delay[output], grid)
+                        timing.slew[edge] = rows(swept, lambda found: found.slew[output], grid)
+                    item.timing.append(timing)
         entry.outputs[output] = item
     return entry
 
 
-def characterise(corners, names, extracted, lef, build, jobs, grid=GRID, say=print, every_way=False):
-    """{corner name: [CellModel]} and the runs made, spread over a pool of workers. With every_way, every way of
-    every arc is swept, which only a check of the tables asks for."""
+def characterise(corners, names, extracted, lef, build, jobs, grid=GRID, say=print):
+    """{corner name: [CellModel]} and the runs made, spread over a pool of workers."""
     works = [prepare(corner, name, extracted, lef, build) for corner in corners for name in names]
     for corner in corners:
         folder = Path(build) / corner.name
@@ -272,28 +230,15 @@ def characterise(corners, names, extracted, lef, build, jobs, grid=GRID, say=pri
         def arrived(work):
             # sweeps start from the operating points of the leakage run and reuse the screening runs
             work.waiting -= 1
-            if work.waiting:
+            # a cell that missed an arc is left out of its corner's library, so it sweeps nothing
+            if work.waiting or work.misses:
                 return
-            # a cell's sweeps wait for its screening at every corner, because the conditional groups are chosen
-            # over all of them
-            siblings = [other for other in works if other.name == work.name]
-            if any(other.waiting for other in siblings):
-                return
-            # a corner at which the cell missed an arc is left out of its library, so it chooses nothing
-            siblings = [other for other in siblings if not other.misses]
-            needs = [choose(other, every_way) for other in siblings]
-            ways = conditional_ways(siblings)
-            for other, needed in zip(siblings, needs):
-                other.conditional = ways
-                for (pin, _), entries in ways.items():
-                    for side, _, way in entries:
-                        needed.setdefault((pin, side, way), True)
-                for (name, side, way), extra in needed.items():
-                    deck = sweep_deck(other, name, side, way, grid)
-                    if deck.transitions:
-                        submit(Run(deck, "sweep", extra=extra), swept(other, name, side, way))
-                    else:
-                        other.sweeps[name, side, way] = full_sweep(other, name, side, way, grid)
+            for name, side, way in sorted(choose(work), key=str):
+                deck = sweep_deck(work, name, side, way, grid)
+                if deck.transitions:
+                    submit(Run(deck, "sweep"), swept(work, name, side, way))
+                else:
+                    work.sweeps[name, side, way] = full_sweep(work, name, side, way, grid)
 
         def screened(work, pin):
             def done(deck, values):

@@ -64,16 +64,6 @@ def pick(delays):
     return slowest, fastest
 
 
-def greatest_at_points(delays):
-    """Keys that are the slowest at one screening point or more, in the mapping's order."""
-    keys = list(delays)
-    points = {len(values) for values in delays.values()}
-    if not keys or len(points) != 1:
-        raise ValueError("no side state to choose from, or side states screened at different numbers of points")
-    winners = {max(keys, key=lambda key: (delays[key][at], -keys.index(key))) for at in range(points.pop())}
-    return tuple(key for key in keys if key in winners)
-
-
 def when(side):
     return "&".join(pin if level else f"!{pin}" for pin, level in side)
 

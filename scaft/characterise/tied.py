@@ -1,9 +1,8 @@
 import re
-import shutil
-import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
+from .. import sta
 from ..cells.functions import Expression, FunctionError, Logic
 from . import liberty, plan
 
@@ -132,20 +131,12 @@ def check(path, folder):
     found = edges(library)
     if not found:
         raise TiedError(f"{path}: no cell with two inputs or more")
-    if shutil.which("sta") is None:
-        raise TiedError("OpenSTA (sta) is not on the PATH")
     folder.mkdir(parents=True, exist_ok=True)
     text, cases = netlist(found)
     (folder / "tied.v").write_text(text)
     (folder / "tied.tcl").write_text(script(path.resolve(), found, cases))
     try:
-        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "tied.tcl"], cwd=folder, capture_output=True,
-                              text=True, timeout=STA_SECONDS)
-    except subprocess.TimeoutExpired:
-        raise TiedError(f"{folder}: OpenSTA had not finished after {STA_SECONDS} s") from None
-    said = done.stdout + done.stderr
-    (folder / "tied.log").write_text(said)
-    trouble = re.search(r"^.*\b(Error|Warning)\b.*$", said, re.M)
-    if done.returncode or trouble:
-        raise TiedError(f"{folder / 'tied.log'}: OpenSTA failed: {trouble[0] if trouble else f'exit {done.returncode}'}")
+        said = sta.run(folder, "tied.tcl", STA_SECONDS)
+    except sta.StaError as error:
+        raise TiedError(str(error)) from None
     return found, [one for one, paths in zip(found, counts(said, len(found))) if not paths]

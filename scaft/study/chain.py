@@ -3,9 +3,6 @@ import csv
 import json
 import math
 import os
-import re
-import shutil
-import subprocess
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -14,6 +11,8 @@ import numpy as np
 
 from ..characterise import liberty
 from ..characterise.conditions import CORNERS
+from ..sta import StaError
+from ..sta import run as sta_run
 from .benches import STAGES, ChainSchedule, chain_columns, chain_instances
 from .figures import FigureError, check_netlists, crossings, echoed, greatest, once, read_supply, read_waves, real
 from .subjects import ROOT, SubjectError, cell_ports, subject
@@ -199,22 +198,14 @@ def sta(one, library, folder, ramp_ps):
     if not library.is_file():
         raise FigureError(f"{library}: no such Liberty file")
     point, share = conditions(library)
-    if shutil.which("sta") is None:
-        raise FigureError("OpenSTA (sta) is not on the PATH")
     (folder / "chain.v").write_text(verilog(one))
     (folder / "chain_sta.tcl").write_text(script(one, library.resolve(), share * ramp_ps / 1000))
     for edge in EDGES:
         (folder / f"chain_sta_{edge}.json").unlink(missing_ok=True)
     try:
-        done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", "chain_sta.tcl"], cwd=folder, capture_output=True,
-                              text=True, timeout=STA_SECONDS)
-    except subprocess.TimeoutExpired:
-        raise FigureError(f"{folder}: OpenSTA had not finished after {STA_SECONDS} s") from None
-    text = done.stdout + done.stderr
-    (folder / "chain_sta.log").write_text(text)
-    said = re.search(r"^.*\b(Error|Warning)\b.*$", text, re.M)
-    if done.returncode or said:
-        raise FigureError(f"{folder / 'chain_sta.log'}: OpenSTA failed: {said[0] if said else f'exit {done.returncode}'}")
+        sta_run(folder, "chain_sta.tcl", STA_SECONDS)
+    except StaError as error:
+        raise FigureError(str(error)) from None
 
     made = Carry(point)
     for edge in EDGES:
