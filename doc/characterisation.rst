@@ -131,7 +131,7 @@ enabled, so the latest arrival comes from the unconditional group and the earlie
 checks use, from the fastest side state of each edge. Once constants make the ``when`` of a
 group true (a side input on ``scaft_tiehi`` or ``scaft_tielo``, or ``set_case_analysis``),
 OpenSTA disables the unconditional group of that arc and times both edges from the group of that
-state.
+state, whose tables signoff's ``arcs`` check compares with that state alone (see `Checks`_).
 
 The screening gives the slowest and the fastest way to each output edge, scored by the sum over
 the five points of its delay divided by the largest delay at that point, so that each point
@@ -351,12 +351,13 @@ each output on a port and four ``scaft_inv_1``. It requires a timing path for ev
 that moves an output, to the output edge that the function gives, 124 edges at each corner.
 Hand-made libraries whose groups lack one edge, in either order, show that the test finds it.
 
-``signoff run signoff/scaft.toml --only logic,liberty,arcs,rebuilt`` (signoff 1.6c) passed on
-the nine cells at both corners after the ``make`` run described under `Run time`_: 25 logic
-items, 85 liberty items, 150 arcs items and 21 rebuilt items. Each conditional group was compared
-with the one side state that its ``when`` allows. The largest difference of a table compared with
-one side state from signoff's own ngspice run was 0.26 % (2.2 ps) for a delay and 0.63 % (1.5 ps)
-for a slew, and the largest factor between a pin capacitance and signoff's was 1.06.
+``signoff run signoff/scaft.toml`` (signoff 1.6c), run on the Liberty files of `Run time`_ and
+the block built from them, passed 49 logic items, 129 liberty items, 1,007 arcs items and 29
+rebuilt items, and ended ``SIGNOFF OPEN`` on the listed spec rows alone. Each conditional group
+was compared with the one side state that its ``when`` allows, in 311 delay and 311 slew items.
+The largest difference of such a table from signoff's own ngspice run was 2.85 % (0.89 ps) for a
+delay (design 2, ``CI`` to a rising ``S`` with ``A`` and ``B`` low, at 1.4 ns and 0.001 pF, typ)
+and 0.74 % (0.80 ps) for a slew, and every pin capacitance passed.
 
 
 Run time

@@ -9,41 +9,48 @@ minutes stay in hand.
 Measured stages
 ---------------
 
-The run behind the figures below is ``.ci/run`` on a fresh clone of commit 48ec0c9, pinned to
+The run behind the figures below is ``.ci/run`` on a fresh clone of commit f32f27d, pinned to
 two cores (``taskset -c 0,1``) with an empty HOME, on the machine of this session while little
 else ran. It held thirteen cells (``scaft_inv_1``, ``scaft_buf_1``, ``scaft_tiehi``,
 ``scaft_tielo``, the tap, three fills, ``scaft_xor2_1``, ``scaft_xnor2_1``, ``scaft_fa_ccmos_1``,
 ``scaft_fa_cpl_1`` and ``scaft_fa_xorxnor_1``, the last two drawn by the shared router), the routed
 block ``rca8`` with three adder chains and the comparison, the study benches of the three adders,
-both gates and the kit row, the carry-chain benches of the three adders, and seven faults.
-``make test`` took 1,587 s and the whole ``.ci/run`` 26 min 52 s. ``signoff run`` ended
+both gates and the kit row, the carry-chain benches of the three adders, and seven faults. Every
+way of every arc was swept, so that each side state has a conditional group with both edges.
+``make test`` took 1,491 s and the whole ``.ci/run`` 25 min 16 s. ``signoff run`` ended
 ``SIGNOFF OPEN``.
 
 ==============  =======  ====================================================================
 stage           time     what it holds
 ==============  =======  ====================================================================
-install         24 s     Debian packages and the virtual environment
-unit            315 s    897 unit tests, 2 expected failures
-views           9 s      GDS and LEF of thirteen cells, extraction
-check-devices   5 s
-lib             433 s    characterisation at typ and slow, 235 runs and 8,796 transients
+install         25 s     Debian packages and the virtual environment
+unit            338 s    916 unit tests, 2 expected failures
+views           8 s      GDS and LEF of thirteen cells, extraction
+check-devices   7 s
+lib             343 s    characterisation at typ and slow, 240 runs and 9,016 transients
 verilog         0 s
-block           74 s     ``make block``: the flow, the netlist, tap and edge-row checks,
+block           77 s     ``make block``: the flow, the netlist, tap and edge-row checks,
                          OpenSTA twice
-signoff         751 s    every check; ``spec`` 665 s, ``arcs`` 186 s, ``logic`` 101 s and
-                         ``faults`` 86 s of it
+signoff         718 s    every check; ``spec`` 636 s, ``arcs`` 198 s (1,007 items), ``logic``
+                         129 s and ``faults`` 81 s of it
 ==============  =======  ====================================================================
 
 Checks of ``signoff run`` share the two cores, so their own times overlap and do not add up. The
-faults' own times were 27 s for ``rule_spacing_drc``, 21 s for ``nonswitching_output``, 13 s for
-``xorxnor_cross_pair``, 10 s for ``lv_device_both_views``, 9 s for ``tgo_off_adder_device``, 4 s
-for ``slowest_only_arcs`` and 2 s for ``rule_spacing_table``. The unit stage grew by 121 s over the
-run of 4226016 below, of which the chain tests and the stage-by-stage check are about 80 s of one
-core, and ``spec`` by 141 s with the chain benches.
+faults' own times were 29 s for ``rule_spacing_drc``, 24 s for ``nonswitching_output``, 11 s for
+``xorxnor_cross_pair``, 9 s for ``tgo_off_adder_device``, 8 s for ``lv_device_both_views``, 4 s
+for ``slowest_only_arcs`` and 1 s for ``rule_spacing_table``.
 
-The ngspice run time of the characterisation in that run, one core per run, was 144.3 s (typ)
-and 154.3 s (slow) for ``scaft_fa_ccmos_1``, 181.8 s and 149.9 s for ``scaft_fa_cpl_1``, 67.3 s and
-49.8 s for ``scaft_fa_xorxnor_1`` and 20 to 23 s for XOR2 and XNOR2.
+The ngspice run time of the characterisation in that run, one core per run, was 112.3 s (typ)
+and 107.9 s (slow) for ``scaft_fa_ccmos_1``, 136.6 s and 123.6 s for ``scaft_fa_cpl_1``, 52.4 s and
+56.1 s for ``scaft_fa_xorxnor_1``, 14.4 to 17.5 s for XOR2 and XNOR2 and 1.1 to 2.4 s for the
+inverter and the buffer. Each adder took 28 runs at each corner.
+
+The run of 48ec0c9 on the previous session's machine, before every side state had its group, took
+26 min 52 s: install 24 s, unit 315 s, views 9 s, check-devices 5 s, lib 433 s (235 runs and
+8,796 transients), block 74 s and signoff 751 s (``spec`` 665 s, ``arcs`` 186 s), with
+``make test`` at 1,587 s. Its ngspice run time was 144.3 s (typ) and 154.3 s (slow) for
+``scaft_fa_ccmos_1``, 181.8 s and 149.9 s for ``scaft_fa_cpl_1`` and 67.3 s and 49.8 s for
+``scaft_fa_xorxnor_1``.
 
 The run of 4226016 the same afternoon, before the chain benches, took 20 min 51 s: install 24 s,
 unit 194 s, views 7 s, check-devices 6 s, lib 356 s, block 64 s and signoff 600 s (``spec``
@@ -89,27 +96,41 @@ the code of commit 90a80e8 and 174 s with the current code, against 167 s of run
 Cost per cell and bench
 -----------------------
 
-ngspice run time of the characteriser, from the log of the same run, one core per run:
+ngspice run time of the characteriser at one corner, one core per run, from the logs of the run of
+f32f27d above and of the run of 2dc1287, which the first projection below uses:
 
-=========================  ==========  =====================================================
-cell kind                  per corner  basis
-=========================  ==========  =====================================================
-no arc (tap, ties, fills)  0.1 s       one leakage run
-inverter-like              2 s         ``scaft_inv_1`` and ``scaft_buf_1``, 1.8 to 2.2 s
-two-input gate             19 s        ``scaft_xor2_1`` and ``scaft_xnor2_1``, 18 to 21 s
-adder                      165 s       ``scaft_fa_ccmos_1`` 186 s typ and 137 s slow (25 and 23
-                                       runs), ``scaft_fa_cpl_1`` 165 s typ and 173 s slow (25
-                                       and 24 runs)
-flip-flop                  390 s       estimate: 185 s on the earlier machine, times 2.1
-=========================  ==========  =====================================================
+=========================  =========  =========  ==============================================
+cell kind                  f32f27d    2dc1287    basis
+=========================  =========  =========  ==============================================
+no arc (tap, ties, fills)  0.1 s      0.1 s      one leakage run
+inverter-like              2 s        2 s        ``scaft_inv_1`` and ``scaft_buf_1``, 1.1 to
+                                                 2.4 s (f32f27d) and 1.8 to 2.2 s (2dc1287)
+two-input gate             16 s       19 s       ``scaft_xor2_1`` and ``scaft_xnor2_1``, 14.4
+                                                 to 17.5 s and 18 to 21 s
+adder                      98 s       165 s      f32f27d: the mean of ``scaft_fa_ccmos_1``,
+                                                 ``scaft_fa_cpl_1`` and ``scaft_fa_xorxnor_1``
+                                                 at both corners, 28 runs each. 2dc1287:
+                                                 ``scaft_fa_ccmos_1`` 186 s typ and 137 s slow
+                                                 (25 and 23 runs), ``scaft_fa_cpl_1`` 165 s
+                                                 typ and 173 s slow (25 and 24 runs)
+logic gates, all seven     115 s      none       estimate: 48 sweeps (4 for each of NAND2,
+                                                 NOR2, AND2 and OR2, 10 for AOI21 and for
+                                                 OAI21, 12 for MUX2) at about 2 s, the cost of
+                                                 a sweep of XOR2, and 17 screening runs at
+                                                 about 1 s
+flip-flop                  236 s      390 s      estimate: 185 s on the earlier machine, times
+                                                 2.1, and for f32f27d times 112.3 / 186
+=========================  =========  =========  ==============================================
 
 The flip-flop's setup, hold and recovery tables are an estimate, not a measurement. The plan's
 figure of about 2,350 transients a corner for its constraint tables at 7 x 7, at the adder's cost
 per transient scaled by 24 of 28 devices, gave 170 s a corner on the earlier machine and its
-clock-to-Q arcs 15 s more. Conditional groups alone took 286 s of the 752 s of sweep time.
+clock-to-Q arcs 15 s more. Every way of every arc is swept, so that each side state's conditional
+group holds both edges, and a sweep serves the unconditional group and a conditional group alike.
 
-The study benches took 599 s of wall time in ``spec`` for the two adders, the two gates and the
-kit's adder and gates at two corners and four temperatures. In an earlier spec run on three shared
+The study benches took 636 s of wall time in ``spec`` in the run of f32f27d, for the three
+adders, both gates and the kit's adder and gates at two corners and four temperatures, and the
+carry chains of the three adders. In an earlier spec run on three shared
 cores the CPL adder's 8 levels runs took 118 s and its 8 timing runs 360 s of wall time, and the
 C-CMOS adder's 123 s and 379 s.
 
@@ -146,8 +167,8 @@ The projection is 71 minutes on the machine that made it, over both the 45-minut
 the 60-minute limit. Characterisation is 44 % of it and the study benches 33 %. The measured
 stages of the current library, 22 minutes, fit the budget. The shared router took the CPL
 adder's routing out of the unit stage (136 s in the run of cac8e8e) and let the spacing fault
-build again. The next savings to weigh are the conditional-only sweeps (38 % of the sweep time)
-and the third corner.
+build again. The sweeps of conditional groups are no longer a saving, because every side state's
+group needs its sweeps, so the next saving to weigh is the third corner.
 
 Reference characterisation
 --------------------------
@@ -204,53 +225,57 @@ made on it, and the machine of the latest measurement.
      - 144.3 s
      - as for 4226016, with the same characteriser and the two off-diagonal screening points
      - none
+   * - ``.ci/run`` of f32f27d, 2026-12-21 02:33 UTC, this session's machine
+     - 112.3 s
+     - as for 4226016, with every way of every arc swept (28 runs for the adder at typ)
+     - 58 minutes, below
 
-The slowest reference time on record is 196 s, from the run of cac8e8e. The two runs of the same
-afternoon on this machine differ by 19 % in their reference time. The projection of the
-complete plan above was made with a reference time of 186 s, so on the slowest machine on
-record it comes to 4,284 s times 196 / 186, which is 4,514 s or 75 minutes. ``plan:ci:budget``
-stays in ``signoff/pending`` with that figure. The same projection on the later machine is
-4,284 s times 126 / 186, about 48 minutes, still over the budget.
+The slowest reference time on record is 196 s, from the run of cac8e8e. The projection of the
+complete plan above was made with a reference time of 186 s, so on the slowest machine on record
+it comes to 4,284 s times 196 / 186, which is 4,514 s or 75 minutes, and on the machine of
+748a234 to 4,284 s times 126 / 186, about 48 minutes.
 
-Projection from the run of 4226016
+Projection from the run of f32f27d
 ----------------------------------
 
-The same plan projected from the measured run of 4226016 on the later machine, with each adder
-still to come costed as the mean of the three measured ones:
+The same plan projected from the measured run of f32f27d, with each adder still to come costed as
+the mean of the three measured ones. The seven logic gates of the plan's Cells section were left
+out of the earlier projections and are counted here:
 
 =================  ========  ==============================================================
 stage              time      basis
 =================  ========  ==============================================================
-install            24 s      as measured
-unit               330 s     194 s measured, about 45 s for each of the two adders still to
-                             come, and the carry-chain tests (about 80 s of one core)
-views and devices  20 s      13 s measured for thirteen cells, scaled to twenty
-lib                1,221 s   per corner five adders at 103 s of run time each (C-CMOS 119 s,
-                             CPL 141 s, design 2 51 s measured), XOR2 and XNOR2 (33 s), six
-                             inverter-like cells (9 s) and the flip-flop (255 s, the estimate
-                             above times 121.5 / 186); 814 s a corner, three corners, two
-                             workers
+install            25 s      as measured
+unit               428 s     338 s measured, about 45 s for each of the two adders still to
+                             come
+views and devices  23 s      15 s measured for thirteen cells, scaled to twenty
+lib                1,336 s   per corner five adders at 98 s of run time each, XOR2 and XNOR2
+                             (32 s), six inverter-like cells (10 s), the seven logic gates
+                             (115 s) and the flip-flop (236 s), from the table above; 884 s a
+                             corner, three corners, two workers, and the extraction
 verilog            1 s
-block              200 s     64 s measured with three chains; five chains, the compressor and
+block              200 s     77 s measured with three chains; five chains, the compressor and
                              the registered block
-signoff spec       1,021 s   524 s measured for three adders, the gates and the kit row, about
-                             130 s for each further adder, and the carry chains of five adders
-                             (284 s of one core measured for three)
-signoff, the rest  400 s     as above
-total              54 min    3,217 s
+signoff spec       1,086 s   636 s measured for three adders, the gates, the kit row and three
+                             carry chains, about 130 s for each further adder and about 95 s
+                             for each further chain
+signoff, the rest  400 s     82 s measured beside ``spec``, scaled by the cells and corners, and
+                             the faults of the plan
+total              58 min    3,499 s
 =================  ========  ==============================================================
 
 Scaled to the slowest reference time on record, the two stages that ngspice dominates (``lib``
-and ``spec``, 2,242 s) grow by 196 / 121.5 to 3,617 s, and the projection to 4,592 s or
-77 minutes. Scaling every stage by the same ratio would give 87 minutes. Both lie over the
+and ``spec``, 2,422 s) grow by 196 / 112.3 to 4,227 s, and the projection to 5,304 s or
+88 minutes. Scaling every stage by the same ratio would give 102 minutes. Both lie over the
 45-minute budget and the 60-minute limit, and ``plan:ci:budget`` stays in ``signoff/pending``.
-The reference times of the two machines were taken with characterisers of different cost, so the
-ratio is itself uncertain by the 10 % or so that the greatest-slew sweeps added.
+The reference of 196 s was taken when the adder took 25 runs at typ, against 28 now, so the ratio
+overstates the slower machine by up to a tenth. The projection from the run of 4226016, without
+the logic gates, was 54 minutes on its machine and 77 minutes scaled.
 
-A reference time from one run is no bound on its machine. The two reference runs on the later
-machine differ by 9 %. Two later ``.ci/run`` of 39af4b2 and 748a234 on the machine of 2dc1287 have no reference
-time on record, and their ``lib`` stages took 486 s and 355 s against 385 s in the run of
-2dc1287.
+A reference time from one run is no bound on its machine. The two reference runs of 748a234
+on one machine differ by 9 %, and the runs of 4226016 and 48ec0c9 on another by 19 %. Two later
+``.ci/run`` of 39af4b2 and 748a234 on the machine of 2dc1287 have no reference time on record,
+and their ``lib`` stages took 486 s and 355 s against 385 s in the run of 2dc1287.
 
 Before and after
 ----------------
@@ -275,8 +300,8 @@ The first column is a fresh clone of the commit that brought in the two-command 
 tree after the block was merged, on ``taskset -c 6,7`` while other work loaded the machine, so
 its ``lib`` time is long. The third is ``.ci/run`` on a fresh clone of the commit that merged the cheaper
 characteriser, on the earlier machine. The fourth is ``.ci/run`` on a fresh clone of commit cac8e8e,
-on two pinned cores of this machine while other work used the rest of it. A later ``.ci/run`` of
+on two pinned cores of its machine while other work used the rest of it. A later ``.ci/run`` of
 commit 2540c66, which adds only documents, a test table and pending rows to it, on the same two
 cores of an otherwise idle machine, took 22 min 17 s: install 37 s, unit 260 s, views 5 s,
 check-devices 5 s, lib 350 s, verilog 1 s, block 78 s and signoff 601 s. The fifth is the run
-described at the top of this page.
+of 2dc1287 described above.

@@ -17,17 +17,17 @@ make test
 
 The machine must already have the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`), Python 3.11 with `venv`, ngspice, Magic, Netgen, KLayout, Yosys, Icarus Verilog, OpenROAD with OpenSTA (`sta`) and OpenROAD-flow-scripts under `$FLOW_HOME` (default `/opt/orfs/flow`), and `signoff`. The Makefile sets `PDK` to `ihp-sg13g2` whatever the shell says. Continuous integration runs `.ci/run`, which installs the Debian packages that the build uses (make, rsync, patch, python3-venv), checks that the tools are on the PATH and then calls `make test`.
 
-On two cores (`taskset -c 0,1`) with an empty HOME, `.ci/run` on a fresh clone of commit 48ec0c9 took 26 min 52 s, of which `make test` took 1,587 s:
+On two cores (`taskset -c 0,1`) with an empty HOME, `.ci/run` on a fresh clone of commit f32f27d took 25 min 16 s, of which `make test` took 1,491 s:
 
 | stage of `make test` | time |
 |---|---|
-| unit | 315 s |
-| views | 9 s |
-| check-devices | 5 s |
-| lib | 433 s |
+| unit | 338 s |
+| views | 8 s |
+| check-devices | 7 s |
+| lib | 343 s |
 | verilog | 0 s |
-| block | 74 s |
-| signoff | 751 s |
+| block | 77 s |
+| signoff | 718 s |
 
 `make` on its own was not timed on this machine. Its stages are those of `make test` from views to verilog. `make gds` alone took 0.95 s on one core with the code of 2dc1287, the CPL adder's routing included. The `lib` stage extracts every cell afresh before it characterises them. `doc/ci.rst` gives the cost of each stage and a projection of the complete library.
 
