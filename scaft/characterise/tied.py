@@ -28,9 +28,8 @@ class Edge:
     level: int
 
     def __str__(self):
-        state = plan.when(self.side) or "alone"
         return (f"{self.cell} {self.pin} {plan.EDGES[self.edge]} to {self.output} {plan.EDGES[self.level]} "
-                f"at {state}")
+                f"at {plan.when(self.side)}")
 
 
 def logic_of(cell):
@@ -66,11 +65,13 @@ def edges(library):
 def netlist(found):
     """One instance of the cell for each input and side state, its input from a port through the buffer, its other
     inputs on tie cells and each output on its own port and four inverters."""
-    ports, lines, cases = [], [], {}
+    moves = {}
     for one in found:
-        cases.setdefault((one.cell, one.pin, one.side), len(cases))
+        moves.setdefault((one.cell, one.pin, one.side), set()).add(one.output)
+    cases = {key: at for at, key in enumerate(moves)}
+    ports, lines = [], []
     for (cell, pin, side), at in cases.items():
-        outputs = sorted({one.output for one in found if (one.cell, one.pin, one.side) == (cell, pin, side)})
+        outputs = sorted(moves[cell, pin, side])
         ports += [f"i{at}", *(f"o{at}_{output}" for output in outputs)]
         lines.append(f"  {BUFFER} b{at} (.A(i{at}), .X(a{at}));")
         connections = [f".{pin}(a{at})"]
